@@ -1,0 +1,107 @@
+* HOWL detector
+********************************************************************************
+* detector.sp  Detector bias, input admittance and square-law step
+********************************************************************************
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+Vsupply       vdd_dut    0          {vdd}
+Vbench        vdd_bench  0          {vdd}
+
+* ------------------------------------------------------------------------------
+* Bench bias lines
+* ------------------------------------------------------------------------------
+XMREF         vbp        vbp        vdd_bench  vdd_bench  sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Iref          vbp        0          100n
+Cwire_vbp     vbp        0          50f
+XMREFN        vbn        vbn        0          0          sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Irefn         vdd_bench  vbn        100n
+Cwire_vbn     vbn        0          50f
+
+* ------------------------------------------------------------------------------
+* RF source
+* ------------------------------------------------------------------------------
+* The amplitude is set from the .ac gain so that the detector gate sees
+* 12.9 mV peak. The carrier starts at 0.5 us and the step is averaged over
+* the 916 whole periods from 4.5 us to 5.5 us.
+Vrf           source     0          dc 0 ac 1 sin(0 0 916e6 0.5u)
+Rsource       source     rf_in      50
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+Xdut          vdd_dut    0          vbp        rf_in      det        rep        howl_det
+
+* gate probes for the differential gate admittance, zero except in that run
+Iprobe_d      0          xdut.gd    dc 0 ac 0
+Iprobe_r      xdut.gr    0          dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Baseband load
+* ------------------------------------------------------------------------------
+Xbaseband     vdd_bench  0          vbn        rep        det        o1p        o1n        o2p        o2n        howl_bb
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Input admittance, gate gain and output pole
+* ------------------------------------------------------------------------------
+ac dec 40 1k 2g
+let admittance = (v(source) - v(rf_in)) / 50 / v(rf_in)
+let conductance = real(admittance)
+let susceptance = imag(admittance)
+let detector_gain = mag(v(det) / v(xdut.gd))
+let gate_gain = mag(v(xdut.gd) / v(source))
+meas ac g_in_s        find conductance    at=916e6
+meas ac b_in_s        find susceptance    at=916e6
+meas ac gate_gain_rf  find gate_gain      at=916e6
+meas ac a_det         find detector_gain  at=1k
+let half_power = a_det / sqrt(2)
+meas ac pole_hz       when detector_gain=half_power fall=1
+let zin_r_kohm = 1e-3 / g_in_s
+let zin_c_ff = 1e15 * b_in_s / (2 * pi * 916e6)
+let pole_khz = pole_hz / 1e3
+let amplitude = 12.9e-3 / gate_gain_rf
+set amplitude = $&amplitude
+print zin_r_kohm zin_c_ff pole_khz
+
+* ------------------------------------------------------------------------------
+* Gate time constant
+* ------------------------------------------------------------------------------
+* Equal and opposite currents into the two gates leave the bias node still,
+* so each gate sees Rb in parallel with its own capacitance.
+alter Vrf acmag=0
+alter Iprobe_d acmag=1
+alter Iprobe_r acmag=1
+ac lin 1 100k 100k
+let gate_admittance = 1 / v(xdut.gd)
+let tau_us = 1e6 * imag(gate_admittance) / (2 * pi * 100e3 * real(gate_admittance))
+print tau_us
+alter Iprobe_d acmag=0
+alter Iprobe_r acmag=0
+
+* ------------------------------------------------------------------------------
+* Square-law step
+* ------------------------------------------------------------------------------
+* The default reltol lets the gates drift by tenths of a millivolt under the
+* carrier, a false step of several millivolts, so it is tightened here.
+option reltol=1e-5
+alter @Vrf[sin] = [ 0 $amplitude 916e6 0.5u ]
+tran 50p 5.5u 0 50p
+let difference = v(rep) - v(det)
+meas tran supply_a   avg i(Vsupply)  from=0.1u to=0.5u
+meas tran det_v      avg v(det)      from=0.1u to=0.5u
+meas tran rep_v      avg v(rep)      from=0.1u to=0.5u
+meas tran quiet_v    avg difference  from=0.1u to=0.5u
+meas tran carrier_v  avg difference  from=4.5u to=5.5u
+meas tran gate_pp_v  pp  v(xdut.gd)  from=4.5u to=5.5u
+let idd_ua = -1e6 * supply_a
+let offset_mv = 1e3 * quiet_v
+let step_mv = 1e3 * (carrier_v - quiet_v)
+let gate_mv = 1e3 * gate_pp_v / 2
+print idd_ua offset_mv step_mv gate_mv
+.endc
+
+.end

@@ -1,0 +1,41 @@
+HOWL listen: supply current after calibration, input quiet
+* ----------------------------------------------------------------------------
+* listen.sp  Whole receiver, listening current at rest
+* ----------------------------------------------------------------------------
+
+.include cells/howl_rx.spice
+.include benches/howl_fixture.spice
+
+* ----------------------------------------------------------------------------
+* Supply, enable and bit clock
+* ----------------------------------------------------------------------------
+
+VDD    vdd       0 {vdd}
+VEN    en_drive  0 pwl(0 0 2u 0 2.01u {vdd})
+VCLK   clk_drive 0 pulse(0 {vdd} 4u 5n 5n 1.995u 4u)
+
+* threshold code 8
+RTHR5  thr5 0   10k
+RTHR4  thr4 0   10k
+RTHR3  thr3 vdd 10k
+RTHR2  thr2 0   10k
+RTHR1  thr1 0   10k
+RTHR0  thr0 0   10k
+
+* quiet input, the carrier source at rest behind its 50 ohm
+VEMF   emf 0 0
+
+* ----------------------------------------------------------------------------
+* Receiver
+* ----------------------------------------------------------------------------
+
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+
+.control
+tran 10n 124u
+set wr_singlescale
+set wr_vecnames
+wrdata listen.txt v(vdd) v(en) v(clk) v(cal_done) i(vdd)
+.endc
+.end

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  Figures of the whole-receiver benches from waveforms
+# ----------------------------------------------------------------------------
+"""Reads the waveform table a HOWL bench writes and prints its figures.
+
+Each bench deck writes its vectors with ngspice ``wrdata`` (one shared time
+column, names in the first row) into its run folder, and this script prints
+``name = value`` lines for the sign-off tool. Any missing vector, empty table
+or absent event raises MeasureError, so a run that cannot be measured fails.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Timing of the logic interface
+# ----------------------------------------------------------------------------
+
+# data is held from 0.2 us after a rising clk edge; read it 1 us after
+DATA_READ_DELAY = 1e-6
+
+# the bit that ends at a rising edge is judged from the envelope 2 us earlier
+BIT_PERIOD = 4e-6
+
+
+class MeasureError(Exception):
+    """A figure could not be measured from the table."""
+
+
+# ----------------------------------------------------------------------------
+# Table and signal helpers
+# ----------------------------------------------------------------------------
+
+def load_table(path):
+    """Return {name: array} from a wrdata file with a header row."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform table at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"unreadable table {path}: {error}") from error
+    if not header or data.size == 0:
+        raise MeasureError(f"empty table {path}")
+    if data.shape[1] != len(header):
+        raise MeasureError(
+            f"{path}: {len(header)} names but {data.shape[1]} columns")
+    table = {}
+    for index, name in enumerate(header):
+        key = name.lower()
+        if key not in table:
+            table[key] = data[:, index]
+    return table
+
+
+def vector(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"vector {name} missing from the table")
+    return table[key]
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times at which values cross level in one direction."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = values[index]
+    v1 = values[index + 1]
+    t0 = time[index]
+    t1 = time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, values, level, rising=True, after=None, what="signal"):
+    found = crossings(time, values, level, rising)
+    if after is not None:
+        found = found[found > after]
+    if found.size == 0:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"{what} does not {edge} through {level:g}")
+    return float(found[0])
+
+
+def sample(time, values, at):
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError("sample time outside the run")
+    return np.interp(at, time, values)
+
+
+def mean_over(time, values, start, stop):
+    """Time average of values from start to stop (trapezoidal)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.trapezoid(level, grid) / (stop - start))
+
+
+def supply_level(table):
+    vdd = vector(table, "v(vdd)")
+    return float(np.median(vdd))
+
+
+def calibration_end(table):
+    """Times of the en rise and of the cal_done rise, at half supply."""
+    time = vector(table, "time")
+    half = supply_level(table) / 2
+    t_en = first_crossing(time, vector(table, "v(en)"), half, what="en")
+    t_cal = first_crossing(time, vector(table, "v(cal_done)"), half,
+                           after=t_en, what="cal_done")
+    return t_en, t_cal
+
+
+def trim_code(table, at):
+    """Signed correction in LSB from the trim lines at time at."""
+    time = vector(table, "time")
+    half = supply_level(table) / 2
+    bits = ["m6", "m5", "m4", "m3", "m2", "m1", "m0"]
+    magnitude = 0.0
+    for weight, name in zip((64, 32, 16, 8, 4, 2, 1), bits):
+        if sample(time, vector(table, f"v(xrx.{name})"), at)[0] > half:
+            magnitude += weight
+    if sample(time, vector(table, "v(xrx.half)"), at)[0] > half:
+        magnitude += 0.5
+    positive = sample(time, vector(table, "v(xrx.sgn)"), at)[0] > half
+    return magnitude if positive else -magnitude
+
+
+def rising_edges(table, after):
+    time = vector(table, "time")
+    edges = crossings(time, vector(table, "v(clk)"), supply_level(table) / 2)
+    return edges[edges > after]
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def receive_figures(table, expected_bits=3):
+    """Bits received against the envelope that was sent."""
+    time = vector(table, "time")
+    half = supply_level(table) / 2
+    t_en, t_cal = calibration_end(table)
+    envelope = vector(table, "v(env)")
+    t_first = first_crossing(time, envelope, 0.5, after=t_cal, what="envelope")
+    edges = rising_edges(table, t_first)
+    if edges.size < expected_bits:
+        raise MeasureError("fewer clock edges than bits after the carrier starts")
+    edges = edges[:expected_bits]
+    sent = sample(time, envelope, edges - BIT_PERIOD / 2) > 0.5
+    got = sample(time, vector(table, "v(data)"), edges + DATA_READ_DELAY) > half
+    before = sample(time, vector(table, "v(atb_p)") - vector(table, "v(atb_n)"),
+                    t_first - BIT_PERIOD / 4)[0]
+    during = sample(time, vector(table, "v(atb_p)") - vector(table, "v(atb_n)"),
+                    t_first + BIT_PERIOD * 0.9)[0]
+    return {
+        "bits_ok": int(np.sum(sent == got)),
+        "bits_sent": "".join("1" if bit else "0" for bit in sent),
+        "bits_received": "".join("1" if bit else "0" for bit in got),
+        "cal_time_us": (t_cal - t_en) * 1e6,
+        "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
+        "step_mv": (during - before) * 1e3,
+    }
+
+
+def listen_figures(table, periods=10):
+    """Mean supply current over whole clock periods after calibration."""
+    t_en, t_cal = calibration_end(table)
+    edges = rising_edges(table, t_cal + BIT_PERIOD)
+    if edges.size < periods + 1:
+        raise MeasureError("fewer than the needed clock periods after cal_done")
+    time = vector(table, "time")
+    current = -vector(table, "i(vdd)")
+    idd = mean_over(time, current, edges[0], edges[periods])
+    return {
+        "idd_ua": idd * 1e6,
+        "cal_time_us": (t_cal - t_en) * 1e6,
+    }
+
+
+def trim_flip(time, diff, data_level, edges, falling):
+    """Differential at which data changes state, between two decisions."""
+    read = data_level(edges + DATA_READ_DELAY)
+    want_before = 1 if falling else 0
+    for index in range(1, len(edges)):
+        if read[index - 1] == want_before and read[index] != want_before:
+            at = sample(time, diff, edges[index - 1: index + 1])
+            return float(np.mean(at))
+    edge = "1 to 0" if falling else "0 to 1"
+    raise MeasureError(f"data never flips {edge} during the ramp")
+
+
+def trim_figures(table):
+    """Residual offset after trim from the two ramps through the trip point."""
+    time = vector(table, "time")
+    half = supply_level(table) / 2
+    t_en, t_cal = calibration_end(table)
+    diff = vector(table, "v(atb_p)") - vector(table, "v(atb_n)")
+    ramp = vector(table, "v(ramp)")
+    data = vector(table, "v(data)")
+
+    def data_level(at):
+        return (sample(time, data, at) > half).astype(int)
+
+    # phases of the injected ramp: quiet, down to its minimum, up, down
+    moving = np.nonzero(np.abs(ramp) > 1e-9)[0]
+    if moving.size == 0:
+        raise MeasureError("the trip-point ramp never moves")
+    t_start = time[moving[0]]
+    if t_start < t_cal + BIT_PERIOD:
+        raise MeasureError("the ramp starts before calibration has settled")
+    t_low = time[np.argmin(ramp)]
+    t_high = time[np.argmax(ramp)]
+    if not t_start < t_low < t_high:
+        raise MeasureError("the ramp does not sweep down, then up, then down")
+    quiet = mean_over(time, diff, t_start - BIT_PERIOD, t_start)
+
+    edges = crossings(time, vector(table, "v(clk)"), half)
+    up_edges = edges[(edges > t_low) & (edges < t_high)]
+    down_edges = edges[(edges > t_high) & (edges + DATA_READ_DELAY < time[-1])]
+    flip_up = trim_flip(time, diff, data_level, up_edges, falling=False)
+    flip_down = trim_flip(time, diff, data_level, down_edges, falling=True)
+    trip = (flip_up + flip_down) / 2
+    return {
+        "residual_mv": abs(trip - quiet) * 1e3,
+        "trip_mv": (trip - quiet) * 1e3,
+        "flip_spread_mv": (flip_up - flip_down) * 1e3,
+        "quiet_mv": quiet * 1e3,
+        "cal_time_us": (t_cal - t_en) * 1e6,
+        "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
+    }
+
+
+def offset_figures(table):
+    """Untrimmed offset from the DC sweep at code zero.
+
+    The sweep injects a differential current at the detector outputs; the
+    offset is the detector-output differential at which the stage 2 outputs
+    balance, less the quiet differential at zero injection.
+    """
+    sweep = vector(table, "v(ramp)")
+    diff = vector(table, "v(atb_p)") - vector(table, "v(atb_n)")
+    out = vector(table, "v(xrx.o2p)") - vector(table, "v(xrx.o2n)")
+    if not np.all(np.diff(sweep) > 0):
+        raise MeasureError("the offset sweep is not monotonic")
+    zero = crossings(sweep, out, 0.0, rising=True)
+    if zero.size != 1:
+        raise MeasureError(f"stage 2 output balances {zero.size} times in the sweep")
+    null = float(np.interp(zero[0], sweep, diff))
+    quiet = float(np.interp(0.0, sweep, diff))
+    return {"offset_before_mv": (null - quiet) * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+BENCHES = {
+    "receive": ("receive.txt", receive_figures),
+    "listen": ("listen.txt", listen_figures),
+    "trim": ("trim.txt", trim_figures),
+    "offset": ("offset.txt", offset_figures),
+}
+
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise MeasureError("a figure is not a finite number")
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", nargs="+", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder holding the tables")
+    args = parser.parse_args(argv)
+    try:
+        for bench in args.bench:
+            name, figures = BENCHES[bench]
+            for key, value in figures(load_table(os.path.join(args.dir, name))).items():
+                text = format_value(value)
+                if isinstance(value, str):
+                    print(f"{bench}: {key} {text}")
+                else:
+                    print(f"{key} = {text}")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

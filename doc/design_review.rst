@@ -1,0 +1,153 @@
+HOWL design review
+==================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work. Each finding below was worked as a
+concrete case through the plan, and the plan was corrected before the circuits
+were written. No limit of the specification was eased. The table gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A run named as coming with its part does not exist yet and
+is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - With the threshold code at 8 the trim bench read the 8 LSB threshold
+       as residual (1.4 to 1.8 mV), and the flip voltage also held the
+       detector's own quiet offset.
+     - Blocks residual_offset
+     - The trim bench ties thr to 0 and takes the residual as the atb
+       differential at the flip less the quiet differential sampled just
+       before the ramp, which sweeps through the trip point both ways.
+     - trim bench, rows residual_offset and offset_before_trim
+   * - R2
+     - The half-LSB cell followed the sign of the final code, so -3 with
+       thr 8 gave +5.5 LSB instead of +4.5, and -0 gave +0.5 instead of
+       -0.5.
+     - Costs 1 LSB of threshold and residual
+     - Finish works in half-LSB units, t = 2 c + d + 2 thr with d the
+       centring direction of the search, sign(t) and (abs(t) - 1)/2 with the
+       half cell on. t is odd, so no signed zero exists.
+     - howl_sar Finish logic in the receive and trim benches; the sar_bench
+       cases (-3 with thr 8, -0 with thr 0, saturation) come with the logic
+       bench
+   * - R3
+     - bias_startup had no time zero for the supply ramp, so the ramp case
+       was either 60 to 90 us or negative.
+     - Blocks bias_startup
+     - The ramp case is timed from vdd reaching its final value to the
+       current staying within 10 % of final (0 if it already is), and
+       start_us is the larger of the enable and ramp cases.
+     - startup bench, row bias_startup
+   * - R4
+     - With the replica gate on the bias node and the detector gate behind
+       its own resistor and Cc, the detector gate lagged by 25 mV at the sign
+       decision and the search ran to full scale. Bias-node noise reached the
+       replica only.
+     - Blocks residual_offset and both receive rows
+     - Both gates are fed through identical res_high_po resistors (150 kohm)
+       and both have a 4 pF MIM to their own plate node, so start-up lag and
+       bias noise are common mode. R x C is 0.65 us at tt.
+     - detector bench (tau_us), trim bench at every corner, receive bench
+   * - R5
+     - A detector mirror at one tenth cannot fail threshold_to_noise,
+       because the output noise goes as kT/C of the output node.
+     - Blocks the faults check
+     - The model fault is the trim DAC unit mirror at one third of its
+       multiplicity, which cuts the LSB and so the threshold over noise.
+     - comes with the model, as a fault on threshold_to_noise
+   * - R6
+     - The residual budget used half a step of LSB(1 + DNL). With a fixed
+       half cell the worst case is (0.5 + DNL) LSB, 0.254 mV at ff_hot.
+     - Costs the margin of residual_offset
+     - Unit cells of 24 um2 (four series w=1 l=6 devices, mult on every
+       device), switches scaled with their bit so every unit sees the same
+       drop, DNL within 0.35 LSB up to code 64.
+     - trim bench with 10 samples at each corner
+   * - R7
+     - With en high through a supply ramp the flops powered up at random and
+       most power-ups kept a wrong code. Verilator starts every flop at zero,
+       so no deck could show it.
+     - Breaks power-up calibration
+     - howl_bias gives bias_ok, and the SAR is held in reset until en and
+       bias_ok are both high. Case C1 below adds the supply rule.
+     - startup bench prints bias_ok timing; the reset test from unknown
+       flops comes with the logic bench
+   * - R8
+     - The DAC unit-cell gate line (about 2.6 pC) took 39 us to slew and
+       settle at 0.1 uA, so the MSB trial saw half the scale.
+     - Blocks residual_offset
+     - The DAC reference branch carries 0.4 uA, which slews the line well
+       inside the Wait periods after bias_ok.
+     - trim bench at every corner; listen bench for the current it costs
+   * - R9
+     - Decision noise is about 1 LSB rms at each single-shot decision, while
+       ngspice transients are noiseless, so the residual row sees only
+       quantisation.
+     - Costs silicon margin, no row moves
+     - No fix inside 100 us at one decision a period. The model prints the
+       residual spread with decision noise, labelled as an estimate.
+     - comes with the model
+   * - R10
+     - The noise table did not add up, counted one gate only and assumed a
+       Cc that the block table allowed to be 2 pF.
+     - Costs margin
+     - Recomputed as an RSS with both gates and Cc fixed at 4 pF.
+     - comes with the model (threshold_to_noise)
+   * - R11
+     - The listen current left out the SAR logic, which kept clocking after
+       cal_done.
+     - Figure optimistic by about 5 %
+     - The SAR gates its own clock after cal_done. The logic power is
+       reported apart, from the flow.
+     - listen bench; the flow's power report comes with the logic flow
+   * - R12
+     - The LSB range of 0.18 to 0.23 mV missed the plan's own 0 C figure.
+     - Cosmetic
+     - Range restated as 0.17 to 0.23 mV.
+     - none needed
+
+2. Cases from the second reading
+--------------------------------
+
+Two more cases were raised by reading the plan and the specification after the
+first cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - With en tied high, bias_ok releases the SAR as soon as the bias
+       starts, which happens far below the supply range, so a slow supply
+       ramp calibrates at the wrong supply and keeps that code until en
+       falls.
+     - Breaks calibration in a slow power-up
+     - en must stay low until vdd is within 1.62 to 1.98 V, which the port
+       table states. Tying en high is not allowed. The bias ramp case stays
+       in the startup bench.
+     - startup bench, bias_ok_vdd in its ramp case
+   * - C2
+     - Calibration with a sender on the air nulls part of the wanted
+       carrier. A -50 dBm sender during the search can push the trip point
+       past the whole bit step, so every later 1 reads as 0 until the next
+       calibration.
+     - Deaf receiver until recalibrated
+     - Calibration is allowed only in intervals that the radio protocol keeps
+       free of carrier. The noise integration of the model starts at the
+       reciprocal of the longest time between calibrations.
+     - comes with the model and the datasheet

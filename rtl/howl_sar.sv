@@ -1,0 +1,152 @@
+// ----------------------------------------------------------------------------
+// howl_sar.sv  Offset calibration search and threshold add
+// ----------------------------------------------------------------------------
+
+module howl_sar (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       bias_ok,
+    input  logic       cmp,
+    input  logic [5:0] thr,
+    output logic       sgn,
+    output logic [6:0] mag,
+    output logic       half,
+    output logic       cal_done
+);
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    localparam int WAIT_PERIODS = 4;
+
+    typedef enum logic [2:0] {
+        WAIT,
+        SIGN,
+        SEARCH,
+        FINISH,
+        DONE
+    } state_t;
+
+    state_t     state;
+    logic [2:0] count;
+    logic [2:0] bit_index;
+    logic       sync_1;
+    logic       sync_2;
+    logic       arst_n;
+    logic       gclk;
+
+    assign arst_n = en & bias_ok;
+
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+
+    // The search steps on the falling edge of clk, so the gate latch is
+    // transparent while clk is high and the gated clock is the inverted one.
+    // Once cal_done is set no flop toggles until en falls.
+    logic clk_n;
+    logic gate_open;
+
+    assign clk_n = ~clk;
+
+    always_latch begin
+        if (clk)
+            gate_open = ~cal_done;
+    end
+
+    assign gclk = clk_n & gate_open;
+
+    // ------------------------------------------------------------------------
+    // Reset release synchroniser
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge gclk or negedge arst_n) begin
+        if (!arst_n) begin
+            sync_1 <= 1'b0;
+            sync_2 <= 1'b0;
+        end else begin
+            sync_1 <= 1'b1;
+            sync_2 <= sync_1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Finish arithmetic in half-LSB units
+    // ------------------------------------------------------------------------
+
+    // t = 2 c + d + 2 thr is always odd, so it never lands on a signed zero.
+    // The applied correction is t / 2 LSB: sign(t) with (|t| - 1) / 2 unit
+    // cells and the half cell.
+    logic signed [10:0] code_signed;
+    logic signed [10:0] total;
+    logic        [10:0] total_abs;
+    logic        [9:0]  finish_mag;
+
+    always_comb begin
+        code_signed = sgn ? $signed({4'b0, mag}) : -$signed({4'b0, mag});
+        total       = 11'sd2 * code_signed + (sgn ? 11'sd1 : -11'sd1)
+                      + 11'sd2 * $signed({5'b0, thr});
+        total_abs   = total[10] ? 11'(-total) : 11'(total);
+        finish_mag  = 10'((total_abs - 11'd1) >> 1);
+    end
+
+    // ------------------------------------------------------------------------
+    // Search
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge gclk or negedge arst_n) begin
+        if (!arst_n) begin
+            state     <= WAIT;
+            count     <= '0;
+            bit_index <= 3'd6;
+            sgn       <= 1'b0;
+            mag       <= '0;
+            half      <= 1'b0;
+            cal_done  <= 1'b0;
+        end else if (sync_2) begin
+            unique case (state)
+
+                WAIT: begin
+                    count <= count + 3'd1;
+                    if (count == 3'(WAIT_PERIODS - 1))
+                        state <= SIGN;
+                end
+
+                // decision taken at code zero
+                SIGN: begin
+                    sgn       <= cmp;
+                    mag       <= 7'b100_0000;
+                    bit_index <= 3'd6;
+                    state     <= SEARCH;
+                end
+
+                // keep the trial bit while the offset still has the sign found
+                SEARCH: begin
+                    if (cmp != sgn)
+                        mag[bit_index] <= 1'b0;
+                    if (bit_index == 3'd0) begin
+                        state <= FINISH;
+                    end else begin
+                        mag[bit_index - 3'd1] <= 1'b1;
+                        bit_index             <= bit_index - 3'd1;
+                    end
+                end
+
+                FINISH: begin
+                    sgn      <= ~total[10];
+                    mag      <= (finish_mag > 10'd127) ? 7'd127 : finish_mag[6:0];
+                    half     <= 1'b1;
+                    cal_done <= 1'b1;
+                    state    <= DONE;
+                end
+
+                DONE: ;
+
+                default: state <= DONE;
+
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known-answer cases for the bench measurements
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+
+VDD = 1.8
+PERIOD = 4e-6
+STEP = 10e-9
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def clock(time):
+    """250 kHz clock with rising edges at 4 us, 8 us and so on."""
+    phase = np.mod(time, PERIOD)
+    return np.where(phase < PERIOD / 2, VDD, 0.0) * (time >= PERIOD / 2)
+
+
+def step(time, at, low=0.0, high=VDD):
+    return np.where(time >= at, high, low)
+
+
+def held_decisions(time, decide):
+    """data as a comparator holds it: the decision at each rising edge."""
+    data = np.zeros_like(time)
+    edges = np.arange(PERIOD, time[-1], PERIOD)
+    for edge in edges:
+        data[time >= edge + 0.2e-6] = VDD if decide(edge) else 0.0
+    return data
+
+
+def write_table(path, columns):
+    names = list(columns)
+    matrix = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, matrix, fmt="%.9e")
+    return str(path)
+
+
+def trim_lines(time, code):
+    """Trim lines for a signed code in LSB (half cell on)."""
+    lines = {}
+    magnitude = int(abs(code))
+    for bit, name in enumerate(["m0", "m1", "m2", "m3", "m4", "m5", "m6"]):
+        lines[f"v(xrx.{name})"] = np.full_like(time, VDD if magnitude >> bit & 1 else 0.0)
+    lines["v(xrx.half)"] = np.full_like(time, VDD)
+    lines["v(xrx.sgn)"] = np.full_like(time, VDD if code > 0 else 0.0)
+    return lines
+
+
+def receive_table(bits="101", step_v=4.8e-3, received=None):
+    time = np.arange(0, 118e-6, STEP)
+    envelope = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = 104e-6 + index * PERIOD
+        if bit == "1":
+            envelope[(time >= start) & (time < start + PERIOD)] = 1.0
+    received = bits if received is None else received
+    edge_bits = {round((108e-6 + i * PERIOD) * 1e9): b for i, b in enumerate(received)}
+    data = held_decisions(time, lambda edge: edge_bits.get(round(edge * 1e9), "0") == "1")
+    columns = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(en)": step(time, 2e-6),
+        "v(clk)": clock(time),
+        "v(data)": data,
+        "v(cal_done)": step(time, 66e-6),
+        "v(env)": envelope,
+        "v(atb_p)": 1.3 + step_v * envelope,
+        "v(atb_n)": np.full_like(time, 1.3),
+    }
+    columns.update(trim_lines(time, -12.5))
+    return columns
+
+
+def trim_table(trip):
+    """Triangle ramp with data flipping where diff - quiet crosses trip."""
+    time = np.arange(0, 314e-6, STEP)
+    span = 0.5e-3
+    ramp = np.interp(time, [0, 100e-6, 110e-6, 210e-6, 310e-6, 314e-6],
+                     [0, 0, -span, span, -span, -span])
+    quiet = 0.8e-3
+    diff = quiet + ramp
+    data = held_decisions(time, lambda edge: np.interp(edge, time, diff) - quiet > trip)
+    columns = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(en)": step(time, 2e-6),
+        "v(clk)": clock(time),
+        "v(data)": data,
+        "v(cal_done)": step(time, 66e-6),
+        "v(ramp)": ramp,
+        "v(atb_p)": 1.3 + diff,
+        "v(atb_n)": np.full_like(time, 1.3),
+    }
+    columns.update(trim_lines(time, 7.5))
+    return columns
+
+
+# ----------------------------------------------------------------------------
+# Signal helpers
+# ----------------------------------------------------------------------------
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0, 1, 100001)
+    wave = np.sin(2 * np.pi * 2 * time)
+    rising = measure.crossings(time, wave, 0.5, rising=True)
+    falling = measure.crossings(time, wave, 0.5, rising=False)
+    assert rising == pytest.approx([1 / 24, 1 / 2 + 1 / 24], abs=1e-5)
+    assert falling == pytest.approx([5 / 24, 1 / 2 + 5 / 24], abs=1e-5)
+
+
+def test_mean_over_partial_window():
+    time = np.linspace(0, 10, 11)
+    values = np.where(time < 5, 1.0, 3.0)
+    assert measure.mean_over(time, values, 6, 10) == pytest.approx(3.0)
+    assert measure.mean_over(time, np.full_like(time, 2.0), 0.5, 9.5) == pytest.approx(2.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def test_receive_all_bits(tmp_path):
+    path = write_table(tmp_path / "receive.txt", receive_table())
+    figures = measure.receive_figures(measure.load_table(path))
+    assert figures["bits_ok"] == 3
+    assert figures["bits_sent"] == "101"
+    assert figures["cal_time_us"] == pytest.approx(64.0, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(4.8, rel=0.02)
+    assert figures["cal_code_lsb"] == pytest.approx(-12.5)
+
+
+def test_receive_counts_wrong_bits(tmp_path):
+    path = write_table(tmp_path / "receive.txt", receive_table(received="010"))
+    figures = measure.receive_figures(measure.load_table(path))
+    assert figures["bits_ok"] == 0
+    assert figures["bits_received"] == "010"
+
+
+def test_receive_one_wrong_bit_other_pattern(tmp_path):
+    path = write_table(tmp_path / "receive.txt", receive_table(bits="110", received="100"))
+    assert measure.receive_figures(measure.load_table(path))["bits_ok"] == 2
+
+
+def test_listen_current_sign_and_window(tmp_path):
+    time = np.arange(0, 124e-6, STEP)
+    # 2.5 uA flowing out of the supply source, plus 20 uA before calibration
+    current = -(2.5e-6 + 20e-6 * (time < 66e-6))
+    columns = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(en)": step(time, 2e-6),
+        "v(clk)": clock(time),
+        "v(cal_done)": step(time, 66e-6),
+        "i(vdd)": current,
+    }
+    path = write_table(tmp_path / "listen.txt", columns)
+    figures = measure.listen_figures(measure.load_table(path))
+    assert figures["idd_ua"] == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("trip", [0.1e-3, -0.1e-3, 0.2e-3])
+def test_trim_residual_known_trip(tmp_path, trip):
+    path = write_table(tmp_path / "trim.txt", trim_table(trip))
+    figures = measure.trim_figures(measure.load_table(path))
+    # one decision every 4 us moves the ramp by 0.04 mV
+    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.025)
+    assert figures["residual_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.025)
+    assert figures["cal_code_lsb"] == pytest.approx(7.5)
+
+
+def test_trim_no_flip_fails(tmp_path):
+    path = write_table(tmp_path / "trim.txt", trim_table(2e-3))
+    with pytest.raises(measure.MeasureError, match="never flips"):
+        measure.trim_figures(measure.load_table(path))
+
+
+def test_offset_from_sweep(tmp_path):
+    sweep = np.linspace(-1, 1, 1001)
+    diff = 2e-3 + 0.03 * sweep
+    # stage 2 balances where diff is 5 mV
+    out = 40 * (diff - 5e-3)
+    columns = {
+        "v(ramp)": sweep,
+        "v(atb_p)": 1.3 + diff,
+        "v(atb_n)": np.full_like(sweep, 1.3),
+        "v(xrx.o2p)": 1.2 + out / 2,
+        "v(xrx.o2n)": 1.2 - out / 2,
+    }
+    path = write_table(tmp_path / "offset.txt", columns)
+    figures = measure.offset_figures(measure.load_table(path))
+    assert figures["offset_before_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_vector_fails(tmp_path):
+    columns = receive_table()
+    del columns["v(data)"]
+    path = write_table(tmp_path / "receive.txt", columns)
+    with pytest.raises(measure.MeasureError, match="v\\(data\\)"):
+        measure.receive_figures(measure.load_table(path))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "receive.txt"
+    path.write_text("time v(data)\n0.0 1.0\n1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(str(path))
+
+
+def test_missing_file_fails_from_command_line(tmp_path, capsys):
+    assert measure.main(["receive", "--dir", str(tmp_path)]) == 1
+    assert "no waveform table" in capsys.readouterr().err
+
+
+def test_no_calibration_fails(tmp_path):
+    columns = receive_table()
+    columns["v(cal_done)"] = np.zeros_like(columns["time"])
+    path = write_table(tmp_path / "receive.txt", columns)
+    with pytest.raises(measure.MeasureError, match="cal_done"):
+        measure.receive_figures(measure.load_table(path))
