@@ -34,8 +34,12 @@ lint:
 # Benches at the typical corner
 # ----------------------------------------------------------------------------
 
-$(BENCHES): cosim
+$(filter-out receive,$(BENCHES)): cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+receive: cosim
+	$(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive
+	grep bits_ build/receive/spec/receive/tt/post.log
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -33,7 +33,7 @@ XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 
 .control
-tran 10n 124u
+tran 10n 132u
 set wr_singlescale
 set wr_vecnames
 wrdata listen.txt v(vdd) v(en) v(clk) v(cal_done) i(vdd)

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 XM1   o1n    inp    tail1  vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58       $ input pair, weak inversion
 XM2   o1p    inn    tail1  vss  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58       $ 16 um2 for matching
-XM3   tail1  vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5   $ five bias units, 0.5 uA
+XM3   tail1  vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=5 m=5 $ five bias units, 0.5 uA
 
 * Short, wide loads sit deep in weak inversion, which lifts o1p and o1n
 * far enough to keep the second tail above 0.2 V at ss_cold.
@@ -23,7 +23,7 @@ XM7   o1p    o1n    vdd    vdd  sky130_fd_pr__pfet_01v8 w=11.2 l=0.35 ad=3.25 as
 * ----------------------------------------------------------------------------
 XM8   o2n    o1p    tail2  vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58        $ input pair, low vgs
 XM9   o2p    o1n    tail2  vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58        $ input pair, low vgs
-XM10  tail2  vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=5   $ five bias units, 0.5 uA
+XM10  tail2  vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58  mult=5 m=5 $ five bias units, 0.5 uA
 
 XM11  o2n    o2n    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58       $ diode load
 XM12  o2p    o2p    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58       $ diode load

@@ -17,7 +17,7 @@ XMEN    enb     en      vss     vss     sky130_fd_pr__nfet_01v8 w=0.42 l=0.5   a
 XMP1    vbp     vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1    l=8     ad=0.29  as=0.29  pd=2.58  ps=2.58            $ core diode, unit pmos
 XMP2    core    vbp     vdd     vdd     sky130_fd_pr__pfet_01v8 w=1    l=8     ad=0.29  as=0.29  pd=2.58  ps=2.58            $ core mirror, unit pmos
 XMN1    core    core    vss     vss     sky130_fd_pr__nfet_01v8 w=8    l=1     ad=2.32  as=2.32  pd=16.58 ps=16.58           $ weak-inversion diode
-XMN2    vbp     core    deg     vss     sky130_fd_pr__nfet_01v8 w=8    l=1     ad=2.32  as=2.32  pd=16.58 ps=16.58 m=8       $ eight times XMN1
+XMN2    vbp     core    deg     vss     sky130_fd_pr__nfet_01v8 w=8    l=1     ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=8 m=8 $ eight times XMN1
 
 * degeneration, 4 x 164 um of high_po
 XR1     deg     deg1    vss     sky130_fd_pr__res_high_po w=0.35 l=164                                                       $ sets core current

@@ -24,9 +24,10 @@ XMIP  ctlb ctl   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * 0.4 uA slews the unit gate line (about 3 pC) inside the Wait periods
 XMRP  gline vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4  m=4  ad=0.29 as=0.29 pd=2.58 ps=2.58    $ four bias units
-* 72 single w=1 l=6 devices against a stack of four per unit, so a unit
-* carries 1/288 of the reference with the same device in every position
-XMRN  gline gline vss   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult=72 m=72 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100 single w=1 l=6 devices against a stack of four per unit. A unit then
+* carries about 1/335 of the reference (1.2 nA), so the LSB is 0.19 mV at
+* the detector output through a stage 1 gm of 6.3 uS.
+XMRN  gline gline vss   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult=100 m=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWGL  gline vss   20f                                                                               $ wire estimate, gate line
 
 * ----------------------------------------------------------------------------

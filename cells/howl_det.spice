@@ -9,11 +9,13 @@
 * ------------------------------------------------------------------------------
 * The feed and the diode are stacked pairs, the same ratios at four times the
 * area, because every error in the pair current reaches the diode loads four
-* times over.
-XMBF1   bf      vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2 mult=2 $ unit feed, upper half
-XMBF2   bias    vbp     bf      vdd     sky130_fd_pr__pfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2 mult=2 $ unit feed, lower half
-XMBD1   bias    bias    bd      vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=2 mult=2 $ pair mirror, upper half
-XMBD2   bd      bias    vss     vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=2 mult=2 $ pair mirror, lower half
+* times over. The feed carries four units, not one: at start-up it alone
+* charges both 4 pF couplings to the gate voltage, and with one unit that
+* took some 40 us at ss_cold, longer than the calibration wait.
+XMBF1   bf      vbp     vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8 mult=8 $ four-unit feed, upper half
+XMBF2   bias    vbp     bf      vdd     sky130_fd_pr__pfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8 mult=8 $ four-unit feed, lower half
+XMBD1   bias    bias    bd      vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=8 mult=8 $ pair mirror, upper half
+XMBD2   bd      bias    vss     vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=8 mult=8 $ pair mirror, lower half
 
 XRBD    bias    gd      vss     sky130_fd_pr__res_high_po w=0.35 l=150                                                        $ 150 kohm, detector gate
 XRBR    bias    gr      vss     sky130_fd_pr__res_high_po w=0.35 l=150                                                        $ 150 kohm, replica gate

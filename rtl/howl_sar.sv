@@ -18,7 +18,10 @@ module howl_sar (
     // Sequence
     // ------------------------------------------------------------------------
 
-    localparam int WAIT_PERIODS = 4;
+    // The detector gates charge their 4 pF couplings from a 0.1 uA feed and
+    // the detector pair offset moves by millivolts while they do, so the sign
+    // decision waits 8 periods after the reset release, not 4.
+    localparam int WAIT_PERIODS = 8;
 
     typedef enum logic [2:0] {
         WAIT,
@@ -29,7 +32,7 @@ module howl_sar (
     } state_t;
 
     state_t     state;
-    logic [2:0] count;
+    logic [3:0] count;
     logic [2:0] bit_index;
     logic       sync_1;
     logic       sync_2;
@@ -108,8 +111,8 @@ module howl_sar (
             unique case (state)
 
                 WAIT: begin
-                    count <= count + 3'd1;
-                    if (count == 3'(WAIT_PERIODS - 1))
+                    count <= count + 4'd1;
+                    if (count == 4'(WAIT_PERIODS - 1))
                         state <= SIGN;
                 end
 

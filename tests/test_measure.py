@@ -60,6 +60,22 @@ def trim_lines(time, code):
     return lines
 
 
+def receiver_columns(time, data, diff, code):
+    """Columns every whole-receiver table has: en at 2 us, cal_done at 66 us."""
+    columns = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(en)": step(time, 2e-6),
+        "v(clk)": clock(time),
+        "v(data)": data,
+        "v(cal_done)": step(time, 66e-6),
+        "v(atb_p)": 1.3 + diff,
+        "v(atb_n)": np.full_like(time, 1.3),
+    }
+    columns.update(trim_lines(time, code))
+    return columns
+
+
 def receive_table(bits="101", step_v=4.8e-3, received=None):
     time = np.arange(0, 118e-6, STEP)
     envelope = np.zeros_like(time)
@@ -70,18 +86,8 @@ def receive_table(bits="101", step_v=4.8e-3, received=None):
     received = bits if received is None else received
     edge_bits = {round((108e-6 + i * PERIOD) * 1e9): b for i, b in enumerate(received)}
     data = held_decisions(time, lambda edge: edge_bits.get(round(edge * 1e9), "0") == "1")
-    columns = {
-        "time": time,
-        "v(vdd)": np.full_like(time, VDD),
-        "v(en)": step(time, 2e-6),
-        "v(clk)": clock(time),
-        "v(data)": data,
-        "v(cal_done)": step(time, 66e-6),
-        "v(env)": envelope,
-        "v(atb_p)": 1.3 + step_v * envelope,
-        "v(atb_n)": np.full_like(time, 1.3),
-    }
-    columns.update(trim_lines(time, -12.5))
+    columns = receiver_columns(time, data, step_v * envelope, -12.5)
+    columns["v(env)"] = envelope
     return columns
 
 
@@ -94,18 +100,8 @@ def trim_table(trip):
     quiet = 0.8e-3
     diff = quiet + ramp
     data = held_decisions(time, lambda edge: np.interp(edge, time, diff) - quiet > trip)
-    columns = {
-        "time": time,
-        "v(vdd)": np.full_like(time, VDD),
-        "v(en)": step(time, 2e-6),
-        "v(clk)": clock(time),
-        "v(data)": data,
-        "v(cal_done)": step(time, 66e-6),
-        "v(ramp)": ramp,
-        "v(atb_p)": 1.3 + diff,
-        "v(atb_n)": np.full_like(time, 1.3),
-    }
-    columns.update(trim_lines(time, 7.5))
+    columns = receiver_columns(time, data, diff, 7.5)
+    columns["v(ramp)"] = ramp
     return columns
 
 

@@ -1,0 +1,105 @@
+# HOWL wake-up receiver
+
+HOWL (Handful-of-microwatts OOK Wake-up Listener) is an always-on wake-up
+receiver IP for SKY130. It detects on-off-keyed data at 250 kb/s on a 916 MHz
+carrier at -50 dBm, with no LNA and no local oscillator, and hands the bits to
+the host's pattern correlator. A square-law detector with a matched replica
+feeds a DC-coupled two-stage baseband and a StrongARM comparator clocked by
+the bit clock. At enable, an 8-bit sign-magnitude current trim into the first
+baseband stage nulls the offset of the whole chain by a successive-approximation
+search. The residual is then centred by a half-LSB cell and the threshold code
+on the pins is added in the same LSB, so the decision threshold is a calibrated
+number of LSB at the detector output.
+
+## 1. Block diagram
+
+The signal path and the calibration loop are shown below.
+
+```
+rf_in -> [L-match, bench] -> Cc -> detector gate --+-> det (atb_n) --+-> stage 1 -+-> stage 2 -> StrongARM -> data
+                       vss -> Cc -> replica gate --+-> rep (atb_p) --+     ^      |  (MIM pole)      ^ clk
+                  bias node -> Rb, Rb (both gates)                    trim DAC <- howl_sar <--------+
+en -> howl_bias (beta multiplier, start-up) -> vbp, vbn, bias_ok -> howl_sar <- thr[5:0]   -> cal_done
+```
+
+| Block | Cell | Circuit |
+|---|---|---|
+| Bias | howl_bias | Weak-inversion beta multiplier with res_high_po, start-up pull, power-down, bias_ok |
+| Detector | howl_det | nfet_01v8_lvt common source in weak inversion with a matched replica, 150 kohm gate feeds, 4 pF MIM couplings, diode loads with bleeds |
+| Baseband | howl_bb | Two NMOS pairs with diode and cross-coupled pfet loads (ratio 0.7), MIM pole at the stage 2 output |
+| Trim DAC | howl_dac | 7 binary-weighted bits of 24 um2 unit stacks, half-LSB cell, sign steering into the stage 1 outputs |
+| Comparator | howl_cmp | StrongARM latch with buffered outputs, SR latch and clock buffer |
+| Logic | howl_sar | SystemVerilog search, Sync, Wait, Sign, 7 bits and Finish in half-LSB units, clock gated after cal_done |
+
+The top level howl_rx (cells/howl_rx.spice) joins the blocks. In the benches
+howl_sar runs from its RTL through ngspice's d_cosim and Verilator.
+
+## 2. Results
+
+The figures below come from the benches of signoff/howl.toml, run by
+`signoff sim signoff/howl.toml BENCH` on the schematic (no block is drawn
+yet). Rows not met and parts not built stand in signoff/pending.
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+The tools are ngspice 45, Verilator, Python 3 with numpy, scipy and pytest,
+and `signoff`, the project's sign-off command, which must be installed. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failing item is on the pending list.
+
+Run the whole receiver at the typical corner and print the received bits:
+
+    make receive
+
+Run the tests:
+
+    make test
+
+`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does.
+
+## 4. Ports
+
+The ports of howl_rx are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rf_in | analog in | From the L-match, AC-coupled on chip |
+| en | in | Low powers down the bias and resets the logic. It must stay low until vdd is within 1.62 to 1.98 V, because bias_ok alone releases the search as soon as the bias starts (near 0.95 V at tt) |
+| clk | in | 250 kHz bit clock; the rising edge decides the bit that ends there |
+| thr5 to thr0 | in | Threshold code in trim LSB, 8 in use |
+| data | out | Recovered bit, held from 0.2 us after a rising clk edge to the next |
+| cal_done | out | High from the end of calibration until en falls |
+| atb_p, atb_n | analog test | Replica and detector outputs for trip-point tests through 10 Mohm; open in use |
+
+## 5. Calibration
+
+The search steps on the falling edge of clk, so each comparator decision taken
+on a rising edge is read 2 us later. The sequence is listed below.
+
+| Step | Periods | Action |
+|---|---|---|
+| Sync | 2 | Release of en and bias_ok synchronised, code at zero |
+| Wait | 8 | Detector gates, DAC gate line and baseband settle |
+| Sign | 1 | Decision at code zero sets the sign |
+| Magnitude | 7 | Bits 6 to 0, each kept while the offset keeps its sign |
+| Finish | 1 | t = 2 c + d + 2 thr in half-LSB units, applied as sign(t) and (abs(t) - 1)/2 with the half cell on; cal_done rises and the logic clock stops |
+
+Calibration needs a quiet input. A carrier present during the search is
+nulled with the offset and raises the trip point by its own step, so a
+recalibration (en cycled) is allowed only in an interval that the radio
+protocol keeps free of carrier.
+
+## 6. Repository
+
+| Folder | Contents |
+|---|---|
+| cells | One SPICE subcircuit a block, and the top level howl_rx |
+| rtl | howl_sar in SystemVerilog |
+| sim | The vector wrapper of howl_sar for d_cosim |
+| benches | ngspice decks, the shared bench network and the waveform measurements |
+| signoff | Sign-off configuration, the locked limits and the pending list |
+| tests | pytest cases of the measurements, planted faults |
+| doc | Design review and the notes on design failures |
