@@ -53,24 +53,50 @@ set num_threads=1
 
 * Newton stops within reltol of the answer, which at the default could
 * shift the crossings by microvolts, so both sweeps are solved tighter.
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+option reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 * ----------------------------------------------------------------------------
 * Sweeps up and down
 * ----------------------------------------------------------------------------
-* A failed measure keeps its old value, so each one is preset to a value
-* outside the sweep and checked afterwards.
-dc Vdiff -20m 20m 20u
+* A coarse sweep finds the balance, then fine sweeps up and down through it
+* give the hysteresis. A hysteresis wider than the fine window shows in the
+* coarse sweeps, which run in both directions too. A failed measure keeps its
+* old value, so each one is preset to a value outside the sweep and checked
+* afterwards.
+dc Vdiff -20m 20m 0.5m
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
-dc Vdiff 20m -20m -20u
+dc Vdiff 20m -20m -0.5m
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
-let up = dc1.crossing
-let down = dc2.crossing
-if abs(up) < 0.1 and abs(down) < 0.1
+let coarse_up = dc1.crossing
+let coarse_down = dc2.crossing
+let coarse_spread = abs(coarse_up - coarse_down)
+if abs(coarse_up) < 0.1 and abs(coarse_down) < 0.1
+  let centre = (coarse_up + coarse_down) / 2
+else
+  let centre = 0
+  let coarse_spread = 1
+end
+set coarse_spread = $&coarse_spread
+let fine_low = centre - 0.2e-3
+let fine_high = centre + 0.2e-3
+set fine_low = $&fine_low
+set fine_high = $&fine_high
+
+dc Vdiff $fine_low $fine_high 5u
+let crossing = 1
+meas dc crossing when v(o2p)=v(o2n) cross=1
+
+dc Vdiff $fine_high $fine_low -5u
+let crossing = 1
+meas dc crossing when v(o2p)=v(o2n) cross=1
+
+let up = dc3.crossing
+let down = dc4.crossing
+if abs(up) < 0.1 and abs(down) < 0.1 and $coarse_spread < 1e-3
   let hysteresis_uv = 1e6 * abs(up - down)
   let offset_mv = 1e3 * (up + down) / 2
   let balance = (up + down) / 2

@@ -26,7 +26,10 @@ RTHR0  thr0 0   10k
 * Carrier
 * ----------------------------------------------------------------------------
 
-* -50 dBm available from 50 ohm is 2 mV peak EMF. The envelope has 50 ns
+* -50 dBm available from 50 ohm is 2 mV peak EMF, behind the fixture's
+* L-match (0.981 pF shunt at the source, 110.36 nH with 42.34 ohm in series,
+* Q = 15 at 916 MHz), which was solved once for the rf_in admittance at tt
+* and gives 12.9 mV peak on rf_in. The envelope has 50 ns
 * edges, bit 1 from 104 to 108 us, bit 0, bit 1 from 112 to 116 us, so the
 * rising clk edges at 108, 112 and 116 us decide them.
 VENV   env 0 pwl(0 0 104u 0 104.05u 1 108u 1 108.05u 0 112u 0 112.05u 1 116u 1 116.05u 0)

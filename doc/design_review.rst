@@ -70,8 +70,8 @@ is listed in signoff/pending.
        half cell the worst case is (0.5 + DNL) LSB, 0.254 mV at ff_hot.
      - Costs the margin of residual_offset
      - Unit cells of 24 um2 (four series w=1 l=6 devices, mult on every
-       device), switches scaled with their bit so every unit sees the same
-       drop, DNL within 0.35 LSB up to code 64.
+       device) and switches scaled with their bit, so every unit sees the
+       same drop. A DNL run over mismatch does not exist yet.
      - trim bench with 10 samples at each corner
    * - R7
      - With en high through a supply ramp the flops powered up at random and
@@ -87,7 +87,9 @@ is listed in signoff/pending.
        settle at 0.1 uA, so the MSB trial saw half the scale.
      - Blocks residual_offset
      - The DAC reference branch carries 0.4 uA, which slews the line well
-       inside the Wait periods after bias_ok.
+       inside the Wait periods after bias_ok. The detector gate bias node
+       turned out to slew slowly for the same reason and has a feed of
+       0.4 uA too, and the Wait step lasts 8 periods.
      - trim bench at every corner; listen bench for the current it costs
    * - R9
      - Decision noise is about 1 LSB rms at each single-shot decision, while

@@ -40,7 +40,31 @@ The figures below come from the benches of signoff/howl.toml, run by
 `signoff sim signoff/howl.toml BENCH` on the schematic (no block is drawn
 yet). Rows not met and parts not built stand in signoff/pending.
 
-RESULTS_TABLE
+The table below gives each row of the specification with its limit. Where a
+row samples mismatch, the worst of its 10 fixed-seed samples is shown.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Listening current | at most 6 uA at tt (stretch 3.5) | 3.03 uA | | | listen bench, schematic |
+| Bits 1, 0, 1 at -50 dBm | 3 bits | 3 | 3 | 3 | receive bench, schematic |
+| Residual offset after calibration | at most 0.25 mV | 0.099 mV | 0.095 mV | 0.076 mV | trim bench, schematic |
+| Offset before trim | printed | -2.2 to 8.2 mV | -2.2 to 8.8 mV | -2.5 to 8.0 mV | trim bench, schematic |
+| Calibration time from en | at most 100 us | 76 us | 76 us | 76 us | trim bench, schematic |
+| Bias start-up | at most 25 us | 4.4 us | 5.0 us | 4.0 us | startup bench, schematic |
+| Baseband hysteresis | at most 20 uV | 0 uV | 0 uV | 0.0001 uV | baseband bench, schematic |
+| Threshold over noise at 70 C | at least 4 | | | | model, not built yet |
+| Model gain against transistors | within 15 % | | | | model, not built yet |
+| SAR bench, reset test, flow | 0 failures, no negative slack | | | | logic bench and flow, not built yet |
+
+Other figures of the same runs at tt, all on the schematic: the detector
+conversion step is 3.98 mV for 12.9 mV peak on its gate with A_det = 4.1 and
+an output pole of 299 kHz (detector bench); rf_in is 97.6 kohm in parallel
+with 279 fF at 916 MHz; the baseband gain is 48 with poles at 1.3 MHz and
+1.05 MHz (baseband bench). The trim DAC is sized for an LSB of 0.19 mV at the
+detector output (a unit of 1.2 nA against a stage 1 gm of 6.3 uS), which no
+bench measures yet. The offset before trim is taken from a DC sweep at code
+zero and leaves out the comparator. The SAR logic is not counted in the
+listening current; its power comes with the logic flow.
 
 ## 3. Getting started
 
