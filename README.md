@@ -50,7 +50,7 @@ row samples mismatch, the worst of its 10 fixed-seed samples is shown.
 | Residual offset after calibration | at most 0.25 mV | 0.099 mV | 0.095 mV | 0.076 mV | trim bench, schematic |
 | Offset before trim | printed | -2.2 to 8.2 mV | -2.2 to 8.8 mV | -2.5 to 8.0 mV | trim bench, schematic |
 | Calibration time from en | at most 100 us | 76 us | 76 us | 76 us | trim bench, schematic |
-| Bias start-up | at most 25 us | 4.4 us | 5.0 us | 4.0 us | startup bench, schematic |
+| Bias start-up | at most 25 us | 9.2 us | 10.0 us | 8.5 us | startup bench, schematic |
 | Baseband hysteresis | at most 20 uV | 0 uV | 0 uV | 0.0001 uV | baseband bench, schematic |
 | Threshold over noise at 70 C | at least 4 | | | | model, not built yet |
 | Model gain against transistors | within 15 % | | | | model, not built yet |
