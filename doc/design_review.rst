@@ -122,7 +122,7 @@ is listed in signoff/pending.
 --------------------------------
 
 Two more cases were raised by reading the plan and the specification after the
-first cut was built.
+first cut was built. Both held when simulated.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,8 @@ first cut was built.
      - en must stay low until vdd is within 1.62 to 1.98 V, which the port
        table states. Tying en high is not allowed. The bias ramp case stays
        in the startup bench.
-     - startup bench, bias_ok_vdd in its ramp case
+     - startup bench ramp case, printed as row bias_ok_release_supply
+       (0.96 V at tt)
    * - C2
      - Calibration with a sender on the air nulls part of the wanted
        carrier. A -50 dBm sender during the search can push the trip point
@@ -150,6 +151,9 @@ first cut was built.
        calibration.
      - Deaf receiver until recalibrated
      - Calibration is allowed only in intervals that the radio protocol keeps
-       free of carrier. The noise integration of the model starts at the
-       reciprocal of the longest time between calibrations.
-     - comes with the model and the datasheet
+       free of carrier, which the ports section of the README states. The
+       noise integration of the model must start at the reciprocal of the
+       longest time between calibrations.
+     - live_calibration case, printed as row live_calibration_bits (bits
+       101 sent, 000 received at tt); the noise integration comes with the
+       model
