@@ -36,16 +36,16 @@ howl_sar runs from its RTL through ngspice's d_cosim and Verilator.
 
 ## 2. Results
 
-The figures below come from the benches of signoff/howl.toml, run by
-`signoff sim signoff/howl.toml BENCH` on the schematic (no block is drawn
-yet). Rows not met and parts not built stand in signoff/pending.
+The figures below come from the benches of signoff/howl.toml in a whole
+`signoff run signoff/howl.toml`, as CI runs it, on the schematic (no block is
+drawn yet). Rows not met and parts not built stand in signoff/pending.
 
 The table below gives each row of the specification with its limit. Where a
 row samples mismatch, the worst of its 10 fixed-seed samples is shown.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Listening current | at most 6 uA at tt (stretch 3.5) | 3.03 uA | | | listen bench, schematic |
+| Listening current | at most 6 uA at tt (stretch 3.5) | 3.03 uA | 2.44 uA, printed | 4.05 uA, printed | listen bench, schematic |
 | Bits 1, 0, 1 at -50 dBm | 3 bits | 3 | 3 | 3 | receive bench, schematic |
 | Residual offset after calibration | at most 0.25 mV | 0.099 mV | 0.095 mV | 0.076 mV | trim bench, schematic |
 | Offset before trim | printed | -2.2 to 8.2 mV | -2.2 to 8.8 mV | -2.5 to 8.0 mV | trim bench, schematic |
