@@ -6,14 +6,14 @@
 * Bit k is 2^k units in parallel, drawn as m on every device of the cell
 * so each unit sees the same switch drop.
 .subckt howl_dac_cell vdd vss gline ctl out dump units=1
-XMS1  n1   gline vss  vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2  n2   gline n1   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3  n3   gline n2   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4  cell gline n3   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1  n1   gline vss  vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit stack, 24 um2 for matching
+XMS2  n2   gline n1   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit stack
+XMS3  n3   gline n2   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit stack
+XMS4  cell gline n3   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit stack, drain at the switches
 XMON  out  ctl   cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult={units} m={units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with the bit
 XMOFF dump ctlb  cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult={units} m={units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump keeps the cell on
-XMIN  ctlb ctl   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMIP  ctlb ctl   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN  ctlb ctl   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
+XMIP  ctlb ctl   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
 .ends howl_dac_cell
 
 .subckt howl_dac vdd vss vbp sgn m6 m5 m4 m3 m2 m1 m0 half outp outn
@@ -27,7 +27,7 @@ XMRP  gline vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 mult=4  m=4  ad=0.29
 * 100 single w=1 l=6 devices against a stack of four per unit. A unit then
 * carries about 1/335 of the reference (1.2 nA), so the LSB is 0.19 mV at
 * the detector output through a stage 1 gm of 6.3 uS.
-XMRN  gline gline vss   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult=100 m=100 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN  gline gline vss   vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult=100 m=100 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ reference diode, same device as the stack
 CWGL  gline vss   20f                                                                               $ wire estimate, gate line
 
 * ----------------------------------------------------------------------------
@@ -43,27 +43,27 @@ XB1  vdd vss gline m1 sum vdd howl_dac_cell units=2
 XB0  vdd vss gline m0 sum vdd howl_dac_cell units=1
 
 * half cell: two unit stacks in series, eight devices
-XMH1  h1   gline vss  vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2  h2   gline h1   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH3  h3   gline h2   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH4  h4   gline h3   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH5  h5   gline h4   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH6  h6   gline h5   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH7  h7   gline h6   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH8  hc   gline h7   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHON  sum  half  hc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHOFF vdd  halfb hc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHIN  halfb half vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHIP  halfb half vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMH1  h1   gline vss  vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell, eight in series
+XMH2  h2   gline h1   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH3  h3   gline h2   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH4  h4   gline h3   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH5  h5   gline h4   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH6  h6   gline h5   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH7  h7   gline h6   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell
+XMH8  hc   gline h7   vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half cell, drain at the switches
+XMHON  sum  half  hc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ steer to sum
+XMHOFF vdd  halfb hc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump keeps the cell on
+XMHIN  halfb half vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
+XMHIP  halfb half vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
 
 * ----------------------------------------------------------------------------
 * Sign steering
 * ----------------------------------------------------------------------------
 
-XMSP  outp  sgn  sum  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN  outn  sgnb sum  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSIN sgnb  sgn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSIP sgnb  sgn  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP  outp  sgn  sum  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, nA currents
+XMSN  outn  sgnb sum  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, nA currents
+XMSIN sgnb  sgn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
+XMSIP sgnb  sgn  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
 CWSUM sum   vss  15f                                                                                 $ wire estimate, sum line
 
 .ends howl_dac
