@@ -16,7 +16,8 @@ Cause
 The gate bias node of howl_det was fed by one bias unit (0.1 uA, 0.08 uA at
 ss_cold). At start-up that feed alone charges both 4 pF coupling caps through
 Rb to the gate voltage, about 3 pC, which takes some 40 us at ss_cold. The
-plan budgeted only the Rb x C time constant (0.65 us) and not this slew.
+first budget counted only the Rb x C time constant (0.65 us) and not this
+slew.
 
 Fix
 ---
