@@ -22,3 +22,15 @@ Fix
 The sweeps now run from -20 mV to 20 mV in 20 uV steps, which takes about
 90 s at tt. Both directions use the same grid, and the interpolated
 crossings agree within 0.2 nV between 5 uV and 50 uV steps.
+
+A whole mismatch run of the bench at three corners still took 28 min with 5
+cores, because ss_cold needed about 4 min a run. Removing the cells one at a
+time from a copy of the ss_cold deck showed that the trim DAC alone sends
+almost every point (683 of about 820) into gmin stepping, and that the bare
+amplifier needs none. The bench now sweeps coarsely (0.5 mV steps over
++/-20 mV, both ways) to find the balance, then finely (5 uV steps over
++/-0.2 mV, both ways) through it for the hysteresis. A hysteresis wider than
+the fine window shows as a failing figure from the coarse sweeps. One run at
+ss_cold then took 24 s, with the same offset and hysteresis as before
+(``signoff sim signoff/howl.toml baseband --corner ss_cold --samples 0``,
+schematic).
