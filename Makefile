@@ -7,10 +7,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/howl.toml
 COSIM   := build/cosim/howl_sar_cosim.so
 BENCHES := startup baseband detector listen receive trim
+DRAWN   := howl_det howl_bb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim lint $(BENCHES) signoff test clean
+.PHONY: all cosim layout extract picture crossed lint $(BENCHES) signoff test clean
 
-all: cosim
+all: cosim layout extract
 
 # ----------------------------------------------------------------------------
 # SAR logic for d_cosim
@@ -27,6 +29,38 @@ $(COSIM): sim/howl_sar_cosim.v rtl/howl_sar.sv
 
 cosim: $(COSIM)
 
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+# Each script draws its block from the kit's device generators and writes
+# build/layout/CELL.gds; Magic runs from the project root.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || (tail -40 build/layout/$*.log; exit 1)
+	test -f $@ || (tail -40 build/layout/$*.log; exit 1)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# The whole-receiver benches simulate the extraction with its parallel
+# fingers merged, which keeps every net and capacitor and halves the
+# device count of the carrier run.
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
+
+# The picture is committed; it is drawn again only by this target.
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+# Crossed corners, outside the sign-off (about an hour at two runs at once)
+crossed: cosim layout
+	bash benches/crossed.sh
+
 lint:
 	verilator --lint-only -Wall rtl/howl_sar.sv --top-module howl_sar
 
@@ -34,18 +68,21 @@ lint:
 # Benches at the typical corner
 # ----------------------------------------------------------------------------
 
-$(filter-out receive,$(BENCHES)): cosim
+$(filter-out receive,$(BENCHES)): cosim extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-receive: cosim
-	$(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive
-	grep bits_ build/receive/spec/receive/tt/post.log
+# DBM sets the available carrier power; -50 is the specification's
+DBM ?= -50
+receive: cosim extract
+	rm -rf build/receive_$(DBM)
+	HOWL_INPUT_DBM=$(DBM) $(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive_$(DBM)
+	cat build/receive_$(DBM)/spec/receive/tt/command.log
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: cosim
+signoff: cosim extract
 	$(SIGNOFF) run $(CONFIG)
 
 test:

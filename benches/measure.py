@@ -27,6 +27,9 @@ DATA_READ_DELAY = 1e-6
 # the bit that ends at a rising edge is judged from the envelope 2 us earlier
 BIT_PERIOD = 4e-6
 
+# detector step window, whole microseconds at the end of a bit
+STEP_WINDOW = 1e-6
+
 
 class MeasureError(Exception):
     """A figure could not be measured from the table."""
@@ -146,6 +149,28 @@ def rising_edges(table, after):
 # Bench figures
 # ----------------------------------------------------------------------------
 
+def bit_step(table, edges, sent):
+    """Mean detector differential over the last whole microsecond of each
+    bit 1 that follows a 0, less the microsecond before its bit began.
+
+    The table is resampled and the carrier's ripple aliases into it, so one
+    sample can be off by a millivolt; a whole microsecond averages it out.
+    """
+    time = vector(table, "time")
+    diff = vector(table, "v(atb_p)") - vector(table, "v(atb_n)")
+    steps = []
+    for index, edge in enumerate(edges):
+        if not sent[index] or (index > 0 and sent[index - 1]):
+            continue
+        start = edge - BIT_PERIOD
+        on = mean_over(time, diff, edge - STEP_WINDOW, edge)
+        off = mean_over(time, diff, start - STEP_WINDOW, start)
+        steps.append(on - off)
+    if not steps:
+        raise MeasureError("no bit 1 after a 0 to take the step from")
+    return float(np.mean(steps))
+
+
 def receive_figures(table, expected_bits=3):
     """Bits received against the envelope that was sent."""
     time = vector(table, "time")
@@ -159,17 +184,13 @@ def receive_figures(table, expected_bits=3):
     edges = edges[:expected_bits]
     sent = sample(time, envelope, edges - BIT_PERIOD / 2) > 0.5
     got = sample(time, vector(table, "v(data)"), edges + DATA_READ_DELAY) > half
-    before = sample(time, vector(table, "v(atb_p)") - vector(table, "v(atb_n)"),
-                    t_first - BIT_PERIOD / 4)[0]
-    during = sample(time, vector(table, "v(atb_p)") - vector(table, "v(atb_n)"),
-                    t_first + BIT_PERIOD * 0.9)[0]
     return {
         "bits_ok": int(np.sum(sent == got)),
         "bits_sent": "".join("1" if bit else "0" for bit in sent),
         "bits_received": "".join("1" if bit else "0" for bit in got),
         "cal_time_us": (t_cal - t_en) * 1e6,
         "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
-        "step_mv": (during - before) * 1e3,
+        "step_mv": bit_step(table, edges, sent) * 1e3,
     }
 
 

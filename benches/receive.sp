@@ -26,14 +26,13 @@ RTHR0  thr0 0   10k
 * Carrier
 * ----------------------------------------------------------------------------
 
-* -50 dBm available from 50 ohm is 2 mV peak EMF, behind the fixture's
-* L-match (0.981 pF shunt at the source, 110.36 nH with 42.34 ohm in series,
-* Q = 15 at 916 MHz), which was solved once for the rf_in admittance at tt
-* and gives 12.9 mV peak on rf_in. The envelope has 50 ns
-* edges, bit 1 from 104 to 108 us, bit 0, bit 1 from 112 to 116 us, so the
-* rising clk edges at 108, 112 and 116 us decide them.
+* -50 dBm available from 50 ohm is 2 mV peak EMF (emf_peak, which the bench
+* script sets for other powers), behind the fixture's L-match. The envelope
+* has 50 ns edges, bit 1 from 104 to 108 us, bit 0, bit 1 from 112 to 116 us,
+* so the rising clk edges at 108, 112 and 116 us decide them.
+.param emf_peak = 2m
 VENV   env 0 pwl(0 0 104u 0 104.05u 1 108u 1 108.05u 0 112u 0 112.05u 1 116u 1 116.05u 0)
-BRF    emf 0 v = 2m * v(env) * sin(2 * pi * 916e6 * time)
+BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
 
 * ----------------------------------------------------------------------------
 * Receiver
@@ -43,7 +42,57 @@ XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 
 .control
+* Only what the measurements read is kept, because every vector of the
+* carrier's 300,000 points would hold over a gigabyte.
+save v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+
+* At the default tolerance the solver's error charges the isolated detector
+* gates under the carrier, a false step of a millivolt and more. reltol=1e-5
+* keeps the gate differential within microvolts. ngspice drops trtol to 1
+* when XSPICE devices are present, which made the run take half an hour;
+* xtrtol restores the default of 7. The logic's events follow the clock edges,
+* which are breakpoints of the clock source already.
+option reltol=1e-5 xtrtol=7
 tran 10n 118u
+
+* ----------------------------------------------------------------------------
+* Step and gate drift on the raw points
+* ----------------------------------------------------------------------------
+* The last whole microsecond of each bit 1 against the microsecond before
+* its carrier starts. A failed meas keeps its old value, so each is preset
+* and checked.
+let gate_diff = v(xrx.xdet.gd) - v(xrx.xdet.gr)
+let out_diff = v(atb_p) - v(atb_n)
+let gate_q1 = 1
+let gate_q2 = 1
+let gate_c1 = 1
+let gate_c2 = 1
+let out_q1 = 1
+let out_q2 = 1
+let out_c1 = 1
+let out_c2 = 1
+let gate_pp1 = 0
+let gate_pp2 = 0
+meas tran gate_q1  avg gate_diff        from=103u to=104u
+meas tran gate_q2  avg gate_diff        from=111u to=112u
+meas tran gate_c1  avg gate_diff        from=107u to=108u
+meas tran gate_c2  avg gate_diff        from=115u to=116u
+meas tran out_q1   avg out_diff         from=103u to=104u
+meas tran out_q2   avg out_diff         from=111u to=112u
+meas tran out_c1   avg out_diff         from=107u to=108u
+meas tran out_c2   avg out_diff         from=115u to=116u
+meas tran gate_pp1 pp  v(xrx.xdet.gd)   from=107u to=108u
+meas tran gate_pp2 pp  v(xrx.xdet.gd)   from=115u to=116u
+if gate_q1 = 1 or gate_q2 = 1 or gate_c1 = 1 or gate_c2 = 1 or out_q1 = 1 or out_q2 = 1 or out_c1 = 1 or out_c2 = 1 or gate_pp1 <= 0 or gate_pp2 <= 0
+  let failed = 1
+  print failed
+  echo "receive: a measure failed"
+else
+  let gate_drift_v = (gate_c1 + gate_c2 - gate_q1 - gate_q2) / 2
+  let step_v = (out_c1 + out_c2 - out_q1 - out_q2) / 2
+  let gate_peak_v = (gate_pp1 + gate_pp2) / 4
+  print gate_drift_v step_v gate_peak_v
+end
 
 * the carrier makes some 300,000 points, so the table is resampled at 10 ns
 linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)

@@ -157,3 +157,70 @@ first cut was built. Both held when simulated.
      - live_calibration case, printed as row live_calibration_bits (bits
        101 sent, 000 received at tt); the noise integration comes with the
        model
+
+3. Review of the landed receiver
+--------------------------------
+
+The landed netlists, benches and waveforms were read, and the receive bench
+was run again at tt with the carrier at other powers. Each case below names
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - At tt the receiver received 1, 0, 1 at -56 dBm, where the detector's
+       square law gives less than the threshold. Under the carrier the mean
+       detector-gate differential rose by 0.1 to 0.34 mV at reltol=1e-4,
+       numerical charge on the isolated gates, which the detector amplified
+       into about a millivolt of false step.
+     - The main rows rested partly on a numerical signal
+     - The receive deck runs at reltol=1e-5 with xtrtol=7, which restores
+       the step control that ngspice drops for XSPICE devices (note
+       receive_xspice_trtol). The receive bench then runs the detector alone
+       at the gate amplitude the receiver saw and prints the gate drift and
+       the step error, each a row at every corner. At -56 dBm the receiver
+       now fails as it should (RUN_M56).
+     - receive bench, rows receive_gate_drift (at most 30 uV) and
+       receive_step_agreement (at most 5 %); the -56 dBm run of
+       ``make receive DBM=-56``
+   * - V2
+     - receive.step_mv was one sample of a detector differential that
+       swings by 1.4 mV between samples of the 10 ns table, the carrier's
+       ripple aliased.
+     - Figure unreliable
+     - The step is the mean over the last whole microsecond of each bit 1
+       less the microsecond before its carrier, taken on the raw points in
+       the deck, and on the table in the measurement script.
+     - receive bench; tests/test_measure.py ripple case
+   * - V3
+     - A receive run kept every vector (1.6 GB) and took 15 to 24 minutes,
+       before the tighter tolerance and the extracted core.
+     - Threatens CI
+     - The deck saves only the vectors it measures. The run takes RUN_TIMES,
+       and the bench is given 45 minutes because the carrier part alone
+       needs about 20.
+     - receive bench at every corner; CI time in the run record
+   * - V4
+     - The detector bench preset none of its measures and relied on an
+       ngspice error to void a failed one.
+     - A locked row's bench
+     - Every measure is preset and checked. A failed one prints failed and
+       no figure, so the row fails. A window outside the run was tried and
+       gave no figure.
+     - detector bench, in howl_det and howl
+   * - V5
+     - The L-match was solved for the schematic's rf_in admittance, which
+       the extracted core moves from 97.6 kohm and 279 fF to 83.4 kohm and
+       312 fF at tt.
+     - Costs sensitivity margin
+     - benches/lmatch.py solved it again for the extracted tt admittance
+       (99.80 nH, 38.29 ohm, 1.517 pF), and the fixture keeps those values
+       at every corner. It puts 12.13 mV peak on rf_in at tt.
+     - fixture; receive bench at every corner

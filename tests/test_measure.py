@@ -201,6 +201,35 @@ def test_offset_from_sweep(tmp_path):
     assert figures["offset_before_mv"] == pytest.approx(3.0, abs=1e-3)
 
 
+def test_receive_step_averages_ripple(tmp_path):
+    # a 5 MHz ripple of 0.7 mV that one sample would read as part of the step
+    columns = receive_table()
+    time = columns["time"]
+    columns["v(atb_p)"] = columns["v(atb_p)"] + 0.7e-3 * np.sin(2 * np.pi * 5e6 * time + 0.3)
+    path = write_table(tmp_path / "receive.txt", columns)
+    figures = measure.receive_figures(measure.load_table(path))
+    assert figures["step_mv"] == pytest.approx(4.8, rel=0.01)
+
+
+@pytest.mark.parametrize("first, last", [(3.0e-3, 5.0e-3), (5.0e-3, 3.0e-3)])
+def test_receive_step_is_mean_of_both_ones(tmp_path, first, last):
+    columns = receive_table()
+    time = columns["time"]
+    diff = np.where(time < 110e-6, first, last) * columns["v(env)"]
+    columns["v(atb_p)"] = 1.3 + diff
+    path = write_table(tmp_path / "receive.txt", columns)
+    figures = measure.receive_figures(measure.load_table(path))
+    assert figures["step_mv"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_receive_step_needs_a_one(tmp_path):
+    path = write_table(tmp_path / "receive.txt", receive_table())
+    table = measure.load_table(path)
+    edges = np.array([108e-6, 112e-6, 116e-6])
+    with pytest.raises(measure.MeasureError, match="no bit 1"):
+        measure.bit_step(table, edges, [False, False, False])
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------

@@ -1,0 +1,393 @@
+# ------------------------------------------------------------------------------
+# howl_det.tcl  Detector and replica layout from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Lengths are in um. The block's axis is x = 0, with the detector half on the
+# left and the replica half on the right.
+
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc bx {x1 y1 x2 y2} { box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
+proc pr {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+# horizontal and vertical wires of width w
+proc hw {layer x1 x2 y w} {
+    set h [expr {$w / 2.0}]
+    pr $layer [expr {min($x1,$x2)}] [expr {$y - $h}] [expr {max($x1,$x2)}] [expr {$y + $h}]
+}
+proc vw {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    pr $layer [expr {$x - $h}] [expr {min($y1,$y2)}] [expr {$x + $h}] [expr {max($y1,$y2)}]
+}
+proc sq {layer x y s} { set h [expr {$s / 2.0}]; pr $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# vias with their landing pads
+proc v1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
+proc v2 {x y} { sq metal2 $x $y 0.40; sq metal3 $x $y 0.40; sq via2 $x $y 0.28 }
+proc v3 {x y} { sq metal3 $x $y 0.44; sq metal4 $x $y 0.44; sq via3 $x $y 0.32 }
+
+# generator cells, made once for each parameter set
+proc dev {name params} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$name {*}$params]
+}
+# place a cell with its origin (the generator's centre) at x y
+proc place {inst cell x y {orient ""}} {
+    load howl_det
+    bx $x $y $x $y
+    if {$orient eq ""} { set i [getcell $cell child 0 0] } else { set i [getcell $cell $orient child 0 0] }
+    select cell $i
+    identify $inst
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+# Offsets below are those of these generator cells (centre at 0 0):
+#  finger  nfet_01v8_lvt w=12.75 l=2.5: strips x = -/+1.395 (0.23 wide), diffusion
+#          y -6.53..6.22, gate pad m1 x -1.23..1.23 y 6.38..6.61
+#  mirror  nfet_01v8_lvt w=7.7 l=2.5 nf=8: strips x = -11.16 + 2.79 k, diffusion
+#          y -4.005..3.695, gate pads y 3.855..4.085
+#  unit    pfet_01v8 w=1 l=8 nf=4 or 5: strips x = (k - nf/2) 8.29, diffusion
+#          y -0.68..0.32, gate pads y 0.525..0.755
+#  diode   pfet_01v8 w=10 l=0.25 nf=12: strips x = -3.24 + 0.54 k, diffusion
+#          y -5..5, gate pads at both ends, y 5.205..5.435 and -5.435..-5.205
+#  bar     res_high_po_0p35 l=75, turned 90 degrees: end contacts (m1)
+#          x 37.445..39.55 and the mirror image, y -0.125..0.125
+#  mim     cap_mim_m3_1 16.58 x 30: bottom plate (m3) -9.22..9.22 x -15.2..15.2,
+#          top plate (m4) x -8.825..7.365, y -14.805..14.805
+cellname create howl_det
+set c_finger [dev nfet_01v8_lvt {w 12.75 l 2.5 nf 1 guard 0 botc 0}]
+set c_mirror [dev nfet_01v8_lvt {w 7.7 l 2.5 nf 8 guard 0 botc 0}]
+set c_unit4  [dev pfet_01v8 {w 1 l 8 nf 4 guard 0 botc 0}]
+set c_unit5  [dev pfet_01v8 {w 1 l 8 nf 5 guard 0 botc 0}]
+set c_diode  [dev pfet_01v8 {w 10 l 0.25 nf 12 guard 0 botc 0}]
+set c_bar    [dev res_high_po_0p35 {w 0.35 l 75 guard 0}]
+set c_cc     [dev cap_mim_m3_1 {w 16.58 l 30}]
+set c_co     [dev cap_mim_m3_1 {w 21.6 l 21.6}]
+load howl_det
+
+# ------------------------------------------------------------------------------
+# Detector array: XMD and XMR as two fingers each, a cross-coupled quad
+# ------------------------------------------------------------------------------
+# Row A (y = 19.8) reads D R and row B (y = 3.6) R D, so both devices have their
+# centroid on the axis and halfway between the rows. The fingers are w = 12.75:
+# at l = 2.5 the kit's nfet_01v8_lvt changes model bin at w = 7, and the pair
+# mirror (w = 7.7) and the pair must share a bin. A shorted dummy ends each row.
+# Each row has three tracks over the fingers (vss, det, rep) and two gate
+# tracks above (gd, gr).
+set rows {A 19.8 {D R} B 3.6 {R D}}
+set nfin 0
+foreach {row yr pattern} $rows {
+    set y_vss [expr {$yr - 4.0}]; set y_det [expr {$yr - 1.0}]; set y_rep [expr {$yr + 2.0}]
+    set y_gd  [expr {$yr + 7.2}]; set y_gr [expr {$yr + 7.8}]
+    foreach x {-1.75 1.75} who $pattern {
+        incr nfin
+        place X${who}${nfin} $c_finger $x $yr
+        set xs [expr {$x - 1.395}]; set xd [expr {$x + 1.395}]
+        v1 $xs $y_vss
+        if {$who eq "D"} { v1 $xd $y_det; set yg $y_gd } else { v1 $xd $y_rep; set yg $y_gr }
+        vw metal1 $x [expr {$yr + 6.38}] [expr {$yg + 0.16}] 0.3
+        v1 $x $yg
+    }
+    # dummies: gate pad joined to the source strip, both strips on vss
+    foreach x {-5.25 5.25} side {L R} {
+        place XDUM${row}${side} $c_finger $x $yr
+        pr metal1 [expr {$x - 1.51}] [expr {$yr + 6.0}] [expr {$x - 0.9}] [expr {$yr + 6.61}]
+        v1 [expr {$x - 1.395}] $y_vss
+        v1 [expr {$x + 1.395}] $y_vss
+    }
+    hw metal2 -15.55 15.55 $y_vss 0.3
+    hw metal2 -13.8 3.3 $y_det 0.3
+    hw metal2 -3.3 13.8 $y_rep 0.3
+    hw metal2 -14.6 1.75 $y_gd 0.3
+    hw metal2 -1.75 14.6 $y_gr 0.3
+    v1 -15.55 $y_vss; v1 15.55 $y_vss
+    v2 -13.8 $y_det; v2 13.8 $y_rep
+    v2 -14.6 $y_gd;  v2 14.6 $y_gr
+}
+
+# The ring's top edge and everything above it are placed through u, Y0 higher.
+set Y0 16.0
+proc u {y} { global Y0; return [expr {$y + $Y0}] }
+
+# ------------------------------------------------------------------------------
+# Pair mirror: XMBD1 over XMBD2, nf = 8 each, on the axis
+# ------------------------------------------------------------------------------
+# XMBD1 drains (odd strips) are bias and tied to its gate pads; its sources (even)
+# are bd. XMBD2 drains are bd, sources vss.
+place XMBD1 $c_mirror 0 -9.0
+place XMBD2 $c_mirror 0 -18.5
+pr metal1 -10.995 -5.145 10.995 -4.915
+pr metal1 -10.995 -14.645 10.995 -14.415
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {-11.16 + 2.79 * $k}]
+    if {$k % 2} {
+        v1 $x -7.5
+        pr metal1 [expr {$x - 0.115}] -5.4 [expr {$x + 0.115}] -4.915
+        v1 $x -17.0
+    } else {
+        v1 $x -10.5
+        v1 $x -20.0
+    }
+}
+hw metal2 -11.4 11.4 -7.5 0.4
+hw metal2 -11.4 12.7 -10.5 0.4
+hw metal2 -11.4 12.7 -17.0 0.4
+hw metal2 -15.55 15.55 -20.0 0.4
+v2 0 -7.5
+v2 12.5 -10.5; v2 12.5 -17.0; vw metal3 12.5 -17.0 -10.5 0.4
+v1 15.55 -20.0; v1 -15.55 -20.0
+# XMBD2 gate to the bias trunk
+v1 -1.0 -14.53; hw metal2 -1.16 0.2 -14.53 0.32; v2 0 -14.53
+
+# ------------------------------------------------------------------------------
+# Substrate ring (ptap) round the array, with bars between the rows and under them
+# ------------------------------------------------------------------------------
+proc ptap {x1 y1 x2 y2 {diff psd} {cont psc}} {
+    # a tap band: p+ (or n+) diffusion, contacts, li, mcon and metal1 over its length
+    pr $diff $x1 $y1 $x2 $y2
+    if {($x2 - $x1) > ($y2 - $y1)} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        pr $cont [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
+        pr locali [expr {$x1 + 0.085}] [expr {$yc - 0.165}] [expr {$x2 - 0.085}] [expr {$yc + 0.165}]
+        pr mcon [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        pr $cont [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
+        pr locali [expr {$xc - 0.165}] [expr {$y1 + 0.085}] [expr {$xc + 0.165}] [expr {$y2 - 0.085}]
+        pr mcon [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
+    }
+    pr metal1 $x1 $y1 $x2 $y2
+}
+ptap -15.8 [u 12.2] 15.8 [u 12.7]
+ptap -15.8 -23.9 15.8 -23.4
+ptap -15.8 -3.9 15.8 -3.4
+# a bar between the rows keeps every finger within 15 um of a tap (LU.2)
+ptap -15.8 12.0 15.8 12.5
+ptap -15.8 -23.9 -15.3 [u 12.7]
+ptap 15.3 -23.9 15.8 [u 12.7]
+
+# ------------------------------------------------------------------------------
+# Resistor bank: XRBD and XRBR, two bars of l = 75 each in series
+# ------------------------------------------------------------------------------
+# Four horizontal bars along the bottom read, top to bottom, D R R D (common
+# centroid). Each resistor has one joint, at its midpoint: every joint carries
+# some femtofarads, and a joint near the gate lowers the resistance that rf_in
+# sees at 916 MHz (six bars of l = 25 gave 59 kohm there, these four 83 kohm).
+# The D bars join on the right and end on the left (gd, bias); the R bars join
+# on the left and end on the right (gr, bias). Stubs run in m1 from the end
+# contacts (x = -/+38.5) to vertical m2 tracks beside them.
+set yb -41.6
+set bars {D R R D}
+for {set k 0} {$k < 4} {incr k} {
+    place XRB[lindex $bars $k]$k $c_bar 0 [expr {$yb + 3.0 - 2.0 * $k}] 90
+}
+proc barend {k side x} {
+    # m1 from bar k's end contact on side -1 (left) or 1 (right) to x, and a via
+    global yb
+    set y [expr {$yb + 3.0 - 2.0 * $k}]
+    hw metal1 [expr {$side * 38.5}] $x $y 0.3
+    v1 $x $y
+    return $y
+}
+# D: joint on the right (outer track), ends on the left
+vw metal2 41.8 [barend 0 1 41.8] [barend 3 1 41.8] 0.3
+vw metal2 -40.6 [barend 0 -1 -40.6] [expr {$yb + 4.2}] 0.3
+vw metal2 -40.6 [barend 3 -1 -40.6] [expr {$yb - 4.2}] 0.3
+# R: joint on the left (outer track), ends on the right
+vw metal2 -41.8 [barend 1 -1 -41.8] [barend 2 -1 -41.8] 0.3
+vw metal2 40.6 [barend 1 1 40.6] [expr {$yb + 4.8}] 0.3
+vw metal2 40.6 [barend 2 1 40.6] [expr {$yb - 4.2}] 0.3
+# gd and gr up to their straps, bias along the bottom to the trunk
+hw metal2 -40.75 -14.6 [expr {$yb + 4.2}] 0.3
+hw metal2 40.75 14.6 [expr {$yb + 4.8}] 0.3
+hw metal2 -40.75 40.75 [expr {$yb - 4.2}] 0.3
+v2 -14.6 [expr {$yb + 4.2}]; v2 14.6 [expr {$yb + 4.8}]; v2 0 [expr {$yb - 4.2}]
+set T3 [expr {$yb - 4.2}]; set T4d [expr {$yb + 4.2}]; set T4r [expr {$yb + 4.8}]
+
+# ------------------------------------------------------------------------------
+# Gate straps and bias trunk (m3)
+# ------------------------------------------------------------------------------
+vw metal3 -14.6 $T4d 27.0 0.4
+vw metal3 14.6 $T4r 27.6 0.4
+vw metal3 0 $T3 [u 41.35] 0.4
+
+# ------------------------------------------------------------------------------
+# Couplings XCCD and XCCR: 2 x 2 units of 16.58 x 30 each, mirror images
+# ------------------------------------------------------------------------------
+# XCCD's units are flipped so that their bottom-plate contacts face outwards on
+# both sides. Bottom plates are joined in m3, top plates in m4 across the row
+# gap and along a bar under each group.
+set ccx {28.0 47.74}
+set ccy {11.8 -19.9}
+foreach side {-1 1} name {XCCD XCCR} {
+    set n 0
+    foreach cx $ccx {
+        foreach cy $ccy {
+            if {$side < 0} { place ${name}$n $c_cc [expr {-$cx}] $cy h } else { place ${name}$n $c_cc $cx $cy }
+            incr n
+        }
+        set x [expr {$side * $cx}]
+        # top plates: bridge across the row gap and down to the bar
+        pr metal4 [expr {$x - 5.0}] -5.2 [expr {$x + 5.0}] -2.9
+        pr metal4 [expr {$x - 5.0}] -36.2 [expr {$x + 5.0}] -34.6
+    }
+    set xi [expr {$side * 18.78}]; set xo [expr {$side * 56.96}]
+    pr metal3 [expr {min($xi,$xo)}] -35.1 [expr {max($xi,$xo)}] 27.0
+    pr metal4 [expr {$side * 23.0}] -36.2 [expr {$side * 52.74}] -35.6
+    # same stub on both sides beside the inner top unit; on the right it takes vss
+    pr metal4 [expr {min($side * 16.7, $side * 20.0)}] 11.4 [expr {max($side * 16.7, $side * 20.0)}] 12.2
+    # bottom plate to its gate strap
+    pr metal3 [expr {min($side * 14.6, $side * 19.0)}] -4.3 [expr {max($side * 14.6, $side * 19.0)}] -3.7
+}
+v3 16.95 11.8; hw metal3 16.1 17.0 11.8 0.4; v2 16.1 11.8; hw metal2 15.55 16.1 11.8 0.4; v1 15.55 11.8
+
+# ------------------------------------------------------------------------------
+# Diode loads: XMLD and XMLR, two nf = 12 halves each, D R R D
+# ------------------------------------------------------------------------------
+# Odd strips are drains, joined to the gate pads at both ends (diode); even strips
+# are sources on vdd. Tracks over the diffusion: vdd, det, rep.
+set yd [u 22.0]
+set y_dvdd [expr {$yd + 2.5}]; set y_ddet [expr {$yd - 1.5}]; set y_drep [expr {$yd - 3.0}]
+foreach x {-11.4 -3.8 3.8 11.4} who {D R R D} {
+    place XML${who}[expr {$x < 0 ? "l" : "r"}] $c_diode $x $yd
+    pr metal1 [expr {$x - 3.115}] [expr {$yd + 5.205}] [expr {$x + 3.115}] [expr {$yd + 5.435}]
+    pr metal1 [expr {$x - 3.115}] [expr {$yd - 5.435}] [expr {$x + 3.115}] [expr {$yd - 5.205}]
+    for {set k 0} {$k <= 12} {incr k} {
+        set xs [expr {$x - 3.24 + 0.54 * $k}]
+        if {$k % 2} {
+            pr metal1 [expr {$xs - 0.115}] [expr {$yd + 4.9}] [expr {$xs + 0.115}] [expr {$yd + 5.3}]
+            pr metal1 [expr {$xs - 0.115}] [expr {$yd - 5.3}] [expr {$xs + 0.115}] [expr {$yd - 4.9}]
+            v1 $xs [expr {$who eq "D" ? $y_ddet : $y_drep}]
+        } else {
+            v1 $xs $y_dvdd
+        }
+    }
+}
+hw metal2 -57.2 57.2 $y_dvdd 0.5
+hw metal2 -23.0 14.9 $y_ddet 0.4
+hw metal2 -14.9 23.0 $y_drep 0.4
+v2 -13.8 $y_ddet; v2 13.8 $y_drep
+vw metal3 -13.8 2.6 $y_ddet 0.4
+vw metal3 13.8 2.6 $y_drep 0.4
+v2 -57.0 $y_dvdd; v2 57.0 $y_dvdd
+
+# ------------------------------------------------------------------------------
+# Output poles XCOD and XCOR beside the diode row
+# ------------------------------------------------------------------------------
+# Bottom plates (vss) reach the ring's top corners through m3, via2 and m2; top
+# plates (det, rep) reach the output trunks through m4 and via3.
+foreach side {-1 1} name {XCOD XCOR} {
+    set cx [expr {$side * 36.5}]
+    if {$side < 0} { place $name $c_co $cx [u 25.5] h } else { place $name $c_co $cx [u 25.5] }
+    set xv [expr {$side * 30.0}]
+    vw metal3 $xv [u 12.3] [u 14.6] 0.6
+    v2 $xv [u 12.45]
+    hw metal2 $xv [expr {$side * 15.55}] [u 12.45] 0.32
+    v1 [expr {$side * 15.55}] [u 12.45]
+    pr metal4 [expr {min($side * 22.8, $side * 30.0)}] [u 29.6] [expr {max($side * 22.8, $side * 30.0)}] [u 30.4]
+    v3 [expr {$side * 23.0}] [u 30.0]
+}
+v2 -23.0 $y_ddet; v2 23.0 $y_drep
+
+# ------------------------------------------------------------------------------
+# Feed and bleed rows
+# ------------------------------------------------------------------------------
+# P1, P2 hold XMSD1, XMBF1, XMSR1 (sources on vdd); P3, P4 hold XMSD2, XMBF2,
+# XMSR2. Even strips are sources and odd strips drains. Under each row run an
+# upper track U and a lower track L (m2), cut into left, centre and right parts.
+set prow [list P1 [u 49.6] 1 P2 [u 46.4] 1 P3 [u 43.2] 2 P4 [u 40.0] 2]
+set parts {SD -39.0 4 BF 0.0 5 SR 39.0 4}
+set seg {-56.2 -22.3 -21.5 21.5 22.3 56.2}
+foreach {row yr half} $prow {
+    set yU [expr {$yr - 1.25}]; set yL [expr {$yr - 1.85}]
+    foreach {name x nf} $parts {
+        place XM${name}${half}_$row [expr {$nf == 4 ? $c_unit4 : $c_unit5}] $x $yr
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + ($k - $nf / 2.0) * 8.29}]
+            # upper halves: sources to U (vdd), drains to L; lower halves: sources
+            # to U (the mid node), drains to L (det, bias, rep)
+            set yt [expr {$k % 2 ? $yL : $yU}]
+            vw metal1 $xs [expr {$yr - 0.6}] $yt 0.23
+            v1 $xs $yt
+        }
+    }
+    # gate bar joining every gate pad of the row, out to the vbp spine
+    pr metal1 -58.65 [expr {$yr + 0.525}] 56.2 [expr {$yr + 0.755}]
+    if {$half == 1} {
+        hw metal2 -57.2 57.2 $yU 0.3
+        v2 -57.0 $yU; v2 57.0 $yU
+    } else {
+        foreach {a b} $seg { hw metal2 $a $b $yU 0.3 }
+    }
+    foreach {a b} $seg { hw metal2 $a $b $yL 0.3 }
+}
+vw metal1 -58.5 [u 40.4] [u 50.4] 0.3
+# mid nodes sd, bf, sr: P1.L, P2.L, P3.U, P4.U
+foreach x {-51.4 -10.0 10.0 51.4} {
+    vw metal3 $x [u 38.75] [u 47.75] 0.4
+    foreach y {47.75 44.55 41.95 38.75} { v2 $x [u $y] }
+}
+# outputs det, bias, rep: P3.L, P4.L
+foreach x {-23.0 0.0 23.0} {
+    foreach y {41.35 38.15} { v2 $x [u $y] }
+}
+vw metal3 -23.0 $y_ddet [u 41.35] 0.4
+vw metal3 23.0 $y_drep [u 41.35] 0.4
+# vdd trunks at both edges
+vw metal3 -57.0 $y_dvdd [u 52.2] 0.4
+vw metal3 57.0 $y_dvdd [u 52.2] 0.4
+
+# ------------------------------------------------------------------------------
+# N-well over every pfet, and its taps
+# ------------------------------------------------------------------------------
+pr nwell -59.0 [u 15.9] 59.0 [u 53.2]
+ptap -56.6 [u 51.95] 56.6 [u 52.45] nsd nsc
+# a second tap over the diode row keeps its p+ diffusion within 15 um of one (LU.3)
+ptap -17.0 [u 29.0] 17.0 [u 29.5] nsd nsc
+foreach s {-1 1} {
+    vw metal1 [expr {$s * 16.5}] [u 24.5] [u 29.25] 0.3
+    v1 [expr {$s * 16.5}] [u 24.5]
+}
+foreach s {-1 1} {
+    v1 [expr {$s * 56.3}] [u 52.2]
+    hw metal2 [expr {$s * 56.3}] [expr {$s * 57.0}] [u 52.2] 0.32
+    v2 [expr {$s * 57.0}] [u 52.2]
+}
+
+# ------------------------------------------------------------------------------
+# Port and probe labels, on metal in the top cell
+# ------------------------------------------------------------------------------
+proc lab {name layer x y} {
+    bx $x $y $x $y
+    label $name c $layer
+}
+lab vdd   metal3 -57.0 [u 35.0]
+lab vss   metal1 0.0 [u 12.45]
+lab vbp   metal1 -58.5 [u 45.0]
+lab rf_in metal4 -38.0 -35.9
+lab det   metal3 -23.0 [u 34.0]
+lab rep   metal3 23.0 [u 34.0]
+lab gd    metal3 -14.6 -15.0
+lab gr    metal3 14.6 -15.0
+
+# ------------------------------------------------------------------------------
+# DRC summary and output
+# ------------------------------------------------------------------------------
+select top cell
+drc on
+drc check
+drc catchup
+set errs [drc listall why]
+puts "DRC_COUNT [drc list count total]"
+foreach {why boxes} $errs { puts "DRC: $why ([llength $boxes])  [lrange $boxes 0 2]" }
+drc off
+writeall force
+gds write howl_det.gds
+quit -noprompt

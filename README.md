@@ -34,6 +34,17 @@ en -> howl_bias (beta multiplier, start-up) -> vbp, vbn, bias_ok -> howl_sar <- 
 The top level howl_rx (cells/howl_rx.spice) joins the blocks. In the benches
 howl_sar runs from its RTL through ngspice's d_cosim and Verilator.
 
+The detector with its replica and the baseband are drawn by Magic Tcl scripts
+(layout/howl_det.tcl, layout/howl_bb.tcl) from the kit's device generators.
+The detector and replica transistors form one common-centroid quad with
+dummies inside a substrate ring, the stage 1 input pair is a common-centroid
+array with dummies, the gate resistors are interleaved and the couplings,
+output capacitors and loads are drawn as mirrored pairs. Every
+whole-receiver bench simulates their capacitance-only extraction. The bias,
+trim DAC and comparator are still schematics with wire estimates.
+
+![Drawn core](doc/layout_core.png)
+
 ## 2. Results
 
 The figures below come from the benches of signoff/howl.toml in a whole
@@ -123,7 +134,8 @@ protocol keeps free of carrier.
 | cells | One SPICE subcircuit a block, and the top level howl_rx |
 | rtl | howl_sar in SystemVerilog |
 | sim | The vector wrapper of howl_sar for d_cosim |
-| benches | ngspice decks, the shared bench network and the waveform measurements |
-| signoff | Sign-off configuration, the locked limits and the pending list |
+| benches | ngspice decks, the receive bench script, the shared bench network, the L-match solver and the waveform measurements |
+| layout | Magic Tcl scripts of the drawn core, and the finger merge of its extraction |
+| signoff | Sign-off configurations (the receiver and the two drawn blocks), the locked limits and the pending list |
 | tests | pytest cases of the measurements, planted faults |
-| doc | Design review and the notes on design failures |
+| doc | Design review, crossed corners, the notes on design failures and the layout picture with its generator |
