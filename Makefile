@@ -57,8 +57,8 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
-# Crossed corners, outside the sign-off (about an hour at two runs at once)
-crossed: cosim layout
+# Crossed corners, outside the sign-off (about 25 minutes at two runs at once)
+crossed: cosim extract
 	bash benches/crossed.sh
 
 lint:

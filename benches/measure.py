@@ -304,6 +304,16 @@ def format_value(value):
     return f"{value:.6g}"
 
 
+def print_figures(bench, figures):
+    """Print figures as the sign-off reads them, text ones as notes."""
+    for key, value in figures.items():
+        text = format_value(value)
+        if isinstance(value, str):
+            print(f"{bench}: {key} {text}")
+        else:
+            print(f"{key} = {text}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", nargs="+", choices=sorted(BENCHES))
@@ -313,12 +323,7 @@ def main(argv=None):
     try:
         for bench in args.bench:
             name, figures = BENCHES[bench]
-            for key, value in figures(load_table(os.path.join(args.dir, name))).items():
-                text = format_value(value)
-                if isinstance(value, str):
-                    print(f"{bench}: {key} {text}")
-                else:
-                    print(f"{key} = {text}")
+            print_figures(bench, figures(load_table(os.path.join(args.dir, name))))
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

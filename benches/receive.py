@@ -185,12 +185,7 @@ def main(argv=None):
                         help="run folder")
     args = parser.parse_args(argv)
     try:
-        for key, value in receive(os.path.abspath(args.dir), args.dbm).items():
-            text = measure.format_value(value)
-            if isinstance(value, str):
-                print(f"receive: {key} {text}")
-            else:
-                print(f"{key} = {text}")
+        measure.print_figures("receive", receive(os.path.abspath(args.dir), args.dbm))
     except MeasureError as error:
         print(f"receive.py: {error}", file=sys.stderr)
         return 1

@@ -28,3 +28,8 @@ stays about the same. A_det rose to 4.62 at ff_hot and 5.21 at tt, the step
 at 12.9 mV to 4.00 mV and 4.89 mV, and the listening current at tt from
 3.03 uA to 3.31 uA (listen bench, schematic). The threshold code stays at 8,
 because the model's threshold over noise is set by it.
+
+On the extracted core, with the L-match solved again for it, the receive
+bench read steps of 3.87 mV at tt, 4.73 mV at ss_cold and 3.12 mV at ff_hot
+(``signoff sim signoff/howl.toml receive --corner C``). Against 8.5 LSB at
+the plan's LSB (1.61, 1.46 and 1.84 mV) that leaves 3.8, 5.1 and 2.3 dB.

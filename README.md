@@ -79,12 +79,18 @@ listening current; its power comes with the logic flow.
 
 ## 3. Getting started
 
-The tools are ngspice 45, Verilator, Python 3 with numpy, scipy and pytest,
-and `signoff`, the project's sign-off command, which must be installed. Only a
-`signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failing item is on the pending list.
+The tools are ngspice 45, Verilator, Magic, Netgen, KLayout, Python 3 with
+numpy, scipy and pytest, and `signoff`, the project's sign-off command, which
+must be installed. Only a `signoff run` whose last line reads SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-Run the whole receiver at the typical corner and print the received bits:
+Build the logic model, draw the core and extract it:
+
+    make all
+
+Run the whole receiver at the typical corner and print the received bits.
+The run takes about 25 minutes, almost all of it the 8 us of carrier, and
+DBM sets another carrier power (for example `make receive DBM=-56`):
 
     make receive
 
@@ -92,7 +98,10 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does.
+`make signoff` runs the whole receiver's sign-off, and `bash .ci/run` does
+what CI does, including the sign-off of the two drawn blocks. `make crossed`
+runs the short benches at the crossed corners (doc/crossed_corners.rst), and
+`make picture` draws doc/layout_core.png again from the built layout.
 
 ## 4. Ports
 
