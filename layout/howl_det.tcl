@@ -13,23 +13,23 @@ snap internal
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-proc bx {x1 y1 x2 y2} { box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
-proc pr {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc set_box {x1 y1 x2 y2} { box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um }
+proc rect {layer x1 y1 x2 y2} { set_box $x1 $y1 $x2 $y2; paint $layer }
 # horizontal and vertical wires of width w
-proc hw {layer x1 x2 y w} {
+proc hwire {layer x1 x2 y w} {
     set h [expr {$w / 2.0}]
-    pr $layer [expr {min($x1,$x2)}] [expr {$y - $h}] [expr {max($x1,$x2)}] [expr {$y + $h}]
+    rect $layer [expr {min($x1,$x2)}] [expr {$y - $h}] [expr {max($x1,$x2)}] [expr {$y + $h}]
 }
-proc vw {layer x y1 y2 w} {
+proc vwire {layer x y1 y2 w} {
     set h [expr {$w / 2.0}]
-    pr $layer [expr {$x - $h}] [expr {min($y1,$y2)}] [expr {$x + $h}] [expr {max($y1,$y2)}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2)}] [expr {$x + $h}] [expr {max($y1,$y2)}]
 }
-proc sq {layer x y s} { set h [expr {$s / 2.0}]; pr $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc square {layer x y s} { set h [expr {$s / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 # vias with their landing pads
-proc v1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
-proc v2 {x y} { sq metal2 $x $y 0.40; sq metal3 $x $y 0.40; sq via2 $x $y 0.28 }
-proc v3 {x y} { sq metal3 $x $y 0.44; sq metal4 $x $y 0.44; sq via3 $x $y 0.32 }
+proc via1_pad {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2_pad {x y} { square metal2 $x $y 0.40; square metal3 $x $y 0.40; square via2 $x $y 0.28 }
+proc via3_pad {x y} { square metal3 $x $y 0.44; square metal4 $x $y 0.44; square via3 $x $y 0.32 }
 
 # generator cells, made once for each parameter set
 proc dev {name params} {
@@ -38,7 +38,7 @@ proc dev {name params} {
 # place a cell with its origin (the generator's centre) at x y
 proc place {inst cell x y {orient ""}} {
     load howl_det
-    bx $x $y $x $y
+    set_box $x $y $x $y
     if {$orient eq ""} { set i [getcell $cell child 0 0] } else { set i [getcell $cell $orient child 0 0] }
     select cell $i
     identify $inst
@@ -90,26 +90,26 @@ foreach {row yr pattern} $rows {
         incr nfin
         place X${who}${nfin} $c_finger $x $yr
         set xs [expr {$x - 1.395}]; set xd [expr {$x + 1.395}]
-        v1 $xs $y_vss
-        if {$who eq "D"} { v1 $xd $y_det; set yg $y_gd } else { v1 $xd $y_rep; set yg $y_gr }
-        vw metal1 $x [expr {$yr + 6.38}] [expr {$yg + 0.16}] 0.3
-        v1 $x $yg
+        via1_pad $xs $y_vss
+        if {$who eq "D"} { via1_pad $xd $y_det; set yg $y_gd } else { via1_pad $xd $y_rep; set yg $y_gr }
+        vwire metal1 $x [expr {$yr + 6.38}] [expr {$yg + 0.16}] 0.3
+        via1_pad $x $yg
     }
     # dummies: gate pad joined to the source strip, both strips on vss
     foreach x {-5.25 5.25} side {L R} {
         place XDUM${row}${side} $c_finger $x $yr
-        pr metal1 [expr {$x - 1.51}] [expr {$yr + 6.0}] [expr {$x - 0.9}] [expr {$yr + 6.61}]
-        v1 [expr {$x - 1.395}] $y_vss
-        v1 [expr {$x + 1.395}] $y_vss
+        rect metal1 [expr {$x - 1.51}] [expr {$yr + 6.0}] [expr {$x - 0.9}] [expr {$yr + 6.61}]
+        via1_pad [expr {$x - 1.395}] $y_vss
+        via1_pad [expr {$x + 1.395}] $y_vss
     }
-    hw metal2 -15.55 15.55 $y_vss 0.3
-    hw metal2 -13.8 3.3 $y_det 0.3
-    hw metal2 -3.3 13.8 $y_rep 0.3
-    hw metal2 -14.6 1.75 $y_gd 0.3
-    hw metal2 -1.75 14.6 $y_gr 0.3
-    v1 -15.55 $y_vss; v1 15.55 $y_vss
-    v2 -13.8 $y_det; v2 13.8 $y_rep
-    v2 -14.6 $y_gd;  v2 14.6 $y_gr
+    hwire metal2 -15.55 15.55 $y_vss 0.3
+    hwire metal2 -13.8 3.3 $y_det 0.3
+    hwire metal2 -3.3 13.8 $y_rep 0.3
+    hwire metal2 -14.6 1.75 $y_gd 0.3
+    hwire metal2 -1.75 14.6 $y_gr 0.3
+    via1_pad -15.55 $y_vss; via1_pad 15.55 $y_vss
+    via2_pad -13.8 $y_det; via2_pad 13.8 $y_rep
+    via2_pad -14.6 $y_gd;  via2_pad 14.6 $y_gr
 }
 
 # The ring's top edge and everything above it are placed through u, Y0 higher.
@@ -123,47 +123,47 @@ proc u {y} { global Y0; return [expr {$y + $Y0}] }
 # are bd. XMBD2 drains are bd, sources vss.
 place XMBD1 $c_mirror 0 -9.0
 place XMBD2 $c_mirror 0 -18.5
-pr metal1 -10.995 -5.145 10.995 -4.915
-pr metal1 -10.995 -14.645 10.995 -14.415
+rect metal1 -10.995 -5.145 10.995 -4.915
+rect metal1 -10.995 -14.645 10.995 -14.415
 for {set k 0} {$k <= 8} {incr k} {
     set x [expr {-11.16 + 2.79 * $k}]
     if {$k % 2} {
-        v1 $x -7.5
-        pr metal1 [expr {$x - 0.115}] -5.4 [expr {$x + 0.115}] -4.915
-        v1 $x -17.0
+        via1_pad $x -7.5
+        rect metal1 [expr {$x - 0.115}] -5.4 [expr {$x + 0.115}] -4.915
+        via1_pad $x -17.0
     } else {
-        v1 $x -10.5
-        v1 $x -20.0
+        via1_pad $x -10.5
+        via1_pad $x -20.0
     }
 }
-hw metal2 -11.4 11.4 -7.5 0.4
-hw metal2 -11.4 12.7 -10.5 0.4
-hw metal2 -11.4 12.7 -17.0 0.4
-hw metal2 -15.55 15.55 -20.0 0.4
-v2 0 -7.5
-v2 12.5 -10.5; v2 12.5 -17.0; vw metal3 12.5 -17.0 -10.5 0.4
-v1 15.55 -20.0; v1 -15.55 -20.0
+hwire metal2 -11.4 11.4 -7.5 0.4
+hwire metal2 -11.4 12.7 -10.5 0.4
+hwire metal2 -11.4 12.7 -17.0 0.4
+hwire metal2 -15.55 15.55 -20.0 0.4
+via2_pad 0 -7.5
+via2_pad 12.5 -10.5; via2_pad 12.5 -17.0; vwire metal3 12.5 -17.0 -10.5 0.4
+via1_pad 15.55 -20.0; via1_pad -15.55 -20.0
 # XMBD2 gate to the bias trunk
-v1 -1.0 -14.53; hw metal2 -1.16 0.2 -14.53 0.32; v2 0 -14.53
+via1_pad -1.0 -14.53; hwire metal2 -1.16 0.2 -14.53 0.32; via2_pad 0 -14.53
 
 # ------------------------------------------------------------------------------
 # Substrate ring (ptap) round the array, with bars between the rows and under them
 # ------------------------------------------------------------------------------
 proc ptap {x1 y1 x2 y2 {diff psd} {cont psc}} {
     # a tap band: p+ (or n+) diffusion, contacts, li, mcon and metal1 over its length
-    pr $diff $x1 $y1 $x2 $y2
+    rect $diff $x1 $y1 $x2 $y2
     if {($x2 - $x1) > ($y2 - $y1)} {
         set yc [expr {($y1 + $y2) / 2.0}]
-        pr $cont [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
-        pr locali [expr {$x1 + 0.085}] [expr {$yc - 0.165}] [expr {$x2 - 0.085}] [expr {$yc + 0.165}]
-        pr mcon [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
+        rect $cont [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
+        rect locali [expr {$x1 + 0.085}] [expr {$yc - 0.165}] [expr {$x2 - 0.085}] [expr {$yc + 0.165}]
+        rect mcon [expr {$x1 + 0.165}] [expr {$yc - 0.085}] [expr {$x2 - 0.165}] [expr {$yc + 0.085}]
     } else {
         set xc [expr {($x1 + $x2) / 2.0}]
-        pr $cont [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
-        pr locali [expr {$xc - 0.165}] [expr {$y1 + 0.085}] [expr {$xc + 0.165}] [expr {$y2 - 0.085}]
-        pr mcon [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
+        rect $cont [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
+        rect locali [expr {$xc - 0.165}] [expr {$y1 + 0.085}] [expr {$xc + 0.165}] [expr {$y2 - 0.085}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.165}] [expr {$xc + 0.085}] [expr {$y2 - 0.165}]
     }
-    pr metal1 $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
 }
 ptap -15.8 [u 12.2] 15.8 [u 12.7]
 ptap -15.8 -23.9 15.8 -23.4
@@ -192,31 +192,31 @@ proc barend {k side x} {
     # m1 from bar k's end contact on side -1 (left) or 1 (right) to x, and a via
     global yb
     set y [expr {$yb + 3.0 - 2.0 * $k}]
-    hw metal1 [expr {$side * 38.5}] $x $y 0.3
-    v1 $x $y
+    hwire metal1 [expr {$side * 38.5}] $x $y 0.3
+    via1_pad $x $y
     return $y
 }
 # D: joint on the right (outer track), ends on the left
-vw metal2 41.8 [barend 0 1 41.8] [barend 3 1 41.8] 0.3
-vw metal2 -40.6 [barend 0 -1 -40.6] [expr {$yb + 4.2}] 0.3
-vw metal2 -40.6 [barend 3 -1 -40.6] [expr {$yb - 4.2}] 0.3
+vwire metal2 41.8 [barend 0 1 41.8] [barend 3 1 41.8] 0.3
+vwire metal2 -40.6 [barend 0 -1 -40.6] [expr {$yb + 4.2}] 0.3
+vwire metal2 -40.6 [barend 3 -1 -40.6] [expr {$yb - 4.2}] 0.3
 # R: joint on the left (outer track), ends on the right
-vw metal2 -41.8 [barend 1 -1 -41.8] [barend 2 -1 -41.8] 0.3
-vw metal2 40.6 [barend 1 1 40.6] [expr {$yb + 4.8}] 0.3
-vw metal2 40.6 [barend 2 1 40.6] [expr {$yb - 4.2}] 0.3
+vwire metal2 -41.8 [barend 1 -1 -41.8] [barend 2 -1 -41.8] 0.3
+vwire metal2 40.6 [barend 1 1 40.6] [expr {$yb + 4.8}] 0.3
+vwire metal2 40.6 [barend 2 1 40.6] [expr {$yb - 4.2}] 0.3
 # gd and gr up to their straps, bias along the bottom to the trunk
-hw metal2 -40.75 -14.6 [expr {$yb + 4.2}] 0.3
-hw metal2 40.75 14.6 [expr {$yb + 4.8}] 0.3
-hw metal2 -40.75 40.75 [expr {$yb - 4.2}] 0.3
-v2 -14.6 [expr {$yb + 4.2}]; v2 14.6 [expr {$yb + 4.8}]; v2 0 [expr {$yb - 4.2}]
+hwire metal2 -40.75 -14.6 [expr {$yb + 4.2}] 0.3
+hwire metal2 40.75 14.6 [expr {$yb + 4.8}] 0.3
+hwire metal2 -40.75 40.75 [expr {$yb - 4.2}] 0.3
+via2_pad -14.6 [expr {$yb + 4.2}]; via2_pad 14.6 [expr {$yb + 4.8}]; via2_pad 0 [expr {$yb - 4.2}]
 set T3 [expr {$yb - 4.2}]; set T4d [expr {$yb + 4.2}]; set T4r [expr {$yb + 4.8}]
 
 # ------------------------------------------------------------------------------
 # Gate straps and bias trunk (m3)
 # ------------------------------------------------------------------------------
-vw metal3 -14.6 $T4d 27.0 0.4
-vw metal3 14.6 $T4r 27.6 0.4
-vw metal3 0 $T3 [u 41.35] 0.4
+vwire metal3 -14.6 $T4d 27.0 0.4
+vwire metal3 14.6 $T4r 27.6 0.4
+vwire metal3 0 $T3 [u 41.35] 0.4
 
 # ------------------------------------------------------------------------------
 # Couplings XCCD and XCCR: 2 x 2 units of 16.58 x 30 each, mirror images
@@ -235,18 +235,18 @@ foreach side {-1 1} name {XCCD XCCR} {
         }
         set x [expr {$side * $cx}]
         # top plates: bridge across the row gap and down to the bar
-        pr metal4 [expr {$x - 5.0}] -5.2 [expr {$x + 5.0}] -2.9
-        pr metal4 [expr {$x - 5.0}] -36.2 [expr {$x + 5.0}] -34.6
+        rect metal4 [expr {$x - 5.0}] -5.2 [expr {$x + 5.0}] -2.9
+        rect metal4 [expr {$x - 5.0}] -36.2 [expr {$x + 5.0}] -34.6
     }
     set xi [expr {$side * 18.78}]; set xo [expr {$side * 56.96}]
-    pr metal3 [expr {min($xi,$xo)}] -35.1 [expr {max($xi,$xo)}] 27.0
-    pr metal4 [expr {$side * 23.0}] -36.2 [expr {$side * 52.74}] -35.6
+    rect metal3 [expr {min($xi,$xo)}] -35.1 [expr {max($xi,$xo)}] 27.0
+    rect metal4 [expr {$side * 23.0}] -36.2 [expr {$side * 52.74}] -35.6
     # same stub on both sides beside the inner top unit; on the right it takes vss
-    pr metal4 [expr {min($side * 16.7, $side * 20.0)}] 11.4 [expr {max($side * 16.7, $side * 20.0)}] 12.2
+    rect metal4 [expr {min($side * 16.7, $side * 20.0)}] 11.4 [expr {max($side * 16.7, $side * 20.0)}] 12.2
     # bottom plate to its gate strap
-    pr metal3 [expr {min($side * 14.6, $side * 19.0)}] -4.3 [expr {max($side * 14.6, $side * 19.0)}] -3.7
+    rect metal3 [expr {min($side * 14.6, $side * 19.0)}] -4.3 [expr {max($side * 14.6, $side * 19.0)}] -3.7
 }
-v3 16.95 11.8; hw metal3 16.1 17.0 11.8 0.4; v2 16.1 11.8; hw metal2 15.55 16.1 11.8 0.4; v1 15.55 11.8
+via3_pad 16.95 11.8; hwire metal3 16.1 17.0 11.8 0.4; via2_pad 16.1 11.8; hwire metal2 15.55 16.1 11.8 0.4; via1_pad 15.55 11.8
 
 # ------------------------------------------------------------------------------
 # Diode loads: XMLD and XMLR, two nf = 12 halves each, D R R D
@@ -257,26 +257,26 @@ set yd [u 22.0]
 set y_dvdd [expr {$yd + 2.5}]; set y_ddet [expr {$yd - 1.5}]; set y_drep [expr {$yd - 3.0}]
 foreach x {-11.4 -3.8 3.8 11.4} who {D R R D} {
     place XML${who}[expr {$x < 0 ? "l" : "r"}] $c_diode $x $yd
-    pr metal1 [expr {$x - 3.115}] [expr {$yd + 5.205}] [expr {$x + 3.115}] [expr {$yd + 5.435}]
-    pr metal1 [expr {$x - 3.115}] [expr {$yd - 5.435}] [expr {$x + 3.115}] [expr {$yd - 5.205}]
+    rect metal1 [expr {$x - 3.115}] [expr {$yd + 5.205}] [expr {$x + 3.115}] [expr {$yd + 5.435}]
+    rect metal1 [expr {$x - 3.115}] [expr {$yd - 5.435}] [expr {$x + 3.115}] [expr {$yd - 5.205}]
     for {set k 0} {$k <= 12} {incr k} {
         set xs [expr {$x - 3.24 + 0.54 * $k}]
         if {$k % 2} {
-            pr metal1 [expr {$xs - 0.115}] [expr {$yd + 4.9}] [expr {$xs + 0.115}] [expr {$yd + 5.3}]
-            pr metal1 [expr {$xs - 0.115}] [expr {$yd - 5.3}] [expr {$xs + 0.115}] [expr {$yd - 4.9}]
-            v1 $xs [expr {$who eq "D" ? $y_ddet : $y_drep}]
+            rect metal1 [expr {$xs - 0.115}] [expr {$yd + 4.9}] [expr {$xs + 0.115}] [expr {$yd + 5.3}]
+            rect metal1 [expr {$xs - 0.115}] [expr {$yd - 5.3}] [expr {$xs + 0.115}] [expr {$yd - 4.9}]
+            via1_pad $xs [expr {$who eq "D" ? $y_ddet : $y_drep}]
         } else {
-            v1 $xs $y_dvdd
+            via1_pad $xs $y_dvdd
         }
     }
 }
-hw metal2 -57.2 57.2 $y_dvdd 0.5
-hw metal2 -23.0 14.9 $y_ddet 0.4
-hw metal2 -14.9 23.0 $y_drep 0.4
-v2 -13.8 $y_ddet; v2 13.8 $y_drep
-vw metal3 -13.8 2.6 $y_ddet 0.4
-vw metal3 13.8 2.6 $y_drep 0.4
-v2 -57.0 $y_dvdd; v2 57.0 $y_dvdd
+hwire metal2 -57.2 57.2 $y_dvdd 0.5
+hwire metal2 -23.0 14.9 $y_ddet 0.4
+hwire metal2 -14.9 23.0 $y_drep 0.4
+via2_pad -13.8 $y_ddet; via2_pad 13.8 $y_drep
+vwire metal3 -13.8 2.6 $y_ddet 0.4
+vwire metal3 13.8 2.6 $y_drep 0.4
+via2_pad -57.0 $y_dvdd; via2_pad 57.0 $y_dvdd
 
 # ------------------------------------------------------------------------------
 # Output poles XCOD and XCOR beside the diode row
@@ -287,14 +287,14 @@ foreach side {-1 1} name {XCOD XCOR} {
     set cx [expr {$side * 36.5}]
     if {$side < 0} { place $name $c_co $cx [u 25.5] h } else { place $name $c_co $cx [u 25.5] }
     set xv [expr {$side * 30.0}]
-    vw metal3 $xv [u 12.3] [u 14.6] 0.6
-    v2 $xv [u 12.45]
-    hw metal2 $xv [expr {$side * 15.55}] [u 12.45] 0.32
-    v1 [expr {$side * 15.55}] [u 12.45]
-    pr metal4 [expr {min($side * 22.8, $side * 30.0)}] [u 29.6] [expr {max($side * 22.8, $side * 30.0)}] [u 30.4]
-    v3 [expr {$side * 23.0}] [u 30.0]
+    vwire metal3 $xv [u 12.3] [u 14.6] 0.6
+    via2_pad $xv [u 12.45]
+    hwire metal2 $xv [expr {$side * 15.55}] [u 12.45] 0.32
+    via1_pad [expr {$side * 15.55}] [u 12.45]
+    rect metal4 [expr {min($side * 22.8, $side * 30.0)}] [u 29.6] [expr {max($side * 22.8, $side * 30.0)}] [u 30.4]
+    via3_pad [expr {$side * 23.0}] [u 30.0]
 }
-v2 -23.0 $y_ddet; v2 23.0 $y_drep
+via2_pad -23.0 $y_ddet; via2_pad 23.0 $y_drep
 
 # ------------------------------------------------------------------------------
 # Feed and bleed rows
@@ -314,58 +314,58 @@ foreach {row yr half} $prow {
             # upper halves: sources to U (vdd), drains to L; lower halves: sources
             # to U (the mid node), drains to L (det, bias, rep)
             set yt [expr {$k % 2 ? $yL : $yU}]
-            vw metal1 $xs [expr {$yr - 0.6}] $yt 0.23
-            v1 $xs $yt
+            vwire metal1 $xs [expr {$yr - 0.6}] $yt 0.23
+            via1_pad $xs $yt
         }
     }
     # gate bar joining every gate pad of the row, out to the vbp spine
-    pr metal1 -58.65 [expr {$yr + 0.525}] 56.2 [expr {$yr + 0.755}]
+    rect metal1 -58.65 [expr {$yr + 0.525}] 56.2 [expr {$yr + 0.755}]
     if {$half == 1} {
-        hw metal2 -57.2 57.2 $yU 0.3
-        v2 -57.0 $yU; v2 57.0 $yU
+        hwire metal2 -57.2 57.2 $yU 0.3
+        via2_pad -57.0 $yU; via2_pad 57.0 $yU
     } else {
-        foreach {a b} $seg { hw metal2 $a $b $yU 0.3 }
+        foreach {a b} $seg { hwire metal2 $a $b $yU 0.3 }
     }
-    foreach {a b} $seg { hw metal2 $a $b $yL 0.3 }
+    foreach {a b} $seg { hwire metal2 $a $b $yL 0.3 }
 }
-vw metal1 -58.5 [u 40.4] [u 50.4] 0.3
+vwire metal1 -58.5 [u 40.4] [u 50.4] 0.3
 # mid nodes sd, bf, sr: P1.L, P2.L, P3.U, P4.U
 foreach x {-51.4 -10.0 10.0 51.4} {
-    vw metal3 $x [u 38.75] [u 47.75] 0.4
-    foreach y {47.75 44.55 41.95 38.75} { v2 $x [u $y] }
+    vwire metal3 $x [u 38.75] [u 47.75] 0.4
+    foreach y {47.75 44.55 41.95 38.75} { via2_pad $x [u $y] }
 }
 # outputs det, bias, rep: P3.L, P4.L
 foreach x {-23.0 0.0 23.0} {
-    foreach y {41.35 38.15} { v2 $x [u $y] }
+    foreach y {41.35 38.15} { via2_pad $x [u $y] }
 }
-vw metal3 -23.0 $y_ddet [u 41.35] 0.4
-vw metal3 23.0 $y_drep [u 41.35] 0.4
+vwire metal3 -23.0 $y_ddet [u 41.35] 0.4
+vwire metal3 23.0 $y_drep [u 41.35] 0.4
 # vdd trunks at both edges
-vw metal3 -57.0 $y_dvdd [u 52.2] 0.4
-vw metal3 57.0 $y_dvdd [u 52.2] 0.4
+vwire metal3 -57.0 $y_dvdd [u 52.2] 0.4
+vwire metal3 57.0 $y_dvdd [u 52.2] 0.4
 
 # ------------------------------------------------------------------------------
 # N-well over every pfet, and its taps
 # ------------------------------------------------------------------------------
-pr nwell -59.0 [u 15.9] 59.0 [u 53.2]
+rect nwell -59.0 [u 15.9] 59.0 [u 53.2]
 ptap -56.6 [u 51.95] 56.6 [u 52.45] nsd nsc
 # a second tap over the diode row keeps its p+ diffusion within 15 um of one (LU.3)
 ptap -17.0 [u 29.0] 17.0 [u 29.5] nsd nsc
 foreach s {-1 1} {
-    vw metal1 [expr {$s * 16.5}] [u 24.5] [u 29.25] 0.3
-    v1 [expr {$s * 16.5}] [u 24.5]
+    vwire metal1 [expr {$s * 16.5}] [u 24.5] [u 29.25] 0.3
+    via1_pad [expr {$s * 16.5}] [u 24.5]
 }
 foreach s {-1 1} {
-    v1 [expr {$s * 56.3}] [u 52.2]
-    hw metal2 [expr {$s * 56.3}] [expr {$s * 57.0}] [u 52.2] 0.32
-    v2 [expr {$s * 57.0}] [u 52.2]
+    via1_pad [expr {$s * 56.3}] [u 52.2]
+    hwire metal2 [expr {$s * 56.3}] [expr {$s * 57.0}] [u 52.2] 0.32
+    via2_pad [expr {$s * 57.0}] [u 52.2]
 }
 
 # ------------------------------------------------------------------------------
 # Port and probe labels, on metal in the top cell
 # ------------------------------------------------------------------------------
 proc lab {name layer x y} {
-    bx $x $y $x $y
+    set_box $x $y $x $y
     label $name c $layer
 }
 lab vdd   metal3 -57.0 [u 35.0]
