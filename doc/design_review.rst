@@ -209,9 +209,10 @@ the run that covers it.
      - Threatens CI
      - The deck saves only the vectors it measures, and the run simulates
        the extraction with its parallel fingers merged (note
-       receive_extracted_fingers). It took about 20 minutes at each corner
-       with four receive runs side by side, and the bench is given 45
-       minutes because the carrier part alone needs most of that.
+       receive_extracted_fingers). In the CI run at commit 5fc76b7 it took
+       20.6 to 21.1 minutes at each corner and the whole CI run 22 minutes
+       on 8 cores. The bench is given 45 minutes because the carrier part
+       alone needs most of 20.
      - receive bench at every corner; CI time in the run record
    * - V4
      - The detector bench preset none of its measures and relied on an

@@ -47,35 +47,59 @@ trim DAC and comparator are still schematics with wire estimates.
 
 ## 2. Results
 
-The figures below come from the benches of signoff/howl.toml in a whole
-`signoff run signoff/howl.toml`, as CI runs it, on the schematic (no block is
-drawn yet). Rows not met and parts not built stand in signoff/pending.
+The figures below come from one run of `bash .ci/run` on a clean clone at
+commit 5fc76b7, which signs off signoff/howl.toml, signoff/howl_det.toml and
+signoff/howl_bb.toml. In the whole receiver the detector and the baseband are
+their extracted layouts (parasitic capacitance only, parallel fingers
+merged), and the bias, trim DAC and comparator are schematics with wire
+estimates. Rows not met and parts not built stand in signoff/pending.
 
 The table below gives each row of the specification with its limit. Where a
 row samples mismatch, the worst of its 10 fixed-seed samples is shown.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Listening current | at most 6 uA at tt (stretch 3.5) | 3.03 uA | 2.44 uA, printed | 4.05 uA, printed | listen bench, schematic |
-| Bits 1, 0, 1 at -50 dBm | 3 bits | 3 | 3 | 3 | receive bench, schematic |
-| Residual offset after calibration | at most 0.25 mV | 0.099 mV | 0.095 mV | 0.076 mV | trim bench, schematic |
-| Offset before trim | printed | -2.2 to 8.2 mV | -2.2 to 8.8 mV | -2.5 to 8.0 mV | trim bench, schematic |
-| Calibration time from en | at most 100 us | 76 us | 76 us | 76 us | trim bench, schematic |
+| Listening current | at most 6 uA at tt (stretch 3.5) | 3.31 uA | 2.66 uA, printed | 4.42 uA, printed | listen bench, extracted core |
+| Bits 1, 0, 1 at -50 dBm | 3 bits | 3 | 3 | 3 | receive bench, extracted core |
+| Residual offset after calibration | at most 0.25 mV | 0.097 mV | 0.086 mV | 0.105 mV | trim bench, extracted core |
+| Offset before trim | printed | -10.0 to 17.4 mV | -11.4 to 21.2 mV | -9.3 to 15.3 mV | trim bench, extracted core |
+| Calibration time from en | at most 100 us | 76 us | 76 us | 76 us | trim bench, extracted core |
 | Bias start-up | at most 25 us | 9.2 us | 10.0 us | 8.5 us | startup bench, schematic |
-| Baseband hysteresis | at most 20 uV | 0 uV | 0 uV | 0.0001 uV | baseband bench, schematic |
+| Baseband hysteresis | at most 20 uV | 0 uV | 0 uV | 0 uV | baseband bench, extracted |
+| Detector step, 12.9 mV on the gate | at least 2.5 mV | 5.01 mV | 6.40 mV | 4.03 mV | detector bench, extracted (howl_det) |
+| Baseband gain, both stages | at least 30 | 45.4 | 46.9 | 39.4 | baseband bench, extracted (howl_bb) |
 | Threshold over noise at 70 C | at least 4 | | | | model, not built yet |
 | Model gain against transistors | within 15 % | | | | model, not built yet |
 | SAR bench, reset test, flow | 0 failures, no negative slack | | | | logic bench and flow, not built yet |
 
-Other figures of the same runs at tt, all on the schematic: the detector
-conversion step is 3.98 mV for 12.9 mV peak on its gate with A_det = 4.1 and
-an output pole of 299 kHz (detector bench); rf_in is 97.6 kohm in parallel
-with 279 fF at 916 MHz; the baseband gain is 48 with poles at 1.3 MHz and
-1.05 MHz (baseband bench). The trim DAC is sized for an LSB of 0.19 mV at the
-detector output (a unit of 1.2 nA against a stage 1 gm of 6.3 uS), which no
-bench measures yet. The offset before trim is taken from a DC sweep at code
-zero and leaves out the comparator. The SAR logic is not counted in the
-listening current; its power comes with the logic flow.
+The receive bench also holds its own run to the detector alone. The table
+below gives, for the same runs, the detector step in the receiver, the step
+of the detector bench at the gate amplitude the receiver saw, and the mean
+detector-gate differential under the carrier, which is zero in the circuit.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gate amplitude at -50 dBm | | 11.22 mV | 11.18 mV | 11.22 mV |
+| Step in the receiver | | 3.87 mV | 4.73 mV | 3.12 mV |
+| Step of the detector alone | | 3.84 mV | 4.89 mV | 3.08 mV |
+| Step error | at most 5 % | 0.9 % | 3.2 % | 1.5 % |
+| Gate drift under the carrier | at most 30 uV | 7.7 uV | 5.5 uV | 7.8 uV |
+
+Each receive run took about 21 minutes in that CI run, and the whole CI run
+22 minutes on 8 cores. At -56 dBm (`make receive DBM=-56`, tt, extracted
+core) the receiver sent 101 and received 000: the step of 1.05 mV is under
+the threshold of 8 LSB.
+
+Other figures of the same runs at tt, on the extracted detector: A_det is
+5.35 with an output pole of 265 kHz (detector bench), and rf_in is
+83.4 kohm in parallel with 312 fF at 916 MHz, for which the bench L-match was
+solved (99.80 nH with 38.29 ohm, 1.517 pF). The baseband poles are 1.13 MHz
+and 0.91 MHz. The trim DAC is sized for an LSB of 0.19 mV at the detector
+output (a unit of 1.2 nA against a stage 1 gm of 6.3 uS), which no bench
+measures yet. The offset before trim is taken from a DC sweep at code zero
+and leaves out the comparator. The SAR logic is not counted in the listening
+current; its power comes with the logic flow. The crossed corners are in
+doc/crossed_corners.rst.
 
 ## 3. Getting started
 
