@@ -10,7 +10,7 @@ BENCHES := startup baseband detector listen receive trim
 DRAWN   := howl_det howl_bb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout extract picture crossed lint $(BENCHES) signoff test clean
+.PHONY: all cosim layout extract picture crossed lint $(BENCHES) sweep signoff test clean
 
 all: cosim layout extract
 
@@ -77,6 +77,11 @@ receive: cosim extract
 	rm -rf build/receive_$(DBM)
 	HOWL_INPUT_DBM=$(DBM) $(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive_$(DBM)
 	cat build/receive_$(DBM)/spec/receive/tt/command.log
+
+# Receive at tt from -50 dBm down in 2 dB steps, four powers side by side,
+# until a batch holds a missed power (some 25 minutes a batch)
+sweep: cosim extract
+	$(PYTHON) benches/sweep.py --out build/sweep
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
