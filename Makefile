@@ -10,7 +10,7 @@ BENCHES := startup baseband detector listen receive trim
 DRAWN   := howl_det howl_bb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout extract picture crossed lint $(BENCHES) signoff test clean
+.PHONY: all cosim layout extract picture crossed lint $(BENCHES) sar_bench sar_reset sar_flow signoff test clean
 
 all: cosim layout extract
 
@@ -77,6 +77,21 @@ receive: cosim extract
 	rm -rf build/receive_$(DBM)
 	HOWL_INPUT_DBM=$(DBM) $(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive_$(DBM)
 	cat build/receive_$(DBM)/spec/receive/tt/command.log
+
+# ----------------------------------------------------------------------------
+# Logic benches and flow
+# ----------------------------------------------------------------------------
+
+# The same commands as the sign-off's, each built from rtl/ (the flow takes
+# about 5 minutes on two cores)
+sar_bench:
+	bash benches/sar_sim.sh howl_sar_tb failures
+
+sar_reset:
+	bash benches/sar_sim.sh howl_sar_reset_tb unknown_outputs
+
+sar_flow:
+	$(PYTHON) flow/sar_flow.py
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -1,0 +1,425 @@
+// ----------------------------------------------------------------------------
+// howl_sar_tb.sv  Self-checking bench of the calibration search
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module howl_sar_tb;
+
+    localparam real PERIOD_NS   = 4000.0;
+    localparam real DECIDE_NS   = 20.0;
+    localparam int  EDGE_LIMIT  = 40;
+    localparam int  QUIET_EDGES = 4;
+    localparam int  SHOWN       = 12;
+
+    // falling edges from the reset release to cal_done: synchroniser, wait,
+    // sign, seven bits, finish
+    localparam int  DONE_EDGES  = 2 + 8 + 1 + 7 + 1;
+
+    logic       clk = 1'b0;
+    logic       en;
+    logic       bias_ok;
+    logic       cmp;
+    logic [5:0] thr;
+    logic       sgn;
+    logic [6:0] mag;
+    logic       half;
+    logic       cal_done;
+
+    howl_sar dut (
+        .clk      (clk),
+        .en       (en),
+        .bias_ok  (bias_ok),
+        .cmp      (cmp),
+        .thr      (thr),
+        .sgn      (sgn),
+        .mag      (mag),
+        .half     (half),
+        .cal_done (cal_done)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Comparator model
+    // ------------------------------------------------------------------------
+
+    // offset of the analog path in LSB, before the trim
+    real offset_lsb = 0.0;
+
+    function automatic real correction(input logic s, input logic [6:0] m, input logic h);
+        correction = (s ? 1.0 : -1.0) * (real'(m) + (h ? 0.5 : 0.0));
+    endfunction
+
+    always @(posedge clk)
+        cmp <= #(DECIDE_NS) (offset_lsb - correction(sgn, mag, half)) > 0.0;
+
+    // ------------------------------------------------------------------------
+    // Reference model of the search
+    // ------------------------------------------------------------------------
+
+    // Codes are packed as {sgn, mag, half}, in the order the comparator sees
+    // them: zero, the seven trials, the searched code, the finished code. A
+    // code equal to the one before it is not listed again.
+    logic [8:0] expected_codes [0:9];
+    int         expected_count;
+    real        expected_correction;
+
+    task automatic expect_code(input logic [8:0] code);
+        if (expected_count == 0 || expected_codes[expected_count - 1] !== code) begin
+            expected_codes[expected_count] = code;
+            expected_count++;
+        end
+    endtask
+
+    task automatic reference(input real x, input int threshold);
+        logic s;
+        int   kept;
+        int   trial;
+        int   code_signed;
+        int   total;
+        int   magnitude;
+
+        s              = x > 0.0;
+        kept           = 0;
+        expected_count = 0;
+        expect_code(9'd0);
+        for (int b = 6; b >= 0; b--) begin
+            trial = kept | (1 << b);
+            expect_code({s, 7'(trial), 1'b0});
+            if (((x - (s ? 1.0 : -1.0) * trial) > 0.0) == s)
+                kept = trial;
+        end
+        expect_code({s, 7'(kept), 1'b0});
+
+        code_signed = s ? kept : -kept;
+        total       = 2 * code_signed + (s ? 1 : -1) + 2 * threshold;
+        magnitude   = ((total < 0 ? -total : total) - 1) / 2;
+        if (magnitude > 127)
+            magnitude = 127;
+        expect_code({total > 0, 7'(magnitude), 1'b1});
+        expected_correction = (total > 0 ? 1.0 : -1.0) * (magnitude + 0.5);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Code trace and reset monitor
+    // ------------------------------------------------------------------------
+
+    logic [8:0] seen_codes [0:15];
+    int         seen_count;
+    bit         tracing = 1'b0;
+    bit         reset_leak;
+
+    always @(posedge clk) begin
+        if (tracing && (seen_count == 0 || seen_codes[seen_count - 1] !== {sgn, mag, half})) begin
+            if (seen_count < 16)
+                seen_codes[seen_count] = {sgn, mag, half};
+            seen_count++;
+        end
+    end
+
+    // The flops must see no clock once cal_done is set, because the listening
+    // power assumes it. The gated clock is probed inside the design.
+    int gated_edges;
+
+    always @(posedge dut.gclk)
+        if (cal_done === 1'b1)
+            gated_edges++;
+
+    // outputs must sit at zero correction whenever en or bias_ok is low
+    always @(clk) begin
+        if ((en !== 1'b1 || bias_ok !== 1'b1) && {sgn, mag, half, cal_done} !== 10'd0)
+            reset_leak = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Counts and reporting
+    // ------------------------------------------------------------------------
+
+    int cases    = 0;
+    int failures = 0;
+    int messages = 0;
+    bit case_failed;
+
+    task automatic fail(input string what);
+        case_failed = 1'b1;
+        messages++;
+        if (messages <= SHOWN)
+            $display("FAIL %s", what);
+    endtask
+
+    task automatic start_case;
+        case_failed = 1'b0;
+    endtask
+
+    task automatic end_case;
+        cases++;
+        if (case_failed)
+            failures++;
+    endtask
+
+    function automatic string describe(input real x, input int threshold);
+        describe = $sformatf("offset %0.3f LSB thr %0d", x, threshold);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // One calibration
+    // ------------------------------------------------------------------------
+
+    real measured_correction;
+
+    // Releases the reset by raising en (or bias_ok when late_bias is set)
+    // low_ns after the call and checks the search against the model. The
+    // caller leaves the other enable as it wants it.
+    task automatic calibrate(input real x, input int threshold, input real low_ns,
+                             input bit late_bias, output bit ok);
+        int         edges;
+        logic [9:0] held;
+        string      label;
+
+        ok    = 1'b1;
+        label = describe(x, threshold);
+        if (late_bias) begin
+            en      = 1'b1;
+            bias_ok = 1'b0;
+        end else begin
+            en = 1'b0;
+        end
+        offset_lsb = x;
+        thr        = 6'(threshold);
+        reset_leak = 1'b0;
+        reference(x, threshold);
+
+        #(low_ns);
+        if (reset_leak) begin
+            fail({label, ": outputs left zero correction while held in reset"});
+            ok = 1'b0;
+        end
+
+        // release
+        seen_count = 0;
+        tracing    = 1'b1;
+        if (late_bias)
+            bias_ok = 1'b1;
+        else
+            en = 1'b1;
+
+        edges = 0;
+        while (edges < EDGE_LIMIT) begin
+            @(negedge clk);
+            edges++;
+            #1;
+            if (cal_done === 1'b1)
+                break;
+        end
+        if (cal_done !== 1'b1) begin
+            fail({label, ": cal_done never rose"});
+            tracing = 1'b0;
+            ok      = 1'b0;
+            return;
+        end
+        if (edges != DONE_EDGES) begin
+            fail($sformatf("%s: cal_done after %0d falling edges, not %0d", label, edges, DONE_EDGES));
+            ok = 1'b0;
+        end
+
+        // quiet after cal_done, with the comparator still deciding
+        held        = {sgn, mag, half, cal_done};
+        offset_lsb  = -x;
+        gated_edges = 0;
+        repeat (QUIET_EDGES) @(negedge clk);
+        #1;
+        tracing = 1'b0;
+        if ({sgn, mag, half, cal_done} !== held) begin
+            fail({label, ": outputs moved after cal_done"});
+            ok = 1'b0;
+        end
+        if (gated_edges != 0) begin
+            fail($sformatf("%s: %0d clock edges reached the flops after cal_done", label, gated_edges));
+            ok = 1'b0;
+        end
+
+        measured_correction = correction(held[9], held[8:2], held[1]);
+        if (held[1] !== 1'b1 || measured_correction != expected_correction) begin
+            fail($sformatf("%s: correction %0.1f LSB, model %0.1f LSB",
+                           label, measured_correction, expected_correction));
+            ok = 1'b0;
+        end
+
+        if (seen_count != expected_count) begin
+            fail($sformatf("%s: %0d codes seen by the comparator, model %0d",
+                           label, seen_count, expected_count));
+            ok = 1'b0;
+        end else begin
+            for (int step = 0; step < expected_count; step++) begin
+                if (seen_codes[step] !== expected_codes[step]) begin
+                    fail($sformatf("%s: code %0d is %b, model %b",
+                                   label, step, seen_codes[step], expected_codes[step]));
+                    ok = 1'b0;
+                    break;
+                end
+            end
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Case kinds
+    // ------------------------------------------------------------------------
+
+    // Start the release at a phase of the bit clock, away from its edges.
+    task automatic align(input real phase_ns);
+        @(posedge clk);
+        #(phase_ns);
+    endtask
+
+    task automatic grid_case(input real x, input int threshold, input real phase_ns);
+        bit ok;
+
+        start_case;
+        align(phase_ns);
+        calibrate(x, threshold, PERIOD_NS, 1'b0, ok);
+
+        // residual inside half an LSB wherever the code has not saturated
+        if (ok && x > -128.0 && x <= 128.0 && expected_codes[expected_count - 1][7:1] != 7'd127) begin
+            if (x - (measured_correction - threshold) > 0.5 || x - (measured_correction - threshold) <= -0.5)
+                fail($sformatf("%s: residual %0.3f LSB", describe(x, threshold),
+                               x - (measured_correction - threshold)));
+        end
+        end_case;
+    endtask
+
+    // Known answers, written out so that the model is checked too.
+    task automatic known_case(input real x, input int threshold, input real answer);
+        bit ok;
+
+        start_case;
+        align(1300.0);
+        calibrate(x, threshold, PERIOD_NS, 1'b0, ok);
+        if (ok && measured_correction != answer)
+            fail($sformatf("%s: correction %0.1f LSB, expected %0.1f LSB",
+                           describe(x, threshold), measured_correction, answer));
+        end_case;
+    endtask
+
+    // Drops en (or bias_ok) after a number of falling edges of a first
+    // calibration, checks the outputs return to zero correction at once, then
+    // calibrates again at another offset.
+    task automatic dropped_case(input real first, input real second, input int threshold,
+                                input int drop_edges, input real drop_ns, input real low_ns,
+                                input bit drop_bias);
+        bit    ok;
+        string label;
+
+        label = $sformatf("%s, dropped after %0d edges", describe(second, threshold), drop_edges);
+        start_case;
+        align(700.0);
+        en         = 1'b0;
+        bias_ok    = 1'b1;
+        offset_lsb = first;
+        thr        = 6'(threshold);
+        #(PERIOD_NS);
+        en = 1'b1;
+        repeat (drop_edges) @(negedge clk);
+        #(drop_ns);
+
+        if (drop_bias)
+            bias_ok = 1'b0;
+        else
+            en = 1'b0;
+        #1;
+        if ({sgn, mag, half, cal_done} !== 10'd0)
+            fail({label, ": outputs not reset when the enable fell"});
+
+        if (drop_bias) begin
+            calibrate(second, threshold, low_ns, 1'b1, ok);
+        end else begin
+            bias_ok = 1'b1;
+            calibrate(second, threshold, low_ns, 1'b0, ok);
+        end
+        end_case;
+    endtask
+
+    // en high and bias_ok low for a long time, then bias_ok rises.
+    task automatic late_bias_case(input real x, input int threshold, input real low_ns);
+        bit ok;
+
+        start_case;
+        align(300.0);
+        calibrate(x, threshold, low_ns, 1'b1, ok);
+        end_case;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    int  thresholds [0:2] = '{0, 8, 63};
+    real x;
+    int  index;
+
+    initial begin
+        en      = 1'b0;
+        bias_ok = 1'b1;
+        thr     = 6'd0;
+        #(3.0 * PERIOD_NS);
+
+        // grid over the span and 4 LSB beyond, in eighths of an LSB
+        index = 0;
+        for (int t = 0; t < 3; t++) begin
+            for (int step = -1056; step <= 1056; step++) begin
+                x = step / 8.0;
+                grid_case(x, thresholds[t], 100.0 + 37.0 * (index % 100));
+                index++;
+            end
+        end
+
+        // design-review R2
+        known_case(-3.25, 8,  4.5);
+        known_case(-3.0,  8,  4.5);
+        known_case(-0.25, 0, -0.5);
+        known_case( 0.0,  0, -0.5);
+        known_case( 0.25, 0,  0.5);
+
+        // saturation at both ends
+        known_case( 200.0,  0,  127.5);
+        known_case( 200.0,  8,  127.5);
+        known_case( 200.0, 63,  127.5);
+        known_case( 127.5,  0,  127.5);
+        known_case( 120.25, 8,  127.5);
+        known_case( 100.0, 63,  127.5);
+        known_case(-200.0,  0, -127.5);
+        known_case(-200.0,  8, -119.5);
+        known_case(-200.0, 63,  -64.5);
+        known_case(-127.5,  0, -127.5);
+
+        // threshold arithmetic at small offsets
+        known_case(  2.5,  8,  10.5);
+        known_case( -2.5,  8,   5.5);
+        known_case(-70.5, 63,  -7.5);
+        known_case(-64.0, 63,  -1.5);
+
+        // en or bias_ok dropped at every step, short and long
+        for (int edges = 1; edges <= DONE_EDGES + 2; edges++) begin
+            dropped_case( 37.3, -52.6,  8, edges,  700.0,  100.0, 1'b0);
+            dropped_case(-90.1,  11.4,  0, edges, 2600.0, 9000.0, 1'b0);
+            dropped_case(  5.6, -5.9,  63, edges, 1500.0, 3100.0, 1'b1);
+        end
+
+        // bias_ok rising late with en high
+        late_bias_case( 45.2,  8,  37000.0);
+        late_bias_case(-45.2,  8,  61300.0);
+        late_bias_case(  0.6,  0, 100900.0);
+        late_bias_case(-126.8, 63, 81900.0);
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // a hung search stops the run without figures
+    initial begin
+        #(2.0e9);
+        $fatal(1, "time limit reached after %0d cases", cases);
+    end
+
+endmodule
