@@ -37,9 +37,10 @@ is listed in signoff/pending.
      - Finish works in half-LSB units, t = 2 c + d + 2 thr with d the
        centring direction of the search, sign(t) and (abs(t) - 1)/2 with the
        half cell on. t is odd, so no signed zero exists.
-     - howl_sar Finish logic in the receive and trim benches; the sar_bench
-       cases (-3 with thr 8, -0 with thr 0, saturation) come with the logic
-       bench
+     - sar_bench (Icarus, against a reference model of the search): -3
+       with thr 8 ends at +4.5 LSB, -0 with thr 0 at -0.5 LSB, and both
+       ends saturate; row sar_bench. The planted fault that subtracts the
+       threshold fails it.
    * - R3
      - bias_startup had no time zero for the supply ramp, so the ramp case
        was either 60 to 90 us or negative.
@@ -80,8 +81,10 @@ is listed in signoff/pending.
      - Breaks power-up calibration
      - howl_bias gives bias_ok, and the SAR is held in reset until en and
        bias_ok are both high. Case C1 below adds the supply rule.
-     - startup bench prints bias_ok timing; the reset test from unknown
-       flops comes with the logic bench
+     - startup bench prints bias_ok timing; sar_reset starts every flop
+       unknown with en high from time zero and bias_ok late, and counts
+       unknown outputs after reset (row sar_reset). The same test on a copy
+       with the reset taken from en alone gave 192,000 unknown outputs.
    * - R8
      - The DAC unit-cell gate line (about 2.6 pC) took 39 us to slew and
        settle at 0.1 uA, so the MSB trial saw half the scale.
@@ -111,7 +114,9 @@ is listed in signoff/pending.
      - Figure optimistic by about 5 %
      - The SAR gates its own clock after cal_done. The logic power is
        reported apart, from the flow.
-     - listen bench; the flow's power report comes with the logic flow
+     - listen bench; sar_flow reports the logic power while listening
+       from the routed netlist with gate-level activity, printed as row
+       sar_listen_power
    * - R12
      - The LSB range of 0.18 to 0.23 mV missed the plan's own 0 C figure.
      - Cosmetic
