@@ -736,6 +736,7 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
         "gain_error_pct": hm.percent_error(model_mv, transistor),
         "model_step_mv": model_mv,
         "transistor_step_mv": transistor,
+        "gate_gain": chain["gate_gain"],
         "gate_mv": 1e3 * gate,
         "transistor_gate_mv": 1e3 * step["gate_peak"],
         "gate_drift_uv": 1e6 * step["gate_drift"],

@@ -12,23 +12,24 @@ from scipy import optimize, special
 # Operating rules
 # ----------------------------------------------------------------------------
 
-# The chain is recalibrated at least this often, so noise below 1 / T_RECAL
-# is taken out by the trim and the noise integral starts there.
+# The chain must be recalibrated (en cycled) at least this often. Noise
+# below 1 / T_RECAL is taken out by the trim, so the noise integral starts
+# there.
 T_RECAL = 1.0
-F_LOW = 1.0 / T_RECAL
+F_LOW   = 1.0 / T_RECAL
 
-INPUT_DBM        = -50.0
-SOURCE_OHMS      = 50.0
-THRESHOLD_CODE   = 8
-WAKE_WORD_BITS   = 8
-TARGET_BER       = 1e-3
-MAGNITUDE_BITS   = 7
-FULL_SCALE_CODE  = 127
-SPAN_LSB         = 127.5
-DNL_CODES        = 64
-RESIDUAL_LIMIT_MV = 0.25
-RESIDUAL_TRIALS  = 20000
-RESIDUAL_SEED    = 1
+INPUT_DBM          = -50.0
+SOURCE_OHMS        = 50.0
+THRESHOLD_CODE     = 8
+WAKE_WORD_BITS     = 8
+TARGET_BER         = 1e-3
+MAGNITUDE_BITS     = 7
+FULL_SCALE_CODE    = 127
+SPAN_LSB           = 127.5
+DNL_CODES          = 64
+RESIDUAL_LIMIT_MV  = 0.25
+RESIDUAL_TRIALS    = 20000
+RESIDUAL_SEED      = 1
 
 
 class ModelError(Exception):

@@ -143,8 +143,10 @@ def test_q_at_the_wsn_target():
 
 
 def test_ber_equals_ook_equation_v47():
-    # "Transceiver Design", section V.2.3.4, eq. V-47: BER = Q(sqrt(SNR / 2)),
-    # with the threshold at half the step and SNR = (step^2 / 2) / sigma^2
+    # "Transceiver Design", Chapter V of a thesis on low-power transceivers
+    # for wireless sensor networks, section V.2.3.4, eq. V-47:
+    # BER = Q(sqrt(SNR / 2)), with the threshold at half the step and
+    # SNR = (step^2 / 2) / sigma^2
     step = 1.3e-3
     sigma = 0.21e-3
     snr = (step ** 2 / 2) / sigma ** 2
