@@ -48,12 +48,11 @@ QUIET_WINDOW        = (0.1e-6, 0.5e-6)
 STEP_WINDOW         = (3.5e-6, 4.5e-6)
 STEP_END            = STEP_WINDOW[1]
 # bit lines of the trim DAC, MSB first
-TRIM_BITS = ["m6", "m5", "m4", "m3", "m2", "m1", "m0"]
+TRIM_BITS           = ["m6", "m5", "m4", "m3", "m2", "m1", "m0"]
 
-# The chain is held at the code a calibration that found no offset leaves
-# with thr = 8 (t = 2 x 0 + 1 + 16, so +8 with the half cell) while its gains
-# and noise are taken.
-LISTEN_CODE = {"sgn": 1, "m3": 1, "half": 1}
+# trim code after a calibration that found no offset, thr = 8:
+# t = 2 x 0 + 1 + 16, so +8 with the half cell
+LISTEN_CODE  = {"sgn": 1, "m3": 1, "half": 1}
 LISTEN_UNITS = 8.5
 
 
