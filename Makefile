@@ -6,11 +6,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/howl.toml
 COSIM   := build/cosim/howl_sar_cosim.so
-BENCHES := startup baseband detector listen receive trim
+BENCHES := startup baseband detector listen receive trim model
 DRAWN   := howl_det howl_bb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout extract picture crossed lint $(BENCHES) sweep \
+.PHONY: all cosim layout extract picture plots crossed lint $(BENCHES) sweep \
         sar_bench sar_reset sar_flow signoff test clean
 
 all: cosim layout extract
@@ -57,6 +57,11 @@ extract: $(DRAWN:%=build/extracted/%.merged.spice)
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# The datasheet curves are committed; they are drawn again only by this
+# target, from a finished sign-off of signoff/howl.toml and make sweep.
+plots:
+	$(PYTHON) doc/plot_datasheet.py --signoff build/signoff/howl --sweep build/sweep/receive_sweep.csv
 
 # Crossed corners, outside the sign-off (about 25 minutes at two runs at once)
 crossed: cosim extract
