@@ -14,6 +14,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -792,6 +793,22 @@ def run(folder):
     vdd = supply_volts()
     fixture = receive.local_include("benches/howl_fixture.spice", folder)
 
+    # The carrier transient takes as long as the other decks together, so it
+    # runs beside them in a second ngspice, in a folder of its own because
+    # every run writes its .spiceinit.
+    step_folder = os.path.join(folder, "step")
+    os.makedirs(step_folder, exist_ok=True)
+    pool = ThreadPoolExecutor(max_workers=1)
+    step_run = pool.submit(receive.run_deck, "model_step",
+                           step_deck(header, netlist, fixture), step_folder)
+    try:
+        figures, curves = run_blocks(folder, header, netlist, fixture, vdd, step_run)
+    finally:
+        pool.shutdown(wait=True)
+    return figures, curves
+
+
+def run_blocks(folder, header, netlist, fixture, vdd, step_run):
     receive.run_deck("model_trim", trim_deck(header, netlist, fixture, vdd), folder)
     nulls = trim_nulls(folder)
     injections = {sign: (zero[0], unit[0]) for sign, (zero, unit) in nulls.items()}
@@ -806,9 +823,6 @@ def run(folder):
     law = square_law(folder)
     noise = chain_noise(folder)
 
-    receive.run_deck("model_step", step_deck(header, netlist, fixture), folder)
-    step = transistor_step(folder)
-
     receive.run_deck("model_comparator",
                      comparator_deck(header, netlist, chain["o2_cm"], vdd), folder)
     t_integrate = integration_time(folder)
@@ -817,6 +831,9 @@ def run(folder):
     output = receive.run_deck("model_mismatch",
                               mismatch_deck(header, netlist, chain["det_q"]), folder)
     offsets = offset_spread(folder, output)
+
+    step_run.result()
+    step = transistor_step(os.path.join(folder, "step"))
 
     figures, curves = evaluate(chain, law, noise, weights, step, comparator_in_v, offsets)
     figures["integration_time_ns"] = 1e9 * t_integrate

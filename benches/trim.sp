@@ -54,7 +54,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(ramp) v(atb_p) v(atb_n) v(xrx.o2p) v(xrx.o2n)
 
-tran 10n 314u
+* The print step is also the largest time step. 50 ns gave the same
+* residual, offset and calibration time as 10 ns at tt and ss_cold, in about
+* 60 % of the run time.
+tran 50n 314u
 wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(ramp) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

@@ -76,7 +76,10 @@ def read_models(folder):
             }
         except (KeyError, TypeError, ValueError) as error:
             raise PlotError(f"{path} lacks {error}") from None
-        models.append(model)
+        # a corner already at 70 C runs the same model twice
+        if not any(other["corner"] == model["corner"]
+                   and abs(other["temp"] - model["temp"]) < 0.5 for other in models):
+            models.append(model)
     if not models:
         raise PlotError(f"no model.json under {folder}/model")
     return models
@@ -228,6 +231,7 @@ def main():
         return 1
 
     out = os.path.join(ROOT, args.out)
+    os.makedirs(out, exist_ok=True)
     plot_step(sweep, pick_model(models, "tt"), os.path.join(out, "datasheet_step.png"))
     plot_calibration(waves, where, os.path.join(out, "datasheet_calibration.png"))
     plot_error_rate(models, os.path.join(out, "datasheet_error_rate.png"))

@@ -20,6 +20,10 @@ DESIGN = os.path.join(ROOT, "flow", "howl_sar")
 STAGE = os.path.join("sky130hd", "howl_sar", "base")
 
 FLOW_MINUTES = 20
+
+# The sign-off reaches the flow last, when the transistor runs are done, so
+# the router's pin access takes every core then.
+FLOW_CORES = os.cpu_count() or 2
 SESSION_MINUTES = 5
 
 # Liberty and extraction rules of each judged corner
@@ -84,7 +88,7 @@ def run_flow(work):
     report_log = os.path.join(work, "logs", STAGE, "6_report.log")
     command = ["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
                f"DESIGN_CONFIG={os.path.join(DESIGN, 'config.mk')}",
-               f"WORK_HOME={work}", "NUM_CORES=2", report_log]
+               f"WORK_HOME={work}", f"NUM_CORES={FLOW_CORES}", report_log]
     run(command, os.path.join(work, "make.log"), work, FLOW_MINUTES)
     results = os.path.join(work, "results", STAGE)
     for name in ("6_final.odb", "6_final.v", "6_1_fill.sdc"):
