@@ -8,8 +8,7 @@ The plan was reviewed before design work. Each finding below was worked as a
 concrete case through the plan, and the plan was corrected before the circuits
 were written. No limit of the specification was eased. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. A run named as coming with its part does not exist yet and
-is listed in signoff/pending.
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -65,15 +64,18 @@ is listed in signoff/pending.
      - Blocks the faults check
      - The model fault is the trim DAC unit mirror at one third of its
        multiplicity, which cuts the LSB and so the threshold over noise.
-     - comes with the model, as a fault on threshold_to_noise
+     - tests/faults/dac_unit_mirror.patch, a [[fault]] on
+       threshold_to_noise: the LSB falls from 0.193 to 0.065 mV at tt and
+       the ratio from 5.9 to about 2 at 70 C
    * - R6
      - The residual budget used half a step of LSB(1 + DNL). With a fixed
        half cell the worst case is (0.5 + DNL) LSB, 0.254 mV at ff_hot.
      - Costs the margin of residual_offset
      - Unit cells of 24 um2 (four series w=1 l=6 devices, mult on every
        device) and switches scaled with their bit, so every unit sees the
-       same drop. A DNL run over mismatch does not exist yet.
-     - trim bench with 10 samples at each corner
+       same drop. The model bench reads the nominal DAC's DNL, 0.05 to
+       0.08 LSB for codes up to 64. No DNL run over mismatch was made.
+     - trim bench with 10 samples at each corner; model bench (dnl_lsb)
    * - R7
      - With en high through a supply ramp the flops powered up at random and
        most power-ups kept a wrong code. Verilator starts every flop at zero,
@@ -100,14 +102,21 @@ is listed in signoff/pending.
        quantisation.
      - Costs silicon margin, no row moves
      - No fix inside 100 us at one decision a period. The model prints the
-       residual spread with decision noise, labelled as an estimate.
-     - comes with the model
+       residual spread with decision noise, labelled as an estimate. The
+       simulated decision noise is 0.27 to 0.31 mV, 1.4 to 1.6 LSB, and the
+       model leaves 27 to 34 % of calibrations above 0.25 mV, which the
+       datasheet states.
+     - model bench, rows model_residual_silicon and
+       model_residual_over_limit (printed)
    * - R10
      - The noise table did not add up, counted one gate only and assumed a
        Cc that the block table allowed to be 2 pF.
      - Costs margin
-     - Recomputed as an RSS with both gates and Cc fixed at 4 pF.
-     - comes with the model (threshold_to_noise)
+     - Recomputed as an RSS with both gates and Cc fixed at 4 pF. The
+       model now takes the noise from .noise of the extracted detector and
+       baseband, both gates included, plus the comparator's estimate: 277
+       to 313 uV at 70 C, and threshold over noise 5.6 to 6.2.
+     - model bench, row threshold_to_noise at 70 C at every corner
    * - R11
      - The listen current left out the SAR logic, which kept clocking after
        cal_done.
@@ -156,12 +165,11 @@ first cut was built. Both held when simulated.
        calibration.
      - Deaf receiver until recalibrated
      - Calibration is allowed only in intervals that the radio protocol keeps
-       free of carrier, which the ports section of the README states. The
-       noise integration of the model must start at the reciprocal of the
-       longest time between calibrations.
+       free of carrier, which the datasheet and the README state. The
+       model integrates the noise from 1 Hz, the reciprocal of the longest
+       time allowed between calibrations, one second.
      - live_calibration case, printed as row live_calibration_bits (bits
-       101 sent, 000 received at tt); the noise integration comes with the
-       model
+       101 sent, 000 received at tt); model bench (T_RECAL in the model)
 
 3. Review of the landed receiver
 --------------------------------

@@ -28,3 +28,7 @@ trim bench). The model bench runs its carrier transient beside its other
 decks, which took its tt run from about 2.5 to 1.6 minutes with the same
 figures, and the flow's router takes every core, which took it from 4.4 to
 3.7 minutes with the same slacks and power.
+
+The next ``bash .ci/run`` on a clean clone, at commit bfa1730, took 24.1
+minutes: 20.9 for the spec check and 2.6 for the faults check. Every figure
+of its 33 trim runs matched the run at 0306614 to the digits printed.

@@ -1,0 +1,788 @@
+HOWL wake-up receiver
+=====================
+
+1. Design
+---------
+
+HOWL is an always-on wake-up receiver IP on SKY130 for on-off-keyed data at
+250 kb/s on a 916 MHz carrier. It receives -50 dBm with no LNA and no local
+oscillator and draws a few microwatts. A square-law envelope detector, an
+nfet_01v8_lvt common-source stage in weak inversion, rectifies the carrier
+that a bench L-match raises on its gate, and a matched replica makes it
+pseudo-differential. Two DC-coupled differential stages amplify the
+difference, and a StrongARM comparator decides each bit on the rising edge
+of the bit clock at the end of the bit.
+
+At enable an 8-bit sign-magnitude current trim into the first baseband stage
+nulls the offset of the whole chain by a successive-approximation search. A
+half-LSB step then centres the residual, and the threshold code on the pins
+is added in the same LSB. The decision threshold is therefore a calibrated
+number of LSB at the detector output.
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Block
+     - Cell
+     - Circuit
+   * - Bias
+     - howl_bias
+     - Weak-inversion beta multiplier with res_high_po, start-up pull,
+       power-down on en and a bias_ok flag
+   * - Detector
+     - howl_det
+     - nfet_01v8_lvt pair in weak inversion, detector and replica, gates fed
+       through 151 kohm res_high_po bars with 4 pF MIM couplings, pfet diode
+       loads with bleeds, MIM output poles
+   * - Baseband
+     - howl_bb
+     - Two NMOS pairs with diode and cross-coupled pfet_01v8 loads (ratio
+       0.7), MIM pole at the stage 2 output
+   * - Trim DAC
+     - howl_dac
+     - Seven binary-weighted bits of 24 um2 unit stacks, a half-LSB cell
+       and sign steering into the stage 1 outputs
+   * - Comparator
+     - howl_cmp
+     - StrongARM latch with an SR latch and a clock buffer
+   * - Logic
+     - howl_sar
+     - Synthesisable SystemVerilog search with its clock gated after
+       cal_done, sky130_fd_sc_hd in silicon
+
+The detector with its replica and the baseband are drawn and extracted
+(section 6). The bias, trim DAC and comparator are schematics with wire
+estimates.
+
+2. Ports
+--------
+
+The ports of the top level howl_rx are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, 0 to 70 C
+   * - rf_in
+     - analog in
+     - From the L-match on the board, AC-coupled on chip with no DC path
+   * - en
+     - in
+     - Low powers down the bias and resets the logic, asynchronously
+   * - clk
+     - in
+     - 250 kHz bit clock; the rising edge decides the bit that ends there
+   * - thr5 to thr0
+     - in
+     - Threshold code in trim LSB, 8 in use
+   * - data
+     - out
+     - Recovered bit, valid from 0.2 us after a rising clk edge to the next
+   * - cal_done
+     - out
+     - High from the end of calibration until en falls
+   * - atb_p, atb_n
+     - analog test
+     - Replica and detector outputs for trip-point tests through 10 Mohm,
+       open in use
+
+3. Operation
+------------
+
+3.1 Enable
+~~~~~~~~~~
+
+The bias starts when en rises and raises bias_ok once its current flows. The
+search is held in reset until en and bias_ok are both high. en must stay low
+until vdd is within 1.62 to 1.98 V, because bias_ok rises near 0.96 V at tt
+and a search released there would keep the code found at that supply. Tying
+en to vdd is therefore not allowed.
+
+3.2 Calibration
+~~~~~~~~~~~~~~~
+
+Calibration runs after every rise of en, with the input quiet. The search
+steps on the falling edge of clk, so each comparator decision taken on a
+rising edge is read 2 us later and the new code has 2 us to settle before
+the next decision. The sequence is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Step
+     - Periods
+     - Action
+   * - Sync
+     - 2
+     - Release of en and bias_ok synchronised, code at zero
+   * - Wait
+     - 8
+     - Detector gates, DAC gate line and baseband settle
+   * - Sign
+     - 1
+     - Decision at code zero sets the sign
+   * - Magnitude
+     - 7
+     - Bits 6 to 0, each kept while the offset keeps the sign found
+   * - Finish
+     - 1
+     - t = 2 c + d + 2 thr in half-LSB units (c the signed code, d = +1
+       or -1 the centring direction), applied as sign(t) with
+       (abs(t) - 1)/2 unit cells and the half cell on; cal_done rises and
+       the logic clock stops
+
+An offset beyond the span saturates the code at 127 and cal_done still
+rises.
+
+.. image:: datasheet_calibration.png
+
+One calibration is plotted above, from the trim bench at tt (thr = 0) in
+the mismatch sample with the largest offset before trim, tt sample 8 of the
+CI run of section 4. The upper trace is the trim correction in LSB and the
+lower one the detector output difference, which the trim leaves as it is,
+since it acts on the first baseband stage. The excursion in the first 10 us
+comes with the start-up of the bias and the detector, well before the sign
+decision.
+
+3.3 Receiving
+~~~~~~~~~~~~~
+
+After cal_done the comparator decides every bit at the rising clk edge that
+ends it and data holds the decision until the next edge. A bit reads 1 when
+the detector output step exceeds the threshold of thr LSB. The detector
+output step grows with the square of the carrier amplitude on the gate, so
+it halves for every 3 dB less input power.
+
+3.4 Recalibration
+~~~~~~~~~~~~~~~~~
+
+The offset drifts with temperature, supply and flicker noise, so the
+receiver must be recalibrated by cycling en at least once every second. The
+model integrates the noise from 1 Hz for that reason (section 5). A
+calibration needs a quiet input: a carrier present during the search is
+nulled with the offset and raises the trip point by its own step, which
+leaves the receiver deaf until the next calibration. Recalibration is
+therefore allowed only in an interval that the radio protocol keeps free of
+carrier.
+
+4. Electrical characteristics
+-----------------------------
+
+4.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section come from one run of ``bash .ci/run`` on a clean
+clone at commit bfa1730, which signs off signoff/howl.toml, howl_det.toml
+and howl_bb.toml. In the whole receiver the detector and the baseband are
+their extracted layouts (capacitance only, parallel fingers merged), and
+the bias, trim DAC and comparator are schematics with wire estimates. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and
+ff_hot (ff, 1.98 V, 70 C, low R and C).
+
+The table below gives every row of the specification with its limit and its
+figure at each corner. Where a row samples mismatch, the worst of its 10
+fixed-seed samples is shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 13 13 13 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Listening current at 1.8 V
+     - at most 6 uA at tt (stretch 3.5)
+     - 3.31 uA
+     - 2.66 uA, printed
+     - 4.42 uA, printed
+     - listen bench, extracted core
+   * - Bits 1, 0, 1 at -50 dBm
+     - 3 bits at every corner and at tt alone
+     - 3
+     - 3
+     - 3
+     - receive bench, extracted core
+   * - Residual offset after calibration
+     - at most 0.25 mV
+     - 0.097 mV
+     - 0.086 mV
+     - 0.105 mV
+     - trim bench, 10 samples, extracted core
+   * - Offset before trim
+     - printed
+     - -10.0 to 17.4 mV
+     - -11.4 to 21.2 mV
+     - -9.3 to 15.3 mV
+     - trim bench, 10 samples, extracted core
+   * - Calibration time from en
+     - at most 100 us
+     - 76.0 us
+     - 76.0 us
+     - 76.0 us
+     - trim bench, extracted core
+   * - Threshold over noise at 70 C
+     - at least 4
+     - 5.93
+     - 5.61
+     - 6.22
+     - model, noise an estimate from .noise
+   * - Model conversion gain against transistors
+     - within 15 %
+     - 4.8 %
+     - 7.7 %
+     - 2.4 %
+     - model bench, extracted core
+   * - Baseband hysteresis
+     - at most 20 uV
+     - 0 uV
+     - 0 uV
+     - 0 uV
+     - baseband bench, 10 samples, extracted
+   * - Bias start-up
+     - at most 25 us
+     - 9.2 us
+     - 10.0 us
+     - 8.5 us
+     - startup bench, schematic
+   * - SAR bench failures
+     - 0
+     - 0 of 6,425 cases
+     -
+     -
+     - Icarus, no corner
+   * - Unknown outputs after reset
+     - 0
+     - 0 of 19,234 samples
+     -
+     -
+     - Icarus, no corner
+   * - Routing violations
+     - 0
+     - 0
+     -
+     -
+     - OpenROAD flow
+   * - Setup and hold slack, slow Liberty
+     - at least 0 ns, 5 % derate
+     - 1192.9 and 0.80 ns
+     -
+     -
+     - OpenROAD flow
+   * - Setup and hold slack, fast Liberty
+     - at least 0 ns, 5 % derate
+     - 1197.8 and 0.098 ns
+     -
+     -
+     - OpenROAD flow
+
+The rows of the drawn blocks are held in their own sign-offs, on the
+extracted block alone. Both passed in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 13 13 13 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Detector step, 12.9 mV peak on the gate
+     - at least 2.5 mV
+     - 5.01 mV
+     - 6.40 mV
+     - 4.03 mV
+     - detector bench, extracted howl_det
+   * - Baseband gain, both stages
+     - at least 30
+     - 45.4
+     - 46.9
+     - 39.4
+     - baseband bench, extracted howl_bb
+
+4.2 Receive bench
+~~~~~~~~~~~~~~~~~
+
+The receive bench calibrates with the input quiet, then receives the bits
+1, 0, 1 at -50 dBm and runs the detector alone at the gate amplitude the
+receiver saw. The table below gives the figures of the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gate amplitude at -50 dBm
+     -
+     - 11.22 mV
+     - 11.18 mV
+     - 11.22 mV
+   * - Step in the receiver
+     -
+     - 3.87 mV
+     - 4.73 mV
+     - 3.12 mV
+   * - Step of the detector alone, same gate amplitude
+     -
+     - 3.84 mV
+     - 4.89 mV
+     - 3.08 mV
+   * - Step error
+     - at most 5 %
+     - 0.9 %
+     - 3.2 %
+     - 1.5 %
+   * - Gate drift under the carrier
+     - at most 30 uV
+     - 7.7 uV
+     - 5.5 uV
+     - 7.8 uV
+   * - Bits received after a calibration under a -50 dBm sender
+     - printed
+     - 1
+     - 1
+     - 1
+
+4.3 Sensitivity on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep`` runs the receive bench at tt from -50 dBm down in 2 dB steps,
+four powers at a time, until a power is missed. It was run on the circuits
+and receive bench of commit 6307dbe, which the later commits do not change,
+and gave the figures below. Each run took about 17 minutes with four running
+side by side. The first version of the script counted a missed power as a
+failed run, because ``signoff sim`` exits 1 when a row is missed, so the
+table was read again from the same runs once that was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Input power
+     - Bits 1, 0, 1
+     - Gate amplitude
+     - Step in the receiver
+     - Step of the detector alone
+     - Step error
+   * - -50 dBm
+     - received
+     - 11.22 mV
+     - 3.87 mV
+     - 3.84 mV
+     - 0.9 %
+   * - -52 dBm
+     - received
+     - 8.91 mV
+     - 2.49 mV
+     - 2.46 mV
+     - 1.4 %
+   * - -54 dBm
+     - 000, missed
+     - 7.08 mV
+     - 1.62 mV
+     - 1.57 mV
+     - 3.3 %
+   * - -56 dBm
+     - 000, missed
+     - 5.62 mV
+     - 1.05 mV
+     - 0.99 mV
+     - 5.4 %
+
+The lowest power received on transistors is -52 dBm at tt. The transient is
+noiseless, so a power is missed only once the step falls under the trip
+point: the threshold of 8 LSB (1.54 mV at tt, model bench) plus the residual
+that the calibration leaves with nominal devices (0.12 mV at tt, trim
+bench), about 1.66 mV. The step of 1.62 mV at -54 dBm falls just under it.
+The model's sensitivity in section 5 adds the noise.
+
+.. image:: datasheet_step.png
+
+The detector step against input power is plotted above: the whole receiver
+and the detector alone from the sweep, and the model's square law at tt.
+
+5. Model
+--------
+
+5.1 Equations
+~~~~~~~~~~~~~
+
+The model (model/howl_model.py) takes every parameter from block
+simulations that the model bench (benches/model.py) makes at the same
+corner, on the extracted detector and baseband and the schematic trim DAC
+and comparator. Its equations are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Quantity
+     - Equation and source
+   * - Gate amplitude
+     - V = G e, with e = sqrt(8 R P) the peak EMF of the 50 ohm source and
+       G the gain to the detector gate through the bench L-match (.ac)
+   * - Detector step
+     - s = A_det V^2 / (4 n Ut), with A_det from .ac and n Ut = a1 / (2 a2)
+       from a DC sweep of the detector drain current against its gate, the
+       drain held at its quiescent voltage
+   * - Trim LSB
+     - Shift of the chain's null at the detector output that the unit cell
+       makes, at each sign; the other bit weights follow their currents
+   * - Threshold
+     - theta = 8 LSB
+   * - Noise
+     - S(f) = S_w (1 + f_c / f) abs(H(f))^2 fitted to .noise of the detector
+       and baseband referred to the detector output, integrated from
+       1 / T_recal = 1 Hz to the noise bandwidth; the comparator's
+       evaluation-phase .noise over 1 / (2 T_int), divided by the baseband
+       gain, is added in power
+   * - Bit error rate
+     - BER = (Q((s - theta) / sigma) + Q(theta / sigma)) / 2, ones and zeros
+       equally likely
+   * - Wake word error
+     - 1 - (1 - BER)^8 at -50 dBm
+   * - Residual with decision noise
+     - 20,000 searches as howl_sar makes them, with the simulated bit
+       weights, offsets drawn from the simulated offset spread and fresh
+       Gaussian noise of sigma at every decision
+
+Noise below 1 Hz is taken out by the next calibration, so T_recal is the
+longest time allowed between calibrations (section 3.4). The chain's noise
+and gain are taken at the comparator's trip point, with the trim at the
+listening code and the detector outputs at its null, because the baseband's
+cross-coupled loads move its gain away from balance.
+
+5.2 Parameters
+~~~~~~~~~~~~~~
+
+The table below gives the block figures of the model bench in the same CI
+run, at each corner's own temperature and at 70 C, where the threshold over
+noise is judged. The ff_hot corner is already at 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12 12
+
+   * - Figure
+     - tt, 27 C
+     - ss_cold, 0 C
+     - ff_hot, 70 C
+     - tt, 70 C
+     - ss_cold, 70 C
+   * - Gate amplitude at -50 dBm
+     - 11.25 mV
+     - 11.04 mV
+     - 11.27 mV
+     - 11.37 mV
+     - 11.42 mV
+   * - A_det
+     - 5.35
+     - 6.58
+     - 4.64
+     - 5.34
+     - 6.29
+   * - n Ut
+     - 41.9 mV
+     - 39.6 mV
+     - 46.0 mV
+     - 45.8 mV
+     - 45.6 mV
+   * - Step, model
+     - 4.03 mV
+     - 5.07 mV
+     - 3.21 mV
+     - 3.77 mV
+     - 4.50 mV
+   * - Step, transistors through the L-match
+     - 3.85 mV
+     - 4.70 mV
+     - 3.13 mV
+     - 3.63 mV
+     - 4.24 mV
+   * - Gain error
+     - 4.8 %
+     - 7.7 %
+     - 2.4 %
+     - 3.8 %
+     - 6.2 %
+   * - LSB at the detector output
+     - 0.193 mV
+     - 0.180 mV
+     - 0.216 mV
+     - 0.218 mV
+     - 0.220 mV
+   * - DNL, codes up to 64, worst
+     - 0.068 LSB
+     - 0.076 LSB
+     - 0.061 LSB
+     - 0.058 LSB
+     - 0.049 LSB
+   * - Span
+     - 24.6 mV
+     - 23.0 mV
+     - 27.5 mV
+     - 27.8 mV
+     - 28.0 mV
+   * - Threshold, 8 LSB
+     - 1.54 mV
+     - 1.44 mV
+     - 1.73 mV
+     - 1.74 mV
+     - 1.76 mV
+   * - Baseband gain at the trip point
+     - 44.5
+     - 45.9
+     - 38.8
+     - 38.3
+     - 37.8
+   * - Chain noise, simulated and fitted
+     - 262 and 269 uV
+     - 274 and 279 uV
+     - 271 and 276 uV
+     - 287 and 293 uV
+     - 308 and 313 uV
+   * - Flicker corner
+     - 783 Hz
+     - 746 Hz
+     - 777 Hz
+     - 686 Hz
+     - 610 Hz
+   * - Comparator noise at its input, at the detector
+     - 644 and 14 uV
+     - 552 and 12 uV
+     - 798 and 21 uV
+     - 687 and 18 uV
+     - 622 and 16 uV
+   * - Decision noise sigma
+     - 269 uV
+     - 279 uV
+     - 277 uV
+     - 294 uV
+     - 313 uV
+   * - Threshold over noise
+     - 5.73
+     - 5.16
+     - 6.22
+     - 5.93
+     - 5.61
+
+The model uses the larger of the simulated and fitted chain noise. It leaves
+out the compression of the detector's diode loads, so its step reads 2 to
+8 % high. All noise figures are estimates: ngspice has no periodic noise
+analysis, and the comparator's figure is a .noise at one operating point of
+its integration phase.
+
+5.3 Predictions
+~~~~~~~~~~~~~~~
+
+The predictions of the model at each corner's own temperature are given
+below. They come from the same runs as section 5.2 and are estimates
+wherever noise enters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Prediction
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sensitivity, bit error rate of 1e-3
+     - -52.4 dBm
+     - -53.5 dBm
+     - -51.0 dBm
+   * - Wake word error, 8 bits at -50 dBm
+     - 2.0e-8
+     - 5.1e-7
+     - 1.9e-7
+   * - False-detection margin, threshold over noise
+     - 15.2 dB
+     - 14.2 dB
+     - 15.9 dB
+   * - False bit rate, input quiet
+     - 5.1e-9
+     - 1.3e-7
+     - 2.4e-10
+   * - Offset spread before trim, sigma of 24 copies
+     - 6.2 mV
+     - 7.5 mV
+     - 5.5 mV
+   * - Offsets beyond the trim span
+     - 0.007 %
+     - 0.24 %
+     - under 0.0001 %
+   * - Residual rms with decision noise
+     - 0.227 mV
+     - 0.274 mV
+     - 0.239 mV
+   * - Calibrations with a residual over 0.25 mV
+     - 27 %
+     - 28 %
+     - 29 %
+
+The noiseless residual row of section 4.1 sees only quantisation. With
+decision noise of 1.4 to 1.6 LSB rms at each single-shot decision, the model
+leaves about a quarter of the calibrations above 0.25 mV. A search of one
+decision a period cannot average within the calibration time, so this is
+stated here and not fixed. Every decision draws the whole noise from 1 Hz
+afresh, which overstates the flicker part shared by the 8 decisions of one
+search. That part is small, with a flicker corner near 700 Hz against a
+noise bandwidth near 270 kHz.
+
+At the model's sensitivity at tt the step is 2.32 mV against 0.269 mV rms,
+a signal-to-noise ratio of 15.7 dB as "Transceiver Design" (Chapter V of a
+thesis on low-power transceivers for wireless sensor networks, section
+V.2.1) defines it, the mean signal power over the noise power. Its OOK
+equation (V-47), BER = Q(sqrt(SNR/2)), needs 12.8 dB for a bit error rate of
+1e-3 with the threshold at half the step, and its text quotes about 16 dB.
+HOWL's threshold sits above half the step at that power, which costs the
+difference. The test of the model's error rate against equation (V-47) is
+in tests/test_model.py.
+
+.. image:: datasheet_error_rate.png
+
+The bit error rate against input power at every model run is plotted above.
+The floor at high power is the false bit rate with the input quiet.
+
+6. Layout
+---------
+
+The detector with its replica and the baseband are drawn by Magic Tcl
+scripts (layout/howl_det.tcl and layout/howl_bb.tcl) from the kit's device
+generators. The detector and replica transistors form one common-centroid
+quad with dummies inside a substrate ring, the gate resistors are
+interleaved, and the couplings, output capacitors, diode loads and bleeds
+are drawn as mirrored pairs. The baseband's input pairs are 2 x 2
+common-centroid arrays with dummies, and its loads sit in mirrored rows.
+The drawn blocks are listed below with the figures of their sign-offs in the
+CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+     - Checks
+   * - howl_det
+     - 13,594 um2
+     - 1,529 fF
+     - Magic DRC clean, netgen LVS match, SIGNOFF PASS
+   * - howl_bb
+     - 1,311 um2
+     - 172 fF
+     - Magic DRC clean, netgen LVS match, SIGNOFF PASS
+
+By their drawn sizes the eight coupling MIM units and the two output MIMs
+take about 4,900 um2 of the detector's area. Every whole-receiver bench simulates the
+capacitance-only extraction of both blocks with parallel fingers merged.
+
+.. image:: layout_core.png
+
+7. Logic
+--------
+
+howl_sar is synthesisable SystemVerilog (rtl/howl_sar.sv). In the receiver
+benches it runs from its RTL through ngspice's d_cosim and Verilator. The
+table below gives its own checks from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Check
+     - Run
+     - Figure
+   * - Self-checking bench against a reference model of the search
+     - Icarus Verilog, 6,425 cases: every offset the trim can null in both
+       signs, thr of 0, 8 and 63, saturation, the half-LSB cases, en
+       dropped in the search, bias_ok late
+     - 0 failures
+   * - Reset test
+     - Icarus Verilog, every flop unknown, en high from time zero, bias_ok
+       late, outputs sampled through a calibration
+     - 0 unknown outputs of 19,234
+   * - Routing
+     - Stock OpenROAD flow, sky130_fd_sc_hd
+     - 0 violations
+   * - Slack at the slow Liberty corner (ss, 100 C, 1.60 V)
+     - 5 % derate, maximum extraction
+     - setup 1192.9 ns, hold 0.80 ns
+   * - Slack at the fast Liberty corner (ff, -40 C, 1.95 V)
+     - 5 % derate, minimum extraction
+     - setup 1197.8 ns, hold 0.098 ns
+   * - Power while listening at 250 kHz
+     - tt Liberty, activity from a gate-level run of the routed netlist
+       after cal_done, with received bits on cmp
+     - 98.6 nW
+
+The kit's logic library has no Liberty at the receiver's own corners, so
+the flow is timed at its slow and fast ones. The logic power is 0.055 uA at
+1.8 V, counted apart from the listening current of section 4, which makes
+3.36 uA at tt with the logic. Most of it is the clock tree ahead of the
+gate, which keeps toggling while the receiver listens.
+
+8. Planted faults
+-----------------
+
+Each planted fault is a patch applied to a copy of the project, and the row
+named below must fail under it. The CI run of section 4 caught all four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 22 34
+
+   * - Fault
+     - Part
+     - Row that fails
+   * - Start-up branch of the bias tied off
+     - howl_bias
+     - bias_startup
+   * - Trim DAC unit mirror at a third of its multiplicity
+     - howl_dac
+     - threshold_to_noise (about 2 at 70 C)
+   * - A detector finger on the replica drain
+     - howl_det layout
+     - LVS of howl_det
+   * - Threshold subtracted instead of added
+     - howl_sar
+     - sar_bench
+
+9. Limitations
+--------------
+
+The figures above hold with the caveats below.
+
+* The residual row is met on noiseless transients. With decision noise the
+  model leaves about a quarter of the calibrations above 0.25 mV
+  (section 5.3).
+* At ss_cold the offset spread before trim is 7.5 mV rms against a span of
+  23.0 mV, so about 0.24 % of parts saturate the trim there.
+* The comparator's input noise estimate, 0.55 to 0.80 mV, is above the
+  0.5 mV the plan budgeted. Referred to the detector output it is 12 to
+  21 uV and adds little to the chain's 262 to 308 uV.
+* At nominal devices the trip point lies 0.12 to 0.19 mV from the
+  code-zero balance, more than half an LSB (doc/crossed_corners.rst). The
+  cause was not found. It is within the residual limit.
+* Not run: the receive bench at the crossed corners, mismatch at the
+  crossings other than ff_hot_rc_high, and the receiver with the bias, trim
+  DAC and comparator drawn.

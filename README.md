@@ -47,66 +47,27 @@ trim DAC and comparator are still schematics with wire estimates.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone at
-commit 5fc76b7, which signs off signoff/howl.toml, signoff/howl_det.toml and
-signoff/howl_bb.toml. In the whole receiver the detector and the baseband are
-their extracted layouts (parasitic capacitance only, parallel fingers
-merged), and the bias, trim DAC and comparator are schematics with wire
-estimates. Rows not met and parts not built stand in signoff/pending.
-
-The table below gives each row of the specification with its limit. Where a
-row samples mismatch, the worst of its 10 fixed-seed samples is shown.
-
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Listening current | at most 6 uA at tt (stretch 3.5) | 3.31 uA | 2.66 uA, printed | 4.42 uA, printed | listen bench, extracted core |
-| Bits 1, 0, 1 at -50 dBm | 3 bits | 3 | 3 | 3 | receive bench, extracted core |
-| Residual offset after calibration | at most 0.25 mV | 0.097 mV | 0.086 mV | 0.105 mV | trim bench, extracted core |
-| Offset before trim | printed | -10.0 to 17.4 mV | -11.4 to 21.2 mV | -9.3 to 15.3 mV | trim bench, extracted core |
-| Calibration time from en | at most 100 us | 76 us | 76 us | 76 us | trim bench, extracted core |
-| Bias start-up | at most 25 us | 9.2 us | 10.0 us | 8.5 us | startup bench, schematic |
-| Baseband hysteresis | at most 20 uV | 0 uV | 0 uV | 0 uV | baseband bench, extracted |
-| Detector step, 12.9 mV on the gate | at least 2.5 mV | 5.01 mV | 6.40 mV | 4.03 mV | detector bench, extracted (howl_det) |
-| Baseband gain, both stages | at least 30 | 45.4 | 46.9 | 39.4 | baseband bench, extracted (howl_bb) |
-| Threshold over noise at 70 C | at least 4 | | | | model, not built yet |
-| Model gain against transistors | within 15 % | | | | model, not built yet |
-| SAR bench, reset test, flow | 0 failures, no negative slack | | | | logic bench and flow, not built yet |
-
-The receive bench also holds its own run to the detector alone. The table
-below gives, for the same runs, the detector step in the receiver, the step
-of the detector bench at the gate amplitude the receiver saw, and the mean
-detector-gate differential under the carrier, which is zero in the circuit.
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Gate amplitude at -50 dBm | | 11.22 mV | 11.18 mV | 11.22 mV |
-| Step in the receiver | | 3.87 mV | 4.73 mV | 3.12 mV |
-| Step of the detector alone | | 3.84 mV | 4.89 mV | 3.08 mV |
-| Step error | at most 5 % | 0.9 % | 3.2 % | 1.5 % |
-| Gate drift under the carrier | at most 30 uV | 7.7 uV | 5.5 uV | 7.8 uV |
-
-Each receive run took about 21 minutes in that CI run, and the whole CI run
-22 minutes on 8 cores. At -56 dBm (`make receive DBM=-56`, tt, extracted
-core) the receiver sent 101 and received 000: the step of 1.05 mV is under
-the threshold of 8 LSB.
-
-Other figures of the same runs at tt, on the extracted detector: A_det is
-5.35 with an output pole of 265 kHz (detector bench), and rf_in is
-83.4 kohm in parallel with 312 fF at 916 MHz, for which the bench L-match was
-solved (99.80 nH with 38.29 ohm, 1.517 pF). The baseband poles are 1.13 MHz
-and 0.91 MHz. The trim DAC is sized for an LSB of 0.19 mV at the detector
-output (a unit of 1.2 nA against a stage 1 gm of 6.3 uS), which no bench
-measures yet. The offset before trim is taken from a DC sweep at code zero
-and leaves out the comparator. The SAR logic is not counted in the listening
-current; its power comes with the logic flow. The crossed corners are in
-doc/crossed_corners.rst.
+doc/datasheet.rst is the datasheet: ports, operation with the enable and
+recalibration rules, every row of the specification with its figure at each
+corner, the model's predictions, the sensitivity sweep, the layout and the
+logic. Its figures come from one run of `bash .ci/run` on a clean clone at
+commit bfa1730, with the detector and baseband extracted and the bias, trim
+DAC and comparator as schematics. In that run every row of the specification was met at every
+corner, the four planted faults were caught, and all three sign-offs ended
+SIGNOFF PASS in 24 minutes on 8 cores. The threshold over noise at 70 C is
+5.6 to 6.2 against at least 4, and the model's conversion gain is within
+2.4 to 7.7 % of the transistors. The lowest power received on transistors
+at tt is -52 dBm (`make sweep`), and the model puts the sensitivity for a
+bit error rate of 1e-3 at -51.0 to -53.5 dBm.
 
 ## 3. Getting started
 
-The tools are ngspice 45, Verilator, Magic, Netgen, KLayout, Python 3 with
-numpy, scipy and pytest, and `signoff`, the project's sign-off command, which
-must be installed. Only a `signoff run` whose last line reads SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The tools are ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts ($FLOW_HOME), Magic, Netgen, KLayout, Python 3 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off
+command, which must be installed. Only a `signoff run` whose last line reads
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
+the pending list.
 
 Build the logic model, draw the core and extract it:
 
@@ -122,10 +83,20 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole receiver's sign-off, and `bash .ci/run` does
-what CI does, including the sign-off of the two drawn blocks. `make crossed`
-runs the short benches at the crossed corners (doc/crossed_corners.rst), and
-`make picture` draws doc/layout_core.png again from the built layout.
+The other targets are listed below with their run times on this machine.
+
+| Target | Runs | Time |
+|---|---|---|
+| `make model` | Block simulations and the model at tt, 27 C and 70 C | 2.5 min |
+| `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
+| `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
+| `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
+| `make signoff` | Sign-off of the whole receiver | 25 min |
+| `make crossed` | Short benches at the crossed corners (doc/crossed_corners.rst) | 25 min |
+| `make plots`, `make picture` | Datasheet curves and the layout picture, from finished runs | 1 min |
+
+`bash .ci/run` does what CI does, including the sign-off of the two drawn
+blocks.
 
 ## 4. Ports
 
@@ -158,7 +129,9 @@ on a rising edge is read 2 us later. The sequence is listed below.
 Calibration needs a quiet input. A carrier present during the search is
 nulled with the offset and raises the trip point by its own step, so a
 recalibration (en cycled) is allowed only in an interval that the radio
-protocol keeps free of carrier.
+protocol keeps free of carrier. The receiver must be recalibrated at least
+once a second, because the model integrates the noise, flicker included,
+from 1 Hz.
 
 ## 6. Repository
 
@@ -167,8 +140,10 @@ protocol keeps free of carrier.
 | cells | One SPICE subcircuit a block, and the top level howl_rx |
 | rtl | howl_sar in SystemVerilog |
 | sim | The vector wrapper of howl_sar for d_cosim |
-| benches | ngspice decks, the receive bench script, the shared bench network, the L-match solver and the waveform measurements |
+| benches | ngspice decks, the receive, model and sweep scripts, the shared bench network, the L-match solver, the waveform measurements and the Icarus bench runner |
+| model | The receive-chain model in Python |
+| flow | The OpenROAD flow configuration, constraints and script of howl_sar |
 | layout | Magic Tcl scripts of the drawn core, and the finger merge of its extraction |
 | signoff | Sign-off configurations (the receiver and the two drawn blocks), the locked limits and the pending list |
-| tests | pytest cases of the measurements, planted faults |
-| doc | Design review, crossed corners, the notes on design failures and the layout picture with its generator |
+| tests | pytest cases of the measurements and the model, Icarus benches of howl_sar, planted faults |
+| doc | Datasheet with its curves and their generator, design review, crossed corners, the notes on design failures and the layout picture with its generator |
