@@ -104,8 +104,9 @@ The ports of the top level howl_rx are listed below.
 The bias starts when en rises and raises bias_ok once its current flows. The
 search is held in reset until en and bias_ok are both high. en must stay low
 until vdd is within 1.62 to 1.98 V, because bias_ok rises near 0.96 V at tt
-and a search released there would keep the code found at that supply. Tying
-en to vdd is therefore not allowed.
+(startup bench, schematic, CI run of section 4) and a search released there
+would keep the code found at that supply. Tying en to vdd is therefore not
+allowed.
 
 3.2 Calibration
 ~~~~~~~~~~~~~~~
@@ -647,15 +648,15 @@ afresh, which overstates the flicker part shared by the 8 decisions of one
 search. That part is small, with a flicker corner near 700 Hz against a
 noise bandwidth near 270 kHz.
 
-At the model's sensitivity at tt the step is 2.32 mV against 0.269 mV rms,
-a signal-to-noise ratio of 15.7 dB as "Transceiver Design" (Chapter V of a
-thesis on low-power transceivers for wireless sensor networks, section
-V.2.1) defines it, the mean signal power over the noise power. Its OOK
-equation (V-47), BER = Q(sqrt(SNR/2)), needs 12.8 dB for a bit error rate of
-1e-3 with the threshold at half the step, and its text quotes about 16 dB.
-HOWL's threshold sits above half the step at that power, which costs the
-difference. The test of the model's error rate against equation (V-47) is
-in tests/test_model.py.
+At the model's sensitivity at tt the step is 2.32 mV against 0.269 mV rms.
+"Transceiver Design" (Chapter V of a thesis on low-power transceivers for
+wireless sensor networks, section V.2.3.4) takes the SNR as the mean signal
+power over the noise power, which makes this 15.7 dB. Its OOK equation
+(V-47), BER = Q(sqrt(SNR/2)), needs 12.8 dB for a bit error rate of 1e-3
+with the threshold at half the step, and its section V.2.1 quotes about
+16 dB. HOWL's threshold sits above half the step at that power, which costs
+the difference. The test of the model's error rate against equation (V-47)
+is in tests/test_model.py.
 
 .. image:: datasheet_error_rate.png
 

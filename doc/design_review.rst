@@ -65,8 +65,9 @@ run that covers it.
      - The model fault is the trim DAC unit mirror at one third of its
        multiplicity, which cuts the LSB and so the threshold over noise.
      - tests/faults/dac_unit_mirror.patch, a [[fault]] on
-       threshold_to_noise: the LSB falls from 0.193 to 0.065 mV at tt and
-       the ratio from 5.9 to about 2 at 70 C
+       threshold_to_noise. A model bench run on a patched copy at tt read
+       an LSB of 0.065 mV against 0.193 mV and a ratio of 1.99 at 70 C
+       against 5.93; the CI runs of the faults check caught it
    * - R6
      - The residual budget used half a step of LSB(1 + DNL). With a fixed
        half cell the worst case is (0.5 + DNL) LSB, 0.254 mV at ff_hot.

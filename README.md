@@ -52,8 +52,9 @@ recalibration rules, every row of the specification with its figure at each
 corner, the model's predictions, the sensitivity sweep, the layout and the
 logic. Its figures come from one run of `bash .ci/run` on a clean clone at
 commit bfa1730, with the detector and baseband extracted and the bias, trim
-DAC and comparator as schematics. In that run every row of the specification was met at every
-corner, the four planted faults were caught, and all three sign-offs ended
+DAC and comparator as schematics. In that run every row of the specification
+was met at every corner, the four planted faults were caught, and all three
+sign-offs ended
 SIGNOFF PASS in 24 minutes on 8 cores. The threshold over noise at 70 C is
 5.6 to 6.2 against at least 4, and the model's conversion gain is within
 2.4 to 7.7 % of the transistors. The lowest power received on transistors
