@@ -45,14 +45,6 @@ def worst_slack(text, kind):
     return slack
 
 
-def worst(values):
-    """Smallest slack of several corners or sessions."""
-    values = list(values)
-    if not values:
-        raise ReportError("no slack to compare")
-    return min(values)
-
-
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------

@@ -72,21 +72,6 @@ def test_slack_keeps_its_sign():
     assert sar_report.worst_slack(text, "min") == pytest.approx(-0.0975, abs=1e-6)
 
 
-@pytest.mark.parametrize("values, answer", [
-    ([0.3125, -0.0625], -0.0625),
-    ([-0.0625, 0.3125], -0.0625),
-    ([1192.9, 0.0975], 0.0975),
-    ([0.0975, 1192.9], 0.0975),
-])
-def test_worst_of_unequal_slacks_either_order(values, answer):
-    assert sar_report.worst(values) == answer
-
-
-def test_worst_of_nothing_raises():
-    with pytest.raises(ReportError):
-        sar_report.worst([])
-
-
 @pytest.mark.parametrize("text", [
     "",
     SESSION.replace("worst slack max 1192.8931\n", ""),
