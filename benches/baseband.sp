@@ -3,7 +3,6 @@ HOWL baseband amplifier testbench
 * baseband.sp  Baseband sweep, hysteresis, gain, poles and current
 * ----------------------------------------------------------------------------
 
-.param input_cm_drop = 0.45
 .param source_ohms   = 330k
 
 * ----------------------------------------------------------------------------
@@ -13,21 +12,20 @@ Vsupply       vdd_dut    0          {vdd}
 Vbench        vdd_bench  0          {vdd}
 
 * ----------------------------------------------------------------------------
-* Bench bias lines
+* Bias and detector operating point
 * ----------------------------------------------------------------------------
-XMREFN        vbn        vbn        0          0          sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Irefn         vdd_bench  vbn        100n
-XMREFP        vbp        vbp        vdd_bench  vdd_bench  sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Irefp         vbp        0          100n
-Cwire_vbn     vbn        0          50f
-Cwire_vbp     vbp        0          50f
+* A quiet howl_det on the bias lines gives the input common mode of this
+* corner.
+.include benches/bench_bias.spice
+Xdetector     vdd_bench  0          vbp        0          det        rep        howl_det
 
 * ----------------------------------------------------------------------------
 * Differential source
 * ----------------------------------------------------------------------------
 * Each side sees the detector output resistance (about 1/gm of its diode load).
+* Vcm is moved to the detector's quiet common mode before the sweeps.
 Vdiff         diff       0          dc 0 ac 1
-Vcm           cm         0          {vdd - input_cm_drop}
+Vcm           cm         0          {vdd - 0.45}
 Ep            sourcep    cm         diff       0          0.5
 En            sourcen    cm         diff       0          -0.5
 Rsource_p     sourcep    inp        {source_ohms}
@@ -50,6 +48,22 @@ Xcmp          vdd_bench  0          0          o2p        o2n        data       
 
 .control
 set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Bias current and input common mode
+* ----------------------------------------------------------------------------
+* A beta multiplier also has a zero-current solution, so a bias below 20 nA
+* fails the run before any sweep.
+op
+let ibias_ua = 1e6 * i(Vunit)
+let input_cm = (v(det) + v(rep)) / 2
+if ibias_ua < 0.02
+  echo "baseband: the bias did not start"
+  quit 1
+end
+print ibias_ua input_cm
+set input_cm = $&input_cm
+alter Vcm dc = $input_cm
 
 * Newton stops within reltol of the answer, which at the default could
 * shift the crossings by microvolts, so both sweeps are solved tighter.

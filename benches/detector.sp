@@ -10,14 +10,9 @@ Vsupply       vdd_dut    0          {vdd}
 Vbench        vdd_bench  0          {vdd}
 
 * ------------------------------------------------------------------------------
-* Bench bias lines
+* Bias
 * ------------------------------------------------------------------------------
-XMREF         vbp        vbp        vdd_bench  vdd_bench  sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Iref          vbp        0          100n
-Cwire_vbp     vbp        0          50f
-XMREFN        vbn        vbn        0          0          sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Irefn         vdd_bench  vbn        100n
-Cwire_vbn     vbn        0          50f
+.include benches/bench_bias.spice
 
 * ------------------------------------------------------------------------------
 * RF source
@@ -51,6 +46,20 @@ set num_threads=1
 
 * gate amplitude that the step is taken at, peak
 set gate_peak_mv = 12.9
+
+* ------------------------------------------------------------------------------
+* Bias current
+* ------------------------------------------------------------------------------
+* A beta multiplier also has a zero-current solution, so a bias below 20 nA
+* fails the run.
+op
+let ibias_ua = 1e6 * i(Vunit)
+set ibias_ua = $&ibias_ua
+if ibias_ua > 0.02
+  set bias_failed = 0
+else
+  set bias_failed = 1
+end
 
 * ------------------------------------------------------------------------------
 * Input admittance, gate gain and output pole
@@ -115,7 +124,7 @@ option reltol=1e-5
 alter @Vrf[sin] = [ 0 $amplitude 916e6 0.5u ]
 tran 50p 5.5u 0 50p
 let difference = v(rep) - v(det)
-let failed = $ac_failed
+let failed = $ac_failed + $bias_failed
 let supply_a = 0
 let det_v = 0
 let rep_v = 0
@@ -149,6 +158,7 @@ if failed = 0
   echo "a_det = $a_det"
   echo "pole_khz = $pole_khz"
   echo "tau_us = $tau_us"
+  echo "ibias_ua = $ibias_ua"
   print idd_ua offset_mv step_mv gate_mv
 else
   print failed

@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------------
 """Block simulations at one corner and the HOWL model evaluated on them.
 
-Every parameter of the model comes from decks that this run writes and
-simulates on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so none is carried over
-from another corner or typed in.
+Every parameter of the model comes from the decks benches/model_*.sp and
+benches/dac_mismatch.sp, which this run simulates on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so none is carried over from another corner or typed in.
 """
 
 import argparse
@@ -23,6 +23,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import dac  # noqa: E402
 import howl_model as hm  # noqa: E402
 import measure  # noqa: E402
 import receive  # noqa: E402
@@ -32,40 +33,15 @@ from measure import MeasureError  # noqa: E402
 # Bench settings
 # ----------------------------------------------------------------------------
 
-NOISE_TOP_HZ        = 100e6
-COMPARATOR_TOP_HZ   = 10e9
-GATE_SWEEP_A        = 100e-9
-OUTPUT_SWEEP_A      = 20e-9
-GATE_SWEEP_POINTS   = 101
-NULL_WINDOW_V       = 2e-3
-NULL_POINTS         = 40
+# as the decks set them: 24 copies in benches/model_mismatch.sp, whose
+# input ramps 20 mV either side, up for 100 us and back; the carrier of
+# benches/model_step.sp starts at 0.5 us and the step is averaged over whole
+# microseconds
 MISMATCH_COPIES     = 24
 MISMATCH_SPAN_V     = 20e-3
 RAMP_TIME           = 100e-6
-RAMP_STEP           = 0.5e-6
-# carrier on at CARRIER_START, step averaged over whole microseconds
-CARRIER_START       = 0.5e-6
 QUIET_WINDOW        = (0.1e-6, 0.5e-6)
 STEP_WINDOW         = (3.5e-6, 4.5e-6)
-STEP_END            = STEP_WINDOW[1]
-# bit lines of the trim DAC, MSB first
-TRIM_BITS           = ["m6", "m5", "m4", "m3", "m2", "m1", "m0"]
-
-# trim code after a calibration that found no offset, thr = 8:
-# t = 2 x 0 + 1 + 16, so +8 with the half cell
-LISTEN_CODE  = {"sgn": 1, "m3": 1, "half": 1}
-LISTEN_UNITS = 8.5
-
-
-def signoff_paths():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise MeasureError(f"no file {path}")
-    return header, netlist
 
 
 def supply_volts():
@@ -93,424 +69,68 @@ def column(table, name):
 
 
 # ----------------------------------------------------------------------------
-# Receive chain as in howl_rx
-# ----------------------------------------------------------------------------
-
-BIAS_LINES = """\
-XMREF      vbp        vbp  vdd_bench  vdd_bench  sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Iref       vbp        0    100n
-Cwire_vbp  vbp        0    50f
-XMREFN     vbn        vbn  0          0          sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Irefn      vdd_bench  vbn  100n
-Cwire_vbn  vbn        0    50f
-"""
-
-
-def chain_netlist(header, netlist, fixture, vdd, title):
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {fixture}
-
-* ----------------------------------------------------------------------------
-* Supplies and bench bias lines
-* ----------------------------------------------------------------------------
-Vsupply    vdd_dut    0  {{vdd}}
-Vbench     vdd_bench  0  {{vdd}}
-{BIAS_LINES}
-* ----------------------------------------------------------------------------
-* Carrier source behind the bench L-match
-* ----------------------------------------------------------------------------
-Vemf       emf  0  dc 0 ac 1
-Xfixture   emf  0  0  rf_in  0  0  0  0  0  howl_fixture
-
-* ----------------------------------------------------------------------------
-* Blocks
-* ----------------------------------------------------------------------------
-Xdut       vdd_dut    0  vbp  rf_in  det  rep  howl_det
-Xbaseband  vdd_bench  0  vbn  rep  det  o1p  o1n  o2p  o2n  howl_bb
-Xdac       vdd_bench  0  vbp  sgn  m6 m5 m4 m3 m2 m1 m0  half  dacp  dacn  howl_dac
-Xcmp       vdd_bench  0  clk  o2p  o2n  data  howl_cmp
-
-* comparator in reset, its output latch set to a state
-Vclk       clk  0  0
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd:g}
-
-Vsense_p   dacp  o1p  0
-Vsense_n   dacn  o1n  0
-
-CWDN   det  0  10f
-CWDP   rep  0  10f
-CWO1P  o1p  0  5f
-CWO1N  o1n  0  5f
-CWO2P  o2p  0  5f
-CWO2N  o2n  0  5f
-
-Vsgn   sgn   0  0
-Vm6    m6    0  0
-Vm5    m5    0  0
-Vm4    m4    0  0
-Vm3    m3    0  0
-Vm2    m2    0  0
-Vm1    m1    0  0
-Vm0    m0    0  0
-Vhalf  half  0  0
-
-* ----------------------------------------------------------------------------
-* Probes
-* ----------------------------------------------------------------------------
-* Iinj offsets the detector gate alone through its Rb. Iatb pulls current
-* from rep into det. Rhold stays open but for the held-drain sweep, and
-* makes no noise.
-Iinj   0    xdut.gd  dc 0 ac 0
-Iatb   rep  det      dc 0 ac 0
-Vhold  hold 0        dc 0
-Rhold  det  hold     1e12 noisy=0
-"""
-
-
-def trim_settings(code, vdd):
-    """alter lines for the trim lines, every line not in code low."""
-    lines = []
-    for name in ["sgn"] + TRIM_BITS + ["half"]:
-        level = vdd if code.get(name, 0) else 0.0
-        lines.append(f"alter V{name} dc = {level:g}")
-    return "\n".join(lines)
-
-
-# DC solutions made far tighter than the defaults, because the nulls and
-# the square-law fit rest on microvolt differences
-DC_OPTIONS = "option reltol=1e-6 vntol=1e-9 abstol=1e-14"
-
-# ----------------------------------------------------------------------------
-# Trim deck
-# ----------------------------------------------------------------------------
-
-def null_configurations():
-    """Code zero and the unit cell of each sign, by table name."""
-    return {
-        "null_s1_zero": {"sgn": 1},
-        "null_s1_unit": {"sgn": 1, "m0": 1},
-        "null_s0_zero": {"sgn": 0},
-        "null_s0_unit": {"sgn": 0, "m0": 1},
-    }
-
-
-def trim_deck(header, netlist, fixture, vdd):
-    sweeps = []
-    for name, code in null_configurations().items():
-        sweeps.append(f"""{trim_settings(code, vdd)}
-dc Iatb -$null_high $null_high $null_step
-wrdata {name}.txt v(rep) v(det) v(o2p) v(o2n)""")
-    body = "\n\n".join(sweeps)
-    return chain_netlist(header, netlist, fixture, vdd,
-                         "HOWL model: trim LSB at the detector output") + f"""
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-{DC_OPTIONS}
-
-* ----------------------------------------------------------------------------
-* Detector output resistance and null window
-* ----------------------------------------------------------------------------
-op
-let y_quiet = v(rep) - v(det)
-set y_quiet = $&y_quiet
-alter Iatb dc = 10n
-op
-let r_diff = ($y_quiet - (v(rep) - v(det))) / 10e-9
-alter Iatb dc = 0
-if r_diff <= 0
-  echo "model: the detector outputs do not respond to Iatb"
-  quit 1
-end
-let null_high = {NULL_WINDOW_V} / r_diff
-let null_step = 2 * null_high / {NULL_POINTS}
-set null_high = $&null_high
-set null_step = $&null_step
-
-* ----------------------------------------------------------------------------
-* Nulls at code zero and at the unit cell
-* ----------------------------------------------------------------------------
-{body}
-.endc
-
-.end
-"""
-
-
-# ----------------------------------------------------------------------------
-# Chain deck
+# Decks
 # ----------------------------------------------------------------------------
 
 def bit_configurations():
-    """Every trim setting whose current the chain deck reads, with its
-    nominal size in units."""
-    configurations = {}
+    """Every trim setting whose current the chain deck reads."""
+    names = []
     for sign in (1, 0):
-        configurations[f"s{sign}_zero"] = ({"sgn": sign}, 0.0)
-        for bit in range(hm.MAGNITUDE_BITS):
-            configurations[f"s{sign}_b{bit}"] = ({"sgn": sign, f"m{bit}": 1}, 2.0 ** bit)
-        configurations[f"s{sign}_half"] = ({"sgn": sign, "half": 1}, 0.5)
-    return configurations
+        names.append(f"s{sign}_zero")
+        names.extend(f"s{sign}_b{bit}" for bit in range(hm.MAGNITUDE_BITS))
+        names.append(f"s{sign}_half")
+    return names
 
 
-def chain_deck(header, netlist, fixture, vdd, injections):
-    """injections gives, per sign, the Iatb of the null at code zero and at
-    the unit cell, so each bit is read near its own null."""
-    f_start = hm.F_LOW / 10
-    gate_step = 2 * GATE_SWEEP_A / (GATE_SWEEP_POINTS - 1)
-    output_step = 2 * OUTPUT_SWEEP_A / (GATE_SWEEP_POINTS - 1)
-    reads = []
-    for name, (code, units) in bit_configurations().items():
-        zero, unit = injections[code["sgn"]]
-        current = zero + units * (unit - zero)
-        reads.append(f"""{trim_settings(code, vdd)}
-alter Iatb dc = {current:.9g}
-op
-let {name}_amps = i(vsense_n) - i(vsense_p)
-print {name}_amps""")
-    body = "\n\n".join(reads)
-    zero, unit = injections[LISTEN_CODE["sgn"]]
-    trip = zero + LISTEN_UNITS * (unit - zero)
-    return chain_netlist(header, netlist, fixture, vdd,
-                         "HOWL model: trim currents, gains, square law and noise") + f"""
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-{DC_OPTIONS}
-
-* ----------------------------------------------------------------------------
-* Trim currents
-* ----------------------------------------------------------------------------
-{body}
-
-alter Iatb dc = 0
-{trim_settings(LISTEN_CODE, vdd)}
-op
-let det_q = v(det)
-print det_q
-set det_q = $&det_q
-
-* ----------------------------------------------------------------------------
-* Gate gain through the L-match
-* ----------------------------------------------------------------------------
-ac lin 1 916meg 916meg
-let gate_gain = mag(v(xdut.gd) / v(emf))
-print gate_gain
-alter Vemf acmag=0
-
-* ----------------------------------------------------------------------------
-* Detector gain
-* ----------------------------------------------------------------------------
-alter Iinj acmag=1
-ac lin 1 1k 1k
-let a_det = mag(v(det) / v(xdut.gd))
-print a_det
-alter Iinj acmag=0
-
-* ----------------------------------------------------------------------------
-* DC transfers
-* ----------------------------------------------------------------------------
-* The output transfer is kept within a few millivolts of gate offset,
-* because the bleed carries most of the branch current and the diode load
-* turns off once the detector current falls by some 15 %.
-dc Iinj {-OUTPUT_SWEEP_A:g} {OUTPUT_SWEEP_A:g} {output_step:g}
-wrdata transfer.txt v(xdut.gd) v(xdut.gr) v(rep) v(det)
-
-* Under the carrier the output pole keeps det still at RF, so only the
-* detector's own curvature converts. det is held at its quiescent voltage
-* here and Vhold carries the change in the detector drain current alone.
-alter Vhold dc = $det_q
-alter Rhold = 1
-dc Iinj {-GATE_SWEEP_A:g} {GATE_SWEEP_A:g} {gate_step:g}
-wrdata held.txt v(xdut.gd) i(vhold)
-alter Rhold = 1e12
-
-* ----------------------------------------------------------------------------
-* Trip point
-* ----------------------------------------------------------------------------
-* The baseband gain moves by half between balance and a few LSB away from
-* it, so the chain's gain and noise are taken where the comparator decides:
-* Iatb puts the detector outputs at the null of the listening code.
-alter Iatb dc = {trip:.9g}
-op
-let o2_cm = (v(o2p) + v(o2n)) / 2
-let trip_o2_mv = 1e3 * (v(o2p) - v(o2n))
-print o2_cm
-print trip_o2_mv
-
-* ----------------------------------------------------------------------------
-* Baseband gain and chain shape
-* ----------------------------------------------------------------------------
-alter Iatb acmag=1
-ac dec 20 {f_start:g} {NOISE_TOP_HZ:g}
-let baseband = mag((v(o2p) - v(o2n)) / (v(rep) - v(det)))
-let chain = mag(v(o2p) - v(o2n))
-wrdata chain_ac.txt baseband chain
-alter Iatb acmag=0
-alter Vemf acmag=1
-
-* ----------------------------------------------------------------------------
-* Output noise
-* ----------------------------------------------------------------------------
-noise v(o2p,o2n) Vemf dec 20 {f_start:g} {NOISE_TOP_HZ:g}
-setplot previous
-wrdata noise.txt onoise_spectrum
-.endc
-
-.end
-"""
+# nulls of the trim deck, by table name
+NULLS = ["null_s1_zero", "null_s1_unit", "null_s0_zero", "null_s0_unit", "null_off"]
 
 
-# ----------------------------------------------------------------------------
-# Step deck
-# ----------------------------------------------------------------------------
+def run_trim(folder, vdd):
+    settings = {"set vhigh": f"set vhigh = {vdd:g}"}
+    return receive.run_deck("model_trim",
+                            receive.assemble("benches/model_trim.sp", folder, settings),
+                            folder)
 
-def step_deck(header, netlist, fixture):
+
+def run_chain(folder, vdd, nulls):
+    settings = {"set vhigh": f"set vhigh = {vdd:g}"}
+    for sign in (1, 0):
+        (zero, _), (unit, _) = nulls[sign]
+        settings[f"set s{sign}_zero"] = f"set s{sign}_zero = {zero:.9g}"
+        settings[f"set s{sign}_step"] = f"set s{sign}_step = {unit - zero:.9g}"
+    return receive.run_deck("model_chain",
+                            receive.assemble("benches/model_chain.sp", folder, settings),
+                            folder)
+
+
+def run_step(folder):
     emf = hm.emf_peak(hm.INPUT_DBM)
-    return f"""HOWL model: transistor detector step at {hm.INPUT_DBM:g} dBm through the L-match
-.include {header}
-.include {netlist}
-.include {fixture}
-
-Vsupply    vdd_dut    0  {{vdd}}
-Vbench     vdd_bench  0  {{vdd}}
-{BIAS_LINES}
-Vemf       emf  0  dc 0 sin(0 {emf:.6g} 916e6 {CARRIER_START:g})
-Xfixture   emf  0  0  rf_in  0  0  0  0  0  howl_fixture
-Xdut       vdd_dut    0  vbp  rf_in  det  rep  howl_det
-Xbaseband  vdd_bench  0  vbn  rep  det  o1p  o1n  o2p  o2n  howl_bb
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-
-* The gates are isolated by Cc and Rb, so the solver's error charges them
-* under the carrier unless reltol is tight.
-option reltol=1e-5
-save v(rep) v(det) v(xdut.gd) v(xdut.gr)
-tran 50p {STEP_END:g} 0 50p
-wrdata step.txt v(rep) v(det) v(xdut.gd) v(xdut.gr)
-.endc
-
-.end
-"""
+    settings = {".param emf_peak": f".param emf_peak = {emf:.6g}"}
+    return receive.run_deck("model_step",
+                            receive.assemble("benches/model_step.sp", folder, settings),
+                            folder)
 
 
-# ----------------------------------------------------------------------------
-# Comparator deck
-# ----------------------------------------------------------------------------
-
-def comparator_deck(header, netlist, common_mode, vdd):
-    f_start = hm.F_LOW / 10
-    return f"""HOWL model: comparator integration time and evaluation-phase noise
-.include {header}
-.include {netlist}
-
-Vsupply    vdd   0  {{vdd}}
-Vcm        inn   0  {common_mode:.6g}
-Vdiff      inp   inn  dc 1m ac 1
-Vclk_drive clk_drive 0 dc 0 pulse(0 {{vdd}} 0.2u 5n 5n 1.995u 4u)
-Rclk       clk_drive clk 1k
-Xcmp       vdd   0  clk  inp  inn  data  howl_cmp
-Cdata      data  0  2f
-
-* Open in the transient. For the noise the latch outputs are held near vdd
-* through noiseless resistors with clk high, the operating point of the
-* integration phase.
-Rheld_p    vdd   xcmp.outp  1e12 noisy=0
-Rheld_n    vdd   xcmp.outn  1e12 noisy=0
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-
-* ----------------------------------------------------------------------------
-* Integration time
-* ----------------------------------------------------------------------------
-save v(clk) v(xcmp.outp) v(xcmp.outn) v(data)
-tran 0.1n 1.5u
-wrdata decision.txt v(clk) v(xcmp.outp) v(xcmp.outn)
-
-* ----------------------------------------------------------------------------
-* Input-referred noise while integrating
-* ----------------------------------------------------------------------------
-alter Vclk_drive dc = {vdd:g}
-alter Rheld_p = 1k
-alter Rheld_n = 1k
-alter Vdiff dc = 0
-save all
-noise v(xcmp.outp,xcmp.outn) Vdiff dec 20 {f_start:g} {COMPARATOR_TOP_HZ:g}
-setplot previous
-wrdata comparator_noise.txt inoise_spectrum
-.endc
-
-.end
-"""
+def run_comparator(folder, vdd, common_mode):
+    settings = {"set vhigh": f"set vhigh = {vdd:g}",
+                ".param input_cm": f".param input_cm = {common_mode:.6g}"}
+    return receive.run_deck("model_comparator",
+                            receive.assemble("benches/model_comparator.sp", folder, settings),
+                            folder)
 
 
-# ----------------------------------------------------------------------------
-# Mismatch deck
-# ----------------------------------------------------------------------------
+def run_mismatch(folder, common_mode):
+    settings = {".param input_cm": f".param input_cm = {common_mode:.6g}"}
+    return receive.run_deck("model_mismatch",
+                            receive.assemble("benches/model_mismatch.sp", folder, settings),
+                            folder)
 
-def mismatch_deck(header, netlist, common_mode):
-    """Detector copies read at their quiet point, and baseband copies ramped
-    together from one differential source at the detector's common mode.
-    The baseband inputs are gates, so the detector output offset and the
-    baseband input offset add."""
-    detectors = []
-    basebands = []
-    saved = []
-    for index in range(MISMATCH_COPIES):
-        detectors.append(f"Xdet{index}  vdd_dut  0  vbp  0  det{index}  rep{index}  howl_det")
-        basebands.append(f"Xbb{index}   vdd_bench  0  vbn  inp  inn  "
-                         f"o1p{index}  o1n{index}  o2p{index}  o2n{index}  howl_bb")
-        saved.append(f"v(o2p{index}) v(o2n{index})")
-    quiet = "\n".join(f"let quiet{index} = v(rep{index}) - v(det{index})\n"
-                      f"print quiet{index}" for index in range(MISMATCH_COPIES))
-    return f"""HOWL model: offset spread of the detector and baseband
-.include {header}
-.include {netlist}
 
-* The kit draws each device's mismatch once per instance when the switch is
-* on, so every copy below is an independent sample. The draws follow the
-* fixed seed of the header, the same at every corner.
-.param MC_MM_SWITCH=1
-
-Vsupply    vdd_dut    0  {{vdd}}
-Vbench     vdd_bench  0  {{vdd}}
-{BIAS_LINES}
-Vcm        cm    0    {common_mode:.6g}
-* A DC sweep of the cross-coupled stages needs some fifty Newton iterations
-* a point, so the input is ramped slowly up and back down in a transient
-* instead, and the lag cancels in the mean of the two crossings.
-Vdiff      diff  0    dc 0 pwl(0 {-MISMATCH_SPAN_V:g} {RAMP_TIME:g} {MISMATCH_SPAN_V:g} {2 * RAMP_TIME:g} {-MISMATCH_SPAN_V:g})
-Ep         inp   cm   diff  0   0.5
-En         inn   cm   diff  0  -0.5
-
-{chr(10).join(detectors)}
-
-{chr(10).join(basebands)}
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-option reltol=1e-5 vntol=1e-8 abstol=1e-13
-op
-{quiet}
-save v(diff) {" ".join(saved)}
-tran {RAMP_STEP:g} {2 * RAMP_TIME:g} 0 {RAMP_STEP:g}
-wrdata mismatch.txt v(diff) {" ".join(saved)}
-.endc
-
-.end
-"""
+def run_dac_mismatch(folder):
+    return receive.run_deck("model_dac_mismatch",
+                            receive.assemble("benches/dac_mismatch.sp", folder, {}),
+                            folder)
 
 
 # ----------------------------------------------------------------------------
@@ -538,11 +158,28 @@ def null_point(table, what):
 
 def trim_nulls(folder):
     """Per sign, the Iatb and the detector-output differential of the null
-    at code zero and at the unit cell."""
+    at code zero and at the unit cell, and under "off" the null with the DAC
+    disconnected."""
     nulls = {name: null_point(read_table(folder, f"{name}.txt"), name)
-             for name in null_configurations()}
-    return {sign: (nulls[f"null_s{sign}_zero"], nulls[f"null_s{sign}_unit"])
-            for sign in (1, 0)}
+             for name in NULLS}
+    result = {sign: (nulls[f"null_s{sign}_zero"], nulls[f"null_s{sign}_unit"])
+              for sign in (1, 0)}
+    result["off"] = nulls["null_off"]
+    return result
+
+
+def zero_levels(nulls, lsb_mv):
+    """Levels of codes +0 and -0 against the chain with the DAC disconnected,
+    in mV in the direction that positive codes move the null, and the step
+    between them in LSB."""
+    (_, zero_plus), (_, unit_plus) = nulls[1]
+    (_, zero_minus), _ = nulls[0]
+    _, off = nulls["off"]
+    direction = 1.0 if unit_plus > zero_plus else -1.0
+    plus = direction * 1e3 * (zero_plus - off)
+    minus = direction * 1e3 * (zero_minus - off)
+    return {"plus_mv": plus, "minus_mv": minus,
+            "step_lsb": (plus - minus) / hm._positive(lsb_mv, "LSB")}
 
 
 def trim_currents(output):
@@ -677,12 +314,12 @@ def offset_spread(folder, output):
     difference less the baseband input difference that balances o2."""
     quiet = receive.read_figures(output, [f"quiet{index}"
                                           for index in range(MISMATCH_COPIES)])
-    table = read_table(folder, "mismatch.txt")
-    time = column(table, "time")
-    ramp = column(table, "v(diff)")
-    rising = time <= RAMP_TIME
     offsets = []
     for index in range(MISMATCH_COPIES):
+        table = read_table(folder, f"mismatch{index}.txt")
+        time = column(table, "time")
+        ramp = column(table, "v(diff)")
+        rising = time <= RAMP_TIME
         balance = column(table, f"v(o2p{index})") - column(table, f"v(o2n{index})")
         up = single_crossing(time[rising], balance[rising], f"baseband copy {index}")
         down = single_crossing(time[~rising], balance[~rising], f"baseband copy {index}")
@@ -695,7 +332,27 @@ def offset_spread(folder, output):
 # Model
 # ----------------------------------------------------------------------------
 
-def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
+def seed_weights(copies, weights, trials):
+    """Per-trial trim weights in mV from the DAC mismatch copies, trial k
+    taking copy k modulo their count. Currents turn into mV at the
+    detector output by the chain's own LSB over its unit current."""
+    if not copies:
+        raise MeasureError("no DAC mismatch copies")
+    scale = weights[1]["lsb_mv"] / weights[1]["amps"][0]
+    pick = np.arange(trials) % len(copies)
+    plus = [copy[1] for copy in copies]
+    minus = [copy[0] for copy in copies]
+    return {
+        "positive_mv": scale * np.array([side["bits"] for side in plus])[pick],
+        "negative_mv": -scale * np.array([side["bits"] for side in minus])[pick],
+        "half_positive_mv": scale * np.array([side["half"] for side in plus])[pick],
+        "half_negative_mv": -scale * np.array([side["half"] for side in minus])[pick],
+        "zero_plus_mv": scale * np.array([side["zero"] for side in plus])[pick],
+        "zero_minus_mv": scale * np.array([side["zero"] for side in minus])[pick],
+    }
+
+
+def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, offsets):
     """Figures of the model from the block results, in mV, uV and dB."""
     gate = hm.gate_peak(hm.INPUT_DBM, chain["gate_gain"])
     model_step = hm.detector_step(chain["a_det"], gate, law["n_ut"])
@@ -703,9 +360,11 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
     negative = weights[0]
     lsb = positive["lsb_mv"]
     threshold = hm.THRESHOLD_CODE * lsb
+    # the step from -0 to +0 should be none, so it enters the DNL as it is
     dnl = np.concatenate((
         hm.differential_nonlinearity(positive["amps"]),
-        hm.differential_nonlinearity(negative["amps"])))
+        hm.differential_nonlinearity(negative["amps"]),
+        [zeros["step_lsb"]]))
 
     comparator = 1e3 * comparator_in_v / noise["baseband_gain"]
     # the larger of fit and simulation, so a poor fit never flatters the ratio
@@ -720,16 +379,31 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
     except hm.ModelError:
         sensitivity = None
 
+    # calibrations with decision noise, each on the weights of one DAC
+    # mismatch copy; the searches with thr 0 and thr 8 see the same noise,
+    # so they differ only in the finish
     offsets_mv = 1e3 * offsets
     offset_sigma = float(np.std(offsets_mv, ddof=1))
     offset_mean = float(np.mean(offsets_mv))
     span = hm.SPAN_LSB * lsb
-    rng = np.random.default_rng(hm.RESIDUAL_SEED)
-    drawn = rng.normal(offset_mean, offset_sigma, hm.RESIDUAL_TRIALS)
-    residual = hm.calibration_residual(
-        drawn, positive["mv"], negative["mv"], positive["half_mv"],
-        negative["half_mv"], sigma, rng)
+    drawn = np.random.default_rng(hm.RESIDUAL_SEED).normal(
+        offset_mean, offset_sigma, hm.RESIDUAL_TRIALS)
+    seeds = seed_weights(copies, weights, hm.RESIDUAL_TRIALS)
+    trim = (seeds["positive_mv"], seeds["negative_mv"], seeds["half_positive_mv"],
+            seeds["half_negative_mv"], sigma)
+    levels = {"zero_plus": seeds["zero_plus_mv"], "zero_minus": seeds["zero_minus_mv"]}
+    residual, _ = hm.calibrate(drawn, *trim, np.random.default_rng(hm.RESIDUAL_SEED + 1),
+                               threshold_code=0, **levels)
+    seen, saturated = hm.calibrate(drawn, *trim,
+                                   np.random.default_rng(hm.RESIDUAL_SEED + 1),
+                                   threshold_code=hm.THRESHOLD_CODE, **levels)
+    # the signal that a calibrated part needs to read 1
+    thresholds = -seen
     over = np.abs(residual) > hm.RESIDUAL_LIMIT_MV
+    try:
+        calibrated_sensitivity = hm.mean_sensitivity_dbm(model_mv, thresholds, sigma)
+    except hm.ModelError:
+        calibrated_sensitivity = None
 
     figures = {
         "threshold_noise_ratio": threshold / sigma,
@@ -749,7 +423,8 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
         "half_cell_lsb": positive["half_mv"] / lsb,
         "span_mv": span,
         "dnl_lsb": hm.worst_magnitude(dnl),
-        "monotonic": int(hm.monotonic(positive["amps"], negative["amps"])),
+        "monotonic": int(hm.monotonic(positive["mv"], negative["mv"],
+                                      zeros["plus_mv"], zeros["minus_mv"])),
         "threshold_mv": threshold,
         "baseband_gain": noise["baseband_gain"],
         "trip_o2_mv": chain["trip_o2_mv"],
@@ -770,9 +445,23 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
         "offset_beyond_span_pct": 100 * hm.beyond_span_fraction(offset_sigma, span, offset_mean),
         "residual_silicon_rms_mv": float(np.sqrt(np.mean(residual ** 2))),
         "residual_over_limit_pct": 100 * float(np.mean(over)),
+        "zero_step_lsb": abs(zeros["step_lsb"]),
+        "zero_step_signed_lsb": zeros["step_lsb"],
+        "zero_plus_mv": zeros["plus_mv"],
+        "zero_minus_mv": zeros["minus_mv"],
+        "dac_copies": len(copies),
+        "calibrated_threshold_mean_mv": float(np.mean(thresholds)),
+        "calibrated_threshold_sigma_mv": float(np.std(thresholds)),
+        "threshold_noise_p1": hm.threshold_percentile(thresholds, sigma, 1.0),
+        "false_bit_rate_mean": hm.mean_false_bit_rate(thresholds, sigma),
+        "bit_error_rate_mean": hm.mean_bit_error_rate(model_mv, thresholds, sigma),
+        "wake_word_error_mean": hm.mean_wake_word_error(model_mv, thresholds, sigma),
+        "saturated_pct": 100 * float(np.mean(saturated)),
     }
     if sensitivity is not None:
         figures["sensitivity_dbm"] = sensitivity
+    if calibrated_sensitivity is not None:
+        figures["sensitivity_mean_dbm"] = calibrated_sensitivity
 
     power = np.arange(-60.0, -40.0 + 0.25, 0.5)
     curve_step = hm.step_at(power, model_mv)
@@ -780,6 +469,7 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
         "power_dbm": power.tolist(),
         "model_step_mv": curve_step.tolist(),
         "ber": [float(hm.bit_error_rate(value, threshold, sigma)) for value in curve_step],
+        "ber_mean": [hm.mean_bit_error_rate(value, thresholds, sigma) for value in curve_step],
     }
     return figures, curves
 
@@ -789,9 +479,7 @@ def evaluate(chain, law, noise, weights, step, comparator_in_v, offsets):
 # ----------------------------------------------------------------------------
 
 def run(folder):
-    header, netlist = signoff_paths()
     vdd = supply_volts()
-    fixture = receive.local_include("benches/howl_fixture.spice", folder)
 
     # The carrier transient takes as long as the other decks together, so it
     # runs beside them in a second ngspice, in a folder of its own because
@@ -799,44 +487,45 @@ def run(folder):
     step_folder = os.path.join(folder, "step")
     os.makedirs(step_folder, exist_ok=True)
     pool = ThreadPoolExecutor(max_workers=1)
-    step_run = pool.submit(receive.run_deck, "model_step",
-                           step_deck(header, netlist, fixture), step_folder)
+    step_run = pool.submit(run_step, step_folder)
     try:
-        figures, curves = run_blocks(folder, header, netlist, fixture, vdd, step_run)
+        figures, curves = run_blocks(folder, vdd, step_run)
     finally:
         pool.shutdown(wait=True)
     return figures, curves
 
 
-def run_blocks(folder, header, netlist, fixture, vdd, step_run):
-    receive.run_deck("model_trim", trim_deck(header, netlist, fixture, vdd), folder)
+def run_blocks(folder, vdd, step_run):
+    output = run_trim(folder, vdd)
+    bias = receive.read_figures(output, ["ibias_ua"])
     nulls = trim_nulls(folder)
-    injections = {sign: (zero[0], unit[0]) for sign, (zero, unit) in nulls.items()}
 
-    output = receive.run_deck("model_chain",
-                              chain_deck(header, netlist, fixture, vdd, injections),
-                              folder)
+    output = run_chain(folder, vdd, nulls)
     currents = trim_currents(output)
     chain = receive.read_figures(output, ["gate_gain", "a_det", "o2_cm", "det_q",
                                           "trip_o2_mv"])
     weights = trim_weights(nulls, currents)
+    zeros = zero_levels(nulls, weights[1]["lsb_mv"])
     law = square_law(folder)
     noise = chain_noise(folder)
 
-    receive.run_deck("model_comparator",
-                     comparator_deck(header, netlist, chain["o2_cm"], vdd), folder)
+    run_comparator(folder, vdd, chain["o2_cm"])
     t_integrate = integration_time(folder)
     comparator_in_v = comparator_noise(folder, t_integrate)
 
-    output = receive.run_deck("model_mismatch",
-                              mismatch_deck(header, netlist, chain["det_q"]), folder)
+    output = run_mismatch(folder, chain["det_q"])
     offsets = offset_spread(folder, output)
+
+    run_dac_mismatch(folder)
+    copies = dac.dac_weights(folder)
 
     step_run.result()
     step = transistor_step(os.path.join(folder, "step"))
 
-    figures, curves = evaluate(chain, law, noise, weights, step, comparator_in_v, offsets)
+    figures, curves = evaluate(chain, law, noise, weights, zeros, copies, step,
+                               comparator_in_v, offsets)
     figures["integration_time_ns"] = 1e9 * t_integrate
+    figures["ibias_ua"] = bias["ibias_ua"]
     return figures, curves
 
 

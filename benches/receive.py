@@ -74,15 +74,19 @@ def simulator_errors(text):
 # ----------------------------------------------------------------------------
 
 def local_include(relative, folder):
-    """Copy of a project file with $ROOT resolved, written into folder."""
+    """Copy of a project file with $ROOT resolved, written into folder, its
+    own includes copied the same way."""
     source = os.path.join(ROOT, relative)
     if not os.path.isfile(source):
         raise MeasureError(f"no file {relative}")
     with open(source) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+        lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(".include "):
+            lines[index] = f".include {local_include(line.split()[1], folder)}"
     target = os.path.join(folder, os.path.basename(relative))
     with open(target, "w") as handle:
-        handle.write(text)
+        handle.write("\n".join(lines) + "\n")
     return target
 
 

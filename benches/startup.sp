@@ -19,9 +19,10 @@ Vunit_p_en    up_en      mid_en     0
 XUN_en        un_en      vbn_en     0          0        sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vunit_n_en    mid_en     un_en      0
 
-* other mirror gates on the lines: on vbp the detector feed and bleeds (40
-* unit devices) and the DAC reference (4), on vbn the two baseband tails (10)
-XLP_en        mid_en     vbp_en     vdd_en     vdd_en   sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=43 m=43
+* other mirror gates on the lines, with the unit under test 56 on vbp (the
+* detector feed 20, its bleeds 32, the DAC reference 4) and 10 on vbn (the
+* two baseband tails)
+XLP_en        mid_en     vbp_en     vdd_en     vdd_en   sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=55 m=55
 XLN_en        mid_en     vbn_en     0          0        sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
 Cwire_vbp_en  vbp_en     0          50f
 Cwire_vbn_en  vbn_en     0          50f
@@ -44,7 +45,7 @@ XUN_rp        un_rp      vbn_rp     0          0        sky130_fd_pr__nfet_01v8 
 Vunit_n_rp    mid_rp     un_rp      0
 
 * other mirror gates on the lines
-XLP_rp        mid_rp     vbp_rp     vdd_rp     vdd_rp   sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=43 m=43
+XLP_rp        mid_rp     vbp_rp     vdd_rp     vdd_rp   sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=55 m=55
 XLN_rp        mid_rp     vbn_rp     0          0        sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=9 m=9
 Cwire_vbp_rp  vbp_rp     0          50f
 Cwire_vbn_rp  vbn_rp     0          50f

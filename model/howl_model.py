@@ -113,11 +113,12 @@ def percent_error(model, reference):
 # ----------------------------------------------------------------------------
 
 def code_levels(weights, codes):
-    """Trim levels of non-negative magnitude codes from the bit weights."""
+    """Trim levels of non-negative magnitude codes from the bit weights,
+    one set of weights (bits) or one a code (codes x bits)."""
     weights = _finite_array(weights, "bit weights")
     codes = np.asarray(codes, dtype=int)
-    bits = (codes[:, None] >> np.arange(weights.size)) & 1
-    return bits @ weights
+    bits = (codes[:, None] >> np.arange(weights.shape[-1])) & 1
+    return np.sum(bits * weights, axis=-1)
 
 
 def differential_nonlinearity(weights, max_code=DNL_CODES):
@@ -128,13 +129,21 @@ def differential_nonlinearity(weights, max_code=DNL_CODES):
     return np.diff(levels) / lsb - 1.0
 
 
-def monotonic(weights_positive, weights_negative):
-    """True when every sign-magnitude code lies above the one below it."""
+def monotonic(weights_positive, weights_negative, zero_plus=0.0, zero_minus=0.0):
+    """True when every sign-magnitude code lies above the one below it.
+
+    Codes +0 and -0 stand for the same level, so neither is ranked against
+    the other, but both must lie strictly between codes -1 and +1.
+    """
     codes = np.arange(FULL_SCALE_CODE + 1)
-    upper = code_levels(weights_positive, codes)
-    lower = -code_levels(weights_negative, codes)[::-1]
-    levels = np.concatenate((lower[:-1], upper))
-    return bool(np.all(np.diff(levels) > 0))
+    upper = zero_plus + code_levels(weights_positive, codes)
+    lower = zero_minus - code_levels(weights_negative, codes)[::-1]
+    rising = np.all(np.diff(upper) > 0) and np.all(np.diff(lower) > 0)
+    minus_one = lower[-2]
+    plus_one = upper[1]
+    zeros_inside = (minus_one < min(zero_plus, zero_minus)
+                    and max(zero_plus, zero_minus) < plus_one)
+    return bool(rising and zeros_inside)
 
 
 def worst_magnitude(values):
@@ -290,30 +299,37 @@ def beyond_span_fraction(sigma, span, mean=0.0):
 
 
 def correction(sign, magnitude, half, weights_positive, weights_negative,
-               half_positive, half_negative):
-    """Trim correction of sign-magnitude codes from the bit weights."""
-    up = code_levels(weights_positive, magnitude) + half * half_positive
-    down = code_levels(weights_negative, magnitude) + half * half_negative
+               half_positive, half_negative, zero_plus=0.0, zero_minus=0.0):
+    """Trim correction of sign-magnitude codes from the bit weights, with
+    the levels of codes +0 and -0 against no trim at all."""
+    up = zero_plus + code_levels(weights_positive, magnitude) + half * half_positive
+    down = -zero_minus + code_levels(weights_negative, magnitude) + half * half_negative
     return np.where(sign, up, -down)
 
 
-def calibration_residual(offsets, weights_positive, weights_negative,
-                         half_positive, half_negative, decision_sigma, rng,
-                         threshold_code=0):
-    """Offsets left after the SAR search of howl_sar, one per offset.
+def calibrate(offsets, weights_positive, weights_negative, half_positive,
+              half_negative, decision_sigma, rng, threshold_code=0,
+              zero_plus=0.0, zero_minus=0.0):
+    """The SAR search of howl_sar on each offset.
 
-    An offset is positive when the comparator reads 1 at code zero, and a
-    positive code subtracts from it. Every decision sees fresh Gaussian noise.
+    Returns what the comparator sees at the final code with the input quiet
+    (offset less correction) and the saturation flag of the logic: the
+    finish clipped at full scale, which shortens the threshold, or a search
+    that ended at full scale. An offset is positive when the comparator
+    reads 1 at code zero, and a positive code subtracts from it. Every
+    decision sees fresh Gaussian noise. Weights, half cells and zero levels
+    may be one set or one a offset.
     """
     offsets = _finite_array(offsets, "offsets")
     weights_positive = _finite_array(weights_positive, "weights")
     weights_negative = _finite_array(weights_negative, "weights")
-    if weights_positive.size != MAGNITUDE_BITS or weights_negative.size != MAGNITUDE_BITS:
+    if weights_positive.shape[-1] != MAGNITUDE_BITS or weights_negative.shape[-1] != MAGNITUDE_BITS:
         raise ModelError(f"the trim has {MAGNITUDE_BITS} magnitude bits")
     if decision_sigma < 0:
         raise ModelError("decision noise cannot be negative")
     count = offsets.size
-    weights = (weights_positive, weights_negative, half_positive, half_negative)
+    weights = (weights_positive, weights_negative, half_positive, half_negative,
+               zero_plus, zero_minus)
 
     def decide(sign, magnitude, half):
         seen = offsets - correction(sign, magnitude, half, *weights)
@@ -335,5 +351,65 @@ def calibration_residual(offsets, weights_positive, weights_negative,
     signed_code = np.where(sign, magnitude, -magnitude)
     total = 2 * signed_code + np.where(sign, 1, -1) + 2 * threshold_code
     final_sign = total > 0
-    final_magnitude = np.minimum((np.abs(total) - 1) // 2, FULL_SCALE_CODE)
-    return offsets - correction(final_sign, final_magnitude, 1, *weights)
+    unclipped = (np.abs(total) - 1) // 2
+    final_magnitude = np.minimum(unclipped, FULL_SCALE_CODE)
+    saturated = (unclipped > FULL_SCALE_CODE) | (magnitude == FULL_SCALE_CODE)
+    seen = offsets - correction(final_sign, final_magnitude, 1, *weights)
+    return seen, saturated
+
+
+def calibration_residual(offsets, weights_positive, weights_negative,
+                         half_positive, half_negative, decision_sigma, rng,
+                         threshold_code=0, zero_plus=0.0, zero_minus=0.0):
+    """Offsets left after the SAR search of howl_sar, one per offset."""
+    seen, _ = calibrate(offsets, weights_positive, weights_negative, half_positive,
+                        half_negative, decision_sigma, rng, threshold_code,
+                        zero_plus, zero_minus)
+    return seen
+
+
+# ----------------------------------------------------------------------------
+# Calibrated thresholds
+# ----------------------------------------------------------------------------
+
+def threshold_percentile(thresholds, sigma, percent=1.0):
+    """The given percentile of threshold over noise across calibrations."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    return float(np.percentile(thresholds / _positive(sigma, "noise"), percent))
+
+
+def mean_false_bit_rate(thresholds, sigma):
+    """False-bit rate averaged over calibrations, a threshold each."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    return float(np.mean(q_function(thresholds / _positive(sigma, "noise"))))
+
+
+def mean_bit_error_rate(step, thresholds, sigma):
+    """Bit error rate averaged over calibrations, a threshold each."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    return float(np.mean(bit_error_rate(step, thresholds, sigma)))
+
+
+def mean_wake_word_error(step, thresholds, sigma, bits=WAKE_WORD_BITS):
+    """Wake-word error averaged over calibrations, a threshold each."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    return float(np.mean(wake_word_error(bit_error_rate(step, thresholds, sigma), bits)))
+
+
+def mean_sensitivity_dbm(step_reference, thresholds, sigma, target=TARGET_BER,
+                         dbm_reference=INPUT_DBM):
+    """Input power at which the bit error rate averaged over calibrations
+    falls to target."""
+    if mean_false_bit_rate(thresholds, sigma) / 2 >= target:
+        raise ModelError("the averaged false-detection floor alone is above the "
+                         "target error rate, so no input power reaches it")
+
+    def excess(dbm):
+        step = step_at(dbm, step_reference, dbm_reference)
+        return math.log(mean_bit_error_rate(step, thresholds, sigma)) - math.log(target)
+
+    low = dbm_reference - 60
+    high = dbm_reference + 40
+    if excess(low) < 0 or excess(high) > 0:
+        raise ModelError("the target error rate lies outside the power range")
+    return optimize.brentq(excess, low, high, xtol=1e-6)

@@ -249,10 +249,100 @@ def test_decision_noise_widens_the_residual():
     assert np.sqrt(np.mean(noisy ** 2)) > 2 * np.sqrt(np.mean(quiet ** 2))
 
 
+def test_threshold_shortened_near_full_scale():
+    # c = 120 with thr 8: t = 2 x 120 + 1 + 16 = 257, clipped to 127.5 LSB
+    rng = np.random.default_rng(1)
+    seen, saturated = hm.calibrate(np.array([120.3, 119.3, 100.3]), IDEAL_WEIGHTS,
+                                   IDEAL_WEIGHTS, 0.5, 0.5, 0.0, rng, threshold_code=8)
+    assert seen == pytest.approx([120.3 - 127.5, 119.3 - 127.5, 100.3 - 108.5], abs=1e-9)
+    assert list(saturated) == [True, False, False]
+
+
+def test_search_at_full_scale_is_flagged():
+    rng = np.random.default_rng(1)
+    _, saturated = hm.calibrate(np.array([-200.0, 126.7, 127.2]), IDEAL_WEIGHTS,
+                                IDEAL_WEIGHTS, 0.5, 0.5, 0.0, rng)
+    assert list(saturated) == [True, False, True]
+
+
+def test_zero_levels_shift_the_residual_by_sign():
+    # +0 sits 0.2 LSB above -0: offsets near zero take either sign's zero
+    residual = hm.calibration_residual(np.array([0.3, -0.3]), IDEAL_WEIGHTS,
+                                       IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
+                                       np.random.default_rng(1),
+                                       zero_plus=0.1, zero_minus=-0.1)
+    assert residual == pytest.approx([0.3 - 0.6, -0.3 + 0.6], abs=1e-9)
+
+
+def test_weights_one_set_a_trial():
+    weights = np.vstack([IDEAL_WEIGHTS, 2 * IDEAL_WEIGHTS])
+    residual = hm.calibration_residual(np.array([10.3, 20.6]), weights, weights,
+                                       np.array([0.5, 1.0]), np.array([0.5, 1.0]),
+                                       0.0, np.random.default_rng(1))
+    assert residual == pytest.approx([-0.2, -0.4], abs=1e-9)
+
+
+def test_zero_step_counts_in_monotonicity():
+    assert hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.3, -0.3)
+    assert hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, -0.3, 0.3)
+    # a zero may sit apart from the other, but never beyond code +1 or -1
+    assert hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.9, 0.0)
+    assert not hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, -1.2, 0.0)
+    assert not hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.0, 1.2)
+
+
 def test_search_needs_seven_bits():
     with pytest.raises(hm.ModelError):
         hm.calibration_residual([1.0], IDEAL_WEIGHTS[:6], IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
                                 np.random.default_rng(1))
+
+
+# ----------------------------------------------------------------------------
+# Calibrated thresholds
+# ----------------------------------------------------------------------------
+
+def normal_thresholds(mean, spread, count=200001):
+    """Thresholds at the quantiles of a normal spread, so averages over
+    them are exact to the sampling of the quantiles."""
+    quantiles = (np.arange(count) + 0.5) / count
+    return mean + spread * math.sqrt(2) * special.erfinv(2 * quantiles - 1)
+
+
+def test_first_percentile_of_a_known_spread():
+    thresholds = normal_thresholds(8.0, 1.5)
+    # the first percentile of a normal spread lies 2.326 sigma below its mean
+    assert hm.threshold_percentile(thresholds, 2.0) == pytest.approx(
+        (8.0 - 2.3263 * 1.5) / 2.0, rel=1e-3)
+    assert hm.threshold_percentile(thresholds, 1.0) == pytest.approx(
+        8.0 - 2.3263 * 1.5, rel=1e-3)
+
+
+def test_averaged_false_rate_of_a_normal_spread():
+    # E[Q(T / s)] over T ~ N(m, r) is Q(m / sqrt(s^2 + r^2))
+    thresholds = normal_thresholds(4.0, 0.5)
+    expected = q_reference(4.0 / math.sqrt(1.0 + 0.5 ** 2))
+    assert hm.mean_false_bit_rate(thresholds, 1.0) == pytest.approx(expected, rel=1e-3)
+    assert hm.mean_false_bit_rate(thresholds, 1.0) > 5 * hm.false_bit_rate(4.0, 1.0)
+
+
+def test_averaged_error_rate_of_one_threshold_is_the_nominal():
+    thresholds = np.full(10, 8.0)
+    assert hm.mean_bit_error_rate(20.0, thresholds, 1.5) == pytest.approx(
+        float(hm.bit_error_rate(20.0, 8.0, 1.5)), rel=1e-12)
+    assert hm.mean_sensitivity_dbm(20.0, thresholds, 1.5) == pytest.approx(
+        hm.sensitivity_dbm(20.0, 8.0, 1.5), abs=1e-6)
+
+
+def test_spread_thresholds_cost_sensitivity():
+    spread = normal_thresholds(8.0, 1.5, count=2001)
+    assert hm.mean_sensitivity_dbm(20.0, spread, 1.0) > hm.sensitivity_dbm(20.0, 8.0, 1.0)
+
+
+def test_garbled_thresholds_fail():
+    with pytest.raises(hm.ModelError):
+        hm.mean_false_bit_rate([8.0, float("nan")], 1.0)
+    with pytest.raises(hm.ModelError):
+        hm.threshold_percentile([], 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -299,12 +389,13 @@ def test_ramped_nulls_cancel_the_lag(tmp_path, monkeypatch):
     span = bench.MISMATCH_SPAN_V
     ramp = np.interp(time, [0, bench.RAMP_TIME, 2 * bench.RAMP_TIME], [-span, span, -span])
     lag = 60e-6 * np.where(time <= bench.RAMP_TIME, 1.0, -1.0)
-    columns = {"time": time, "v(diff)": ramp}
     for index, null in enumerate((1.5e-3, -2.5e-3)):
         balance = np.tanh(60 * (ramp - lag - null))
-        columns[f"v(o2p{index})"] = 1.0 + balance / 2
-        columns[f"v(o2n{index})"] = 1.0 - balance / 2
-    write_table(tmp_path / "mismatch.txt", columns)
+        write_table(tmp_path / f"mismatch{index}.txt", {
+            "time": time, "v(diff)": ramp,
+            f"v(o2p{index})": 1.0 + balance / 2,
+            f"v(o2n{index})": 1.0 - balance / 2,
+        })
     output = "quiet0 = 4.0e-03\nquiet1 = -1.0e-03\n"
     offsets = bench.offset_spread(str(tmp_path), output)
     assert offsets == pytest.approx([2.5e-3, 1.5e-3], abs=1e-7)
@@ -319,6 +410,39 @@ def test_integration_time_from_the_latch_outputs(tmp_path):
     })
     # clk at half supply at 7.5 ns, outputs 10 % down at 9.1 ns
     assert bench.integration_time(str(tmp_path)) == pytest.approx(1.6e-9, rel=1e-3)
+
+
+def test_zero_levels_against_the_disconnected_dac():
+    # sign + moves the null up; +0 sits 0.01 mV above the chain alone and -0
+    # 0.03 mV below it, a step of 0.2 LSB
+    nulls = {1: ((0.0, 0.01e-3), (0.0, 0.21e-3)), 0: ((0.0, -0.03e-3), (0.0, -0.23e-3)),
+             "off": (0.0, 0.0)}
+    zeros = bench.zero_levels(nulls, 0.2)
+    assert zeros["plus_mv"] == pytest.approx(0.01, rel=1e-9)
+    assert zeros["minus_mv"] == pytest.approx(-0.03, rel=1e-9)
+    assert zeros["step_lsb"] == pytest.approx(0.2, rel=1e-9)
+    # the same chain with the null moving the other way
+    mirrored = {1: ((0.0, -0.01e-3), (0.0, -0.21e-3)), 0: ((0.0, 0.03e-3), (0.0, 0.23e-3)),
+                "off": (0.0, 0.0)}
+    assert bench.zero_levels(mirrored, 0.2)["step_lsb"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_seed_weights_in_mv_by_copy():
+    weights = {1: {"lsb_mv": 0.2, "amps": 1.0e-9 * IDEAL_WEIGHTS}}
+    copies = []
+    for scale in (1.0, 1.1):
+        copies.append({
+            1: {"zero": 0.05e-9, "bits": scale * 1.0e-9 * IDEAL_WEIGHTS, "half": 0.5e-9},
+            0: {"zero": -0.02e-9, "bits": -scale * 1.0e-9 * IDEAL_WEIGHTS, "half": -0.5e-9},
+        })
+    seeds = bench.seed_weights(copies, weights, 3)
+    assert seeds["positive_mv"][1] == pytest.approx(0.22 * IDEAL_WEIGHTS, rel=1e-9)
+    assert seeds["negative_mv"][2] == pytest.approx(0.2 * IDEAL_WEIGHTS, rel=1e-9)
+    assert seeds["half_negative_mv"] == pytest.approx([0.1, 0.1, 0.1], rel=1e-9)
+    assert seeds["zero_plus_mv"] == pytest.approx([0.01, 0.01, 0.01], rel=1e-9)
+    assert seeds["zero_minus_mv"] == pytest.approx([-0.004, -0.004, -0.004], rel=1e-9)
+    with pytest.raises(MeasureError):
+        bench.seed_weights([], weights, 3)
 
 
 def test_missing_trim_current_fails():
