@@ -36,6 +36,17 @@ CLCAL  cal_done  vss 10f
 
 .ends howl_fixture
 
+* ----------------------------------------------------------------------------
+* Load on cal_sat
+* ----------------------------------------------------------------------------
+
+* The model bench places howl_fixture for its L-match alone, with the logic
+* nodes grounded, so the host load on cal_sat is a subcircuit of its own and
+* the fixture keeps its nodes.
+.subckt howl_fixture_sat cal_sat vss
+CLSAT  cal_sat   vss 10f
+.ends howl_fixture_sat
+
 .param lmatch_l   = 99.80n
 .param lmatch_rl  = 38.29
 .param lmatch_csh = 1.517p

@@ -29,13 +29,14 @@ VEMF   emf 0 0
 * Receiver
 * ----------------------------------------------------------------------------
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+XSAT   cal_sat 0 howl_fixture_sat
 
 .control
 tran 10n 132u
 set wr_singlescale
 set wr_vecnames
-wrdata listen.txt v(vdd) v(en) v(clk) v(cal_done) i(vdd)
+wrdata listen.txt v(vdd) v(en) v(clk) v(cal_done) v(cal_sat) i(vdd)
 .endc
 .end

@@ -139,6 +139,16 @@ def trim_code(table, at):
     return magnitude if positive else -magnitude
 
 
+def saturation_flag(table, at):
+    """cal_sat at time at as 0 or 1; a level between the rails fails."""
+    time = vector(table, "time")
+    vdd = supply_level(table)
+    level = sample(time, vector(table, "v(cal_sat)"), at)[0]
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise MeasureError(f"cal_sat at {level:.3g} V is neither high nor low")
+    return int(level > vdd / 2)
+
+
 def rising_edges(table, after):
     time = vector(table, "time")
     edges = crossings(time, vector(table, "v(clk)"), supply_level(table) / 2)
@@ -190,6 +200,7 @@ def receive_figures(table, expected_bits=3):
         "bits_received": "".join("1" if bit else "0" for bit in got),
         "cal_time_us": (t_cal - t_en) * 1e6,
         "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
+        "cal_sat": saturation_flag(table, t_cal + BIT_PERIOD),
         "step_mv": bit_step(table, edges, sent) * 1e3,
     }
 
@@ -206,6 +217,7 @@ def listen_figures(table, periods=10):
     return {
         "idd_ua": idd * 1e6,
         "cal_time_us": (t_cal - t_en) * 1e6,
+        "cal_sat": saturation_flag(table, t_cal + BIT_PERIOD),
     }
 
 
@@ -259,6 +271,7 @@ def trim_figures(table):
         "quiet_mv": quiet * 1e3,
         "cal_time_us": (t_cal - t_en) * 1e6,
         "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
+        "cal_sat": saturation_flag(table, t_cal + BIT_PERIOD),
     }
 
 

@@ -164,6 +164,7 @@ def receive(folder, dbm):
         "input_dbm": dbm,
         "cal_time_us": bits["cal_time_us"],
         "cal_code_lsb": bits["cal_code_lsb"],
+        "cal_sat": bits["cal_sat"],
         "step_mv": 1e3 * raw["step_v"],
         "gate_mv": gate_mv,
         "gate_drift_uv": 1e6 * abs(raw["gate_drift_v"]),

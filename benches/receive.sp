@@ -38,13 +38,14 @@ BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
 * Receiver
 * ----------------------------------------------------------------------------
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+XSAT   cal_sat 0 howl_fixture_sat
 
 .control
 * Only what the measurements read is kept, because every vector of the
 * carrier's 300,000 points would hold over a gigabyte.
-save v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+save v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 
 * At the default tolerance the solver's error charges the isolated detector
 * gates under the carrier, a false step of a millivolt and more. reltol=1e-5
@@ -95,9 +96,9 @@ else
 end
 
 * the carrier makes some 300,000 points, so the table is resampled at 10 ns
-linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+wrdata receive.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

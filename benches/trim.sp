@@ -44,8 +44,9 @@ RINJN  injn atb_n 10meg
 * Receiver
 * ----------------------------------------------------------------------------
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+XSAT   cal_sat 0 howl_fixture_sat
 
 .control
 * untrimmed offset: code zero, comparator excluded
@@ -58,6 +59,6 @@ wrdata offset.txt v(ramp) v(atb_p) v(atb_n) v(xrx.o2p) v(xrx.o2n)
 * residual, offset and calibration time as 10 ns at tt and ss_cold, in about
 * 60 % of the run time.
 tran 50n 314u
-wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(ramp) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(ramp) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt howl_rx vdd vss rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done
-+ atb_p atb_n
++ cal_sat atb_p atb_n
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -35,10 +35,11 @@ CWO2N o2n   vss 5f
 ALIN  [thr5 thr4 thr3 thr2 thr1 thr0 data bias_ok en clk]
 +     [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk] howl_logic_in
 ASAR  [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk]
-+     [d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn] howl_sar_model
-ALOUT [d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn]
-+     [o_cal o_half o_m6 o_m5 o_m4 o_m3 o_m2 o_m1 o_m0 o_sgn] howl_logic_out
++     [d_sat d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn] howl_sar_model
+ALOUT [d_sat d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn]
++     [o_sat o_cal o_half o_m6 o_m5 o_m4 o_m3 o_m2 o_m1 o_m0 o_sgn] howl_logic_out
 
+RDSAT  o_sat  cal_sat  2k
 RDCAL  o_cal  cal_done 2k
 RDHALF o_half half     2k
 RDM6   o_m6   m6       2k
@@ -54,6 +55,7 @@ CLCMP  data    vss 2f
 CLBOK  bias_ok vss 2f
 CLEN   en      vss 2f
 CLCLK  clk     vss 2f
+CWSAT  cal_sat vss 5f
 CWHALF half    vss 5f
 CWM6   m6      vss 5f
 CWM5   m5      vss 5f

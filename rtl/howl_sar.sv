@@ -11,16 +11,18 @@ module howl_sar (
     output logic       sgn,
     output logic [6:0] mag,
     output logic       half,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       sat
 );
 
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
-    // The detector gates charge their 4 pF couplings from a 0.1 uA feed and
-    // the detector pair offset moves by millivolts while they do, so the sign
-    // decision waits 8 periods after the reset release, not 4.
+    // The detector gates charge their 4 pF couplings from a feed of five bias
+    // units (about 0.5 uA) and the detector pair offset moves by millivolts
+    // while they do, so the sign decision waits 8 periods after the reset
+    // release, not 4.
     localparam int WAIT_PERIODS = 8;
 
     typedef enum logic [2:0] {
@@ -85,6 +87,7 @@ module howl_sar (
     logic signed [10:0] total;
     logic        [10:0] total_abs;
     logic        [9:0]  finish_mag;
+    logic               clipped;
 
     always_comb begin
         code_signed = sgn ? $signed({4'b0, mag}) : -$signed({4'b0, mag});
@@ -92,6 +95,7 @@ module howl_sar (
                       + 11'sd2 * $signed({5'b0, thr});
         total_abs   = total[10] ? 11'(-total) : 11'(total);
         finish_mag  = 10'((total_abs - 11'd1) >> 1);
+        clipped     = finish_mag > 10'd127;
     end
 
     // ------------------------------------------------------------------------
@@ -107,6 +111,7 @@ module howl_sar (
             mag       <= '0;
             half      <= 1'b0;
             cal_done  <= 1'b0;
+            sat       <= 1'b0;
         end else if (sync_2) begin
             unique case (state)
 
@@ -136,11 +141,14 @@ module howl_sar (
                     end
                 end
 
+                // sat marks a shortened threshold, or a search that ended at
+                // full scale with the offset possibly beyond the span
                 FINISH: begin
                     sgn      <= ~total[10];
-                    mag      <= (finish_mag > 10'd127) ? 7'd127 : finish_mag[6:0];
+                    mag      <= clipped ? 7'd127 : finish_mag[6:0];
                     half     <= 1'b1;
                     cal_done <= 1'b1;
+                    sat      <= clipped | (mag == 7'd127);
                     state    <= DONE;
                 end
 

@@ -5,8 +5,8 @@
 // d_cosim through Verilator reorders scalar ports, so the logic is seen
 // through one input vector and one output vector.
 module howl_sar_cosim (
-    input  wire [9:0] din,
-    output wire [9:0] dout
+    input  wire [9:0]  din,
+    output wire [10:0] dout
 );
 
     howl_sar sar (
@@ -18,7 +18,8 @@ module howl_sar_cosim (
         .sgn      (dout[0]),
         .mag      (dout[7:1]),
         .half     (dout[8]),
-        .cal_done (dout[9])
+        .cal_done (dout[9]),
+        .sat      (dout[10])
     );
 
 endmodule

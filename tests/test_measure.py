@@ -60,7 +60,7 @@ def trim_lines(time, code):
     return lines
 
 
-def receiver_columns(time, data, diff, code):
+def receiver_columns(time, data, diff, code, saturated=False):
     """Columns every whole-receiver table has: en at 2 us, cal_done at 66 us."""
     columns = {
         "time": time,
@@ -69,6 +69,7 @@ def receiver_columns(time, data, diff, code):
         "v(clk)": clock(time),
         "v(data)": data,
         "v(cal_done)": step(time, 66e-6),
+        "v(cal_sat)": step(time, 66e-6) if saturated else np.zeros_like(time),
         "v(atb_p)": 1.3 + diff,
         "v(atb_n)": np.full_like(time, 1.3),
     }
@@ -76,7 +77,7 @@ def receiver_columns(time, data, diff, code):
     return columns
 
 
-def receive_table(bits="101", step_v=4.8e-3, received=None):
+def receive_table(bits="101", step_v=4.8e-3, received=None, saturated=False):
     time = np.arange(0, 118e-6, STEP)
     envelope = np.zeros_like(time)
     for index, bit in enumerate(bits):
@@ -86,12 +87,12 @@ def receive_table(bits="101", step_v=4.8e-3, received=None):
     received = bits if received is None else received
     edge_bits = {round((108e-6 + i * PERIOD) * 1e9): b for i, b in enumerate(received)}
     data = held_decisions(time, lambda edge: edge_bits.get(round(edge * 1e9), "0") == "1")
-    columns = receiver_columns(time, data, step_v * envelope, -12.5)
+    columns = receiver_columns(time, data, step_v * envelope, -12.5, saturated)
     columns["v(env)"] = envelope
     return columns
 
 
-def trim_table(trip):
+def trim_table(trip, saturated=False):
     """Triangle ramp with data flipping where diff - quiet crosses trip."""
     time = np.arange(0, 314e-6, STEP)
     span = 0.5e-3
@@ -100,7 +101,7 @@ def trim_table(trip):
     quiet = 0.8e-3
     diff = quiet + ramp
     data = held_decisions(time, lambda edge: np.interp(edge, time, diff) - quiet > trip)
-    columns = receiver_columns(time, data, diff, 7.5)
+    columns = receiver_columns(time, data, diff, 7.5, saturated)
     columns["v(ramp)"] = ramp
     return columns
 
@@ -137,6 +138,7 @@ def test_receive_all_bits(tmp_path):
     assert figures["cal_time_us"] == pytest.approx(64.0, abs=0.05)
     assert figures["step_mv"] == pytest.approx(4.8, rel=0.02)
     assert figures["cal_code_lsb"] == pytest.approx(-12.5)
+    assert figures["cal_sat"] == 0
 
 
 def test_receive_counts_wrong_bits(tmp_path):
@@ -161,11 +163,13 @@ def test_listen_current_sign_and_window(tmp_path):
         "v(en)": step(time, 2e-6),
         "v(clk)": clock(time),
         "v(cal_done)": step(time, 66e-6),
+        "v(cal_sat)": np.zeros_like(time),
         "i(vdd)": current,
     }
     path = write_table(tmp_path / "listen.txt", columns)
     figures = measure.listen_figures(measure.load_table(path))
     assert figures["idd_ua"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["cal_sat"] == 0
 
 
 @pytest.mark.parametrize("trip", [0.1e-3, -0.1e-3, 0.2e-3])
@@ -176,6 +180,12 @@ def test_trim_residual_known_trip(tmp_path, trip):
     assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.025)
     assert figures["residual_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.025)
     assert figures["cal_code_lsb"] == pytest.approx(7.5)
+    assert figures["cal_sat"] == 0
+
+
+def test_trim_flag_set(tmp_path):
+    path = write_table(tmp_path / "trim.txt", trim_table(0.1e-3, saturated=True))
+    assert measure.trim_figures(measure.load_table(path))["cal_sat"] == 1
 
 
 def test_trim_no_flip_fails(tmp_path):
@@ -230,6 +240,22 @@ def test_receive_step_needs_a_one(tmp_path):
         measure.bit_step(table, edges, [False, False, False])
 
 
+# cal_sat rises with cal_done at 66 us and the code is read at 70 us
+@pytest.mark.parametrize("rise, expected", [(66e-6, 1), (69e-6, 1), (71e-6, 0), (90e-6, 0)])
+def test_receive_flag_read_with_the_code(tmp_path, rise, expected):
+    columns = receive_table()
+    columns["v(cal_sat)"] = step(columns["time"], rise)
+    path = write_table(tmp_path / "receive.txt", columns)
+    assert measure.receive_figures(measure.load_table(path))["cal_sat"] == expected
+
+
+def test_receive_flag_set(tmp_path):
+    path = write_table(tmp_path / "receive.txt", receive_table(saturated=True))
+    figures = measure.receive_figures(measure.load_table(path))
+    assert figures["cal_sat"] == 1
+    assert figures["bits_ok"] == 3
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -239,6 +265,24 @@ def test_missing_vector_fails(tmp_path):
     del columns["v(data)"]
     path = write_table(tmp_path / "receive.txt", columns)
     with pytest.raises(measure.MeasureError, match="v\\(data\\)"):
+        measure.receive_figures(measure.load_table(path))
+
+
+@pytest.mark.parametrize("figures, table", [(measure.receive_figures, receive_table),
+                                             (measure.trim_figures, lambda: trim_table(0.1e-3))])
+def test_missing_flag_fails(tmp_path, figures, table):
+    columns = table()
+    del columns["v(cal_sat)"]
+    path = write_table(tmp_path / "table.txt", columns)
+    with pytest.raises(measure.MeasureError, match="v\\(cal_sat\\)"):
+        figures(measure.load_table(path))
+
+
+def test_flag_between_levels_fails(tmp_path):
+    columns = receive_table()
+    columns["v(cal_sat)"] = np.full_like(columns["time"], VDD / 2)
+    path = write_table(tmp_path / "receive.txt", columns)
+    with pytest.raises(measure.MeasureError, match="cal_sat"):
         measure.receive_figures(measure.load_table(path))
 
 

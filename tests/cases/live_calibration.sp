@@ -35,13 +35,14 @@ RINJP  injp atb_p 10meg
 RINJN  injn atb_n 10meg
 .param step_drive = 110m
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+XSAT   cal_sat 0 howl_fixture_sat
 
 .control
 tran 10n 118u
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+wrdata receive.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

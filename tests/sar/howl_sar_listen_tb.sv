@@ -24,6 +24,7 @@ module howl_sar_listen_tb;
     logic [6:0] mag;
     logic       half;
     logic       cal_done;
+    logic       sat;
     logic       listening = 1'b0;
     logic [7:0] bits = 8'hb5;
     string      vcd;
@@ -37,7 +38,8 @@ module howl_sar_listen_tb;
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .sat      (sat)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -73,9 +75,9 @@ module howl_sar_listen_tb;
 
         repeat (40) @(negedge clk);
         #10;
-        if (cal_done !== 1'b1 || {sgn, mag, half} !== EXPECTED_CODE)
-            $fatal(1, "netlist calibrated to sgn %b mag %0d half %b done %b, expected +4.5 LSB",
-                   sgn, mag, half, cal_done);
+        if (cal_done !== 1'b1 || {sgn, mag, half} !== EXPECTED_CODE || sat !== 1'b0)
+            $fatal(1, "netlist calibrated to sgn %b mag %0d half %b done %b sat %b, expected +4.5 LSB",
+                   sgn, mag, half, cal_done, sat);
         $display("netlist calibrated to +4.5 LSB as expected");
 
         @(posedge clk);
@@ -84,7 +86,7 @@ module howl_sar_listen_tb;
         $dumpvars(0, dut);
         repeat (LISTEN_PERIODS) @(posedge clk);
         $dumpall;
-        if ({sgn, mag, half, cal_done} !== {EXPECTED_CODE, 1'b1})
+        if ({sat, sgn, mag, half, cal_done} !== {1'b0, EXPECTED_CODE, 1'b1})
             $fatal(1, "netlist outputs moved while listening");
         $finish;
     end

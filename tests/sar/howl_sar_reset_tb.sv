@@ -28,6 +28,7 @@ module howl_sar_power_up #(
     logic [6:0] mag;
     logic       half;
     logic       cal_done;
+    logic       sat;
 
     int samples         = 0;
     int unknown_outputs = 0;
@@ -41,7 +42,8 @@ module howl_sar_power_up #(
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .sat      (sat)
     );
 
     // Nothing here touches the flops inside dut, which start unknown.
@@ -67,17 +69,17 @@ module howl_sar_power_up #(
         cmp <= #20 (OFFSET_LSB - (sgn ? 1.0 : -1.0) * (real'(mag) + (half ? 0.5 : 0.0))) > 0.0;
 
     task automatic check;
-        logic [9:0] outputs;
+        logic [10:0] outputs;
 
-        outputs = {sgn, mag, half, cal_done};
+        outputs = {sat, sgn, mag, half, cal_done};
         samples++;
-        for (int b = 0; b < 10; b++)
+        for (int b = 0; b < 11; b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1)
                 unknown_outputs++;
     endtask
 
     // every change of an output is checked as it happens
-    always @(sgn or mag or half or cal_done)
+    always @(sat or sgn or mag or half or cal_done)
         if (sampling)
             check();
 

@@ -25,6 +25,7 @@ module howl_sar_tb;
     logic [6:0] mag;
     logic       half;
     logic       cal_done;
+    logic       sat;
 
     howl_sar dut (
         .clk      (clk),
@@ -35,7 +36,8 @@ module howl_sar_tb;
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .sat      (sat)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -64,6 +66,7 @@ module howl_sar_tb;
     logic [8:0] expected_codes [0:9];
     int         expected_count;
     real        expected_correction;
+    logic       expected_sat;
 
     task automatic expect_code(input logic [8:0] code);
         if (expected_count == 0 || expected_codes[expected_count - 1] !== code) begin
@@ -95,6 +98,9 @@ module howl_sar_tb;
         code_signed = s ? kept : -kept;
         total       = 2 * code_signed + (s ? 1 : -1) + 2 * threshold;
         magnitude   = ((total < 0 ? -total : total) - 1) / 2;
+
+        // flagged when the threshold is shortened or the search hit full scale
+        expected_sat = magnitude > 127 || kept == 127;
         if (magnitude > 127)
             magnitude = 127;
         expect_code({total > 0, 7'(magnitude), 1'b1});
@@ -128,7 +134,7 @@ module howl_sar_tb;
 
     // outputs must sit at zero correction whenever en or bias_ok is low
     always @(clk) begin
-        if ((en !== 1'b1 || bias_ok !== 1'b1) && {sgn, mag, half, cal_done} !== 10'd0)
+        if ((en !== 1'b1 || bias_ok !== 1'b1) && {sat, sgn, mag, half, cal_done} !== 11'd0)
             reset_leak = 1'b1;
     end
 
@@ -173,9 +179,10 @@ module howl_sar_tb;
     // caller leaves the other enable as it wants it.
     task automatic calibrate(input real x, input int threshold, input real low_ns,
                              input bit late_bias, output bit ok);
-        int         edges;
-        logic [9:0] held;
-        string      label;
+        int          edges;
+        logic [10:0] held;
+        bit          early_flag;
+        string       label;
 
         ok    = 1'b1;
         label = describe(x, threshold);
@@ -204,13 +211,20 @@ module howl_sar_tb;
         else
             en = 1'b1;
 
-        edges = 0;
+        edges      = 0;
+        early_flag = 1'b0;
         while (edges < EDGE_LIMIT) begin
             @(negedge clk);
             edges++;
             #1;
             if (cal_done === 1'b1)
                 break;
+            if (sat !== 1'b0)
+                early_flag = 1'b1;
+        end
+        if (early_flag) begin
+            fail({label, ": sat not low before cal_done"});
+            ok = 1'b0;
         end
         if (cal_done !== 1'b1) begin
             fail({label, ": cal_done never rose"});
@@ -224,13 +238,13 @@ module howl_sar_tb;
         end
 
         // quiet after cal_done, with the comparator still deciding
-        held        = {sgn, mag, half, cal_done};
+        held        = {sat, sgn, mag, half, cal_done};
         offset_lsb  = -x;
         gated_edges = 0;
         repeat (QUIET_EDGES) @(negedge clk);
         #1;
         tracing = 1'b0;
-        if ({sgn, mag, half, cal_done} !== held) begin
+        if ({sat, sgn, mag, half, cal_done} !== held) begin
             fail({label, ": outputs moved after cal_done"});
             ok = 1'b0;
         end
@@ -240,6 +254,10 @@ module howl_sar_tb;
         end
 
         measured_correction = correction(held[9], held[8:2], held[1]);
+        if (held[10] !== expected_sat) begin
+            fail($sformatf("%s: sat %b, model %b", label, held[10], expected_sat));
+            ok = 1'b0;
+        end
         if (held[1] !== 1'b1 || measured_correction != expected_correction) begin
             fail($sformatf("%s: correction %0.1f LSB, model %0.1f LSB",
                            label, measured_correction, expected_correction));
@@ -289,7 +307,8 @@ module howl_sar_tb;
     endtask
 
     // Known answers, written out so that the model is checked too.
-    task automatic known_case(input real x, input int threshold, input real answer);
+    task automatic known_case(input real x, input int threshold, input real answer,
+                              input logic flag);
         bit ok;
 
         start_case;
@@ -298,6 +317,8 @@ module howl_sar_tb;
         if (ok && measured_correction != answer)
             fail($sformatf("%s: correction %0.1f LSB, expected %0.1f LSB",
                            describe(x, threshold), measured_correction, answer));
+        if (ok && sat !== flag)
+            fail($sformatf("%s: sat %b, expected %b", describe(x, threshold), sat, flag));
         end_case;
     endtask
 
@@ -327,7 +348,7 @@ module howl_sar_tb;
         else
             en = 1'b0;
         #1;
-        if ({sgn, mag, half, cal_done} !== 10'd0)
+        if ({sat, sgn, mag, half, cal_done} !== 11'd0)
             fail({label, ": outputs not reset when the enable fell"});
 
         if (drop_bias) begin
@@ -374,29 +395,48 @@ module howl_sar_tb;
         end
 
         // design-review R2
-        known_case(-3.25, 8,  4.5);
-        known_case(-3.0,  8,  4.5);
-        known_case(-0.25, 0, -0.5);
-        known_case( 0.0,  0, -0.5);
-        known_case( 0.25, 0,  0.5);
+        known_case(-3.25, 8,  4.5, 1'b0);
+        known_case(-3.0,  8,  4.5, 1'b0);
+        known_case(-0.25, 0, -0.5, 1'b0);
+        known_case( 0.0,  0, -0.5, 1'b0);
+        known_case( 0.25, 0,  0.5, 1'b0);
 
         // saturation at both ends
-        known_case( 200.0,  0,  127.5);
-        known_case( 200.0,  8,  127.5);
-        known_case( 200.0, 63,  127.5);
-        known_case( 127.5,  0,  127.5);
-        known_case( 120.25, 8,  127.5);
-        known_case( 100.0, 63,  127.5);
-        known_case(-200.0,  0, -127.5);
-        known_case(-200.0,  8, -119.5);
-        known_case(-200.0, 63,  -64.5);
-        known_case(-127.5,  0, -127.5);
+        known_case( 200.0,  0,  127.5, 1'b1);
+        known_case( 200.0,  8,  127.5, 1'b1);
+        known_case( 200.0, 63,  127.5, 1'b1);
+        known_case( 127.5,  0,  127.5, 1'b1);
+        known_case( 120.25, 8,  127.5, 1'b1);
+        known_case( 100.0, 63,  127.5, 1'b1);
+        known_case(-200.0,  0, -127.5, 1'b1);
+        known_case(-200.0,  8, -119.5, 1'b1);
+        known_case(-200.0, 63,  -64.5, 1'b1);
+        known_case(-127.5,  0, -127.5, 1'b1);
+
+        // Searched codes 120 to 127 with thr 8. On the positive side the
+        // finish clips at 127 and the threshold is shortened, and on the
+        // negative side only the full-scale search is flagged.
+        for (int c = 120; c <= 127; c++) begin
+            known_case( c + 0.5,  8, 127.5, 1'b1);
+            known_case( c + 0.875, 8, 127.5, 1'b1);
+            known_case(-c - 0.5,  8, -(c - 7.5), c == 127);
+        end
+
+        // full finish magnitude without clipping, and a search at full scale
+        known_case( 119.5,  8,  127.5, 1'b0);
+        known_case(-119.5,  8, -111.5, 1'b0);
+        known_case( 127.5,  8,  127.5, 1'b1);
+        known_case( 126.5,  0,  126.5, 1'b0);
+        known_case(-126.5,  0, -126.5, 1'b0);
+        known_case(-127.25, 0, -127.5, 1'b1);
+        known_case(  64.5, 63,  127.5, 1'b0);
+        known_case(  65.5, 63,  127.5, 1'b1);
 
         // threshold arithmetic at small offsets
-        known_case(  2.5,  8,  10.5);
-        known_case( -2.5,  8,   5.5);
-        known_case(-70.5, 63,  -7.5);
-        known_case(-64.0, 63,  -1.5);
+        known_case(  2.5,  8,  10.5, 1'b0);
+        known_case( -2.5,  8,   5.5, 1'b0);
+        known_case(-70.5, 63,  -7.5, 1'b0);
+        known_case(-64.0, 63,  -1.5, 1'b0);
 
         // en or bias_ok dropped at every step, short and long
         for (int edges = 1; edges <= DONE_EDGES + 2; edges++) begin
