@@ -90,6 +90,12 @@ The ports of the top level howl_rx are listed below.
    * - cal_done
      - out
      - High from the end of calibration until en falls
+   * - cal_sat
+     - out
+     - High from the rise of cal_done until en falls when the trim was
+       clipped, that is when the search ended at magnitude 127 or the
+       finish held the magnitude at 127 and shortened the threshold. Low in
+       reset and during calibration
    * - atb_p, atb_n
      - analog test
      - Replica and detector outputs for trip-point tests through 10 Mohm,

@@ -417,9 +417,9 @@ module howl_sar_tb;
         // finish clips at 127 and the threshold is shortened, and on the
         // negative side only the full-scale search is flagged.
         for (int c = 120; c <= 127; c++) begin
-            known_case( c + 0.5,  8, 127.5, 1'b1);
-            known_case( c + 0.875, 8, 127.5, 1'b1);
-            known_case(-c - 0.5,  8, -(c - 7.5), c == 127);
+            known_case( c + 0.5,   8,  127.5,      1'b1);
+            known_case( c + 0.875, 8,  127.5,      1'b1);
+            known_case(-c - 0.5,   8, -(c - 7.5), c == 127);
         end
 
         // full finish magnitude without clipping, and a search at full scale

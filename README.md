@@ -112,6 +112,7 @@ The ports of howl_rx are listed below.
 | thr5 to thr0 | in | Threshold code in trim LSB, 8 in use |
 | data | out | Recovered bit, held from 0.2 us after a rising clk edge to the next |
 | cal_done | out | High from the end of calibration until en falls |
+| cal_sat | out | High from the rise of cal_done until en falls when the trim was clipped, that is when the search ended at magnitude 127 or the finish held the magnitude at 127 and shortened the threshold. Low in reset and during calibration |
 | atb_p, atb_n | analog test | Replica and detector outputs for trip-point tests through 10 Mohm; open in use |
 
 ## 5. Calibration
