@@ -29,16 +29,19 @@ RCAL   cal_drive cal_done 2k
 * calibration that found no offset with thr = 8. howl_bias feeds the chain
 * and every copy.
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
-XBIAS  vdd 0 en vbp vbn bias_ok                                    howl_bias
-XDET   vdd 0 vbp rf_in atb_n atb_p                           howl_det
-XBB    vdd 0 vbn atb_p atb_n o1p o1n o2p o2n                 howl_bb
-XDACL  vdd 0 vbp lsgn lm6 lm5 lm4 lm3 lm2 lm1 lm0 lhalf o1p o1n howl_dac
-XCMP   vdd 0 clk o2p o2n data                                howl_cmp
-CLBOK  bias_ok 0 2f
+XBIAS  vdd       0 en vbp vbn bias_ok                                     howl_bias
+XDET   vdd_chain 0 vbp rf_in atb_n atb_p                                  howl_det
+XBB    vdd_chain 0 vbn atb_p atb_n o1p o1n o2p o2n                        howl_bb
+XDACL  vdd_chain 0 vbp lsgn lm6 lm5 lm4 lm3 lm2 lm1 lm0 lhalf o1p o1n     howl_dac
+XCMP   vdd_chain 0 clk o2p o2n data                                       howl_cmp
+CLBOK  bias_ok   0 2f
 
-RLSGN  vdd lsgn  2k
-RLM3   vdd lm3   2k
-RLHALF vdd lhalf 2k
+* The chain has its own supply so that it can be switched off once read
+VCHAIN vdd_chain 0 {vdd}
+
+RLSGN  vdd_chain lsgn  2k
+RLM3   vdd_chain lm3   2k
+RLHALF vdd_chain lhalf 2k
 RLM6   lm6       0     2k
 RLM5   lm5       0     2k
 RLM4   lm4       0     2k
@@ -229,6 +232,10 @@ set hold = $&dac_hold_v
 set supply = $&supply
 alter vholdp dc = $hold
 alter vholdn dc = $hold
+
+* At ff_hot the chain pushed every solution past 1000 Newton iterations,
+* against some 140 for the copies alone, so it is switched off once read.
+alter vchain dc = 0
 
 * ----------------------------------------------------------------------------
 * Code zero, each bit alone and the half cell alone, both signs
