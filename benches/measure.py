@@ -282,6 +282,15 @@ def offset_figures(table):
     return {"offset_before_mv": (null - quiet) * 1e3}
 
 
+def strong_figures(table):
+    """Bits received after a strong bit 1, which is followed by a 0."""
+    figures = receive_figures(table, expected_bits=2)
+    if figures["bits_sent"] != "10":
+        raise MeasureError(f"strong bench sent {figures['bits_sent']}, not 10")
+    return {key: figures[key] for key in
+            ("bits_ok", "bits_sent", "bits_received", "cal_time_us")}
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -291,6 +300,7 @@ BENCHES = {
     "listen": ("listen.txt", listen_figures),
     "trim": ("trim.txt", trim_figures),
     "offset": ("offset.txt", offset_figures),
+    "strong": ("strong.txt", strong_figures),
 }
 
 

@@ -260,3 +260,42 @@ def test_no_calibration_fails(tmp_path):
     path = write_table(tmp_path / "receive.txt", columns)
     with pytest.raises(measure.MeasureError, match="cal_done"):
         measure.receive_figures(measure.load_table(path))
+
+
+# ----------------------------------------------------------------------------
+# Strong input
+# ----------------------------------------------------------------------------
+
+def test_strong_both_bits(tmp_path):
+    path = write_table(tmp_path / "strong.txt", receive_table(bits="10"))
+    figures = measure.strong_figures(measure.load_table(path))
+    assert figures["bits_ok"] == 2
+    assert figures["bits_received"] == "10"
+    assert figures["cal_time_us"] == pytest.approx(64.0, abs=0.05)
+
+
+@pytest.mark.parametrize("received, right", [("11", 1), ("00", 1), ("01", 0)])
+def test_strong_counts_each_wrong_bit(tmp_path, received, right):
+    path = write_table(tmp_path / "strong.txt", receive_table(bits="10", received=received))
+    figures = measure.strong_figures(measure.load_table(path))
+    assert figures["bits_ok"] == right
+    assert figures["bits_received"] == received
+
+
+def test_strong_other_pattern_fails(tmp_path):
+    path = write_table(tmp_path / "strong.txt", receive_table(bits="11"))
+    with pytest.raises(measure.MeasureError, match="not 10"):
+        measure.strong_figures(measure.load_table(path))
+
+
+def test_strong_missing_data_fails(tmp_path):
+    columns = receive_table(bits="10")
+    del columns["v(data)"]
+    path = write_table(tmp_path / "strong.txt", columns)
+    with pytest.raises(measure.MeasureError, match="v\\(data\\)"):
+        measure.strong_figures(measure.load_table(path))
+
+
+def test_strong_missing_file_fails_from_command_line(tmp_path, capsys):
+    assert measure.main(["strong", "--dir", str(tmp_path)]) == 1
+    assert "no waveform table" in capsys.readouterr().err

@@ -1,0 +1,90 @@
+HOWL strong input: calibration, then 1 0 with a strong first bit
+* ----------------------------------------------------------------------------
+* strong.sp  Whole receiver, a strong bit followed by a 0
+* ----------------------------------------------------------------------------
+
+.include cells/howl_rx.spice
+.include benches/howl_fixture.spice
+
+* ----------------------------------------------------------------------------
+* Supply, enable and bit clock
+* ----------------------------------------------------------------------------
+
+VDD    vdd       0 {vdd}
+VEN    en_drive  0 pwl(0 0 2u 0 2.01u {vdd})
+VCLK   clk_drive 0 pulse(0 {vdd} 4u 5n 5n 1.995u 4u)
+
+* threshold code 8
+RTHR5  thr5 0   10k
+RTHR4  thr4 0   10k
+RTHR3  thr3 vdd 10k
+RTHR2  thr2 0   10k
+RTHR1  thr1 0   10k
+RTHR0  thr0 0   10k
+
+* ----------------------------------------------------------------------------
+* Carrier
+* ----------------------------------------------------------------------------
+
+* input_dbm, set by each row, is the power available from the 50 ohm source,
+* peak EMF sqrt(8 R P). Bit 1 from 104 to 108 us with 50 ns envelope edges,
+* then bit 0, so the rising clk edges at 108 and 112 us decide them.
+.param input_power = {input_dbm}
+.param emf_peak    = {sqrt(0.4 * pwr(10, input_power / 10))}
+VENV   env 0 pwl(0 0 104u 0 104.05u 1 108u 1 108.05u 0)
+BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
+
+* ----------------------------------------------------------------------------
+* Receiver
+* ----------------------------------------------------------------------------
+
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_n howl_rx
+XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
+
+.control
+save v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+
+* The same tolerances as the receive bench, for the same reason: the isolated
+* detector gates drift under the carrier at a looser reltol.
+option reltol=1e-5 xtrtol=7
+tran 10n 114u
+
+* ----------------------------------------------------------------------------
+* Gate differential and peak gate voltages on the raw points
+* ----------------------------------------------------------------------------
+* Quiet is the microsecond before the carrier, under it the last microsecond
+* of bit 1, after it the last microsecond of bit 0, just ahead of its
+* decision. Each meas is preset and checked.
+let gate_diff = v(xrx.xdet.gd) - v(xrx.xdet.gr)
+let drain_gate = v(atb_n) - v(xrx.xdet.gd)
+let gate_quiet = 1
+let gate_under = 1
+let gate_after = 1
+let gate_high = -10
+let gate_low = 10
+let drain_gate_high = -10
+meas tran gate_quiet      avg gate_diff      from=103u   to=104u
+meas tran gate_under      avg gate_diff      from=107u   to=108u
+meas tran gate_after      avg gate_diff      from=111u   to=112u
+meas tran gate_high       max v(xrx.xdet.gd) from=103u   to=114u
+meas tran gate_low        min v(xrx.xdet.gd) from=103u   to=114u
+meas tran drain_gate_high max drain_gate     from=103u   to=114u
+if gate_quiet = 1 or gate_under = 1 or gate_after = 1 or gate_high = -10 or gate_low = 10 or drain_gate_high = -10
+  let failed = 1
+  print failed
+  echo "strong: a measure failed"
+else
+  let gate_under_uv = 1e6 * (gate_under - gate_quiet)
+  let gate_after_uv = 1e6 * (gate_after - gate_quiet)
+  let gate_max_v = gate_high
+  let gate_min_v = gate_low
+  let drain_gate_max_v = drain_gate_high
+  print gate_under_uv gate_after_uv gate_max_v gate_min_v drain_gate_max_v
+end
+
+linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+set wr_singlescale
+set wr_vecnames
+wrdata strong.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+.endc
+.end
