@@ -302,12 +302,17 @@ via2_pad -23.0 $y_ddet; via2_pad 23.0 $y_drep
 # P1, P2 hold XMSD1, XMBF1, XMSR1 (sources on vdd); P3, P4 hold XMSD2, XMBF2,
 # XMSR2. Even strips are sources and odd strips drains. Under each row run an
 # upper track U and a lower track L (m2), cut into left, centre and right parts.
+# The bleeds swap sides from one row to the next (SD BF SR over SR BF SD), so
+# each bleed half has its centroid at the feed's centre, as its twin has.
 set prow [list P1 [u 49.6] 1 P2 [u 46.4] 1 P3 [u 43.2] 2 P4 [u 40.0] 2]
-set parts {SD -39.0 4 BF 0.0 5 SR 39.0 4}
+set parts(P1) {SD -39.0 4 BF 0.0 5 SR 39.0 4}
+set parts(P2) {SR -39.0 4 BF 0.0 5 SD 39.0 4}
+set parts(P3) $parts(P1)
+set parts(P4) $parts(P2)
 set seg {-56.2 -22.3 -21.5 21.5 22.3 56.2}
 foreach {row yr half} $prow {
     set yU [expr {$yr - 1.25}]; set yL [expr {$yr - 1.85}]
-    foreach {name x nf} $parts {
+    foreach {name x nf} $parts($row) {
         place XM${name}${half}_$row [expr {$nf == 4 ? $c_unit4 : $c_unit5}] $x $yr
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [expr {$x + ($k - $nf / 2.0) * 8.29}]
@@ -329,17 +334,37 @@ foreach {row yr half} $prow {
     foreach {a b} $seg { hwire metal2 $a $b $yL 0.3 }
 }
 vwire metal1 -58.5 [u 40.4] [u 50.4] 0.3
-# mid nodes sd, bf, sr: P1.L, P2.L, P3.U, P4.U
-foreach x {-51.4 -10.0 10.0 51.4} {
+
+# mid node bf: P1.L, P2.L, P3.U, P4.U in the centre
+foreach x {-10.0 10.0} {
     vwire metal3 $x [u 38.75] [u 47.75] 0.4
     foreach y {47.75 44.55 41.95 38.75} { via2_pad $x [u $y] }
 }
-# outputs det, bias, rep: P3.L, P4.L
-foreach x {-23.0 0.0 23.0} {
-    foreach y {41.35 38.15} { via2_pad $x [u $y] }
+# mid nodes sd and sr: rows P1 and P3 on an outer m3 track each side, P2 and
+# P4 on an inner one. sd joins the outer left to the inner right in m4, and
+# sr the mirror image, one track higher.
+foreach side {-1 1} {
+    set xo [expr {$side * 51.4}]; set xi [expr {$side * 47.0}]
+    vwire metal3 $xo [u 41.95] [u 47.75] 0.4
+    foreach y {47.75 41.95} { via2_pad $xo [u $y] }
+    vwire metal3 $xi [u 38.75] [u 44.55] 0.4
+    foreach y {44.55 38.75} { via2_pad $xi [u $y] }
 }
+hwire metal4 -51.4 47.0 [u 42.9] 0.3
+via3_pad -51.4 [u 42.9]; via3_pad 47.0 [u 42.9]
+hwire metal4 -47.0 51.4 [u 43.9] 0.3
+via3_pad -47.0 [u 43.9]; via3_pad 51.4 [u 43.9]
+
+# outputs: bias from the centre of P3.L and P4.L, det and rep from P3.L
+# straight onto their trunks, and from P4.L on the far side across in m4
+foreach y {41.35 38.15} { via2_pad 0.0 [u $y] }
+via2_pad -23.0 [u 41.35]; via2_pad 23.0 [u 41.35]
 vwire metal3 -23.0 $y_ddet [u 41.35] 0.4
 vwire metal3 23.0 $y_drep [u 41.35] 0.4
+via2_pad 27.0 [u 38.15]; vwire metal3 27.0 [u 38.15] [u 39.5] 0.4; via3_pad 27.0 [u 39.5]
+hwire metal4 -23.0 27.0 [u 39.5] 0.3; via3_pad -23.0 [u 39.5]
+via2_pad -27.0 [u 38.15]; vwire metal3 -27.0 [u 38.15] [u 40.5] 0.4; via3_pad -27.0 [u 40.5]
+hwire metal4 -27.0 23.0 [u 40.5] 0.3; via3_pad 23.0 [u 40.5]
 # vdd trunks at both edges
 vwire metal3 -57.0 $y_dvdd [u 52.2] 0.4
 vwire metal3 57.0 $y_dvdd [u 52.2] 0.4
