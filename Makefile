@@ -10,7 +10,7 @@ BENCHES := startup baseband detector listen receive trim model
 DRAWN   := howl_det howl_bb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout extract picture plots crossed lint $(BENCHES) sweep \
+.PHONY: all cosim layout extract picture plots crossed lint $(BENCHES) sweep strong \
         sar_bench sar_reset sar_flow signoff test clean
 
 all: cosim layout extract
@@ -88,6 +88,11 @@ receive: cosim extract
 # until a batch holds a missed power (some 25 minutes a batch)
 sweep: cosim extract
 	$(PYTHON) benches/sweep.py --out build/sweep
+
+# Strong-input bench at tt from -30 to 0 dBm, two runs at a time (some
+# 25 minutes), with its table in build/strong/strong_sweep.csv
+strong: cosim extract
+	$(PYTHON) benches/strong_sweep.py --out build/strong
 
 # ----------------------------------------------------------------------------
 # Logic benches and flow

@@ -14,11 +14,11 @@
 * ----------------------------------------------------------------------------
 
 * 50 ohm source, shunt C on its side and a series inductor of Q = 15 at
-* 916 MHz into rf_in. rf_in was taken as 83.44 kohm in parallel with
-* 312.5 fF, the admittance that the detector bench prints at tt on the
+* 916 MHz into rf_in. rf_in was taken as 57.91 kohm in parallel with
+* 310.6 fF, the admittance that the detector bench prints at tt on the
 * extracted howl_det (zin_r_kohm, zin_c_ff). benches/lmatch.py solved the
 * series branch R + jwL + Z(rf_in), with R = wL/15, and the shunt C so that
-* the source sees 50 ohm at 916 MHz, which puts 12.13 mV peak on rf_in for
+* the source sees 50 ohm at 916 MHz, which puts 11.95 mV peak on rf_in for
 * 2 mV of EMF. The values stay the same at every corner, as on a board.
 RSRC   emf   src   50
 CSH    src   vss   {lmatch_csh}
@@ -36,6 +36,6 @@ CLCAL  cal_done  vss 10f
 
 .ends howl_fixture
 
-.param lmatch_l   = 99.80n
-.param lmatch_rl  = 38.29
-.param lmatch_csh = 1.517p
+.param lmatch_l   = 100.04n
+.param lmatch_rl  = 38.38
+.param lmatch_csh = 1.309p

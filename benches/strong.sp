@@ -27,11 +27,13 @@ RTHR0  thr0 0   10k
 * ----------------------------------------------------------------------------
 
 * input_dbm, set by each row, is the power available from the 50 ohm source,
-* peak EMF sqrt(8 R P). Bit 1 from 104 to 108 us with 50 ns envelope edges,
-* then bit 0, so the rising clk edges at 108 and 112 us decide them.
+* peak EMF sqrt(8 R P). The rising clk edges at 108 and 112 us decide bit 1
+* and bit 0. The carrier fills only the last 2.5 us of bit 1, from 105.5 us with
+* 50 ns envelope edges, because the carrier time sets the run time. By then
+* the gates (0.3 us) and the detector outputs have settled under it.
 .param input_power = {input_dbm}
 .param emf_peak    = {sqrt(0.4 * pwr(10, input_power / 10))}
-VENV   env 0 pwl(0 0 104u 0 104.05u 1 108u 1 108.05u 0)
+VENV   env 0 pwl(0 0 105.5u 0 105.55u 1 108u 1 108.05u 0)
 BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
 
 * ----------------------------------------------------------------------------
@@ -42,7 +44,7 @@ XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done atb_p atb_
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 
 .control
-save v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+save v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 
 * The same tolerances as the receive bench, for the same reason: the isolated
 * detector gates drift under the carrier at a looser reltol.
@@ -63,12 +65,12 @@ let gate_after = 1
 let gate_high = -10
 let gate_low = 10
 let drain_gate_high = -10
-meas tran gate_quiet      avg gate_diff      from=103u   to=104u
+meas tran gate_quiet      avg gate_diff      from=104.5u to=105.5u
 meas tran gate_under      avg gate_diff      from=107u   to=108u
 meas tran gate_after      avg gate_diff      from=111u   to=112u
-meas tran gate_high       max v(xrx.xdet.gd) from=103u   to=114u
-meas tran gate_low        min v(xrx.xdet.gd) from=103u   to=114u
-meas tran drain_gate_high max drain_gate     from=103u   to=114u
+meas tran gate_high       max v(xrx.xdet.gd) from=104.5u to=114u
+meas tran gate_low        min v(xrx.xdet.gd) from=104.5u to=114u
+meas tran drain_gate_high max drain_gate     from=104.5u to=114u
 if gate_quiet = 1 or gate_under = 1 or gate_after = 1 or gate_high = -10 or gate_low = 10 or drain_gate_high = -10
   let failed = 1
   print failed
@@ -82,9 +84,9 @@ else
   print gate_under_uv gate_after_uv gate_max_v gate_min_v drain_gate_max_v
 end
 
-linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 set wr_singlescale
 set wr_vecnames
-wrdata strong.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half) v(xrx.o1p) v(xrx.o1n) v(xrx.o2p) v(xrx.o2n)
+wrdata strong.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

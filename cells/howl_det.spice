@@ -21,10 +21,16 @@ XMBF2   bias    vbp     bf      vdd     sky130_fd_pr__pfet_01v8     w=1    l=8  
 XMBD1   bias    bias    bd      vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=8 mult=8 $ pair mirror, upper half
 XMBD2   bd      bias    vss     vss     sky130_fd_pr__nfet_01v8_lvt w=7.7  l=2.5  ad=2.23  as=2.23  pd=15.98 ps=15.98 m=8 mult=8 $ pair mirror, lower half
 
-XRBD1   bias    bdm     vss     sky130_fd_pr__res_high_po_0p35 l=75                                                           $ Rb of 151 kohm at tt in two bars, tau 0.7 us
-XRBD2   bdm     gd      vss     sky130_fd_pr__res_high_po_0p35 l=75                                                           $ second bar, joint at its midpoint
-XRBR1   bias    brm     vss     sky130_fd_pr__res_high_po_0p35 l=75                                                           $ Rb twin, interleaved with the detector's
-XRBR2   brm     gr      vss     sky130_fd_pr__res_high_po_0p35 l=75                                                           $ second bar, joint at its midpoint
+* Rb is short because a strong bit leaves charge on the detector gate. At
+* -10 dBm the gate inverts at the carrier peaks, and the extra channel charge
+* stays on the gate as some 10 mV when the carrier stops. With Rb x C at
+* 0.7 us that tail kept the baseband saturated through the next bit's
+* decision. The bars' distributed capacitance, not Rb itself, sets most of
+* the loss that rf_in sees, so halving Rb costs little gate amplitude.
+XRBD1   bias    bdm     vss     sky130_fd_pr__res_high_po_0p35 l=33                                                           $ Rb of 67 kohm at tt in two bars, tau 0.3 us
+XRBD2   bdm     gd      vss     sky130_fd_pr__res_high_po_0p35 l=33                                                           $ second bar, joint at its midpoint
+XRBR1   bias    brm     vss     sky130_fd_pr__res_high_po_0p35 l=33                                                           $ Rb twin, interleaved with the detector's
+XRBR2   brm     gr      vss     sky130_fd_pr__res_high_po_0p35 l=33                                                           $ second bar, joint at its midpoint
 
 * ------------------------------------------------------------------------------
 * Coupling

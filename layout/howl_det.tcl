@@ -57,8 +57,8 @@ proc place {inst cell x y {orient ""}} {
 #          y -0.68..0.32, gate pads y 0.525..0.755
 #  diode   pfet_01v8 w=10 l=0.25 nf=12: strips x = -3.24 + 0.54 k, diffusion
 #          y -5..5, gate pads at both ends, y 5.205..5.435 and -5.435..-5.205
-#  bar     res_high_po_0p35 l=75, turned 90 degrees: end contacts (m1)
-#          x 37.445..39.55 and the mirror image, y -0.125..0.125
+#  bar     res_high_po_0p35 l=33, turned 90 degrees: end contacts (m1)
+#          x 16.445..18.55 and the mirror image, y -0.125..0.125
 #  mim     cap_mim_m3_1 16.58 x 30: bottom plate (m3) -9.22..9.22 x -15.2..15.2,
 #          top plate (m4) x -8.825..7.365, y -14.805..14.805
 cellname create howl_det
@@ -67,7 +67,8 @@ set c_mirror [dev nfet_01v8_lvt {w 7.7 l 2.5 nf 8 guard 0 botc 0}]
 set c_unit4  [dev pfet_01v8 {w 1 l 8 nf 4 guard 0 botc 0}]
 set c_unit5  [dev pfet_01v8 {w 1 l 8 nf 5 guard 0 botc 0}]
 set c_diode  [dev pfet_01v8 {w 10 l 0.25 nf 12 guard 0 botc 0}]
-set c_bar    [dev res_high_po_0p35 {w 0.35 l 75 guard 0}]
+set bar_l    33
+set c_bar    [dev res_high_po_0p35 [list w 0.35 l $bar_l guard 0]]
 set c_cc     [dev cap_mim_m3_1 {w 16.58 l 30}]
 set c_co     [dev cap_mim_m3_1 {w 21.6 l 21.6}]
 load howl_det
@@ -174,15 +175,17 @@ ptap -15.8 -23.9 -15.3 [u 12.7]
 ptap 15.3 -23.9 15.8 [u 12.7]
 
 # ------------------------------------------------------------------------------
-# Resistor bank: XRBD and XRBR, two bars of l = 75 each in series
+# Resistor bank: XRBD and XRBR, two bars of l = 33 each in series
 # ------------------------------------------------------------------------------
 # Four horizontal bars along the bottom read, top to bottom, D R R D (common
 # centroid). Each resistor has one joint, at its midpoint: every joint carries
 # some femtofarads, and a joint near the gate lowers the resistance that rf_in
-# sees at 916 MHz (six bars of l = 25 gave 59 kohm there, these four 83 kohm).
-# The D bars join on the right and end on the left (gd, bias); the R bars join
-# on the left and end on the right (gr, bias). Stubs run in m1 from the end
-# contacts (x = -/+38.5) to vertical m2 tracks beside them.
+# sees at 916 MHz. The D bars join on the right and end on the left (gd, bias);
+# the R bars join on the left and end on the right (gr, bias). Stubs run in m1
+# from the end contacts (x = -/+xe) to vertical m2 tracks beside them.
+set xe [expr {$bar_l / 2.0 + 1.0}]
+set xt [expr {$xe + 2.1}]
+set xj [expr {$xe + 3.3}]
 set yb -41.6
 set bars {D R R D}
 for {set k 0} {$k < 4} {incr k} {
@@ -190,24 +193,25 @@ for {set k 0} {$k < 4} {incr k} {
 }
 proc barend {k side x} {
     # m1 from bar k's end contact on side -1 (left) or 1 (right) to x, and a via
-    global yb
+    global yb xe
     set y [expr {$yb + 3.0 - 2.0 * $k}]
-    hwire metal1 [expr {$side * 38.5}] $x $y 0.3
+    hwire metal1 [expr {$side * $xe}] $x $y 0.3
     via1_pad $x $y
     return $y
 }
 # D: joint on the right (outer track), ends on the left
-vwire metal2 41.8 [barend 0 1 41.8] [barend 3 1 41.8] 0.3
-vwire metal2 -40.6 [barend 0 -1 -40.6] [expr {$yb + 4.2}] 0.3
-vwire metal2 -40.6 [barend 3 -1 -40.6] [expr {$yb - 4.2}] 0.3
+vwire metal2 $xj [barend 0 1 $xj] [barend 3 1 $xj] 0.3
+vwire metal2 -$xt [barend 0 -1 -$xt] [expr {$yb + 4.2}] 0.3
+vwire metal2 -$xt [barend 3 -1 -$xt] [expr {$yb - 4.2}] 0.3
 # R: joint on the left (outer track), ends on the right
-vwire metal2 -41.8 [barend 1 -1 -41.8] [barend 2 -1 -41.8] 0.3
-vwire metal2 40.6 [barend 1 1 40.6] [expr {$yb + 4.8}] 0.3
-vwire metal2 40.6 [barend 2 1 40.6] [expr {$yb - 4.2}] 0.3
+vwire metal2 -$xj [barend 1 -1 -$xj] [barend 2 -1 -$xj] 0.3
+vwire metal2 $xt [barend 1 1 $xt] [expr {$yb + 4.8}] 0.3
+vwire metal2 $xt [barend 2 1 $xt] [expr {$yb - 4.2}] 0.3
 # gd and gr up to their straps, bias along the bottom to the trunk
-hwire metal2 -40.75 -14.6 [expr {$yb + 4.2}] 0.3
-hwire metal2 40.75 14.6 [expr {$yb + 4.8}] 0.3
-hwire metal2 -40.75 40.75 [expr {$yb - 4.2}] 0.3
+set xw [expr {$xt + 0.15}]
+hwire metal2 -$xw -14.6 [expr {$yb + 4.2}] 0.3
+hwire metal2 $xw 14.6 [expr {$yb + 4.8}] 0.3
+hwire metal2 -$xw $xw [expr {$yb - 4.2}] 0.3
 via2_pad -14.6 [expr {$yb + 4.2}]; via2_pad 14.6 [expr {$yb + 4.8}]; via2_pad 0 [expr {$yb - 4.2}]
 set T3 [expr {$yb - 4.2}]; set T4d [expr {$yb + 4.2}]; set T4r [expr {$yb + 4.8}]
 
