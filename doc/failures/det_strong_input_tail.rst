@@ -1,0 +1,80 @@
+A strong bit corrupted the next
+===============================
+
+Symptom
+-------
+
+With the first bit at -10 dBm, the whole receiver at tt received 1, 0 as
+1, 1 (``signoff sim signoff/howl.toml strong --corner tt``, extracted
+howl_det and howl_bb, 4 us of carrier in that run). The detector gate
+swung from -0.85 to +1.32 V under the carrier, and the mean gate
+differential over the last microsecond before the second decision was
+still 103 uV.
+
+Cause
+-----
+
+A short deck of howl_bias, the extracted howl_det and howl_bb behind the
+bench L-match, run with the same bit at tt and not kept, showed the
+sequence after the carrier stops. The gate inverts the channel at the
+carrier peaks, and the extra channel charge is left on the isolated gate,
+which reads about 10 mV high 0.25 us after the carrier stops. It decays
+with Rb x C, 0.7 us. The detector amplifies it, so the detector
+differential fell from 430 mV under the carrier to 72 mV within 0.25 us,
+but then only to 8.6 mV after 2 us. Stage 1 stayed saturated until then,
+and stage 2, whose output had sat at 815 mV, slews back at about 0.4 V/us.
+At the decision 4 us after the carrier stopped, stage 2 still held 350 mV,
+so the 0 read 1.
+
+Fix
+---
+
+Rb is now two bars of l = 33 rather than 75 each, so Rb x C is 0.31 us
+(tau_us of the detector bench at tt, extracted). In the same short deck
+the detector differential is 6.5 mV 1.5 us after the carrier stops and
+stage 2 holds 15 mV at the decision, at -10 and at 0 dBm. The input loss
+is set mostly by the bars' distributed capacitance, so rf_in moved only
+from 83.4 to 57.9 kohm in parallel with 310.6 fF. With the L-match solved
+again, the peak on rf_in for 2 mV of EMF fell from 12.13 to 11.95 mV
+(benches/lmatch.py) and the gate ratio rose by 0.03 %, a cost of 0.13 dB
+at -50 dBm. The detector step at 12.9 mV on the gate is unchanged
+(5.007 mV).
+
+The strong bench now carries the carrier for the last 2.5 us of bit 1,
+which the 0.31 us gates settle well within, and ``make strong`` steps it at
+tt with howl_det and howl_bb extracted. The table below gives that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Bits
+     - Gate differential under the carrier
+     - Gate differential ahead of the 0
+     - Gate peaks
+     - Drain to gate peak
+   * - -30 dBm
+     - 1, 0
+     - 28 uV
+     - 0.5 uV
+     - 0.24 to 0.47 V
+     - 1.03 V
+   * - -20 dBm
+     - 1, 0
+     - 27 uV
+     - 0.7 uV
+     - -0.05 to 0.67 V
+     - 1.17 V
+   * - -10 dBm
+     - 1, 0
+     - -313 uV
+     - 1.0 uV
+     - -0.84 to 1.31 V
+     - 1.69 V
+   * - 0 dBm
+     - 1, 0
+     - -416 uV
+     - 1.1 uV
+     - -1.70 to 2.29 V
+     - 2.51 V
+
