@@ -38,7 +38,10 @@ from 83.4 to 57.9 kohm in parallel with 310.6 fF. With the L-match solved
 again, the peak on rf_in for 2 mV of EMF fell from 12.13 to 11.95 mV
 (benches/lmatch.py) and the gate ratio rose by 0.03 %, a cost of 0.13 dB
 at -50 dBm. The detector step at 12.9 mV on the gate is unchanged
-(5.007 mV).
+(5.007 mV). The receive bench at -50 dBm and tt (``signoff sim
+signoff/howl.toml receive --corner tt``, extracted core) gave a gate
+amplitude of 11.06 mV and a step of 3.75 mV, against 11.22 mV and 3.87 mV
+in the CI run at bfa1730, and received 1, 0, 1.
 
 The strong bench now carries the carrier for the last 2.5 us of bit 1,
 which the 0.31 us gates settle well within, and ``make strong`` steps it at
@@ -78,3 +81,11 @@ tt with howl_det and howl_bb extracted. The table below gives that run.
      - -1.70 to 2.29 V
      - 2.51 V
 
+At ss_cold the same bench still receives 1, 0 at -10 dBm as 1, 1, with
+the gate differential ahead of the 0 at 4 uV (``signoff sim
+signoff/howl.toml strong --corner ss_cold``). The gate is no longer the
+cause there. The detector differential decays with the output pole, about
+0.84 us at ss_cold against 0.57 us at tt (both read from the tails of
+these runs), and is still 8.5 mV 2 us after the carrier stops, against
+3.2 mV at tt. That leaves too little of the bit for stage 2 to slew back.
+This case is open.

@@ -32,7 +32,8 @@ because the fingers are the same.
 
 The detector bench over 10 seeds at tt (``signoff sim signoff/howl.toml
 detector --corner tt --samples 10``, extracted howl_det) gave an offset of
-6.10 mV standard deviation before and 4.92 mV after. SPICE draws mismatch
+6.10 mV standard deviation before, 4.92 mV with the bleeds interleaved and
+4.91 mV with the shorter gate resistor bars as well. SPICE draws mismatch
 per device and ignores placement, and the extraction numbers the devices
 differently, so the two sets are different draws of the same statistics
 and the difference is not significant with 10 samples. The runs show that
