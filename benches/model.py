@@ -127,12 +127,6 @@ def run_mismatch(folder, common_mode):
                             folder)
 
 
-def run_dac_mismatch(folder):
-    return receive.run_deck("model_dac_mismatch",
-                            receive.assemble("benches/dac_mismatch.sp", folder, {}),
-                            folder)
-
-
 # ----------------------------------------------------------------------------
 # Figures from the tables
 # ----------------------------------------------------------------------------
@@ -481,21 +475,24 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
 def run(folder):
     vdd = supply_volts()
 
-    # The carrier transient takes as long as the other decks together, so it
-    # runs beside them in a second ngspice, in a folder of its own because
-    # every run writes its .spiceinit.
+    # The carrier transient and the DAC mismatch deck each take about as
+    # long as the other decks together, so they run beside them, each in a
+    # folder of its own because every run writes its .spiceinit.
     step_folder = os.path.join(folder, "step")
-    os.makedirs(step_folder, exist_ok=True)
-    pool = ThreadPoolExecutor(max_workers=1)
+    dac_folder = os.path.join(folder, "dac")
+    for path in (step_folder, dac_folder):
+        os.makedirs(path, exist_ok=True)
+    pool = ThreadPoolExecutor(max_workers=2)
     step_run = pool.submit(run_step, step_folder)
+    dac_run = pool.submit(dac.simulate, dac_folder)
     try:
-        figures, curves = run_blocks(folder, vdd, step_run)
+        figures, curves = run_blocks(folder, vdd, step_run, dac_run)
     finally:
         pool.shutdown(wait=True)
     return figures, curves
 
 
-def run_blocks(folder, vdd, step_run):
+def run_blocks(folder, vdd, step_run, dac_run):
     output = run_trim(folder, vdd)
     bias = receive.read_figures(output, ["ibias_ua"])
     nulls = trim_nulls(folder)
@@ -516,11 +513,9 @@ def run_blocks(folder, vdd, step_run):
     output = run_mismatch(folder, chain["det_q"])
     offsets = offset_spread(folder, output)
 
-    run_dac_mismatch(folder)
-    copies = dac.dac_weights(folder)
-
     step_run.result()
     step = transistor_step(os.path.join(folder, "step"))
+    copies, _ = dac_run.result()
 
     figures, curves = evaluate(chain, law, noise, weights, zeros, copies, step,
                                comparator_in_v, offsets)
