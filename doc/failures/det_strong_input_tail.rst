@@ -81,11 +81,12 @@ tt with howl_det and howl_bb extracted. The table below gives that run.
      - -1.70 to 2.29 V
      - 2.51 V
 
-At ss_cold the same bench still receives 1, 0 at -10 dBm as 1, 1, with
-the gate differential ahead of the 0 at 4 uV (``signoff sim
-signoff/howl.toml strong --corner ss_cold``). The gate is no longer the
-cause there. The detector differential decays with the output pole, about
-0.84 us at ss_cold against 0.57 us at tt (both read from the tails of
-these runs), and is still 8.5 mV 2 us after the carrier stops, against
-3.2 mV at tt. That leaves too little of the bit for stage 2 to slew back.
-This case is open.
+At ff_hot the bench receives 1, 0 at -10 dBm. At ss_cold it still receives
+them as 1, 1 at -10 dBm and at -20 dBm, with the gate differential ahead
+of the 0 at 4 uV and 2.5 uV (``signoff sim signoff/howl.toml strong
+--corner ss_cold``, with ``--at input_dbm=-20`` for the second). The gate
+is no longer the cause there. The detector differential decays with the
+output pole, about 0.84 us at ss_cold against 0.57 us at tt (both read
+from the tails of these runs), and is still 8.5 mV (7.0 mV at -20 dBm) 2
+us after the carrier stops, against 3.2 mV at tt. That leaves too little
+of the bit for stage 2 to slew back. This case is open.
