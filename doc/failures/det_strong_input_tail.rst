@@ -82,11 +82,14 @@ tt with howl_det and howl_bb extracted. The table below gives that run.
      - 2.51 V
 
 At ff_hot the bench receives 1, 0 at -10 dBm. At ss_cold it still receives
-them as 1, 1 at -10 dBm and at -20 dBm, with the gate differential ahead
-of the 0 at 4 uV and 2.5 uV (``signoff sim signoff/howl.toml strong
---corner ss_cold``, with ``--at input_dbm=-20`` for the second). The gate
-is no longer the cause there. The detector differential decays with the
-output pole, about 0.84 us at ss_cold against 0.57 us at tt (both read
-from the tails of these runs), and is still 8.5 mV (7.0 mV at -20 dBm) 2
-us after the carrier stops, against 3.2 mV at tt. That leaves too little
-of the bit for stage 2 to slew back. This case is open.
+them as 1, 1 at -10, -20 and -30 dBm, with the gate differential ahead of
+the 0 at 4.0, 2.5 and 1.8 uV (``signoff sim signoff/howl.toml strong
+--corner ss_cold``, with ``--at input_dbm=-20`` and ``-30`` for the
+others). The gate is no longer the cause there. The detector differential
+decays with the output pole, about 0.84 us at ss_cold against 0.57 us at
+tt (both read from the tails of these runs), and 2 us after the carrier
+stops it is still 8.5, 7.0 and 6.1 mV, against 3.2 mV at tt and -10 dBm.
+Any bit that saturates stage 2 then leaves too little of the next bit for
+stage 2 to slew back. The receive bench at -50 dBm does not saturate it.
+This case is open, and it needs a faster recovery of the detector output
+or of the baseband.
