@@ -89,7 +89,7 @@ others). The gate is no longer the cause there. The detector differential
 decays with the output pole, about 0.84 us at ss_cold against 0.57 us at
 tt (both read from the tails of these runs), and 2 us after the carrier
 stops it is still 8.5, 7.0 and 6.1 mV, against 3.2 mV at tt and -10 dBm.
-Any bit that saturates stage 2 then leaves too little of the next bit for
-stage 2 to slew back. The receive bench at -50 dBm does not saturate it.
-This case is open, and it needs a faster recovery of the detector output
-or of the baseband.
+Stage 2 was not probed at ss_cold, so the slew of its saturated output,
+seen at tt in the short deck, is the likely but unshown remainder. The
+receive bench at -50 dBm is not affected. This case is open, and it needs
+a faster recovery of the detector output or of the baseband.
