@@ -91,5 +91,6 @@ tt (both read from the tails of these runs), and 2 us after the carrier
 stops it is still 8.5, 7.0 and 6.1 mV, against 3.2 mV at tt and -10 dBm.
 Stage 2 was not probed at ss_cold, so the slew of its saturated output,
 seen at tt in the short deck, is the likely but unshown remainder. The
-receive bench at -50 dBm is not affected. This case is open, and it needs
-a faster recovery of the detector output or of the baseband.
+receive bench at -50 dBm received 1, 0, 1 at ss_cold in the CI run at
+bfa1730 and was not run again. This case is open, and it needs a faster
+recovery of the detector output or of the baseband.
