@@ -81,11 +81,16 @@ tt with howl_det and howl_bb extracted. The table below gives that run.
      - -1.70 to 2.29 V
      - 2.51 V
 
-At ss_cold the same bench still receives 1, 0 at -10 dBm as 1, 1, with
-the gate differential ahead of the 0 at 4 uV (``signoff sim
-signoff/howl.toml strong --corner ss_cold``). The gate is no longer the
-cause there. The detector differential decays with the output pole, about
-0.84 us at ss_cold against 0.57 us at tt (both read from the tails of
-these runs), and is still 8.5 mV 2 us after the carrier stops, against
-3.2 mV at tt. That leaves too little of the bit for stage 2 to slew back.
-This case is open.
+At ff_hot the bench receives 1, 0 at -10 dBm. At ss_cold it still receives
+them as 1, 1 at -10, -20 and -30 dBm, with the gate differential ahead of
+the 0 at 4.0, 2.5 and 1.8 uV (``signoff sim signoff/howl.toml strong
+--corner ss_cold``, with ``--at input_dbm=-20`` and ``-30`` for the
+others). The gate is no longer the cause there. The detector differential
+decays with the output pole, about 0.84 us at ss_cold against 0.57 us at
+tt (both read from the tails of these runs), and 2 us after the carrier
+stops it is still 8.5, 7.0 and 6.1 mV, against 3.2 mV at tt and -10 dBm.
+Stage 2 was not probed at ss_cold, so the slew of its saturated output,
+seen at tt in the short deck, is the likely but unshown remainder. The
+receive bench at -50 dBm received 1, 0, 1 at ss_cold in the CI run at
+bfa1730 and was not run again. This case is open, and it needs a faster
+recovery of the detector output or of the baseband.
