@@ -35,7 +35,7 @@ The blocks are listed below.
    * - Detector
      - howl_det
      - nfet_01v8_lvt pair in weak inversion, detector and replica, gates fed
-       through 151 kohm res_high_po bars with 4 pF MIM couplings, pfet diode
+       through 67 kohm res_high_po bars with 4 pF MIM couplings, pfet diode
        loads with bleeds, MIM output poles
    * - Baseband
      - howl_bb
@@ -434,8 +434,10 @@ and the detector alone from the sweep, and the model's square law at tt.
 
 The model (model/howl_model.py) takes every parameter from block
 simulations that the model bench (benches/model.py) makes at the same
-corner, on the extracted detector and baseband and the schematic trim DAC
-and comparator. Its equations are listed below.
+corner, on the extracted detector and baseband and the schematic bias, trim
+DAC and comparator. Its decks are plain ngspice files (benches/model_*.sp
+and benches/dac_mismatch.sp), and every block in them takes its bias from
+howl_bias. Its equations are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -453,8 +455,13 @@ and comparator. Its equations are listed below.
    * - Trim LSB
      - Shift of the chain's null at the detector output that the unit cell
        makes, at each sign; the other bit weights follow their currents
-   * - Threshold
+   * - Threshold, nominal
      - theta = 8 LSB
+   * - Threshold of a calibrated part
+     - theta_k = the signal that the comparator needs to read 1 at the
+       final code of search k with thr = 8, the same search and noise as
+       its residual, so theta_k = 8 LSB less the residual, shortened where
+       the finish holds the magnitude at 127
    * - Noise
      - S(f) = S_w (1 + f_c / f) abs(H(f))^2 fitted to .noise of the detector
        and baseband referred to the detector output, integrated from
@@ -467,9 +474,17 @@ and comparator. Its equations are listed below.
    * - Wake word error
      - 1 - (1 - BER)^8 at -50 dBm
    * - Residual with decision noise
-     - 20,000 searches as howl_sar makes them, with the simulated bit
-       weights, offsets drawn from the simulated offset spread and fresh
-       Gaussian noise of sigma at every decision
+     - 20,000 searches as howl_sar makes them, offsets drawn from the
+       simulated offset spread, fresh Gaussian noise of sigma at every
+       decision, and each search on the bit weights, half cell and zero
+       levels of one of the 40 copies of the DAC mismatch deck
+   * - Rates over calibrations
+     - false-bit rate, bit error rate, wake-word error and sensitivity
+       averaged over the thresholds theta_k, and the first percentile of
+       theta_k / sigma
+   * - Trim zero
+     - levels of codes +0 and -0 against the chain's null with the DAC
+       disconnected; their step enters the DNL and the monotonic check
 
 Noise below 1 Hz is taken out by the next calibration, so T_recal is the
 longest time allowed between calibrations (section 3.4). The chain's noise

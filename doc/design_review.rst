@@ -56,7 +56,8 @@ run that covers it.
      - Blocks residual_offset and both receive rows
      - Both gates are fed through identical res_high_po resistors (150 kohm)
        and both have a 4 pF MIM to their own plate node, so start-up lag and
-       bias noise are common mode. R x C is 0.65 us at tt.
+       bias noise are common mode. R x C was 0.65 us at tt, and is 0.31 us
+       since finding F5.
      - detector bench (tau_us), trim bench at every corner, receive bench
    * - R5
      - A detector mirror at one tenth cannot fail threshold_to_noise,
@@ -245,3 +246,124 @@ the run that covers it.
        (99.80 nH, 38.29 ohm, 1.517 pF), and the fixture keeps those values
        at every corner. It puts 12.13 mV peak on rf_in at tt.
      - fixture; receive bench at every corner
+
+4. Review of the signed-off receiver
+------------------------------------
+
+The netlists, benches, model, logic and layout scripts of the signed-off
+receiver were read, and the DAC, the chain's nulls, the operating points,
+the comparator and strong inputs were simulated on the extracted core. Each
+finding below was fixed at its cause, with no limit eased, and names the
+run that covers it. Figures are from the CI run named in the datasheet
+unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - Every switch drain of the trim DAC sat on node sum, which the sign
+       switch joins to the selected stage 1 output, so their leakage to the
+       substrate made codes +0 and -0 differ by 0.25 LSB (0.047 mV at the
+       detector output at tt), the same in every mismatch copy. It was the
+       whole nominal offset before trim.
+     - Costs about 0.05 mV of residual
+     - A second node sumd carries a copy of every drain on sum, each held
+       off, and a second pair of sign switches joins it to the output that
+       is not selected, so the leakage is common mode (note
+       dac_zero_step_leakage). The model takes its zero from the chain's
+       null with the DAC disconnected and counts the step between +0 and
+       -0 in its DNL and monotonic checks.
+     - model bench, row trim_zero_step (at most 0.1 LSB, every corner);
+       dac_mismatch bench, row dac_zero_step over 40 copies
+   * - F2
+     - The model's threshold over noise, error rates and sensitivity took
+       the threshold as exactly 8 LSB, while its own search with decision
+       noise leaves a residual of 1.2 to 1.5 LSB rms. Averaged over
+       calibrations the false-bit rate was orders above the one printed,
+       and the 0 C end was never printed.
+     - Misleads the error figures
+     - The model runs the search with thr = 8 on the same offsets and noise
+       as the residual, each trial on one DAC mismatch copy's weights, and
+       prints the first-percentile threshold over noise and the false-bit
+       rate, bit error rate, wake-word error and sensitivity averaged over
+       calibrations beside the nominal ones (note model_threshold_exact).
+       The locked row keeps its nominal figure. Cutting the decision noise
+       is the next stage's work.
+     - model bench, rows model_threshold_first_percentile,
+       model_false_bit_rate_calibrated and model_bit_error_rate_calibrated
+       at 0 C and 70 C at every corner; tests/test_model.py cases with a
+       known normal spread of thresholds
+   * - F3
+     - The detector, baseband and model benches biased every block from an
+       ideal 100 nA at every corner, the baseband bench drove its input at
+       vdd - 0.45 V whatever the detector's level, and the startup bench
+       loaded vbp with 44 of its 56 gates.
+     - Misleads, an ideal source stood in for an IP block
+     - Every block bench and model deck takes vbp and vbn from howl_bias
+       (benches/bench_bias.spice) and prints the unit current it ran at, the
+       baseband bench takes its common mode from a quiet howl_det, and the
+       startup bench carries 56 gates on vbp (note bench_ideal_bias). The
+       model's five decks are plain .sp files under benches/.
+     - rows detector_bias_current, baseband_bias_current and
+       model_bias_current; one model run at tt on each bias, in the note
+   * - F4
+     - The datasheet printed the nominal DNL of 0.05 to 0.08 LSB as if it
+       were the worst, while the carry from 63 to 64 spreads by about
+       0.2 LSB rms over mismatch, and the model drew its residual on nominal
+       weights.
+     - Misleads, costs some yield
+     - A DAC mismatch deck of 40 copies prints the worst DNL over the seeds,
+       and the model draws each calibration on one copy's weights. The
+       datasheet names which figure is nominal and which over seeds. The
+       unit area is unchanged, so some parts exceed 0.35 LSB at the carry
+       (note dac_carry_dnl_mismatch).
+     - dac_mismatch bench, row dac_dnl_mismatch at every corner; model
+       bench residual rows
+   * - F5
+     - A -10 dBm bit inverted the detector gate at the RF peaks and left it
+       about 10 mV high when the carrier stopped, so the following 0 read 1.
+       No input range was stated.
+     - Functional failure at strong input
+     - The channel charge left on the gate decays with Rb x C, so Rb is
+       two bars of l = 33 (Rb x C 0.31 us against 0.7 us) and the L-match
+       is solved again for the new rf_in admittance, a cost of 0.13 dB at
+       -50 dBm (note det_strong_input_tail). The bits are kept at tt from
+       -30 to 0 dBm and at ff_hot at -10 dBm. At ss_cold the saturated
+       baseband recovers too slowly and a -10 dBm bit still corrupts the
+       next; five recorded attempts leave the row on the pending list. The
+       absolute maximum input is set by the detector's drain-to-gate
+       voltage (note det_gate_rating).
+     - strong bench, row strong_input_bits at -10 dBm at every corner
+       (pending at ss_cold) with the gate differential printed;
+       ``make strong`` from -30 to 0 dBm at tt
+   * - F6
+     - Finish held the magnitude at 127 whenever 2c + 1 + 2 thr passed 255,
+       so with thr = 8 a searched code of 120 or more lost threshold
+       silently, down to 0.5 LSB at 127.
+     - Costs margin, misleads
+     - howl_sar has a registered output sat (port cal_sat) for a clipped
+       finish or a search ended at full scale (note
+       sar_threshold_saturation). The model counts the calibrations
+       flagged so and their shortened thresholds in its averaged rates.
+     - sar_bench cases c = 120 to 127 with thr 8 on both signs, 119, and
+       126 and 127 with thr 0; model bench, row
+       model_threshold_saturated; trim and receive benches print cal_sat
+   * - F7
+     - The detector and replica bleeds, which carry most of the branch
+       current, were drawn 78 um apart as a mirrored pair, so a gradient
+       reached the diodes about 5.7 times larger than at the pair.
+     - Costs span margin
+     - The bleed units swap sides from one feed row to the next, so the
+       centroids of both bleeds sit at the feed's centre, 0 um apart
+       (note layout_det_bleed_centroid). SPICE mismatch ignores placement,
+       so the runs show the drawing connected as the schematic and the
+       offset spread not grown, not the gradient that the interleave
+       removes.
+     - detector bench over 10 seeds at every corner, row detector_offset
+       (printed); howl_det sign-off (DRC, LVS)

@@ -89,8 +89,44 @@ others). The gate is no longer the cause there. The detector differential
 decays with the output pole, about 0.84 us at ss_cold against 0.57 us at
 tt (both read from the tails of these runs), and 2 us after the carrier
 stops it is still 8.5, 7.0 and 6.1 mV, against 3.2 mV at tt and -10 dBm.
-Stage 2 was not probed at ss_cold, so the slew of its saturated output,
-seen at tt in the short deck, is the likely but unshown remainder. The
-receive bench at -50 dBm received 1, 0, 1 at ss_cold in the CI run at
-bfa1730 and was not run again. This case is open, and it needs a faster
-recovery of the detector output or of the baseband.
+The receive bench at -50 dBm still receives 1, 0, 1 at ss_cold on the
+shorter Rb (``signoff sim signoff/howl.toml receive --corner ss_cold``,
+step 4.61 mV, gate drift 3.0 uV).
+
+Open at ss_cold
+---------------
+
+A copy of the strong bench that also saved o1 and o2, run at ss_cold and
+-30 dBm on the merged receiver, shows the remainder. Under the carrier
+stage 2 rails, with o2p at 1.62 V and o2 at +883 mV. Stage 1 leaves
+saturation about 2.3 us after the carrier stops, as the detector
+differential falls to a few millivolts, and o2p then slews back at about
+0.4 V/us, because the cross-coupled pfet on the railed side carries 0.7 of
+the current that its diode twin carries and leaves only 0.3 of the half tail
+current to discharge the node. At the decision of the 0, o2 still holds
++244 mV and the 0 reads 1. The same bench received 1, 0 at -45 dBm and
+missed it at -40 dBm at ss_cold.
+
+Three further attempts were simulated on copies of the project, each with
+the schematic and its extraction changed alike, and not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Input at ss_cold
+     - Result
+   * - Detector output capacitors halved (15.27 um square)
+     - -10 dBm
+     - 1, 1
+   * - Stage 2 output capacitors halved (3.54 um square)
+     - -10 dBm
+     - 1, 1
+   * - pfet_01v8_lvt diode clamps (w = 1, l = 0.35) across o1 and across o2
+     - -30 dBm
+     - 1, 1, with o2 held at +483 mV under the carrier and +13 mV at the
+       decision
+
+The clamps came closest, so a baseband whose outputs cannot rail, for
+example a clamp of lower threshold with its body on its source, is the next
+step. The row strong_input_bits stays on the pending list until then.

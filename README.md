@@ -25,7 +25,7 @@ en -> howl_bias (beta multiplier, start-up) -> vbp, vbn, bias_ok -> howl_sar <- 
 | Block | Cell | Circuit |
 |---|---|---|
 | Bias | howl_bias | Weak-inversion beta multiplier with res_high_po, start-up pull, power-down, bias_ok |
-| Detector | howl_det | nfet_01v8_lvt common source in weak inversion with a matched replica, 150 kohm gate feeds in two bars, 4 pF MIM couplings, diode loads with bleeds |
+| Detector | howl_det | nfet_01v8_lvt common source in weak inversion with a matched replica, 67 kohm gate feeds in two bars, 4 pF MIM couplings, diode loads with bleeds |
 | Baseband | howl_bb | Two NMOS pairs with diode and cross-coupled pfet loads (ratio 0.7), MIM pole at the stage 2 output |
 | Trim DAC | howl_dac | 7 binary-weighted bits of 24 um2 unit stacks, half-LSB cell, sign steering into the stage 1 outputs |
 | Comparator | howl_cmp | StrongARM latch with buffered outputs, SR latch and clock buffer |
