@@ -86,11 +86,14 @@ def bit_configurations():
 NULLS = ["null_s1_zero", "null_s1_unit", "null_s0_zero", "null_s0_unit", "null_off"]
 
 
+def run_model_deck(name, folder, settings):
+    """Run benches/NAME.sp in folder with its setting lines replaced."""
+    text = receive.assemble(f"benches/{name}.sp", folder, settings)
+    return receive.run_deck(name, text, folder)
+
+
 def run_trim(folder, vdd):
-    settings = {"set vhigh": f"set vhigh = {vdd:g}"}
-    return receive.run_deck("model_trim",
-                            receive.assemble("benches/model_trim.sp", folder, settings),
-                            folder)
+    return run_model_deck("model_trim", folder, {"set vhigh": f"set vhigh = {vdd:g}"})
 
 
 def run_chain(folder, vdd, nulls):
@@ -99,32 +102,24 @@ def run_chain(folder, vdd, nulls):
         (zero, _), (unit, _) = nulls[sign]
         settings[f"set s{sign}_zero"] = f"set s{sign}_zero = {zero:.9g}"
         settings[f"set s{sign}_step"] = f"set s{sign}_step = {unit - zero:.9g}"
-    return receive.run_deck("model_chain",
-                            receive.assemble("benches/model_chain.sp", folder, settings),
-                            folder)
+    return run_model_deck("model_chain", folder, settings)
 
 
 def run_step(folder):
     emf = hm.emf_peak(hm.INPUT_DBM)
-    settings = {".param emf_peak": f".param emf_peak = {emf:.6g}"}
-    return receive.run_deck("model_step",
-                            receive.assemble("benches/model_step.sp", folder, settings),
-                            folder)
+    return run_model_deck("model_step", folder,
+                          {".param emf_peak": f".param emf_peak = {emf:.6g}"})
 
 
 def run_comparator(folder, vdd, common_mode):
-    settings = {"set vhigh": f"set vhigh = {vdd:g}",
-                ".param input_cm": f".param input_cm = {common_mode:.6g}"}
-    return receive.run_deck("model_comparator",
-                            receive.assemble("benches/model_comparator.sp", folder, settings),
-                            folder)
+    return run_model_deck("model_comparator", folder,
+                          {"set vhigh": f"set vhigh = {vdd:g}",
+                           ".param input_cm": f".param input_cm = {common_mode:.6g}"})
 
 
 def run_mismatch(folder, common_mode):
-    settings = {".param input_cm": f".param input_cm = {common_mode:.6g}"}
-    return receive.run_deck("model_mismatch",
-                            receive.assemble("benches/model_mismatch.sp", folder, settings),
-                            folder)
+    return run_model_deck("model_mismatch", folder,
+                          {".param input_cm": f".param input_cm = {common_mode:.6g}"})
 
 
 # ----------------------------------------------------------------------------

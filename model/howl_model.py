@@ -269,23 +269,32 @@ def wake_word_error(ber, bits=WAKE_WORD_BITS):
     return 1.0 - (1.0 - ber) ** bits
 
 
-def sensitivity_dbm(step_reference, threshold, sigma, target=TARGET_BER,
-                    dbm_reference=INPUT_DBM):
-    """Input power at which the bit error rate falls to target."""
-    floor = 0.5 * false_bit_rate(threshold, sigma)
+def power_at_rate(error_rate, floor, step_reference, target=TARGET_BER,
+                  dbm_reference=INPUT_DBM):
+    """Input power at which error_rate(step) falls to target, the step
+    following the square law from step_reference at dbm_reference. floor is
+    the rate that no input power goes below."""
     if floor >= target:
         raise ModelError("the false-detection floor alone is above the target "
                          "error rate, so no input power reaches it")
 
     def excess(dbm):
         step = step_at(dbm, step_reference, dbm_reference)
-        return math.log(bit_error_rate(step, threshold, sigma)) - math.log(target)
+        return math.log(error_rate(step)) - math.log(target)
 
     low = dbm_reference - 60
     high = dbm_reference + 40
     if excess(low) < 0 or excess(high) > 0:
         raise ModelError("the target error rate lies outside the power range")
     return optimize.brentq(excess, low, high, xtol=1e-6)
+
+
+def sensitivity_dbm(step_reference, threshold, sigma, target=TARGET_BER,
+                    dbm_reference=INPUT_DBM):
+    """Input power at which the bit error rate falls to target."""
+    return power_at_rate(lambda step: bit_error_rate(step, threshold, sigma),
+                         0.5 * false_bit_rate(threshold, sigma), step_reference,
+                         target, dbm_reference)
 
 
 # ----------------------------------------------------------------------------
@@ -400,16 +409,6 @@ def mean_sensitivity_dbm(step_reference, thresholds, sigma, target=TARGET_BER,
                          dbm_reference=INPUT_DBM):
     """Input power at which the bit error rate averaged over calibrations
     falls to target."""
-    if mean_false_bit_rate(thresholds, sigma) / 2 >= target:
-        raise ModelError("the averaged false-detection floor alone is above the "
-                         "target error rate, so no input power reaches it")
-
-    def excess(dbm):
-        step = step_at(dbm, step_reference, dbm_reference)
-        return math.log(mean_bit_error_rate(step, thresholds, sigma)) - math.log(target)
-
-    low = dbm_reference - 60
-    high = dbm_reference + 40
-    if excess(low) < 0 or excess(high) > 0:
-        raise ModelError("the target error rate lies outside the power range")
-    return optimize.brentq(excess, low, high, xtol=1e-6)
+    return power_at_rate(lambda step: mean_bit_error_rate(step, thresholds, sigma),
+                         0.5 * mean_false_bit_rate(thresholds, sigma), step_reference,
+                         target, dbm_reference)
