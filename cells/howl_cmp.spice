@@ -14,6 +14,19 @@ XMCB2N clki  clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMCB2P clki  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice n width for balanced edges
 
 * ----------------------------------------------------------------------------
+* Input clamp
+* ----------------------------------------------------------------------------
+
+* A trial code far from the offset, or a strong bit, rails stage 2, whose
+* cross-coupled loads then slew it back at about 0.4 V/us at ss_cold. The
+* MSB trial with the offset just under 64 LSB read the rail 2 us later and
+* kept the wrong bit. These diodes hold the swing near 0.48 V at ss_cold.
+* A lower threshold (body on source, or l = 0.5) cost stage 2 its gain at
+* ff_hot through their leakage near balance.
+XMCLP inn   inn  inp  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clamp, conducts for inp above inn
+XMCLN inp   inp  inn  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMCLP
+
+* ----------------------------------------------------------------------------
 * Latch core
 * ----------------------------------------------------------------------------
 

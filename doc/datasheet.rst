@@ -149,7 +149,10 @@ the next decision. The sequence is given below.
        the logic clock stops
 
 An offset beyond the span saturates the code at 127 and cal_done still
-rises.
+rises. cal_sat then rises with it, and so it does when the finish held the
+magnitude at 127 and so shortened the threshold, which happens with thr = 8
+for a searched code of +120 or more. A host that sees cal_sat high should
+recalibrate, because the threshold of that part may be far below thr LSB.
 
 .. image:: datasheet_calibration.png
 
@@ -170,7 +173,45 @@ the detector output step exceeds the threshold of thr LSB. The detector
 output step grows with the square of the carrier amplitude on the gate, so
 it halves for every 3 dB less input power.
 
-3.4 Recalibration
+3.4 Input range
+~~~~~~~~~~~~~~~
+
+A strong bit drives the detector and the baseband far out of their linear
+range, and the bit after it is received correctly only once both have
+recovered. The strong bench sends a bit 1 at the given power and a 0 after
+it. The table below gives the input range that its runs support, on the
+extracted detector and baseband.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Figure
+     - Value
+     - Run
+   * - Maximum input for correct reception, tt
+     - at least 0 dBm
+     - ``make strong``, -30, -20, -10 and 0 dBm all received
+   * - Maximum input for correct reception, ff_hot
+     - at least -10 dBm
+     - strong bench at -10 dBm
+   * - Maximum input for correct reception, ss_cold
+     - -45 dBm
+     - strong bench: received at -45 dBm, missed at -40, -30 and -10 dBm
+   * - Absolute maximum input
+     - -13 dBm
+     - drain-to-gate voltage of the detector transistor at 1.8 V, reached
+       at -12.9 dBm at ff_hot and -8.4 dBm at tt
+
+The absolute maximum is set by the gate of the detector transistor XMD,
+which the L-match and the 4 pF coupling swing about 1.1 V each way at
+-10 dBm while its drain sits near 1.2 V, so the drain-to-gate voltage at the
+negative carrier peak passes 1.8 V first at ff_hot. At ss_cold a strong bit
+rails baseband stage 2, whose cross-coupled load slews it back at about
+0.4 V/us, so the next bit reads 1 above about -45 dBm. Both are open items
+(section 9).
+
+3.5 Recalibration
 ~~~~~~~~~~~~~~~~~
 
 The offset drifts with temperature, supply and flicker noise, so the
@@ -487,7 +528,7 @@ howl_bias. Its equations are listed below.
        disconnected; their step enters the DNL and the monotonic check
 
 Noise below 1 Hz is taken out by the next calibration, so T_recal is the
-longest time allowed between calibrations (section 3.4). The chain's noise
+longest time allowed between calibrations (section 3.5). The chain's noise
 and gain are taken at the comparator's trip point, with the trim at the
 listening code and the detector outputs at its null, because the baseband's
 cross-coupled loads move its gain away from balance.

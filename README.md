@@ -88,7 +88,8 @@ The other targets are listed below with their run times on this machine.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make model` | Block simulations and the model at tt, 27 C and 70 C | 2.5 min |
+| `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 3.5 min |
+| `make strong` | Strong-input bench at tt from -30 to 0 dBm, two at a time | 25 min |
 | `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
 | `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
@@ -133,7 +134,8 @@ nulled with the offset and raises the trip point by its own step, so a
 recalibration (en cycled) is allowed only in an interval that the radio
 protocol keeps free of carrier. The receiver must be recalibrated at least
 once a second, because the model integrates the noise, flicker included,
-from 1 Hz.
+from 1 Hz. cal_sat high after cal_done means that the trim was clipped and
+the threshold may be short, and the host should recalibrate.
 
 ## 6. Repository
 
@@ -142,7 +144,7 @@ from 1 Hz.
 | cells | One SPICE subcircuit a block, and the top level howl_rx |
 | rtl | howl_sar in SystemVerilog |
 | sim | The vector wrapper of howl_sar for d_cosim |
-| benches | ngspice decks, the receive, model and sweep scripts, the shared bench network, the L-match solver, the waveform measurements and the Icarus bench runner |
+| benches | ngspice decks (the model's and the trim DAC mismatch deck among them), the receive, model, DAC, sweep and strong-input scripts, the shared bench network and bench bias, the L-match solver, the waveform measurements and the Icarus bench runner |
 | model | The receive-chain model in Python |
 | flow | The OpenROAD flow configuration, constraints and script of howl_sar |
 | layout | Magic Tcl scripts of the drawn core, and the finger merge of its extraction |
