@@ -368,9 +368,9 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
     except hm.ModelError:
         sensitivity = None
 
-    # calibrations with decision noise, each on the weights of one DAC
-    # mismatch copy; the searches with thr 0 and thr 8 see the same noise,
-    # so they differ only in the finish
+    # Calibrations with decision noise, each on the weights of one DAC
+    # mismatch copy. The searches with thr 0 and thr 8 see the same noise,
+    # so they differ only in the finish.
     offsets_mv = 1e3 * offsets
     offset_sigma = float(np.std(offsets_mv, ddof=1))
     offset_mean = float(np.mean(offsets_mv))

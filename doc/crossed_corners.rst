@@ -142,6 +142,13 @@ largest at ff_hot_rc_high, which is more than the half LSB that the half cell
 adds. At tt it is 0.145 mV, against 0.095 mV for half of the 0.19 mV LSB. Note
 that the code-zero balance leaves the comparator out.
 
+The excess was later traced to the trim DAC (the review of the signed-off
+receiver, finding F1): the switch drains on its sum node leaked into the
+selected stage 1 output, so codes +0 and -0 differed by 0.25 LSB. With the
+leakage made common mode the trim bench at tt with nominal devices gives a
+residual of 0.101 mV at code -0.5 (``signoff sim signoff/howl.toml trim
+--corner tt --samples 0``). The crossed corners were not run again.
+
 Because ff_hot_rc_high has the least margin, the trim bench was also run there
 with the 10 fixed seeds of the residual row (``signoff sim benches/crossed.toml
 trim --corner ff_hot_rc_high --samples 10 -j 2``). The offset before trim

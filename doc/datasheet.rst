@@ -230,10 +230,11 @@ carrier.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from one run of ``bash .ci/run`` on a clean
-clone at commit bfa1730, which signs off signoff/howl.toml, howl_det.toml
+clone at commit 97da8c2, which signs off signoff/howl.toml, howl_det.toml
 and howl_bb.toml. In the whole receiver the detector and the baseband are
 their extracted layouts (capacitance only, parallel fingers merged), and
-the bias, trim DAC and comparator are schematics with wire estimates. The
+the bias, trim DAC and comparator are schematics with wire estimates. Every
+block bench takes its bias from howl_bias. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and
 ff_hot (ff, 1.98 V, 70 C, low R and C).
 
@@ -265,15 +266,15 @@ fixed-seed samples is shown.
      - receive bench, extracted core
    * - Residual offset after calibration
      - at most 0.25 mV
-     - 0.097 mV
-     - 0.086 mV
-     - 0.105 mV
+     - 0.117 mV
+     - 0.098 mV
+     - 0.096 mV
      - trim bench, 10 samples, extracted core
    * - Offset before trim
      - printed
-     - -10.0 to 17.4 mV
-     - -11.4 to 21.2 mV
-     - -9.3 to 15.3 mV
+     - -8.8 to 7.3 mV
+     - -10.5 to 7.6 mV
+     - -8.0 to 7.4 mV
      - trim bench, 10 samples, extracted core
    * - Calibration time from en
      - at most 100 us
@@ -283,15 +284,15 @@ fixed-seed samples is shown.
      - trim bench, extracted core
    * - Threshold over noise at 70 C
      - at least 4
-     - 5.93
-     - 5.61
+     - 6.54
      - 6.22
+     - 6.67
      - model, noise an estimate from .noise
    * - Model conversion gain against transistors
      - within 15 %
-     - 4.8 %
-     - 7.7 %
-     - 2.4 %
+     - 4.7 %
+     - 8.4 %
+     - 2.8 %
      - model bench, extracted core
    * - Baseband hysteresis
      - at most 20 uV
@@ -301,10 +302,34 @@ fixed-seed samples is shown.
      - baseband bench, 10 samples, extracted
    * - Bias start-up
      - at most 25 us
-     - 9.2 us
-     - 10.0 us
-     - 8.5 us
+     - 11.1 us
+     - 12.0 us
+     - 10.1 us
      - startup bench, schematic
+   * - Bits 1, 0 with the 1 at -10 dBm
+     - 2 bits, project row, pending at ss_cold
+     - 2
+     - 1
+     - 2
+     - strong bench, extracted core
+   * - Step between trim codes +0 and -0
+     - at most 0.1 LSB, project row
+     - 2.0e-07 LSB
+     - 3.0e-07 LSB
+     - 7.2e-08 LSB
+     - model bench, chain nulls, extracted core
+   * - DNL for codes up to 64, worst of 40 mismatch copies
+     - printed
+     - 0.69 LSB
+     - 0.76 LSB
+     - 0.62 LSB
+     - DAC mismatch bench, schematic
+   * - Unit bias current of the block benches
+     - printed
+     - 0.0995 uA
+     - 0.0815 uA
+     - 0.1280 uA
+     - howl_bias in the detector, baseband and model benches
    * - SAR bench failures
      - 0
      - 0 of 6,425 cases
@@ -352,15 +377,18 @@ extracted block alone. Both passed in the same run.
    * - Detector step, 12.9 mV peak on the gate
      - at least 2.5 mV
      - 5.01 mV
-     - 6.40 mV
-     - 4.03 mV
+     - 6.31 mV
+     - 4.02 mV
      - detector bench, extracted howl_det
    * - Baseband gain, both stages
      - at least 30
-     - 45.4
-     - 46.9
-     - 39.4
+     - 45.2
+     - 47.2
+     - 32.2
      - baseband bench, extracted howl_bb
+
+The baseband gain at ff_hot fell from 39.4 to 32.2 with the comparator's
+input clamp (section 9), which loads stage 2 near balance at that corner.
 
 4.2 Receive bench
 ~~~~~~~~~~~~~~~~~
@@ -380,29 +408,29 @@ receiver saw. The table below gives the figures of the same runs.
      - ff_hot
    * - Gate amplitude at -50 dBm
      -
-     - 11.22 mV
-     - 11.18 mV
-     - 11.22 mV
+     - 11.06 mV
+     - 11.04 mV
+     - 11.02 mV
    * - Step in the receiver
      -
-     - 3.87 mV
-     - 4.73 mV
-     - 3.12 mV
+     - 3.75 mV
+     - 4.61 mV
+     - 3.00 mV
    * - Step of the detector alone, same gate amplitude
      -
-     - 3.84 mV
-     - 4.89 mV
-     - 3.08 mV
+     - 3.73 mV
+     - 4.71 mV
+     - 2.97 mV
    * - Step error
      - at most 5 %
-     - 0.9 %
-     - 3.2 %
-     - 1.5 %
+     - 0.4 %
+     - 2.0 %
+     - 1.0 %
    * - Gate drift under the carrier
      - at most 30 uV
-     - 7.7 uV
-     - 5.5 uV
-     - 7.8 uV
+     - 3.5 uV
+     - 3.0 uV
+     - 3.7 uV
    * - Bits received after a calibration under a -50 dBm sender
      - printed
      - 1
@@ -414,8 +442,10 @@ receiver saw. The table below gives the figures of the same runs.
 
 ``make sweep`` runs the receive bench at tt from -50 dBm down in 2 dB steps,
 four powers at a time, until a power is missed. It was run on the circuits
-and receive bench of commit 6307dbe, which the later commits do not change,
-and gave the figures below. Each run took about 17 minutes with four running
+and receive bench of commit 6307dbe and gave the figures below. It was not
+run again after the detector's gate resistors were shortened (section 3.4),
+which lowered the gate amplitude at -50 dBm by 0.13 dB, from 11.22 to
+11.06 mV at tt. Each run took about 17 minutes with four running
 side by side. The first version of the script counted a missed power as a
 failed run, because ``signoff sim`` exits 1 when a row is missed, so the
 table was read again from the same runs once that was mended.
@@ -551,101 +581,101 @@ noise is judged. The ff_hot corner is already at 70 C.
      - tt, 70 C
      - ss_cold, 70 C
    * - Gate amplitude at -50 dBm
-     - 11.25 mV
-     - 11.04 mV
-     - 11.27 mV
-     - 11.37 mV
-     - 11.42 mV
+     - 11.09 mV
+     - 11.09 mV
+     - 11.03 mV
+     - 11.18 mV
+     - 11.28 mV
    * - A_det
-     - 5.35
-     - 6.58
-     - 4.64
      - 5.34
+     - 6.39
+     - 4.73
+     - 5.39
      - 6.29
    * - n Ut
      - 41.9 mV
-     - 39.6 mV
-     - 46.0 mV
-     - 45.8 mV
+     - 38.9 mV
+     - 46.9 mV
+     - 46.2 mV
      - 45.6 mV
    * - Step, model
-     - 4.03 mV
-     - 5.07 mV
-     - 3.21 mV
-     - 3.77 mV
-     - 4.50 mV
+     - 3.92 mV
+     - 5.06 mV
+     - 3.07 mV
+     - 3.65 mV
+     - 4.39 mV
    * - Step, transistors through the L-match
-     - 3.85 mV
-     - 4.70 mV
-     - 3.13 mV
-     - 3.63 mV
-     - 4.24 mV
+     - 3.74 mV
+     - 4.66 mV
+     - 2.99 mV
+     - 3.51 mV
+     - 4.13 mV
    * - Gain error
-     - 4.8 %
-     - 7.7 %
-     - 2.4 %
+     - 4.7 %
+     - 8.4 %
+     - 2.8 %
      - 3.8 %
-     - 6.2 %
+     - 6.3 %
    * - LSB at the detector output
      - 0.193 mV
-     - 0.180 mV
-     - 0.216 mV
+     - 0.179 mV
      - 0.218 mV
+     - 0.219 mV
      - 0.220 mV
-   * - DNL, codes up to 64, worst
-     - 0.068 LSB
-     - 0.076 LSB
-     - 0.061 LSB
-     - 0.058 LSB
-     - 0.049 LSB
+   * - DNL, codes up to 64, nominal devices
+     - 0.070 LSB
+     - 0.077 LSB
+     - 0.067 LSB
+     - 0.063 LSB
+     - 0.050 LSB
    * - Span
      - 24.6 mV
-     - 23.0 mV
-     - 27.5 mV
+     - 22.8 mV
      - 27.8 mV
+     - 27.9 mV
      - 28.0 mV
    * - Threshold, 8 LSB
      - 1.54 mV
-     - 1.44 mV
-     - 1.73 mV
+     - 1.43 mV
      - 1.74 mV
+     - 1.75 mV
      - 1.76 mV
    * - Baseband gain at the trip point
-     - 44.5
-     - 45.9
-     - 38.8
-     - 38.3
-     - 37.8
+     - 44.4
+     - 46.3
+     - 31.6
+     - 38.0
+     - 37.7
    * - Chain noise, simulated and fitted
-     - 262 and 269 uV
-     - 274 and 279 uV
-     - 271 and 276 uV
-     - 287 and 293 uV
-     - 308 and 313 uV
+     - 237 and 237 uV
+     - 237 and 235 uV
+     - 260 and 259 uV
+     - 267 and 266 uV
+     - 282 and 278 uV
    * - Flicker corner
-     - 783 Hz
-     - 746 Hz
-     - 777 Hz
-     - 686 Hz
-     - 610 Hz
+     - 957 Hz
+     - 818 Hz
+     - 1100 Hz
+     - 888 Hz
+     - 745 Hz
    * - Comparator noise at its input, at the detector
      - 644 and 14 uV
-     - 552 and 12 uV
-     - 798 and 21 uV
-     - 687 and 18 uV
-     - 622 and 16 uV
+     - 549 and 12 uV
+     - 799 and 25 uV
+     - 688 and 18 uV
+     - 622 and 17 uV
    * - Decision noise sigma
-     - 269 uV
-     - 279 uV
-     - 277 uV
-     - 294 uV
-     - 313 uV
+     - 237 uV
+     - 237 uV
+     - 261 uV
+     - 267 uV
+     - 283 uV
    * - Threshold over noise
-     - 5.73
-     - 5.16
+     - 6.50
+     - 6.02
+     - 6.67
+     - 6.54
      - 6.22
-     - 5.93
-     - 5.61
 
 The model uses the larger of the simulated and fitted chain noise. It leaves
 out the compression of the detector's diode loads, so its step reads 2 to
@@ -669,37 +699,94 @@ wherever noise enters.
      - ss_cold
      - ff_hot
    * - Sensitivity, bit error rate of 1e-3
-     - -52.4 dBm
-     - -53.5 dBm
-     - -51.0 dBm
+     - -52.5 dBm
+     - -53.8 dBm
+     - -50.9 dBm
    * - Wake word error, 8 bits at -50 dBm
-     - 2.0e-8
-     - 5.1e-7
-     - 1.9e-7
+     - 1.6e-10
+     - 3.5e-09
+     - 7.4e-07
    * - False-detection margin, threshold over noise
-     - 15.2 dB
-     - 14.2 dB
-     - 15.9 dB
+     - 16.3 dB
+     - 15.6 dB
+     - 16.5 dB
    * - False bit rate, input quiet
-     - 5.1e-9
-     - 1.3e-7
-     - 2.4e-10
+     - 4.1e-11
+     - 8.9e-10
+     - 1.3e-11
    * - Offset spread before trim, sigma of 24 copies
-     - 6.2 mV
-     - 7.5 mV
-     - 5.5 mV
+     - 6.7 mV
+     - 8.1 mV
+     - 6.0 mV
    * - Offsets beyond the trim span
-     - 0.007 %
-     - 0.24 %
-     - under 0.0001 %
+     - 0.033 %
+     - 0.584 %
+     - 0.001 %
    * - Residual rms with decision noise
-     - 0.227 mV
-     - 0.274 mV
-     - 0.239 mV
+     - 0.209 mV
+     - 0.364 mV
+     - 0.223 mV
    * - Calibrations with a residual over 0.25 mV
-     - 27 %
-     - 28 %
-     - 29 %
+     - 22 %
+     - 22 %
+     - 26 %
+
+The table below gives the figures of calibrated parts, the threshold of
+each being 8 LSB less the residual its own search left, over the 20,000
+drawn calibrations, at both ends of the temperature range. They come from
+the model runs of the same CI run and are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Over calibrations
+     - tt, 0 C
+     - tt, 70 C
+     - ss_cold, 0 C
+     - ss_cold, 70 C
+     - ff_hot, 0 C
+     - ff_hot, 70 C
+   * - First percentile of threshold over noise
+     - 4.05
+     - 4.29
+     - 3.61
+     - 4.00
+     - 4.27
+     - 4.44
+   * - False bit rate, averaged
+     - 4.5e-04
+     - 1.1e-06
+     - 2.0e-03
+     - 2.0e-04
+     - 1.1e-04
+     - 5.4e-07
+   * - Bit error rate at -50 dBm, averaged
+     - 4.0e-04
+     - 5.5e-07
+     - 1.7e-03
+     - 1.9e-04
+     - 8.0e-05
+     - 1.9e-05
+   * - Sensitivity for an averaged bit error rate of 1e-3
+     - -52.6 dBm
+     - -51.3 dBm
+     - -46.1 dBm
+     - -51.9 dBm
+     - -52.0 dBm
+     - -50.6 dBm
+   * - Calibrations flagged by cal_sat
+     - 0.19 %
+     - 0.01 %
+     - 0.95 %
+     - 0.09 %
+     - 0.05 %
+     - 0.00 %
+
+Most of the averaged false bit rate comes from the few calibrations that
+cal_sat flags, whose threshold is shortened, and the rest from the low tail
+of the residual. The next stage of the design cuts the decision noise that
+sets that tail.
 
 The noiseless residual row of section 4.1 sees only quantisation. With
 decision noise of 1.4 to 1.6 LSB rms at each single-shot decision, the model
@@ -732,9 +819,11 @@ The detector with its replica and the baseband are drawn by Magic Tcl
 scripts (layout/howl_det.tcl and layout/howl_bb.tcl) from the kit's device
 generators. The detector and replica transistors form one common-centroid
 quad with dummies inside a substrate ring, the gate resistors are
-interleaved, and the couplings, output capacitors, diode loads and bleeds
-are drawn as mirrored pairs. The baseband's input pairs are 2 x 2
-common-centroid arrays with dummies, and its loads sit in mirrored rows.
+interleaved, the couplings, output capacitors and diode loads are drawn as
+mirrored pairs, and the detector and replica bleeds swap sides from one feed
+row to the next, so that both centroids sit at the feed's centre. The
+baseband's input pairs are 2 x 2 common-centroid arrays with dummies, and
+its loads sit in mirrored rows.
 The drawn blocks are listed below with the figures of their sign-offs in the
 CI run of section 4.
 
@@ -748,7 +837,7 @@ CI run of section 4.
      - Checks
    * - howl_det
      - 13,594 um2
-     - 1,529 fF
+     - 1,551 fF
      - Magic DRC clean, netgen LVS match, SIGNOFF PASS
    * - howl_bb
      - 1,311 um2
@@ -776,8 +865,9 @@ table below gives its own checks from the same CI run.
      - Run
      - Figure
    * - Self-checking bench against a reference model of the search
-     - Icarus Verilog, 6,425 cases: every offset the trim can null in both
-       signs, thr of 0, 8 and 63, saturation, the half-LSB cases, en
+     - Icarus Verilog, 6,457 cases: every offset the trim can null in both
+       signs, thr of 0, 8 and 63, saturation with the cal_sat flag, the
+       half-LSB cases, en
        dropped in the search, bias_ok late
      - 0 failures
    * - Reset test
@@ -789,14 +879,14 @@ table below gives its own checks from the same CI run.
      - 0 violations
    * - Slack at the slow Liberty corner (ss, 100 C, 1.60 V)
      - 5 % derate, maximum extraction
-     - setup 1192.9 ns, hold 0.80 ns
+     - setup 1193.1 ns, hold 0.84 ns
    * - Slack at the fast Liberty corner (ff, -40 C, 1.95 V)
      - 5 % derate, minimum extraction
-     - setup 1197.8 ns, hold 0.098 ns
+     - setup 1198.0 ns, hold 0.113 ns
    * - Power while listening at 250 kHz
      - tt Liberty, activity from a gate-level run of the routed netlist
        after cal_done, with received bits on cmp
-     - 98.6 nW
+     - 98.3 nW
 
 The kit's logic library has no Liberty at the receiver's own corners, so
 the flow is timed at its slow and fast ones. The logic power is 0.055 uA at
@@ -835,17 +925,32 @@ named below must fail under it. The CI run of section 4 caught all four.
 
 The figures above hold with the caveats below.
 
+* At ss_cold a strong bit rails baseband stage 2, which recovers too slowly
+  for the next bit above about -45 dBm (section 3.4). The row
+  strong_input_bits is on the pending list with its attempts.
+* At ff_hot a -10 dBm input puts 2.03 V from drain to gate on the detector
+  transistor, so the absolute maximum input of -13 dBm lies below the
+  strong-input row's power. A limiter at rf_in within about 15 fF would
+  raise it.
+* The comparator's input clamp (section 4.1) speeds the recovery of a
+  railed stage 2, but a search whose offset lies just under a trial level at
+  ss_cold still decides with little margin, and the clamp costs about a
+  fifth of the baseband gain at ff_hot.
 * The residual row is met on noiseless transients. With decision noise the
-  model leaves about a quarter of the calibrations above 0.25 mV
+  model leaves about a quarter of the calibrations above 0.25 mV, and the
+  first percentile of threshold over noise falls under 4 at 0 C
   (section 5.3).
-* At ss_cold the offset spread before trim is 7.5 mV rms against a span of
-  23.0 mV, so about 0.24 % of parts saturate the trim there.
-* The comparator's input noise estimate, 0.55 to 0.80 mV, is above the
-  0.5 mV the plan budgeted. Referred to the detector output it is 12 to
-  21 uV and adds little to the chain's 262 to 308 uV.
-* At nominal devices the trip point lies 0.12 to 0.19 mV from the
-  code-zero balance, more than half an LSB (doc/crossed_corners.rst). The
-  cause was not found. It is within the residual limit.
-* Not run: the receive bench at the crossed corners, mismatch at the
-  crossings other than ff_hot_rc_high, and the receiver with the bias, trim
-  DAC and comparator drawn.
+* Over 40 mismatch copies the trim DAC's DNL at the carry from 63 to 64
+  exceeds 0.35 LSB in a few copies at every corner. The nominal DNL of
+  section 5.2 is that of devices without mismatch.
+* The worst DNL over 40 mismatch copies moves between draws of the copies
+  (0.35 to 0.45 LSB in the run at f285682, 0.62 to 0.76 LSB in the run of
+  section 4, whose comparator put two devices ahead of the copies in the
+  draw order), so it is a sample figure, not a bound.
+* One run of ``bash .ci/run`` takes about an hour on 8 cores, twice the
+  30 minutes aimed at. The receive runs take about 30 minutes each under
+  that load, and the DAC mismatch deck, run inside every model run, takes
+  up to 12 minutes at ff_hot.
+* Not run: the receive bench at the crossed corners, the sensitivity sweep
+  after the gate resistors were shortened, and the receiver with the bias,
+  trim DAC and comparator drawn.

@@ -336,12 +336,15 @@ unless the entry names another run.
        -50 dBm (note det_strong_input_tail). The bits are kept at tt from
        -30 to 0 dBm and at ff_hot at -10 dBm. At ss_cold the saturated
        baseband recovers too slowly and a -10 dBm bit still corrupts the
-       next; five recorded attempts leave the row on the pending list. The
+       next; six recorded attempts leave the row on the pending list. The
        absolute maximum input is set by the detector's drain-to-gate
        voltage (note det_gate_rating).
      - strong bench, row strong_input_bits at -10 dBm at every corner
        (pending at ss_cold) with the gate differential printed;
-       ``make strong`` from -30 to 0 dBm at tt
+       ``make strong`` from -30 to 0 dBm at tt. The same slow recovery of a
+       railed stage 2 made one calibration at ss_cold keep a wrong MSB, and
+       the comparator's input clamp was added for it (note
+       cmp_overload_recovery; trim bench, row residual_offset)
    * - F6
      - Finish held the magnitude at 127 whenever 2c + 1 + 2 thr passed 255,
        so with thr = 8 a searched code of 120 or more lost threshold

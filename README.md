@@ -47,19 +47,24 @@ trim DAC and comparator are still schematics with wire estimates.
 
 ## 2. Results
 
-doc/datasheet.rst is the datasheet: ports, operation with the enable and
-recalibration rules, every row of the specification with its figure at each
-corner, the model's predictions, the sensitivity sweep, the layout and the
-logic. Its figures come from one run of `bash .ci/run` on a clean clone at
-commit bfa1730, with the detector and baseband extracted and the bias, trim
-DAC and comparator as schematics. In that run every row of the specification
-was met at every corner, the four planted faults were caught, and all three
-sign-offs ended
-SIGNOFF PASS in 24 minutes on 8 cores. The threshold over noise at 70 C is
-5.6 to 6.2 against at least 4, and the model's conversion gain is within
-2.4 to 7.7 % of the transistors. The lowest power received on transistors
-at tt is -52 dBm (`make sweep`), and the model puts the sensitivity for a
-bit error rate of 1e-3 at -51.0 to -53.5 dBm.
+doc/datasheet.rst is the datasheet: ports, operation with the enable,
+input range and recalibration rules, every row of the specification with
+its figure at each corner, the model's predictions with the thresholds of
+calibrated parts, the sensitivity sweep, the layout and the logic. Its
+figures come from one run of `bash .ci/run` on a clean clone at commit
+97da8c2, with the detector and baseband extracted, the bias, trim DAC and
+comparator as schematics, and every block bench biased from howl_bias.
+In that run howl_det and howl_bb ended SIGNOFF PASS and howl ended
+SIGNOFF OPEN: every row of the specification was met at every corner, and
+the one miss, the project's strong-input row at ss_cold, is on
+signoff/pending with its attempts. The run took about an hour on 8
+cores, twice the 30-minute aim (datasheet section 9). The threshold over
+noise at 70 C is 6.22 to 6.67 against at least 4, and the model's conversion gain is within 2.8 to 8.4 % of the
+transistors. Over calibrations with decision noise the first percentile of
+threshold over noise is 3.6 to 4.4, under 4 at ss_cold and 0 C, which is
+the next stage's work. The lowest power received on transistors at tt was
+-52 dBm (`make sweep`, before the gate resistors were shortened), and the model
+puts the sensitivity for a bit error rate of 1e-3 at -50.9 to -53.8 dBm.
 
 ## 3. Getting started
 
@@ -88,12 +93,12 @@ The other targets are listed below with their run times on this machine.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 3.5 min |
+| `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 6 min |
 | `make strong` | Strong-input bench at tt from -30 to 0 dBm, two at a time | 25 min |
 | `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
 | `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
-| `make signoff` | Sign-off of the whole receiver | 25 min |
+| `make signoff` | Sign-off of the whole receiver | 60 min |
 | `make crossed` | Short benches at the crossed corners (doc/crossed_corners.rst) | 25 min |
 | `make plots`, `make picture` | Datasheet curves and the layout picture, from finished runs | 1 min |
 
