@@ -158,7 +158,8 @@ recalibrate, because the threshold of that part may be far below thr LSB.
 
 One calibration is plotted above, from the trim bench at tt (thr = 0) in
 the mismatch sample with the largest offset before trim, tt sample 8 of the
-CI run of section 4. The upper trace is the trim correction in LSB and the
+CI run at bfa1730, before the repairs of this release (extracted detector
+and baseband). The upper trace is the trim correction in LSB and the
 lower one the detector output difference, which the trim leaves as it is,
 since it acts on the first baseband stage. The excursion in the first 10 us
 comes with the start-up of the bias and the detector, well before the sign
@@ -809,7 +810,9 @@ is in tests/test_model.py.
 
 .. image:: datasheet_error_rate.png
 
-The bit error rate against input power at every model run is plotted above.
+The bit error rate against input power at every model run of the CI run at
+bfa1730 is plotted above, with the nominal threshold of 8 LSB; the plot was
+not drawn again from the run of section 4.
 The floor at high power is the false bit rate with the input quiet.
 
 6. Layout
