@@ -44,7 +44,7 @@ Itrim         o1p        0          dc 0 ac 0
 * ----------------------------------------------------------------------------
 * trim DAC at code zero, comparator held in reset
 Xdac          vdd_bench  0          vbp        0          0          0          0          0          0          0          0          0          o1p        o1n        howl_dac
-Xcmp          vdd_bench  0          0          o2p        o2n        data       howl_cmp
+Xcmp          vdd_bench  0          0          o2p        o2n        data       o1p        o1n        howl_cmp
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* howl_cmp.spice  StrongARM comparator with SR output latch
+* howl_cmp.spice  StrongARM comparator, SR latch and stage 1 equaliser
 * ----------------------------------------------------------------------------
 
-.subckt howl_cmp vdd vss clk inp inn data
+.subckt howl_cmp vdd vss clk inp inn data eqp eqn
 
 * ----------------------------------------------------------------------------
 * Clock buffer
@@ -12,19 +12,6 @@ XMCB1N clkb  clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMCB1P clkb  clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice n width for balanced edges
 XMCB2N clki  clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives tail and four resets
 XMCB2P clki  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice n width for balanced edges
-
-* ----------------------------------------------------------------------------
-* Input clamp
-* ----------------------------------------------------------------------------
-
-* A trial code far from the offset, or a strong bit, rails stage 2, whose
-* cross-coupled loads then slew it back at about 0.4 V/us at ss_cold. The
-* MSB trial with the offset just under 64 LSB read the rail 2 us later and
-* kept the wrong bit. These diodes hold the swing near 0.48 V at ss_cold.
-* A lower threshold (body on source, or l = 0.5) cost stage 2 its gain at
-* ff_hot through their leakage near balance.
-XMCLP inn   inn  inp  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clamp, conducts for inp above inn
-XMCLN inp   inp  inn  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matched to XMCLP
 
 * ----------------------------------------------------------------------------
 * Latch core
@@ -70,6 +57,32 @@ XMO2N data  datab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMO2P data  datab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice n width
 
 * ----------------------------------------------------------------------------
+* Stage 1 equaliser
+* ----------------------------------------------------------------------------
+
+* The baseband leaves a rail slowly, about 1.2 us at ss_cold through the
+* cross-coupled loads of stage 2. Once the latch has decided, eqp and eqn
+* (the stage 1 outputs) are shorted until clk falls, which is when the trim
+* code changes and the next bit starts its last 2 us. Stage 2 then sees a
+* balanced input and leaves its rail inside the clk-high half, and every
+* decision settles from balance. The latch resets with clk low, so the
+* switch opens on the falling edge without a timer. It runs while listening
+* too, so its release charge is the same in the search and in use.
+XMEQN1 eqb   setn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ NOR of the latch outputs
+XMEQN2 eqb   rstn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ NOR of the latch outputs
+XMEQP1 eqb   setn ne1  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ series pair at twice width
+XMEQP2 ne1   rstn vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ series pair at twice width
+XMEQIN eq    eqb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter
+XMEQIP eq    eqb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice n width
+
+* Transmission gate of lvt devices: the nfet conducts at ss_cold, where o1
+* sits near 0.84 V under a 1.62 V gate, and the pfet at ff_hot. Both are
+* minimum size for a small release charge; 1.8 us closed is many time
+* constants of o1 through either.
+XMSWN  eqp   eq   eqn  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ equaliser, nfet half
+XMSWP  eqp   eqb  eqn  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ equaliser, pfet half
+
+* ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
 
@@ -78,5 +91,7 @@ CWOP   outp  vss 1f
 CWON   outn  vss 1f
 CWQ    q     vss 1f
 CWQB   qb    vss 1f
+CWEQ   eq    vss 1f
+CWEQB  eqb   vss 1f
 
 .ends howl_cmp

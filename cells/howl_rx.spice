@@ -13,7 +13,7 @@ XBIAS vdd vss en vbp vbn bias_ok                         howl_bias
 XDET  vdd vss vbp rf_in atb_n atb_p                      howl_det
 XBB   vdd vss vbn atb_p atb_n o1p o1n o2p o2n            howl_bb
 XDAC  vdd vss vbp sgn m6 m5 m4 m3 m2 m1 m0 half o1p o1n  howl_dac
-XCMP  vdd vss clk o2p o2n data                           howl_cmp
+XCMP  vdd vss clk o2p o2n data o1p o1n                   howl_cmp
 
 * wire estimates on the long analog nets
 CWVBP vbp   vss 50f
