@@ -33,7 +33,7 @@ XBIAS  vdd       0 en vbp vbn bias_ok                                     howl_b
 XDET   vdd_chain 0 vbp rf_in atb_n atb_p                                  howl_det
 XBB    vdd_chain 0 vbn atb_p atb_n o1p o1n o2p o2n                        howl_bb
 XDACL  vdd_chain 0 vbp lsgn lm6 lm5 lm4 lm3 lm2 lm1 lm0 lhalf o1p o1n     howl_dac
-XCMP   vdd_chain 0 clk o2p o2n data                                       howl_cmp
+XCMP   vdd_chain 0 clk o2p o2n data o1p o1n                               howl_cmp
 CLBOK  bias_ok   0 2f
 
 * The chain has its own supply so that it can be switched off once read

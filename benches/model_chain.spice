@@ -22,7 +22,7 @@ Xfixture   emf        0          0          rf_in      0          0          0  
 Xdut       vdd_dut    0          vbp        rf_in      det        rep        howl_det
 Xbaseband  vdd_bench  0          vbn        rep        det        o1p        o1n        o2p        o2n        howl_bb
 Xdac       vdd_bench  0          vbp        sgn        m6 m5 m4 m3 m2 m1 m0  half       dacp       dacn       howl_dac
-Xcmp       vdd_bench  0          clk        o2p        o2n        data       howl_cmp
+Xcmp       vdd_bench  0          clk        o2p        o2n        data       o1p        o1n        howl_cmp
 
 * comparator in reset, its output latch set to a state
 Vclk       clk        0          0

@@ -11,7 +11,7 @@ Vcm        inn        0          {input_cm}
 Vdiff      inp        inn        dc 1m ac 1
 Vclk_drive clk_drive  0          dc 0 pulse(0 {vdd} 0.2u 5n 5n 1.995u 4u)
 Rclk       clk_drive  clk        1k
-Xcmp       vdd        0          clk        inp        inn        data       howl_cmp
+Xcmp       vdd        0          clk        inp        inn        data       inn        inn        howl_cmp
 Cdata      data       0          2f
 
 * Open in the transient. For the noise the latch outputs are held near vdd

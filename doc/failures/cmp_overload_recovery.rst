@@ -70,3 +70,14 @@ A diode that clamps low enough at ss_cold leaks enough at ff_hot to load
 stage 2 near balance, so the kept clamp trades about a fifth of the ff_hot
 gain for the recovery. A search that gives a railed stage 2 more time, or
 a baseband that cannot rail, would remove the trade.
+
+Later
+-----
+
+The clamp is gone. The tail was not stage 2 alone: the MSB switches' gate
+charge also kicked stage 1 towards the offset at every code change (note
+dac_switch_kick). A transmission gate across the stage 1 outputs, closed
+once the latch has decided and opened when clk falls, now starts every trial
+from balance (notes cmp_equaliser_pfet and dac_cascode_gate_line), and the
+recovery bench holds the settling error at the decision to 0.25 LSB at
+every corner.
