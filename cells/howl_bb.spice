@@ -37,8 +37,11 @@ XM14  o2p    o2n    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5  ad=0.32 as
 * Output pole
 * ----------------------------------------------------------------------------
 * Each side goes to vss rather than across the pair, so the same plates
-* also soak up the comparator kickback.
-XC1   o2p    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 53 fF, pole near 1 MHz
-XC2   o2n    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                          $ 53 fF, pole near 1 MHz
+* also soak up the comparator kickback. 53 fF kept stage 2 on its rail too
+* long after a -10 dBm bit at ss_cold: the detector output still decays
+* through the threshold in the last half microsecond before the next
+* decision, and o2 must follow it.
+XC1   o2p    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                          $ 19 fF, pole near 2 MHz with the loads
+XC2   o2n    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                          $ 19 fF, pole near 2 MHz with the loads
 
 .ends howl_bb

@@ -370,3 +370,116 @@ unless the entry names another run.
        removes.
      - detector bench over 10 seeds at every corner, row detector_offset
        (printed); howl_det sign-off (DRC, LVS)
+
+5. Review of the repaired receiver and of the recovery and range plan
+----------------------------------------------------------------------
+
+The repaired receiver was read and its search's recovery from a railed
+stage 2 simulated at ss_cold and tt on the extracted core (G1 to G4). The
+plan written from those findings was then reviewed by reading and hand
+calculation (P1 to P5). Each entry names the run that covers it. Figures
+are from the CI run named in the datasheet unless the entry names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - At ss_cold, with stage 2 railed at code -0, an MSB trial that
+       overcorrects by 0.5 to 6 LSB was decided 2 us after the code change
+       with o2 still on the rail's side, and bit 5 had a window of about
+       1 LSB. The comparator clamp did not shorten the tail. The same slow
+       recovery failed strong_input_bits at ss_cold.
+     - Wrong calibration in about one part in twenty at ss_cold
+     - Two causes were found. The MSB's scaled switches kicked stage 1
+       towards the offset at every code change (note dac_switch_kick), and
+       a railed stage 2 leaves the rail slowly through its cross-coupled
+       loads. A transmission gate in howl_cmp shorts the stage 1 outputs
+       once the latch has decided and opens when clk falls, so every trial
+       settles from balance. Each bit has one switch pair and a cascode
+       (note dac_cascode_gate_line). The clamp is removed. The recovery
+       bench on the landed design read 9.1 LSB and 6 wrong decisions at
+       ss_cold, 1.2 LSB and 3 at tt (schematic DAC and comparator,
+       extracted core, runs of this review's bench on commit 7a1fdaf).
+     - recovery bench at every corner, rows recovery_settling (at most
+       0.25 LSB) and recovery_wrong_decisions (0); fault
+       cmp_equaliser_swap; strong bench, row strong_input_bits
+   * - G2
+     - The span at ss_cold was 2.8 sigma of the chain offset (24 copies),
+       so about 1 % of calibrations ended saturated or with a shortened
+       threshold.
+     - Yield loss of about 1 % at ss_cold
+     - The detector transistor dominates the spread and cannot grow, so
+       the replica, which is off the RF path, is drawn at four times its
+       area, and the spread is measured over 120 copies.
+     - model bench rows span_over_sigma (at least 4, every corner) and
+       offset_beyond_span (printed)
+   * - G3
+     - The sensitivity averaged over calibrations was set by the one part
+       in a hundred that never reaches a bit error rate of 1e-3.
+     - Misleads
+     - The model prints the sensitivity of the median and of the
+       first-percentile calibration and the share of calibrations that
+       never reach 1e-3 at -50 dBm.
+     - model bench rows at every corner
+   * - G4
+     - Mismatch copies placed after other devices took new draws whenever
+       an unrelated device was added ahead of them.
+     - Misleads
+     - Every mismatch deck places its copies first. The DAC deck reports
+       the carry DNL rms, its value at 3 sigma and the share of parts with
+       any abs(DNL) over 0.5 LSB, from the unit spread.
+     - dac_mismatch bench; model bench offset copies
+   * - P1
+     - A pulse of about 1 us after the code change cannot be timed by the
+       logic, whose next event is the decision itself.
+     - Blocks the recovery target
+     - The equaliser is timed by the latch and the clock alone: it closes
+       when one latch output has fallen and opens when clk falls and the
+       latch resets. It also runs while listening, so its release charge
+       is the same in the search as in use, which the plan's gating by
+       cal_done would not give.
+     - recovery bench; trim bench (residual with the equaliser in both
+       phases)
+   * - P2
+     - Tolerances are read when an analysis starts, so the carrier could
+       not run at 1e-5 after a calibration at 1e-4 inside one analysis.
+     - Breaks two receive rows; CI over its budget
+     - howl_sar has a load port. The receive and strong benches calibrate
+       in a run of their own at the sign-off tolerance and run the carrier
+       at 1e-5 from the loaded code, and compare the quiet detector-output
+       differential of both runs. .ci/run prints its wall and CPU time.
+     - receive bench, rows receive_gate_drift, receive_step_agreement and
+       the quiet agreement row; .ci/run
+   * - P3
+     - The calibration budget rested on bias_ok rising within 4 us and on
+       the benches' clock phase.
+     - Calibration time over its limit on some parts
+     - The trim bench judges the calibration time at the worst phase, its
+       own figure plus one period. The startup bench prints bias_ok after
+       en.
+     - trim bench, row calibration_time; startup bench, row
+       bias_ok_after_en (at most 4 us)
+   * - P4
+     - The detector's own output pole leaves about 0.8 mV at the decision
+       after a -10 dBm bit at ss_cold, so no baseband can settle the chain
+       to 0.25 LSB of the final input within a bit.
+     - Target not reachable as written
+     - The recovery target applies to the baseband. The strong bench
+       prints the detector residue against the threshold beside the bits.
+     - strong bench at every corner, residue and threshold printed
+   * - P5
+     - The LSB follows n Ut, so raising it for span breaks the residual at
+       ff_hot.
+     - Span and residual cannot both be met by the LSB alone
+     - The LSB is unchanged. The spread falls with the replica's area, and
+       the DAC units are 48 um2, with a cascode in every bit so that their
+       larger gate line adds nothing to the recovery tail.
+     - model bench rows span_over_sigma and the worst-carry residual;
+       dac_mismatch bench carry DNL at 3 sigma

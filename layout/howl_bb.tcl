@@ -380,19 +380,21 @@ hwire m2 $y_o2p 31.5 67.5 0.4
 # Both plates are reached the same way on each capacitor: top plate up
 # through m4 and m3 to its rail, bottom plate down in m3 to vss.
 proc pole_cap {name x y rail_y vss_y} {
-    device $name cap_mim_m3_1 $x $y w 5 l 5
+    set side 3
+    set half [expr {$side / 2.0}]
+    device $name cap_mim_m3_1 $x $y w $side l $side
     set xc [expr {$x + 0.8}]
     # The via3 sits 1.6 um above the capm edge, past the 1.34 um of capm.11.
-    rect m4 [expr {$xc - 0.4}] [expr {$y + 2.0}] [expr {$xc + 0.4}] [expr {$y + 4.3}]
-    via3 $xc [expr {$y + 4.1}]
-    vwire m3 $xc [expr {$y + 4.1}] $rail_y 0.4
+    rect m4 [expr {$xc - 0.4}] [expr {$y + $half - 0.5}] [expr {$xc + 0.4}] [expr {$y + $half + 1.8}]
+    via3 $xc [expr {$y + $half + 1.6}]
+    vwire m3 $xc [expr {$y + $half + 1.6}] $rail_y 0.4
     via2 $xc $rail_y
-    vwire m3 $xc $vss_y [expr {$y - 2.5}] 0.6
+    vwire m3 $xc $vss_y [expr {$y - $half}] 0.6
     stack $xc $vss_y
 }
 
-pole_cap XC1 58.0 5.0 $y_o2p $y_vss   ;# 53 fF, pole near 1 MHz
-pole_cap XC2 66.0 5.0 $y_o2n $y_vss   ;# 53 fF, pole near 1 MHz
+pole_cap XC1 58.0 5.0 $y_o2p $y_vss   ;# 19 fF, pole near 2 MHz with the loads
+pole_cap XC2 66.0 5.0 $y_o2n $y_vss   ;# 19 fF, pole near 2 MHz with the loads
 
 # ----------------------------------------------------------------------------
 # Ports
