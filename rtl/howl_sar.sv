@@ -8,6 +8,8 @@ module howl_sar (
     input  logic       bias_ok,
     input  logic       cmp,
     input  logic [5:0] thr,
+    input  logic       load,
+    input  logic [7:0] code,
     output logic       sgn,
     output logic [6:0] mag,
     output logic       half,
@@ -115,10 +117,21 @@ module howl_sar (
         end else if (sync_2) begin
             unique case (state)
 
+                // A code loaded at the release is applied as a finished
+                // calibration, so no decision is read and thr is not added.
                 WAIT: begin
-                    count <= count + 4'd1;
-                    if (count == 4'(WAIT_PERIODS - 1))
-                        state <= SIGN;
+                    if (load && count == '0) begin
+                        sgn      <= code[7];
+                        mag      <= code[6:0];
+                        half     <= 1'b1;
+                        cal_done <= 1'b1;
+                        sat      <= &code[6:0];
+                        state    <= DONE;
+                    end else begin
+                        count <= count + 4'd1;
+                        if (count == 4'(WAIT_PERIODS - 1))
+                            state <= SIGN;
+                    end
                 end
 
                 // decision taken at code zero

@@ -5,7 +5,7 @@
 // d_cosim through Verilator reorders scalar ports, so the logic is seen
 // through one input vector and one output vector.
 module howl_sar_cosim (
-    input  wire [9:0]  din,
+    input  wire [18:0] din,
     output wire [10:0] dout
 );
 
@@ -15,6 +15,8 @@ module howl_sar_cosim (
         .bias_ok  (din[2]),
         .cmp      (din[3]),
         .thr      (din[9:4]),
+        .load     (din[10]),
+        .code     (din[18:11]),
         .sgn      (dout[0]),
         .mag      (dout[7:1]),
         .half     (dout[8]),

@@ -20,6 +20,8 @@ module howl_sar_listen_tb;
     logic       bias_ok;
     logic       cmp;
     logic [5:0] thr;
+    logic       load = 1'b0;
+    logic [7:0] code = 8'd0;
     logic       sgn;
     logic [6:0] mag;
     logic       half;
@@ -35,6 +37,8 @@ module howl_sar_listen_tb;
         .bias_ok  (bias_ok),
         .cmp      (cmp),
         .thr      (thr),
+        .load     (load),
+        .code     (code),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),

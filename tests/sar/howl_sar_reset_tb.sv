@@ -12,7 +12,8 @@ module howl_sar_power_up #(
     parameter real BIAS_RISE_NS   = 37300.0,
     parameter real CLOCK_START_NS = 0.0,
     parameter bit  CLOCK_HIGH     = 1'b0,
-    parameter real OFFSET_LSB     = 0.0
+    parameter real OFFSET_LSB     = 0.0,
+    parameter bit  LOAD           = 1'b0
 ) (
     input logic sampling
 );
@@ -24,6 +25,8 @@ module howl_sar_power_up #(
     logic       bias_ok;
     logic       cmp;
     logic [5:0] thr;
+    logic       load;
+    logic [7:0] code;
     logic       sgn;
     logic [6:0] mag;
     logic       half;
@@ -39,6 +42,8 @@ module howl_sar_power_up #(
         .bias_ok  (bias_ok),
         .cmp      (cmp),
         .thr      (thr),
+        .load     (load),
+        .code     (code),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
@@ -51,8 +56,10 @@ module howl_sar_power_up #(
     // every process of the design waits on its edge, as a level held from
     // power-up acts on silicon.
     initial begin
-        en  = 1'b1;
-        thr = 6'd8;
+        en   = 1'b1;
+        thr  = 6'd8;
+        load = LOAD;
+        code = 8'b1010_0101;
         clk = CLOCK_HIGH;
         bias_ok <= 1'b0;
         #(BIAS_RISE_NS);
@@ -97,13 +104,15 @@ module howl_sar_reset_tb;
     logic sampling = 1'b0;
 
     // bias_ok late on a running clock, clock high at power-up, bias_ok early,
-    // and bias_ok rising before the clock starts
+    // bias_ok rising before the clock starts, and a loaded code
     howl_sar_power_up #(.BIAS_RISE_NS(37300.0), .OFFSET_LSB(  23.4)) ramp     (.sampling(sampling));
     howl_sar_power_up #(.BIAS_RISE_NS(51100.0), .OFFSET_LSB( -77.1),
                         .CLOCK_HIGH(1'b1))                           high     (.sampling(sampling));
     howl_sar_power_up #(.BIAS_RISE_NS( 1000.0), .OFFSET_LSB(   0.3)) early    (.sampling(sampling));
     howl_sar_power_up #(.BIAS_RISE_NS(10700.0), .OFFSET_LSB(-126.6),
                         .CLOCK_START_NS(20000.0))                    no_clock (.sampling(sampling));
+    howl_sar_power_up #(.BIAS_RISE_NS(23900.0), .OFFSET_LSB(  61.7),
+                        .LOAD(1'b1))                                 loaded   (.sampling(sampling));
 
     initial begin
         #1;
@@ -113,22 +122,27 @@ module howl_sar_reset_tb;
             high.check();
             early.check();
             no_clock.check();
+            loaded.check();
             #(SAMPLE_NS);
         end
         sampling = 1'b0;
 
         $display("samples = %0d",
-                 ramp.samples + high.samples + early.samples + no_clock.samples);
+                 ramp.samples + high.samples + early.samples + no_clock.samples
+                 + loaded.samples);
         $display("unknown_outputs = %0d",
                  ramp.unknown_outputs + high.unknown_outputs
-                 + early.unknown_outputs + no_clock.unknown_outputs);
+                 + early.unknown_outputs + no_clock.unknown_outputs
+                 + loaded.unknown_outputs);
 
         // A copy that never finished with known outputs was not checked
         // through a calibration, so the run stops without a pass.
         if ((ramp.cal_done !== 1'b1 || high.cal_done !== 1'b1
-             || early.cal_done !== 1'b1 || no_clock.cal_done !== 1'b1)
+             || early.cal_done !== 1'b1 || no_clock.cal_done !== 1'b1
+             || loaded.cal_done !== 1'b1)
             && ramp.unknown_outputs + high.unknown_outputs
-               + early.unknown_outputs + no_clock.unknown_outputs == 0)
+               + early.unknown_outputs + no_clock.unknown_outputs
+               + loaded.unknown_outputs == 0)
             $fatal(1, "a calibration did not finish by %0.0f ns", END_NS);
         $finish;
     end

@@ -16,11 +16,16 @@ module howl_sar_tb;
     // sign, seven bits, finish
     localparam int  DONE_EDGES  = 2 + 8 + 1 + 7 + 1;
 
+    // synchroniser, then the done state with the loaded code
+    localparam int  LOAD_EDGES  = 2 + 1;
+
     logic       clk = 1'b0;
     logic       en;
     logic       bias_ok;
     logic       cmp;
     logic [5:0] thr;
+    logic       load = 1'b0;
+    logic [7:0] code = 8'd0;
     logic       sgn;
     logic [6:0] mag;
     logic       half;
@@ -33,6 +38,8 @@ module howl_sar_tb;
         .bias_ok  (bias_ok),
         .cmp      (cmp),
         .thr      (thr),
+        .load     (load),
+        .code     (code),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
@@ -371,6 +378,117 @@ module howl_sar_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Loaded code
+    // ------------------------------------------------------------------------
+
+    // Releases the reset with load high and the code given, and checks that
+    // the done state holds that code with the half cell on after the
+    // synchroniser, whatever the comparator and thr say. sat follows a
+    // magnitude of 127. The trace must hold zero and the loaded code only.
+    task automatic load_case(input logic [7:0] loaded, input int threshold, input real x,
+                             input real phase_ns, input bit late_bias);
+        int          edges;
+        logic [10:0] held;
+        logic [10:0] expected;
+        bit          early_flag;
+        string       label;
+
+        label = $sformatf("loaded %b_%07b thr %0d offset %0.3f LSB%s", loaded[7], loaded[6:0],
+                          threshold, x, late_bias ? ", bias_ok late" : "");
+        start_case;
+        align(phase_ns);
+        if (late_bias) begin
+            en      = 1'b1;
+            bias_ok = 1'b0;
+        end else begin
+            en      = 1'b0;
+            bias_ok = 1'b1;
+        end
+        offset_lsb = x;
+        thr        = 6'(threshold);
+        load       = 1'b1;
+        code       = loaded;
+        reset_leak = 1'b0;
+        #(PERIOD_NS);
+        if (reset_leak)
+            fail({label, ": outputs left zero correction while held in reset"});
+
+        seen_count = 0;
+        tracing    = 1'b1;
+        if (late_bias)
+            bias_ok = 1'b1;
+        else
+            en = 1'b1;
+
+        edges      = 0;
+        early_flag = 1'b0;
+        while (edges < EDGE_LIMIT) begin
+            @(negedge clk);
+            edges++;
+            #1;
+            if (cal_done === 1'b1)
+                break;
+            if ({sat, sgn, mag, half} !== 10'd0)
+                early_flag = 1'b1;
+        end
+        if (early_flag)
+            fail({label, ": outputs left zero correction before cal_done"});
+        if (cal_done !== 1'b1) begin
+            fail({label, ": cal_done never rose"});
+        end else begin
+            if (edges != LOAD_EDGES)
+                fail($sformatf("%s: cal_done after %0d falling edges, not %0d", label, edges, LOAD_EDGES));
+
+            // quiet after cal_done, with the comparator and the code pins moving
+            expected    = {&loaded[6:0], loaded, 1'b1, 1'b1};
+            held        = {sat, sgn, mag, half, cal_done};
+            offset_lsb  = -x;
+            code        = ~loaded;
+            load        = 1'b0;
+            gated_edges = 0;
+            repeat (QUIET_EDGES) @(negedge clk);
+            #1;
+            if (held !== expected)
+                fail($sformatf("%s: done with sat %b code %b_%07b half %b, expected sat %b",
+                               label, held[10], held[9], held[8:2], held[1], expected[10]));
+            if ({sat, sgn, mag, half, cal_done} !== held)
+                fail({label, ": outputs moved after cal_done"});
+            if (gated_edges != 0)
+                fail($sformatf("%s: %0d clock edges reached the flops after cal_done",
+                               label, gated_edges));
+            if (seen_count != 2 || seen_codes[0] !== 9'd0 || seen_codes[1] !== {loaded, 1'b1})
+                fail($sformatf("%s: %0d codes seen by the comparator, expected zero, then the loaded code",
+                               label, seen_count));
+        end
+        tracing = 1'b0;
+        load    = 1'b0;
+        code    = 8'd0;
+        end_case;
+    endtask
+
+    // load low at the first step after the synchroniser, where it is read,
+    // and raised later in the wait: the search runs as usual
+    task automatic late_load_case(input real x, input int threshold, input int raise_edges);
+        bit ok;
+
+        start_case;
+        align(900.0);
+        fork
+            calibrate(x, threshold, PERIOD_NS, 1'b0, ok);
+            begin
+                @(posedge en);
+                repeat (raise_edges) @(negedge clk);
+                #200;
+                load = 1'b1;
+                code = 8'b1111_1111;
+            end
+        join
+        load = 1'b0;
+        code = 8'd0;
+        end_case;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
@@ -450,6 +568,23 @@ module howl_sar_tb;
         late_bias_case(-45.2,  8,  61300.0);
         late_bias_case(  0.6,  0, 100900.0);
         late_bias_case(-126.8, 63, 81900.0);
+
+        // every loaded code, thr and offset ignored
+        for (int c = 0; c < 256; c++)
+            load_case(8'(c), (c * 7) % 64, (c % 2 ? 1.0 : -1.0) * (c % 131), 100.0 + 29.0 * (c % 120), 1'b0);
+
+        // loaded code with bias_ok late, and after a dropped calibration
+        load_case(8'b1000_0111, 8,  -3.0, 1700.0, 1'b1);
+        load_case(8'b0111_1111, 0, 200.0, 2300.0, 1'b1);
+        for (int edges = 1; edges <= DONE_EDGES + 2; edges += 3) begin
+            dropped_case(37.3, -52.6, 8, edges, 700.0, 100.0, 1'b0);
+            load_case(8'b1001_0110, 8, 40.0, 500.0 + 100.0 * edges, 1'b0);
+        end
+
+        // load raised after its first step leaves the search as it is
+        late_load_case( 17.4,  8, 3);
+        late_load_case(-63.2,  0, 4);
+        late_load_case(  2.9, 63, 10);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
