@@ -2,8 +2,8 @@
 * howl_rx.spice  HOWL wake-up receiver, top level
 * ----------------------------------------------------------------------------
 
-.subckt howl_rx vdd vss rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done
-+ cal_sat atb_p atb_n
+.subckt howl_rx vdd vss rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6
++ code5 code4 code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -31,10 +31,14 @@ CWO2N o2n   vss 5f
 
 * The SAR is synthesised logic in silicon. Here its RTL runs through d_cosim,
 * so its inputs see a logic gate load and its outputs drive through a
-* resistance like a standard cell output.
-ALIN  [thr5 thr4 thr3 thr2 thr1 thr0 data bias_ok en clk]
-+     [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk] howl_logic_in
-ASAR  [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk]
+* resistance like a standard cell output. The vectors are listed MSB first,
+* as the Verilator wrapper reads them.
+ALIN  [code7 code6 code5 code4 code3 code2 code1 code0 load
++      thr5 thr4 thr3 thr2 thr1 thr0 data bias_ok en clk]
++     [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_load
++      d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk] howl_logic_in
+ASAR  [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_load
++      d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_cmp d_bias_ok d_en d_clk]
 +     [d_sat d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn] howl_sar_model
 ALOUT [d_sat d_cal d_half d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_sgn]
 +     [o_sat o_cal o_half o_m6 o_m5 o_m4 o_m3 o_m2 o_m1 o_m0 o_sgn] howl_logic_out

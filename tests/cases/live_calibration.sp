@@ -23,6 +23,17 @@ RTHR2  thr2 0   10k
 RTHR1  thr1 0   10k
 RTHR0  thr0 0   10k
 
+* no code loaded, the search runs
+RLOAD  load  0 10k
+RCODE7 code7 0 10k
+RCODE6 code6 0 10k
+RCODE5 code5 0 10k
+RCODE4 code4 0 10k
+RCODE3 code3 0 10k
+RCODE2 code2 0 10k
+RCODE1 code1 0 10k
+RCODE0 code0 0 10k
+
 VEMF   emf 0 0
 
 * sender on from 1 us to 90 us, then the bits from 104 to 116 us
@@ -35,7 +46,8 @@ RINJP  injp atb_p 10meg
 RINJN  injn atb_n 10meg
 .param step_drive = 110m
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 
