@@ -124,19 +124,25 @@ def calibration_end(table):
     return t_en, t_cal
 
 
-def trim_code(table, at):
-    """Signed correction in LSB from the trim lines at time at."""
+def code_lines(table, at):
+    """Sign, magnitude and half cell of the trim lines at time at."""
     time = vector(table, "time")
     half = supply_level(table) / 2
-    bits = ["m6", "m5", "m4", "m3", "m2", "m1", "m0"]
-    magnitude = 0.0
-    for weight, name in zip((64, 32, 16, 8, 4, 2, 1), bits):
-        if sample(time, vector(table, f"v(xrx.{name})"), at)[0] > half:
-            magnitude += weight
-    if sample(time, vector(table, "v(xrx.half)"), at)[0] > half:
-        magnitude += 0.5
-    positive = sample(time, vector(table, "v(xrx.sgn)"), at)[0] > half
-    return magnitude if positive else -magnitude
+
+    def high(name):
+        return int(sample(time, vector(table, f"v(xrx.{name})"), at)[0] > half)
+
+    magnitude = 0
+    for weight, name in zip((64, 32, 16, 8, 4, 2, 1), ("m6", "m5", "m4", "m3", "m2", "m1", "m0")):
+        magnitude += weight * high(name)
+    return high("sgn"), magnitude, high("half")
+
+
+def trim_code(table, at):
+    """Signed correction in LSB from the trim lines at time at."""
+    sign, magnitude, half = code_lines(table, at)
+    correction = magnitude + 0.5 * half
+    return correction if sign else -correction
 
 
 def saturation_flag(table, at):
@@ -147,6 +153,22 @@ def saturation_flag(table, at):
     if 0.2 * vdd < level < 0.8 * vdd:
         raise MeasureError(f"cal_sat at {level:.3g} V is neither high nor low")
     return int(level > vdd / 2)
+
+
+def calibration_figures(table):
+    """End, time and code of a calibration, read one period after cal_done."""
+    t_en, t_cal = calibration_end(table)
+    at = t_cal + BIT_PERIOD
+    sign, magnitude, half = code_lines(table, at)
+    return {
+        "cal_time_us": (t_cal - t_en) * 1e6,
+        "cal_end_s": t_cal,
+        "cal_code_lsb": trim_code(table, at),
+        "cal_sat": saturation_flag(table, at),
+        "sign": sign,
+        "magnitude": magnitude,
+        "half": half,
+    }
 
 
 def rising_edges(table, after):
@@ -222,52 +244,54 @@ def listen_figures(table, periods=10):
 
 
 def trim_flip(time, diff, data_level, edges, falling):
-    """Differential at which data changes state, between two decisions."""
+    """Differential at which data changes state between two decisions, and
+    the step between them."""
     read = data_level(edges + DATA_READ_DELAY)
     want_before = 1 if falling else 0
     for index in range(1, len(edges)):
         if read[index - 1] == want_before and read[index] != want_before:
             at = sample(time, diff, edges[index - 1: index + 1])
-            return float(np.mean(at))
+            return float(np.mean(at)), float(abs(at[1] - at[0]))
     edge = "1 to 0" if falling else "0 to 1"
-    raise MeasureError(f"data never flips {edge} during the ramp")
+    raise MeasureError(f"data never flips {edge} during the trip-point search")
 
 
 def trim_figures(table):
-    """Residual offset after trim from the two ramps through the trip point."""
+    """Residual offset after trim from the trip-point search.
+
+    The injection walks one step a decision toward the trip point and then
+    across it, so the first 0 to 1 and 1 to 0 changes of data each bracket
+    the trip point between two decisions. Their mean, less the quiet
+    differential before the search, is the residual.
+    """
     time = vector(table, "time")
     half = supply_level(table) / 2
     t_en, t_cal = calibration_end(table)
     diff = vector(table, "v(atb_p)") - vector(table, "v(atb_n)")
-    ramp = vector(table, "v(ramp)")
+    walk = vector(table, "v(walk)")
     data = vector(table, "v(data)")
 
     def data_level(at):
         return (sample(time, data, at) > half).astype(int)
 
-    # phases of the injected ramp: quiet, down to its minimum, up, down
-    moving = np.nonzero(np.abs(ramp) > 1e-9)[0]
+    moving = np.nonzero(np.abs(walk) > 1e-9)[0]
     if moving.size == 0:
-        raise MeasureError("the trip-point ramp never moves")
+        raise MeasureError("the trip-point search never moves")
     t_start = time[moving[0]]
     if t_start < t_cal + BIT_PERIOD:
-        raise MeasureError("the ramp starts before calibration has settled")
-    t_low = time[np.argmin(ramp)]
-    t_high = time[np.argmax(ramp)]
-    if not t_start < t_low < t_high:
-        raise MeasureError("the ramp does not sweep down, then up, then down")
+        raise MeasureError("the search starts before calibration has settled")
     quiet = mean_over(time, diff, t_start - BIT_PERIOD, t_start)
 
     edges = crossings(time, vector(table, "v(clk)"), half)
-    up_edges = edges[(edges > t_low) & (edges < t_high)]
-    down_edges = edges[(edges > t_high) & (edges + DATA_READ_DELAY < time[-1])]
-    flip_up = trim_flip(time, diff, data_level, up_edges, falling=False)
-    flip_down = trim_flip(time, diff, data_level, down_edges, falling=True)
+    edges = edges[(edges > t_start) & (edges + DATA_READ_DELAY < time[-1])]
+    flip_up, step_up = trim_flip(time, diff, data_level, edges, falling=False)
+    flip_down, step_down = trim_flip(time, diff, data_level, edges, falling=True)
     trip = (flip_up + flip_down) / 2
     return {
         "residual_mv": abs(trip - quiet) * 1e3,
         "trip_mv": (trip - quiet) * 1e3,
         "flip_spread_mv": (flip_up - flip_down) * 1e3,
+        "flip_step_mv": max(step_up, step_down) * 1e3,
         "quiet_mv": quiet * 1e3,
         "cal_time_us": (t_cal - t_en) * 1e6,
         "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),

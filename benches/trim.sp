@@ -23,28 +23,49 @@ RTHR2  thr2 0 10k
 RTHR1  thr1 0 10k
 RTHR0  thr0 0 10k
 
+* no code loaded, the search runs
+RLOAD  load  0 10k
+RCODE7 code7 0 10k
+RCODE6 code6 0 10k
+RCODE5 code5 0 10k
+RCODE4 code4 0 10k
+RCODE3 code3 0 10k
+RCODE2 code2 0 10k
+RCODE1 code1 0 10k
+RCODE0 code0 0 10k
+
 VEMF   emf 0 0
 
 * ----------------------------------------------------------------------------
-* Trip-point ramp into atb_p and atb_n
+* Trip-point search into atb_p and atb_n
 * ----------------------------------------------------------------------------
 
 * Each side is driven through 10 Mohm from the mean of the two atb nodes plus
-* or minus half the ramp, so no common-mode current flows. The ramp holds at
-* zero until 100 us, goes down, sweeps up through the trip point for 100 us
-* and back down for 100 us, one decision every 4 us.
-VRAMP  ramp 0 dc 0 pwl(0 0 100u 0 110u {-ramp_span} 210u {ramp_span} 310u {-ramp_span})
-BINJP  injp 0 v = (v(atb_p) + v(atb_n)) / 2 + v(ramp) / 2
-BINJN  injn 0 v = (v(atb_p) + v(atb_n)) / 2 - v(ramp) / 2
+* or minus half the injected ramp, so no common-mode current flows. ramp is
+* the DC sweep's source. From 86 us walk integrates a slope of 0.24 mV/us
+* whose sign follows data, so the injection moves toward the trip point by
+* 0.96 mV a decision and then steps across it each decision, up and down.
+* Through the 10 Mohm that step is 0.031, 0.040 and 0.055 mV at the detector
+* output at ff_hot, tt and ss_cold, so each crossing brackets the trip point
+* within one step and the residual is read to 0.028 mV or better. The 20
+* decisions reach a trip point 0.5 mV away at ff_hot and 0.9 mV at ss_cold.
+VRAMP  ramp  0 dc 0
+VARM   armed 0 pwl(0 0 86u 0 86.01u 1)
+BWALK  0 walk i = {walk_slope} * 1p * v(armed) * (v(data) > {vdd / 2} ? -1 : 1)
+CWALK  walk  0 1p
+RWALK  walk  0 1e15
+BINJP  injp 0 v = (v(atb_p) + v(atb_n)) / 2 + (v(ramp) + v(walk)) / 2
+BINJN  injn 0 v = (v(atb_p) + v(atb_n)) / 2 - (v(ramp) + v(walk)) / 2
 RINJP  injp atb_p 10meg
 RINJN  injn atb_n 10meg
-.param ramp_span = 12m
+.param walk_slope = 240
 
 * ----------------------------------------------------------------------------
 * Receiver
 * ----------------------------------------------------------------------------
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 
@@ -58,7 +79,7 @@ wrdata offset.txt v(ramp) v(atb_p) v(atb_n) v(xrx.o2p) v(xrx.o2n)
 * The print step is also the largest time step. 50 ns gave the same
 * residual, offset and calibration time as 10 ns at tt and ss_cold, in about
 * 60 % of the run time.
-tran 50n 314u
-wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(ramp) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+tran 50n 168u
+wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(walk) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

@@ -92,17 +92,35 @@ def receive_table(bits="101", step_v=4.8e-3, received=None, saturated=False):
     return columns
 
 
-def trim_table(trip, saturated=False):
-    """Triangle ramp with data flipping where diff - quiet crosses trip."""
-    time = np.arange(0, 314e-6, STEP)
-    span = 0.5e-3
-    ramp = np.interp(time, [0, 100e-6, 110e-6, 210e-6, 310e-6, 314e-6],
-                     [0, 0, -span, span, -span, -span])
+def trim_table(trip, saturated=False, hysteresis=0.0, start=86e-6, stop=168e-6):
+    """Trip-point search: from start the injection walks 0.04 mV a decision
+    toward where data flips, which is trip above the quiet differential,
+    raised by half the hysteresis for a rising input and lowered by half for
+    a falling one."""
+    time = np.arange(0, stop, STEP)
     quiet = 0.8e-3
-    diff = quiet + ramp
-    data = held_decisions(time, lambda edge: np.interp(edge, time, diff) - quiet > trip)
+    slope = 0.04e-3 / PERIOD
+    walk = np.zeros_like(time)
+    data = np.zeros_like(time)
+    level = 0
+    rising = True
+    edges = set(np.round(np.arange(PERIOD, stop, PERIOD) / STEP).astype(int))
+    pending = None
+    for index in range(1, time.size):
+        direction = -1.0 if level else 1.0
+        moving = time[index] > start
+        walk[index] = walk[index - 1] + (slope * direction * STEP if moving else 0.0)
+        if index in edges:
+            rising = direction > 0 if moving else rising
+            offset = trip + (hysteresis / 2 if rising else -hysteresis / 2)
+            pending = (index + round(0.2e-6 / STEP), int(walk[index] > offset))
+        if pending and index == pending[0]:
+            level = pending[1]
+            pending = None
+        data[index] = VDD if level else 0.0
+    diff = quiet + walk
     columns = receiver_columns(time, data, diff, 7.5, saturated)
-    columns["v(ramp)"] = ramp
+    columns["v(walk)"] = walk
     return columns
 
 
@@ -172,15 +190,26 @@ def test_listen_current_sign_and_window(tmp_path):
     assert figures["cal_sat"] == 0
 
 
-@pytest.mark.parametrize("trip", [0.1e-3, -0.1e-3, 0.2e-3])
+@pytest.mark.parametrize("trip", [0.1e-3, -0.1e-3, 0.2e-3, -0.43e-3])
 def test_trim_residual_known_trip(tmp_path, trip):
     path = write_table(tmp_path / "trim.txt", trim_table(trip))
     figures = measure.trim_figures(measure.load_table(path))
-    # one decision every 4 us moves the ramp by 0.04 mV
-    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.025)
-    assert figures["residual_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.025)
+    # each crossing is bracketed by two decisions 0.04 mV apart
+    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.021)
+    assert figures["residual_mv"] == pytest.approx(abs(trip) * 1e3, abs=0.021)
+    assert figures["flip_step_mv"] == pytest.approx(0.04, rel=0.02)
+    assert figures["quiet_mv"] == pytest.approx(0.8, abs=1e-6)
     assert figures["cal_code_lsb"] == pytest.approx(7.5)
     assert figures["cal_sat"] == 0
+
+
+@pytest.mark.parametrize("trip", [0.13e-3, -0.13e-3])
+def test_trim_hysteresis_cancels(tmp_path, trip):
+    # 0.1 mV of hysteresis: the two flips lie apart, their mean on the trip
+    path = write_table(tmp_path / "trim.txt", trim_table(trip, hysteresis=0.1e-3))
+    figures = measure.trim_figures(measure.load_table(path))
+    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.021)
+    assert figures["flip_spread_mv"] == pytest.approx(0.1, abs=0.041)
 
 
 def test_trim_flag_set(tmp_path):
@@ -191,6 +220,20 @@ def test_trim_flag_set(tmp_path):
 def test_trim_no_flip_fails(tmp_path):
     path = write_table(tmp_path / "trim.txt", trim_table(2e-3))
     with pytest.raises(measure.MeasureError, match="never flips"):
+        measure.trim_figures(measure.load_table(path))
+
+
+def test_trim_search_before_calibration_fails(tmp_path):
+    path = write_table(tmp_path / "trim.txt", trim_table(0.1e-3, start=60e-6))
+    with pytest.raises(measure.MeasureError, match="before calibration"):
+        measure.trim_figures(measure.load_table(path))
+
+
+def test_trim_search_still_fails(tmp_path):
+    columns = trim_table(0.1e-3)
+    columns["v(walk)"] = np.zeros_like(columns["time"])
+    path = write_table(tmp_path / "trim.txt", columns)
+    with pytest.raises(measure.MeasureError, match="never moves"):
         measure.trim_figures(measure.load_table(path))
 
 
@@ -304,6 +347,41 @@ def test_no_calibration_fails(tmp_path):
     path = write_table(tmp_path / "receive.txt", columns)
     with pytest.raises(measure.MeasureError, match="cal_done"):
         measure.receive_figures(measure.load_table(path))
+
+
+# ----------------------------------------------------------------------------
+# Calibration ahead of a carrier run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, sign, magnitude", [(-12.5, 0, 12), (12.5, 1, 12),
+                                                   (100.5, 1, 100), (-0.5, 0, 0)])
+def test_calibration_code_parts(tmp_path, code, sign, magnitude):
+    columns = receive_table()
+    columns.update(trim_lines(columns["time"], code))
+    path = write_table(tmp_path / "calibrate.txt", columns)
+    figures = measure.calibration_figures(measure.load_table(path))
+    assert (figures["sign"], figures["magnitude"], figures["half"]) == (sign, magnitude, 1)
+    assert figures["cal_code_lsb"] == pytest.approx(code)
+    assert figures["cal_end_s"] == pytest.approx(66e-6, abs=20e-9)
+    assert figures["cal_time_us"] == pytest.approx(64.0, abs=0.05)
+    assert figures["cal_sat"] == 0
+
+
+def test_calibration_half_off_read(tmp_path):
+    columns = receive_table()
+    columns["v(xrx.half)"] = np.zeros_like(columns["time"])
+    path = write_table(tmp_path / "calibrate.txt", columns)
+    figures = measure.calibration_figures(measure.load_table(path))
+    assert figures["half"] == 0
+    assert figures["cal_code_lsb"] == pytest.approx(-12.0)
+
+
+def test_calibration_missing_line_fails(tmp_path):
+    columns = receive_table()
+    del columns["v(xrx.m3)"]
+    path = write_table(tmp_path / "calibrate.txt", columns)
+    with pytest.raises(measure.MeasureError, match="m3"):
+        measure.calibration_figures(measure.load_table(path))
 
 
 # ----------------------------------------------------------------------------
