@@ -1,6 +1,6 @@
-HOWL receive: calibration, then 1 0 1 at -50 dBm
+HOWL receive: calibrated code loaded, then 1 0 1 at -50 dBm
 * ----------------------------------------------------------------------------
-* receive.sp  Whole receiver, calibration then three bits
+* receive.sp  Whole receiver from a loaded code, three bits
 * ----------------------------------------------------------------------------
 
 .include cells/howl_rx.spice
@@ -22,23 +22,38 @@ RTHR2  thr2 0   10k
 RTHR1  thr1 0   10k
 RTHR0  thr0 0   10k
 
+* Code found by benches/calibrate.sp, which the bench script sets line by
+* line (code7 the sign), loaded at the reset release
+RLOAD  load  vdd 10k
+RCODE7 code7 0   10k
+RCODE6 code6 0   10k
+RCODE5 code5 0   10k
+RCODE4 code4 0   10k
+RCODE3 code3 0   10k
+RCODE2 code2 0   10k
+RCODE1 code1 0   10k
+RCODE0 code0 0   10k
+
 * ----------------------------------------------------------------------------
 * Carrier
 * ----------------------------------------------------------------------------
 
 * -50 dBm available from 50 ohm is 2 mV peak EMF (emf_peak, which the bench
 * script sets for other powers), behind the fixture's L-match. The envelope
-* has 50 ns edges, bit 1 from 104 to 108 us, bit 0, bit 1 from 112 to 116 us,
-* so the rising clk edges at 108, 112 and 116 us decide them.
+* has 50 ns edges, bit 1 from 40 to 44 us, bit 0, bit 1 from 48 to 52 us,
+* so the rising clk edges at 44, 48 and 52 us decide them. The loaded code
+* is applied at 14 us, and the bias, the detector gates and the baseband
+* have settled by 40 us.
 .param emf_peak = 2m
-VENV   env 0 pwl(0 0 104u 0 104.05u 1 108u 1 108.05u 0 112u 0 112.05u 1 116u 1 116.05u 0)
+VENV   env 0 pwl(0 0 40u 0 40.05u 1 44u 1 44.05u 0 48u 0 48.05u 1 52u 1 52.05u 0)
 BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
 
 * ----------------------------------------------------------------------------
 * Receiver
 * ----------------------------------------------------------------------------
 
-XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 data cal_done cal_sat atb_p atb_n howl_rx
+XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 
@@ -54,14 +69,15 @@ save v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n)
 * xtrtol restores the default of 7. The logic's events follow the clock edges,
 * which are breakpoints of the clock source already.
 option reltol=1e-5 xtrtol=7
-tran 10n 118u
+tran 10n 54u
 
 * ----------------------------------------------------------------------------
-* Step and gate drift on the raw points
+* Step, gate drift and quiet level on the raw points
 * ----------------------------------------------------------------------------
 * The last whole microsecond of each bit 1 against the microsecond before
-* its carrier starts. A failed meas keeps its old value, so each is preset
-* and checked.
+* its carrier starts, and the quiet level over the clock period before the
+* first bit. A failed meas keeps its old value, so each is preset and
+* checked.
 let gate_diff = v(xrx.xdet.gd) - v(xrx.xdet.gr)
 let out_diff = v(atb_p) - v(atb_n)
 let gate_q1 = 1
@@ -74,17 +90,19 @@ let out_c1 = 1
 let out_c2 = 1
 let gate_pp1 = 0
 let gate_pp2 = 0
-meas tran gate_q1  avg gate_diff        from=103u to=104u
-meas tran gate_q2  avg gate_diff        from=111u to=112u
-meas tran gate_c1  avg gate_diff        from=107u to=108u
-meas tran gate_c2  avg gate_diff        from=115u to=116u
-meas tran out_q1   avg out_diff         from=103u to=104u
-meas tran out_q2   avg out_diff         from=111u to=112u
-meas tran out_c1   avg out_diff         from=107u to=108u
-meas tran out_c2   avg out_diff         from=115u to=116u
-meas tran gate_pp1 pp  v(xrx.xdet.gd)   from=107u to=108u
-meas tran gate_pp2 pp  v(xrx.xdet.gd)   from=115u to=116u
-if gate_q1 = 1 or gate_q2 = 1 or gate_c1 = 1 or gate_c2 = 1 or out_q1 = 1 or out_q2 = 1 or out_c1 = 1 or out_c2 = 1 or gate_pp1 <= 0 or gate_pp2 <= 0
+let out_quiet = 1
+meas tran gate_q1   avg gate_diff       from=39u to=40u
+meas tran gate_q2   avg gate_diff       from=47u to=48u
+meas tran gate_c1   avg gate_diff       from=43u to=44u
+meas tran gate_c2   avg gate_diff       from=51u to=52u
+meas tran out_q1    avg out_diff        from=39u to=40u
+meas tran out_q2    avg out_diff        from=47u to=48u
+meas tran out_c1    avg out_diff        from=43u to=44u
+meas tran out_c2    avg out_diff        from=51u to=52u
+meas tran gate_pp1  pp  v(xrx.xdet.gd)  from=43u to=44u
+meas tran gate_pp2  pp  v(xrx.xdet.gd)  from=51u to=52u
+meas tran out_quiet avg out_diff        from=36u to=40u
+if gate_q1 = 1 or gate_q2 = 1 or gate_c1 = 1 or gate_c2 = 1 or out_q1 = 1 or out_q2 = 1 or out_c1 = 1 or out_c2 = 1 or gate_pp1 <= 0 or gate_pp2 <= 0 or out_quiet = 1
   let failed = 1
   print failed
   echo "receive: a measure failed"
@@ -92,7 +110,8 @@ else
   let gate_drift_v = (gate_c1 + gate_c2 - gate_q1 - gate_q2) / 2
   let step_v = (out_c1 + out_c2 - out_q1 - out_q2) / 2
   let gate_peak_v = (gate_pp1 + gate_pp2) / 4
-  print gate_drift_v step_v gate_peak_v
+  let quiet_atb_v = out_quiet
+  print gate_drift_v step_v gate_peak_v quiet_atb_v
 end
 
 * the carrier makes some 300,000 points, so the table is resampled at 10 ns

@@ -82,6 +82,151 @@ def test_assemble_without_signoff_fails(tmp_path, monkeypatch):
         receive.assemble(str(template), str(tmp_path), {})
 
 
+def test_assemble_keeps_a_written_include(tmp_path, monkeypatch):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include written_core.spice\n.end\n")
+    (tmp_path / "written_core.spice").write_text("* core\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    text = receive.assemble(str(template), str(tmp_path), {})
+    assert f".include {tmp_path / 'written_core.spice'}" in text.splitlines()
+    (tmp_path / "written_core.spice").unlink()
+    with pytest.raises(MeasureError, match="no file written_core.spice"):
+        receive.assemble(str(template), str(tmp_path), {})
+
+
+# ----------------------------------------------------------------------------
+# Logic taken out for the DC nulls
+# ----------------------------------------------------------------------------
+
+RECEIVER = """* top
+.subckt howl_rx vdd vss rf_in en clk thr0 load code0 data cal_done cal_sat
++ atb_p atb_n
+XBIAS vdd vss en vbp vbn bias_ok howl_bias
+XDET  vdd vss vbp rf_in atb_n atb_p howl_det
+XBB   vdd vss vbn atb_p atb_n o1p o1n o2p o2n howl_bb
+XCMP  vdd vss clk o2p o2n data howl_cmp
+ALIN  [code0 load thr0 data en clk]
++     [d_code0 d_load d_thr0 d_cmp d_en d_clk] howl_logic_in
+ASAR  [d_code0 d_load d_thr0 d_cmp d_en d_clk] [d_sat d_cal d_half d_m6 d_m5 d_m4
++      d_m3 d_m2 d_m1 d_m0 d_sgn] howl_sar_model
+RDSAT  o_sat  cal_sat  2k
+RDCAL  o_cal  cal_done 2k
+RDHALF o_half half     2k
+RDM6   o_m6   m6 2k
+RDM5   o_m5   m5 2k
+RDM4   o_m4   m4 2k
+RDM3   o_m3   m3 2k
+RDM2   o_m2   m2 2k
+RDM1   o_m1   m1 2k
+RDM0   o_m0   m0 2k
+RDSGN  o_sgn  sgn 2k
+.model howl_logic_in  adc_bridge (in_low=0.7)
+.model howl_sar_model d_cosim (simulation="$ROOT/build/cosim/howl_sar_cosim.so")
+.ends howl_rx
+"""
+
+
+def test_core_drops_the_logic_and_keeps_the_rest():
+    core = receive.analog_core(RECEIVER)
+    lines = core.splitlines()
+    assert lines[0] == ".subckt howl_rx_core " + " ".join(receive.CORE_PORTS)
+    assert lines[-1] == ".ends howl_rx_core"
+    assert not any(line.split()[0].lower().startswith("a") for line in lines[1:-1])
+    assert "d_cosim" not in core and "adc_bridge" not in core
+    assert "RDM3   o_m3   m3 2k" in lines
+    assert any(line.startswith("XCMP") for line in lines)
+
+
+def test_core_of_a_receiver_without_trim_outputs_fails():
+    with pytest.raises(MeasureError, match="o_m3"):
+        receive.analog_core(RECEIVER.replace("RDM3   o_m3   m3 2k\n", ""))
+    with pytest.raises(MeasureError, match="no complete"):
+        receive.analog_core(RECEIVER.replace(".ends howl_rx", ""))
+
+
+# ----------------------------------------------------------------------------
+# Codes and figures of the two runs
+# ----------------------------------------------------------------------------
+
+def tie(settings, bit):
+    return settings[f"RCODE{bit}"].split()[2]
+
+
+def test_code_pins_most_significant_first():
+    settings = receive.code_settings(1, 100)
+    # 100 = 64 + 32 + 4, code7 the sign
+    high = [bit for bit in range(8) if tie(settings, bit) == "vdd"]
+    assert high == [2, 5, 6, 7]
+    assert all(tie(receive.code_settings(0, 0), bit) == "0" for bit in range(8))
+    settings = receive.code_settings(0, 1)
+    assert [bit for bit in range(8) if tie(settings, bit) == "vdd"] == [0]
+
+
+@pytest.mark.parametrize("sign, magnitude", [(2, 5), (1, 128), (0, -1)])
+def test_code_out_of_range_fails(sign, magnitude):
+    with pytest.raises(MeasureError):
+        receive.code_settings(sign, magnitude)
+
+
+@pytest.mark.parametrize("sign, magnitude, half, units", [
+    (1, 8, 1, 17), (0, 0, 1, -1), (0, 11, 1, -23), (1, 127, 1, 255)])
+def test_half_units(sign, magnitude, half, units):
+    assert receive.half_units(sign, magnitude, half) == units
+
+
+@pytest.mark.parametrize("threshold_v", [1.6e-3, -1.6e-3])
+def test_lsb_from_threshold(threshold_v):
+    figures = receive.trim_lsb(threshold_v, 8)
+    assert figures["threshold_mv"] == pytest.approx(1.6)
+    assert figures["lsb_mv"] == pytest.approx(0.2)
+
+
+def test_lsb_without_threshold_fails():
+    with pytest.raises(MeasureError):
+        receive.trim_lsb(0.0, 8)
+    with pytest.raises(MeasureError):
+        receive.trim_lsb(1.6e-3, 0)
+
+
+@pytest.mark.parametrize("calibration_v, carrier_v, signed_uv", [
+    (12e-6, 16e-6, 4.0), (16e-6, 12e-6, -4.0)])
+def test_quiet_agreement_in_lsb(calibration_v, carrier_v, signed_uv):
+    figures = receive.quiet_figures({"quiet_atb_v": calibration_v}, carrier_v, 0.2)
+    assert figures["quiet_atb_difference_signed_uv"] == pytest.approx(signed_uv)
+    assert figures["quiet_atb_difference_uv"] == pytest.approx(4.0)
+    assert figures["quiet_atb_difference_lsb"] == pytest.approx(0.02)
+    assert figures["quiet_atb_calibration_uv"] == pytest.approx(1e6 * calibration_v)
+
+
+def test_quiet_agreement_without_lsb_fails():
+    with pytest.raises(MeasureError):
+        receive.quiet_figures({"quiet_atb_v": 1e-6}, 2e-6, 0.0)
+
+
+def test_input_power_sources(monkeypatch):
+    monkeypatch.delenv("HOWL_INPUT_DBM", raising=False)
+    monkeypatch.delenv("SIGNOFF_INPUT_DBM", raising=False)
+    assert receive.input_power("receive", None) == -50.0
+    assert receive.input_power("strong", -12.0) == -12.0
+    with pytest.raises(MeasureError, match="SIGNOFF_INPUT_DBM"):
+        receive.input_power("strong", None)
+    monkeypatch.setenv("SIGNOFF_INPUT_DBM", "-10")
+    assert receive.input_power("strong", None) == -10.0
+    monkeypatch.setenv("SIGNOFF_INPUT_DBM", "ten")
+    with pytest.raises(MeasureError, match="not a number"):
+        receive.input_power("strong", None)
+    monkeypatch.setenv("HOWL_INPUT_DBM", "nan")
+    with pytest.raises(MeasureError):
+        receive.input_power("receive", None)
+
+
+def test_strong_without_power_fails_from_command_line(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_INPUT_DBM", raising=False)
+    assert receive.main(["--bench", "strong", "--dir", str(tmp_path)]) == 1
+    assert "SIGNOFF_INPUT_DBM" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------------
 # L-match
 # ----------------------------------------------------------------------------
