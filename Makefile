@@ -89,10 +89,16 @@ receive: cosim extract
 sweep: cosim extract
 	$(PYTHON) benches/sweep.py --out build/sweep
 
-# Strong-input bench at tt from -30 to 0 dBm, two runs at a time (some
-# 25 minutes), with its table in build/strong/strong_sweep.csv
+# Strong-input bench at one corner from FROM to TO dBm in STEP dB steps, two
+# runs at a time, with its table in build/strong/CORNER/strong_sweep.csv
+# (for example make strong CORNER=ss_cold FROM=-45 TO=0)
+CORNER ?= tt
+FROM   ?= -30
+TO     ?= 0
+STEP   ?= 10
 strong: cosim extract
-	$(PYTHON) benches/strong_sweep.py --out build/strong
+	$(PYTHON) benches/strong_sweep.py --corner $(CORNER) --from $(FROM) --to $(TO) \
+	    --step $(STEP) --out build/strong/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Logic benches and flow

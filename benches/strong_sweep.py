@@ -23,11 +23,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # 1.8 V devices of the detector, gate to source, bulk or drain
 RATED_V = 1.8
 
-DECK_FIGURES = ["gate_under_uv", "gate_after_uv", "gate_max_v", "gate_min_v",
-                "drain_gate_max_v"]
+RUN_FIGURES = ["bits_ok", "gate_under_uv", "gate_after_uv", "gate_max_v", "gate_min_v",
+               "drain_gate_max_v", "residue_mv", "threshold_mv"]
 
 COLUMNS = ["input_dbm", "status", "bits_ok", "bits_received", "minutes"] \
-    + DECK_FIGURES + ["device_max_v"]
+    + RUN_FIGURES[1:] + ["device_max_v"]
 
 
 # ----------------------------------------------------------------------------
@@ -42,23 +42,20 @@ def device_voltage(figures):
 
 def read_point(folder):
     """Row of one finished run folder of the strong bench."""
-    run_log = os.path.join(folder, "run.log")
-    post_log = os.path.join(folder, "post.log")
-    for path in (run_log, post_log):
+    command = os.path.join(folder, "command.log.cmd")
+    log = os.path.join(folder, "command.log")
+    for path in (command, log):
         if not os.path.isfile(path):
             raise MeasureError(f"no {os.path.basename(path)} in {folder}")
-    with open(run_log) as handle:
-        row = read_figures(handle.read(), DECK_FIGURES)
-    with open(post_log) as handle:
+    with open(log) as handle:
         text = handle.read()
-    row.update(read_figures(text, ["bits_ok"]))
+    row = read_figures(text, RUN_FIGURES)
     found = re.findall(r"^strong: bits_received (\d+)\s*$", text, flags=re.MULTILINE)
     if not found:
-        raise MeasureError(f"bits_received missing from {post_log}")
+        raise MeasureError(f"bits_received missing from {log}")
     row["bits_received"] = found[-1]
     row["device_max_v"] = device_voltage(row)
-    row["minutes"] = (os.path.getmtime(post_log)
-                      - os.path.getmtime(os.path.join(folder, "run.sp"))) / 60
+    row["minutes"] = (os.path.getmtime(log) - os.path.getmtime(command)) / 60
     return row
 
 
@@ -113,6 +110,19 @@ def rating_crossing(rows, rated=RATED_V):
 # Sweep
 # ----------------------------------------------------------------------------
 
+def power_steps(lowest, highest, step):
+    """Powers from lowest up in steps of step, highest always included."""
+    if not step > 0 or lowest > highest:
+        raise MeasureError(f"no powers from {lowest:g} to {highest:g} dBm in {step:g} dB steps")
+    powers = []
+    power = lowest
+    while power < highest - 1e-9:
+        powers.append(round(power, 6))
+        power += step
+    powers.append(highest)
+    return powers
+
+
 def format_cell(value):
     if isinstance(value, float):
         return f"{value:.4g}"
@@ -123,11 +133,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/howl.toml")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--powers", default="-30,-20,-10,0")
+    parser.add_argument("--from", dest="lowest", type=float, default=-30.0,
+                        help="lowest power in dBm")
+    parser.add_argument("--to", dest="highest", type=float, default=0.0,
+                        help="highest power in dBm")
+    parser.add_argument("--step", type=float, default=10.0, help="step in dB")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/strong")
     args = parser.parse_args(argv)
-    powers = sorted(float(text) for text in args.powers.split(","))
+    try:
+        powers = power_steps(args.lowest, args.highest, args.step)
+    except MeasureError as error:
+        print(f"strong_sweep.py: {error}", file=sys.stderr)
+        return 2
 
     out = os.path.join(ROOT, args.out)
     runs = os.path.join(out, "runs")

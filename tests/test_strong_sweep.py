@@ -12,28 +12,27 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import strong_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-RUN_LOG = """gate_under_uv = -8.6e+02
+COMMAND_LOG = """bits_ok = 2
+strong: bits_sent 10
+strong: bits_received 10
+input_dbm = -10
+cal_time_us = 76
+gate_under_uv = -8.6e+02
 gate_after_uv = 1.5e+01
 gate_max_v = 1.30
 gate_min_v = -0.83
 drain_gate_max_v = 1.70
-"""
-
-POST_LOG = """bits_ok = 2
-strong: bits_sent 10
-strong: bits_received 10
-cal_time_us = 76
+residue_mv = 0.52
+threshold_mv = 1.55
 """
 
 
-def point(tmp_path, name, run_log=RUN_LOG, post_log=POST_LOG):
+def point(tmp_path, name, log=COMMAND_LOG):
     folder = tmp_path / "runs" / "spec" / "strong" / name
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
-    if run_log is not None:
-        (folder / "run.log").write_text(run_log)
-    if post_log is not None:
-        (folder / "post.log").write_text(post_log)
+    (folder / "command.log.cmd").write_text("python3 benches/receive.py --bench strong\n")
+    if log is not None:
+        (folder / "command.log").write_text(log)
     return folder
 
 
@@ -51,7 +50,10 @@ def test_point_figures(tmp_path):
     assert row["bits_ok"] == 2
     assert row["bits_received"] == "10"
     assert row["gate_after_uv"] == pytest.approx(15.0)
+    assert row["residue_mv"] == pytest.approx(0.52)
+    assert row["threshold_mv"] == pytest.approx(1.55)
     assert row["device_max_v"] == pytest.approx(1.70)
+    assert row["minutes"] >= 0
 
 
 @pytest.mark.parametrize("high, low, drain, worst", [
@@ -63,8 +65,9 @@ def test_device_voltage_takes_the_largest(high, low, drain, worst):
 
 def test_collect_matches_powers_and_flags_missing(tmp_path):
     point(tmp_path, "tt_input_dbm_-30")
-    point(tmp_path, "tt_input_dbm_0", post_log=POST_LOG.replace("bits_ok = 2", "bits_ok = 1"))
-    point(tmp_path, "tt_input_dbm_-10", run_log=None)
+    point(tmp_path, "tt_input_dbm_0", log=COMMAND_LOG.replace("bits_ok = 2", "bits_ok = 1"))
+    point(tmp_path, "tt_input_dbm_-10", log=None)
+    point(tmp_path, "ss_cold_input_dbm_-20")
     found = strong_sweep.collect(str(tmp_path / "runs"), "tt", [-30, -20, -10, 0])
     status = {row["input_dbm"]: row["status"] for row in found}
     assert status[-30] == "received"
@@ -74,15 +77,43 @@ def test_collect_matches_powers_and_flags_missing(tmp_path):
 
 
 def test_garbled_log_fails(tmp_path):
-    folder = point(tmp_path, "tt_input_dbm_-10", run_log="gate_max_v = abc\n")
+    folder = point(tmp_path, "tt_input_dbm_-10",
+                   log=COMMAND_LOG.replace("gate_max_v = 1.30", "gate_max_v = abc"))
     with pytest.raises(MeasureError):
         strong_sweep.read_point(str(folder))
 
 
+def test_missing_residue_fails(tmp_path):
+    folder = point(tmp_path, "tt_input_dbm_-10",
+                   log=COMMAND_LOG.replace("residue_mv = 0.52\n", ""))
+    with pytest.raises(MeasureError, match="residue_mv"):
+        strong_sweep.read_point(str(folder))
+
+
 def test_missing_bits_received_fails(tmp_path):
-    folder = point(tmp_path, "tt_input_dbm_-10", post_log="bits_ok = 2\n")
+    folder = point(tmp_path, "tt_input_dbm_-10",
+                   log=COMMAND_LOG.replace("strong: bits_received 10\n", ""))
     with pytest.raises(MeasureError, match="bits_received"):
         strong_sweep.read_point(str(folder))
+
+
+# ----------------------------------------------------------------------------
+# Powers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lowest, highest, step, powers", [
+    (-30, 0, 10, [-30, -20, -10, 0]),
+    (-45, 0, 10, [-45, -35, -25, -15, -5, 0]),
+    (-10, -10, 5, [-10]),
+])
+def test_power_steps(lowest, highest, step, powers):
+    assert strong_sweep.power_steps(lowest, highest, step) == powers
+
+
+@pytest.mark.parametrize("lowest, highest, step", [(0, -30, 10), (-30, 0, 0), (-30, 0, -5)])
+def test_power_steps_backwards_fails(lowest, highest, step):
+    with pytest.raises(MeasureError):
+        strong_sweep.power_steps(lowest, highest, step)
 
 
 # ----------------------------------------------------------------------------
