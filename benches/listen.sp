@@ -14,12 +14,12 @@ VDD    vdd       0 {vdd}
 VEN    en_drive  0 pwl(0 0 2u 0 2.01u {vdd})
 VCLK   clk_drive 0 pulse(0 {vdd} 4u 5n 5n 1.995u 4u)
 
-* threshold code 8
+* threshold code 6
 RTHR5  thr5 0   10k
 RTHR4  thr4 0   10k
-RTHR3  thr3 vdd 10k
-RTHR2  thr2 0   10k
-RTHR1  thr1 0   10k
+RTHR3  thr3 0   10k
+RTHR2  thr2 vdd 10k
+RTHR1  thr1 vdd 10k
 RTHR0  thr0 0   10k
 
 * no code loaded, the search runs

@@ -46,7 +46,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SOURCE_OHMS = 50.0
 
 # threshold code tied in the calibration deck
-THRESHOLD_CODE = 8
+THRESHOLD_CODE = 6
 
 
 def emf_peak(dbm, source_ohms=SOURCE_OHMS):
