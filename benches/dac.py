@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------------
 """Runs the trim DAC mismatch deck and prints its linearity figures.
 
-benches/dac_mismatch.sp holds copies of howl_dac, each an independent
-mismatch draw, and writes the output current difference of every copy at
-code zero, at each magnitude bit alone and at the half cell alone, at both
-signs. The deck runs on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because the
-sign-off gives a plain deck bench statistical models only for sampled rows.
+benches/dac_mismatch.sp holds split copies of howl_dac, every cell of a
+copy on an ammeter of its own, and whole copies at code +0 and -0. The deck
+runs on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because the sign-off gives a
+plain deck bench statistical models only for sampled rows.
 """
 
 import argparse
@@ -33,27 +32,107 @@ from measure import MeasureError  # noqa: E402
 # Deck and its table
 # ----------------------------------------------------------------------------
 
-DECK         = "benches/dac_mismatch.sp"
-TABLE        = "dac_mismatch.txt"
-BITS         = hm.MAGNITUDE_BITS
-DNL_LIMIT    = 0.35
-CARRY_CODE   = 64
-# sign line levels in the order the deck runs them
-SIGNS        = (1, 0)
+DECK          = "benches/dac_mismatch.sp"
+TABLE         = "dac_mismatch.txt"
+BITS          = hm.MAGNITUDE_BITS
+DNL_LIMIT     = 0.35
+SPLIT_NAME    = "howl_dac_split"
+# code lines of howl_dac, in the order of its ports
+CODE_LINES    = ("m6", "m5", "m4", "m3", "m2", "m1", "m0", "half")
+# table rows: the deck writes sign + first
+SIGN_ROWS     = {1: 0, 0: 1}
 
-AMMETER = re.compile(r"^(?:i\()?v([pn])(\d+)(?:#branch|\))$")
+AMMETER = re.compile(r"^(?:i\()?v\.x([sz])(\d+)\.v(b[0-6h]|p|n)(?:#branch|\))$")
 
 
-def configurations():
-    """(sign, part) of each row of the table, in the order the deck writes
-    them. part is "zero", a bit index or "half"."""
-    rows = []
-    for sign in SIGNS:
-        rows.append((sign, "zero"))
-        rows.extend((sign, bit) for bit in range(BITS))
-        rows.append((sign, "half"))
-    return rows
+# ----------------------------------------------------------------------------
+# Split copy of howl_dac
+# ----------------------------------------------------------------------------
 
+def netlist_lines(text):
+    """Lines of a SPICE text with continuations joined and comments gone."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(lines, name):
+    """Ports and body lines of subcircuit name."""
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1] == name:
+            ports = [token for token in tokens[2:] if "=" not in token]
+            for end in range(index + 1, len(lines)):
+                if lines[end].split()[0].lower() == ".ends":
+                    return ports, lines[index + 1:end]
+            raise MeasureError(f"subcircuit {name} has no .ends")
+    raise MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def instance_nodes(tokens):
+    """Nodes and subcircuit or model name of an X line."""
+    words = [token for token in tokens[1:] if "=" not in token]
+    return words[:-1], words[-1]
+
+
+def split_dac(text):
+    """howl_dac_split: howl_dac with the output of every bit cell and of the
+    half cell moved from the sum node to a port of its own, named after its
+    code line with _out. Everything else, reference branch included, is
+    the cell's own."""
+    lines = netlist_lines(text)
+    cell_ports, _ = subcircuit(lines, "howl_dac_cell")
+    if "out" not in cell_ports or "ctl" not in cell_ports:
+        raise MeasureError("howl_dac_cell has no out or ctl port")
+    ports, body = subcircuit(lines, "howl_dac")
+    if not all(line in ports for line in CODE_LINES):
+        raise MeasureError("howl_dac lacks a code line of " + " ".join(CODE_LINES))
+
+    moved = []
+    split = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0] in "xX":
+            nodes, model = instance_nodes(tokens)
+            if model == "howl_dac_cell":
+                out = nodes[cell_ports.index("out")]
+                ctl = nodes[cell_ports.index("ctl")]
+                if out == "sum" and ctl in CODE_LINES:
+                    position = 1 + cell_ports.index("out")
+                    tokens[position] = f"{ctl}_out"
+                    moved.append(ctl)
+            elif len(nodes) >= 4 and nodes[0] == "sum" and nodes[1] in CODE_LINES:
+                tokens[1] = f"{nodes[1]}_out"
+                moved.append(nodes[1])
+        split.append(" ".join(tokens))
+    if sorted(moved) != sorted(CODE_LINES):
+        raise MeasureError("howl_dac does not join exactly one cell a code line to "
+                           f"sum (found {', '.join(moved) or 'none'})")
+    outputs = " ".join(f"{line}_out" for line in CODE_LINES)
+    header = f".subckt {SPLIT_NAME} {' '.join(ports)} {outputs}"
+    return "\n".join([header, *split, f".ends {SPLIT_NAME}"]) + "\n"
+
+
+def assemble(template, folder, settings):
+    """A project deck assembled as receive.assemble does, with the split
+    copy of the sign-off's howl_dac written in after the netlist."""
+    text = receive.assemble(template, folder, settings)
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        split = split_dac(handle.read())
+    lines = text.splitlines()
+    return "\n".join(lines[:3] + split.splitlines() + lines[3:]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
 
 def parse_table(text):
     """{name: column} from the text of a wrdata table with a header row."""
@@ -76,132 +155,137 @@ def parse_table(text):
     return table
 
 
-def ammeter_columns(table):
-    """Column names of each copy's outp and outn ammeters, by copy."""
-    found = {"p": {}, "n": {}}
-    for name in table:
-        match = AMMETER.match(name)
-        if match:
-            found[match.group(1)].setdefault(int(match.group(2)), name)
-    copies = sorted(found["p"])
-    if not copies:
-        raise MeasureError("no DAC copy currents in the table")
-    if copies != list(range(len(copies))) or sorted(found["n"]) != copies:
-        raise MeasureError("the DAC table does not hold both outputs of "
-                           "copies 0 to N-1")
-    return [(found["p"][copy], found["n"][copy]) for copy in copies]
-
-
-def dac_weights(folder_or_text):
-    """Per copy and sign, the zero-code current, the bit currents above it
-    and the half-cell current above it, in amps.
-
-    The argument is the run folder of the deck or the text of its table.
-    The current of a setting is i(outn) less i(outp) into the DAC copy, so
-    it is positive at sign 1. The result is a list by copy of
-    {sign: {"zero": float, "bits": array of 7, LSB first, "half": float}}.
-    """
+def read_text(folder_or_text, name):
     if os.path.isdir(folder_or_text):
-        path = os.path.join(folder_or_text, TABLE)
+        path = os.path.join(folder_or_text, name)
         if not os.path.isfile(path):
             raise MeasureError(f"no DAC table at {path}")
         with open(path) as handle:
-            text = handle.read()
-    elif "\n" in folder_or_text:
-        text = folder_or_text
-    else:
-        raise MeasureError(f"{folder_or_text} is neither a run folder nor a table")
-    table = parse_table(text)
+            return handle.read()
+    if "\n" in folder_or_text:
+        return folder_or_text
+    raise MeasureError(f"{folder_or_text} is neither a run folder nor a table")
 
-    rows = configurations()
+
+def ammeters(table):
+    """Columns of the split copies' cells and the zero copies' outputs:
+    {"s": {copy: {cell: name}}, "z": {copy: {"p"/"n": name}}}."""
+    found = {"s": {}, "z": {}}
+    for name in table:
+        match = AMMETER.match(name)
+        if match:
+            kind, copy, meter = match.group(1), int(match.group(2)), match.group(3)
+            found[kind].setdefault(copy, {}).setdefault(meter, name)
+    return found
+
+
+def copy_indices(found, meters, what):
+    copies = sorted(found)
+    if copies != list(range(len(copies))):
+        raise MeasureError(f"the DAC table does not hold {what} copies 0 to N-1")
+    for copy in copies:
+        if sorted(found[copy]) != sorted(meters):
+            raise MeasureError(f"{what} copy {copy} lacks an ammeter")
+    return copies
+
+
+def finite(values, name):
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not a finite number")
+    return values
+
+
+def split_currents(folder_or_text, table_name=TABLE, row=0):
+    """Bit currents (one row a copy, LSB first) and half-cell currents of
+    the split copies, in amps sunk from their ammeters."""
+    table = parse_table(read_text(folder_or_text, table_name))
+    found = ammeters(table)["s"]
+    if not found:
+        raise MeasureError("no split DAC copy currents in the table")
+    meters = [f"b{bit}" for bit in range(BITS)] + ["bh"]
+    copies = copy_indices(found, meters, "split")
+    if measure.vector(table, "config").size <= row:
+        raise MeasureError(f"the DAC table has no row {row}")
+    # an ammeter's current flows into the DAC through its negative node
+    sunk = np.array([[-finite(table[found[copy][meter]], found[copy][meter])[row]
+                      for meter in meters] for copy in copies])
+    if np.any(sunk <= 0):
+        raise MeasureError("a DAC cell current does not flow into the DAC")
+    return sunk[:, :BITS], sunk[:, BITS]
+
+
+def zero_currents(folder_or_text, table_name=TABLE):
+    """Per sign, the current of every zero copy at code zero: i(outp) less
+    i(outn) sunk by the copy, so sign + pulls on outp."""
+    table = parse_table(read_text(folder_or_text, table_name))
     config = measure.vector(table, "config")
-    if config.size != len(rows) or not np.array_equal(config, np.arange(len(rows))):
-        raise MeasureError(f"the DAC table must hold settings 0 to {len(rows) - 1} "
+    if config.size != len(SIGN_ROWS) or not np.array_equal(config, np.arange(len(SIGN_ROWS))):
+        raise MeasureError(f"the DAC table must hold settings 0 to {len(SIGN_ROWS) - 1} "
                            "in order")
-
-    weights = []
-    for p_name, n_name in ammeter_columns(table):
-        amps = table[n_name] - table[p_name]
-        if not np.all(np.isfinite(amps)):
-            raise MeasureError(f"{n_name} or {p_name} holds a value that is not "
-                               "a finite number")
-        copy = {}
-        for sign in SIGNS:
-            read = {part: amps[index] for index, (row_sign, part) in enumerate(rows)
-                    if row_sign == sign}
-            zero = float(read["zero"])
-            bits = np.array([read[bit] for bit in range(BITS)]) - zero
-            half = float(read["half"]) - zero
-            direction = 1 if sign else -1
-            if not (np.all(direction * bits > 0) and direction * half > 0):
-                raise MeasureError(f"the currents of copy {len(weights)} at sign "
-                                   f"{sign} do not all flow the same way")
-            copy[sign] = {"zero": zero, "bits": bits, "half": half}
-        weights.append(copy)
-    return weights
+    found = ammeters(table)["z"]
+    if not found:
+        raise MeasureError("no zero DAC copy currents in the table")
+    copies = copy_indices(found, ["p", "n"], "zero")
+    amps = np.array([finite(table[found[copy]["n"]], found[copy]["n"])
+                     - finite(table[found[copy]["p"]], found[copy]["p"])
+                     for copy in copies])
+    return {sign: amps[:, row] for sign, row in SIGN_ROWS.items()}
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def code_level(side, code):
-    """Current at a magnitude code of one sign, its zero-code current
-    included."""
-    return side["zero"] + float(hm.code_levels(side["bits"], [code])[0])
-
-
-def monotonic_with_zero(copy):
+def monotonic_with_zero(bits, zero_plus, zero_minus):
     """True when codes -127 to -1, both zeros and +1 to +127 rise in order.
-    The zeros of the two signs may lie either way round, but both must lie
-    between codes -1 and +1."""
+    The zeros may lie either way round, but both between codes -1 and +1."""
     codes = np.arange(hm.FULL_SCALE_CODE + 1)
-    upper = copy[1]["zero"] + hm.code_levels(copy[1]["bits"], codes)
-    lower = (copy[0]["zero"] + hm.code_levels(copy[0]["bits"], codes))[::-1]
-    zeros = (upper[0], lower[-1])
+    levels = hm.code_levels(bits, codes)
+    upper = zero_plus + levels
+    lower = (zero_minus - levels)[::-1]
     return bool(np.all(np.diff(upper) > 0) and np.all(np.diff(lower) > 0)
-                and lower[-2] < min(zeros) and max(zeros) < upper[1])
+                and lower[-2] < min(zero_plus, zero_minus)
+                and max(zero_plus, zero_minus) < upper[1])
 
 
-def dac_figures(weights):
-    """Linearity figures over the copies, in LSB of each copy's own bit 0."""
-    if not weights:
+def dac_figures(bits, halves, zeros):
+    """Linearity over the split copies in LSB of each copy's own bit 0, the
+    DNL of parts drawn from their unit spread, and the zero step of the
+    whole copies in LSB of the mean unit."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] == 0:
         raise MeasureError("no DAC copies to take figures from")
-    dnl = []
-    carry = []
-    worst_by_copy = []
-    steps = []
-    units = []
-    halves = []
-    for copy in weights:
-        worst = 0.0
-        for sign in SIGNS:
-            magnitudes = np.abs(copy[sign]["bits"])
-            values = hm.differential_nonlinearity(magnitudes, CARRY_CODE)
-            dnl.append(values)
-            carry.append(values[CARRY_CODE - 1])
-            worst = max(worst, hm.worst_magnitude(values))
-            units.append(magnitudes[0])
-            halves.append(abs(copy[sign]["half"]) / magnitudes[0])
-        worst_by_copy.append(worst)
-        lsb = (abs(copy[1]["bits"][0]) + abs(copy[0]["bits"][0])) / 2
-        steps.append((copy[1]["zero"] - copy[0]["zero"], lsb))
+    spread = hm.unit_spread(bits, halves)
+    carries = hm.carry_dnl(bits)
+    major = carries[:, -1]
+    worst_by_copy = np.max(np.abs(carries), axis=1)
+    unit = float(np.mean(bits.sum(axis=1) / hm.bit_units().sum()))
 
-    step_amps = np.array([amps for amps, _ in steps])
-    step_lsb = np.array([amps / lsb for amps, lsb in steps])
-    carry = np.array(carry)
+    step_amps = zeros[1] - zeros[0]
+    step_lsb = step_amps / unit
+    pairs = min(len(bits), len(step_amps))
     return {
-        "copies": len(weights),
-        "unit_na": 1e9 * float(np.mean(units)),
-        "half_cell_lsb": float(np.mean(halves)),
-        "dnl_worst_lsb": hm.worst_magnitude(np.concatenate(dnl)),
-        "dnl_rms_carry_lsb": float(np.sqrt(np.mean(carry ** 2))),
-        "dnl_over_limit": int(np.sum(np.array(worst_by_copy) > DNL_LIMIT)),
-        "dnl_carry_worst_lsb": hm.worst_magnitude(carry),
+        "copies": len(bits),
+        "zero_copies": len(step_amps),
+        "unit_na": 1e9 * unit,
+        "half_cell_lsb": spread["half_units"],
+        "unit_sigma_pct": 100 * spread["unit"],
+        "gain_sigma_pct": 100 * spread["gain"],
+        "half_sigma_pct": 100 * spread["half"],
+        "dnl_worst_lsb": float(np.max(worst_by_copy)),
+        "dnl_carry_worst_lsb": hm.worst_magnitude(major),
+        "dnl_rms_carry_lsb": float(np.sqrt(np.mean(major ** 2))),
+        "dnl_carry_sigma_lsb": hm.carry_dnl_sigma(spread["unit"]),
+        "dnl_carry_3sigma_lsb": hm.carry_dnl_3sigma(spread["unit"], spread["systematic"]),
+        "dnl_over_limit": int(np.sum(worst_by_copy > DNL_LIMIT)),
+        "dnl_copies_over_half": int(np.sum(worst_by_copy > hm.DNL_PART_LIMIT)),
+        "dnl_over_half_pct": 100 * hm.dnl_exceed_share(spread["unit"],
+                                                      systematic=spread["systematic"]),
         "zero_step_lsb": hm.worst_magnitude(step_lsb),
         "zero_step_mean_lsb": float(np.mean(step_lsb)),
         "zero_step_mean_na": 1e9 * float(np.mean(step_amps)),
-        "monotonic_copies": sum(monotonic_with_zero(copy) for copy in weights),
+        "monotonic_copies": sum(monotonic_with_zero(bits[copy], zeros[1][copy], zeros[0][copy])
+                                for copy in range(pairs)),
     }
 
 
@@ -209,12 +293,17 @@ def dac_figures(weights):
 # Runs
 # ----------------------------------------------------------------------------
 
+def read_run(folder_or_text):
+    bits, halves = split_currents(folder_or_text)
+    return bits, halves, zero_currents(folder_or_text)
+
+
 def simulate(folder):
     """Run the deck in folder on the sign-off netlists and read it back."""
-    text = receive.assemble(DECK, folder, {})
+    text = assemble(DECK, folder, {})
     output = receive.run_deck("dac_mismatch", text, folder)
     chain = receive.read_figures(output, ["dac_hold_v", "chain_o1_mv"])
-    return dac_weights(folder), chain
+    return read_run(folder), chain
 
 
 def main(argv=None):
@@ -227,10 +316,10 @@ def main(argv=None):
     folder = os.path.abspath(args.dir)
     try:
         if args.read:
-            weights, chain = dac_weights(folder), {}
+            currents, chain = read_run(folder), {}
         else:
-            weights, chain = simulate(folder)
-        figures = dac_figures(weights)
+            currents, chain = simulate(folder)
+        figures = dac_figures(*currents)
         figures.update(chain)
         measure.print_figures("dac_mismatch", figures)
     except (MeasureError, hm.ModelError) as error:

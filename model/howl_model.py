@@ -30,6 +30,10 @@ DNL_CODES          = 64
 RESIDUAL_LIMIT_MV  = 0.25
 RESIDUAL_TRIALS    = 20000
 RESIDUAL_SEED      = 1
+DNL_DRAWS          = 200000
+DNL_SEED           = 3
+DNL_PART_LIMIT     = 0.5
+SENSITIVITY_SHARE  = 0.99
 
 
 class ModelError(Exception):
@@ -301,10 +305,31 @@ def sensitivity_dbm(step_reference, threshold, sigma, target=TARGET_BER,
 # Offset spread and calibration
 # ----------------------------------------------------------------------------
 
-def beyond_span_fraction(sigma, span, mean=0.0):
-    """Fraction of a normal offset spread outside +/- span."""
+def beyond_span_fraction(sigma, span, mean=0.0, span_negative=None):
+    """Fraction of a normal offset spread outside the trim span, span
+    above zero and span_negative (span when not given) below it."""
     _positive(sigma, "offset spread")
-    return float(q_function((span - mean) / sigma) + q_function((span + mean) / sigma))
+    _positive(span, "span")
+    below = span if span_negative is None else _positive(span_negative, "span")
+    return float(q_function((span - mean) / sigma) + q_function((below + mean) / sigma))
+
+
+def span_over_sigma(span_positive, span_negative, sigma):
+    """The smaller trim span over the offset spread."""
+    _positive(span_positive, "span")
+    _positive(span_negative, "span")
+    return min(span_positive, span_negative) / _positive(sigma, "offset spread")
+
+
+def offset_split(detector, null):
+    """Offsets at the detector output of each copy, from its quiet detector
+    difference and the baseband input difference that balances its stage 2:
+    the whole chain, the detector alone and the baseband alone."""
+    detector = _finite_array(detector, "detector offsets")
+    null = _finite_array(null, "baseband nulls")
+    if detector.shape != null.shape:
+        raise ModelError("detector offsets and baseband nulls differ in count")
+    return {"chain": detector - null, "detector": detector, "baseband": -null}
 
 
 def correction(sign, magnitude, half, weights_positive, weights_negative,
@@ -318,7 +343,7 @@ def correction(sign, magnitude, half, weights_positive, weights_negative,
 
 def calibrate(offsets, weights_positive, weights_negative, half_positive,
               half_negative, decision_sigma, rng, threshold_code=0,
-              zero_plus=0.0, zero_minus=0.0):
+              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0, equalised=True):
     """The SAR search of howl_sar on each offset.
 
     Returns what the comparator sees at the final code with the input quiet
@@ -328,6 +353,13 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     reads 1 at code zero, and a positive code subtracts from it. Every
     decision sees fresh Gaussian noise. Weights, half cells and zero levels
     may be one set or one a offset.
+
+    A trial is decided 2 us after its code change, so the comparator sees
+    the settled level plus settle_ratio times the start level less the
+    settled level. The start level is 0 when the stage outputs are
+    equalised before every code change, and otherwise the settled level of
+    the code before the change. Code zero is held through the wait, so the
+    sign decision has settled.
     """
     offsets = _finite_array(offsets, "offsets")
     weights_positive = _finite_array(weights_positive, "weights")
@@ -336,22 +368,30 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
         raise ModelError(f"the trim has {MAGNITUDE_BITS} magnitude bits")
     if decision_sigma < 0:
         raise ModelError("decision noise cannot be negative")
+    if not 0.0 <= settle_ratio <= 1.0:
+        raise ModelError(f"settling ratio {settle_ratio} lies outside 0 to 1")
     count = offsets.size
     weights = (weights_positive, weights_negative, half_positive, half_negative,
                zero_plus, zero_minus)
 
-    def decide(sign, magnitude, half):
-        seen = offsets - correction(sign, magnitude, half, *weights)
+    def level(sign, magnitude, half):
+        return offsets - correction(sign, magnitude, half, *weights)
+
+    def decide(seen):
         return seen + decision_sigma * rng.standard_normal(count) > 0
 
     # sign at code zero
     zero = np.zeros(count, dtype=int)
-    sign = decide(zero.astype(bool), zero, 0)
+    previous = level(zero.astype(bool), zero, 0)
+    sign = decide(previous)
 
     # magnitude, MSB first
     magnitude = np.full(count, 1 << (MAGNITUDE_BITS - 1))
     for bit in range(MAGNITUDE_BITS - 1, -1, -1):
-        still = decide(sign, magnitude, 0) == sign
+        settled = level(sign, magnitude, 0)
+        start = 0.0 if equalised else previous
+        still = decide(settled + settle_ratio * (start - settled)) == sign
+        previous = settled
         magnitude = np.where(still, magnitude, magnitude & ~(1 << bit))
         if bit > 0:
             magnitude = magnitude | (1 << (bit - 1))
@@ -369,12 +409,147 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
 
 def calibration_residual(offsets, weights_positive, weights_negative,
                          half_positive, half_negative, decision_sigma, rng,
-                         threshold_code=0, zero_plus=0.0, zero_minus=0.0):
+                         threshold_code=0, zero_plus=0.0, zero_minus=0.0,
+                         settle_ratio=0.0, equalised=True):
     """Offsets left after the SAR search of howl_sar, one per offset."""
     seen, _ = calibrate(offsets, weights_positive, weights_negative, half_positive,
                         half_negative, decision_sigma, rng, threshold_code,
-                        zero_plus, zero_minus)
+                        zero_plus, zero_minus, settle_ratio, equalised)
     return seen
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC mismatch
+# ----------------------------------------------------------------------------
+
+def bit_units():
+    return 2.0 ** np.arange(MAGNITUDE_BITS)
+
+
+def unit_spread(bits, halves=None):
+    """Relative spreads of the trim from mismatch copies of its cells.
+
+    bits holds one row a copy, the current of every bit, LSB first. A bit
+    of 2^k units is taken to scatter by unit / sqrt(2^k), unit being the
+    spread of one unit, about its own mean share of the copy; gain is the
+    spread of a copy's whole scale (its reference branch), half that of the
+    half cell against its copy. The mean shares (systematic, one a bit) and
+    the mean half cell in units come with them.
+    """
+    bits = _finite_array(bits, "bit currents")
+    if bits.ndim != 2 or bits.shape[1] != MAGNITUDE_BITS:
+        raise ModelError(f"bit currents need one row a copy of {MAGNITUDE_BITS} bits")
+    copies = bits.shape[0]
+    if copies < 3:
+        raise ModelError("the spread needs at least three copies")
+    if np.any(bits <= 0):
+        raise ModelError("bit currents must be positive")
+    units = bit_units()
+    scale = bits.sum(axis=1) / units.sum()
+    share = bits / (units * scale[:, None]) - 1
+    systematic = share.mean(axis=0)
+
+    # Each copy's sum of 2^k share^2 has the expectation 6 unit^2, the
+    # copy's own scale having taken one of the seven.
+    unit_variance = np.sum(units * (share - systematic) ** 2) / (6 * (copies - 1))
+    common = unit_variance / units.sum()
+    gain = np.var(scale / scale.mean(), ddof=1) - common
+    result = {
+        "unit": math.sqrt(unit_variance),
+        "gain": math.sqrt(max(gain, 0.0)),
+        "systematic": systematic,
+        "copies": copies,
+    }
+    if halves is not None:
+        halves = _finite_array(halves, "half-cell currents")
+        if halves.shape != (copies,):
+            raise ModelError("one half-cell current a copy is needed")
+        ratio = halves / scale
+        half = np.var(ratio / ratio.mean(), ddof=1) - common
+        result["half"] = math.sqrt(max(half, 0.0))
+        result["half_units"] = float(ratio.mean())
+    return result
+
+
+def carry_dnl(weights):
+    """DNL in LSB of bit 0 at the carries into codes 2, 4, ..., 64, one row
+    a set of weights. Every other step of the magnitude repeats one of
+    these or is bit 0 itself."""
+    weights = np.atleast_2d(_finite_array(weights, "bit weights"))
+    if weights.shape[-1] != MAGNITUDE_BITS:
+        raise ModelError(f"the trim has {MAGNITUDE_BITS} magnitude bits")
+    if np.any(weights[..., 0] <= 0):
+        raise ModelError("the unit weight must be positive")
+    below = np.cumsum(weights, axis=-1)[..., :-1]
+    return (weights[..., 1:] - below) / weights[..., :1] - 1.0
+
+
+def carry_dnl_sigma(unit, bit=MAGNITUDE_BITS - 1):
+    """Spread of the DNL at the carry into bit, LSB of bit 0, for units
+    that scatter independently by unit: 2^k from the bit, 2^k - 2 from the
+    bits below but 0, and 4 from bit 0, counted in the step and the LSB."""
+    if not 1 <= bit < MAGNITUDE_BITS:
+        raise ModelError(f"no carry into bit {bit}")
+    return math.sqrt(2.0 ** (bit + 1) + 2) * unit
+
+
+def carry_dnl_3sigma(unit, systematic=None):
+    """Worst carry of the magnitude at 3 sigma: the systematic DNL of
+    each carry plus three times its spread."""
+    if not unit >= 0:
+        raise ModelError(f"unit spread {unit} is not a non-negative number")
+    shares = np.zeros(MAGNITUDE_BITS) if systematic is None else _finite_array(
+        systematic, "systematic shares")
+    centre = carry_dnl(bit_units() * (1 + shares))[0]
+    spread = np.array([carry_dnl_sigma(unit, bit) for bit in range(1, MAGNITUDE_BITS)])
+    return float(np.max(np.abs(centre) + 3 * spread))
+
+
+def draw_bits(units_spread, count, rng, systematic=None):
+    """count sets of bit weights in units, each unit scattering by
+    units_spread about the systematic shares."""
+    if units_spread < 0:
+        raise ModelError("the unit spread cannot be negative")
+    units = bit_units()
+    shares = np.zeros(MAGNITUDE_BITS) if systematic is None else _finite_array(
+        systematic, "systematic shares")
+    error = rng.standard_normal((count, MAGNITUDE_BITS)) * units_spread / np.sqrt(units)
+    return units * (1 + shares) * (1 + error)
+
+
+def dnl_exceed_share(units_spread, limit=DNL_PART_LIMIT, systematic=None,
+                     draws=DNL_DRAWS, seed=DNL_SEED):
+    """Share of DACs drawn from the unit spread with any abs(DNL) over limit."""
+    bits = draw_bits(units_spread, draws, np.random.default_rng(seed), systematic)
+    return float(np.mean(np.any(np.abs(carry_dnl(bits)) > limit, axis=1)))
+
+
+def draw_trim(weights_positive, weights_negative, half_positive, half_negative,
+              spread, rng, trials):
+    """Trim weights of trials parts about their nominal values. Both signs
+    steer the same cells, so one draw a part serves both, with the gain of
+    its reference branch on every cell."""
+    gain = 1 + spread["gain"] * rng.standard_normal(trials)
+    cells = draw_bits(spread["unit"], trials, rng) / bit_units()
+    half = 1 + spread.get("half", 0.0) * rng.standard_normal(trials)
+    positive = _finite_array(weights_positive, "weights")
+    negative = _finite_array(weights_negative, "weights")
+    return {
+        "weights_positive": gain[:, None] * cells * positive,
+        "weights_negative": gain[:, None] * cells * negative,
+        "half_positive": gain * half * half_positive,
+        "half_negative": gain * half * half_negative,
+    }
+
+
+def residual_bound(lsb, carry, compression, settle):
+    """Residual at a carry: (0.5 + DNL) LSB through the input pair's
+    compression, plus the settling allowance."""
+    _positive(lsb, "LSB")
+    _positive(compression, "compression")
+    if carry < 0 or settle < 0:
+        raise ModelError("the carry DNL and the settling allowance cannot be negative")
+    return (0.5 + carry) * lsb * compression + settle
 
 
 # ----------------------------------------------------------------------------
@@ -412,3 +587,36 @@ def mean_sensitivity_dbm(step_reference, thresholds, sigma, target=TARGET_BER,
     return power_at_rate(lambda step: mean_bit_error_rate(step, thresholds, sigma),
                          0.5 * mean_false_bit_rate(thresholds, sigma), step_reference,
                          target, dbm_reference)
+
+
+def part_sensitivity_dbm(step_reference, thresholds, sigma, target=TARGET_BER,
+                         dbm_reference=INPUT_DBM):
+    """Input power at which each calibration's bit error rate falls to
+    target, infinite where its false bits alone reach it."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    _positive(step_reference, "reference step")
+    _positive(sigma, "noise")
+    missed = 2 * target - q_function(thresholds / sigma)
+    result = np.full(thresholds.shape, np.inf)
+    reached = missed > 0
+    step = thresholds[reached] + sigma * math.sqrt(2) * special.erfcinv(2 * missed[reached])
+    result[reached] = dbm_reference + 10 * np.log10(step / step_reference)
+    return result
+
+
+def part_percentile(values, share):
+    """The value that share of the parts reach, an element of values (no
+    interpolation, so infinite ones count as never)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.any(np.isnan(values)):
+        raise ModelError("the part figures are empty or hold a value that is not a number")
+    if not 0 < share <= 1:
+        raise ModelError(f"share {share} lies outside 0 to 1")
+    ordered = np.sort(values)
+    return float(ordered[math.ceil(share * ordered.size) - 1])
+
+
+def missing_share(step, thresholds, sigma, target=TARGET_BER):
+    """Share of calibrations whose bit error rate at step is above target."""
+    thresholds = _finite_array(thresholds, "thresholds")
+    return float(np.mean(bit_error_rate(step, thresholds, sigma) > target))
