@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------------
 """Block simulations at one corner and the HOWL model evaluated on them.
 
-Every parameter of the model comes from the decks benches/model_*.sp and
-benches/dac_mismatch.sp, which this run simulates on $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, so none is carried over from another corner or typed in.
+Every parameter of the model comes from the decks benches/model_*.sp, which
+this run simulates on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so none is
+carried over from another corner or typed in.
 """
 
 import argparse
@@ -14,6 +14,7 @@ import json
 import math
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -33,15 +34,19 @@ from measure import MeasureError  # noqa: E402
 # Bench settings
 # ----------------------------------------------------------------------------
 
-# as the decks set them: 24 copies in benches/model_mismatch.sp, whose
-# input ramps 20 mV either side, up for 100 us and back; the carrier of
-# benches/model_step.sp starts at 0.5 us and the step is averaged over whole
-# microseconds
-MISMATCH_COPIES     = 24
-MISMATCH_SPAN_V     = 20e-3
-RAMP_TIME           = 100e-6
-QUIET_WINDOW        = (0.1e-6, 0.5e-6)
-STEP_WINDOW         = (3.5e-6, 4.5e-6)
+# as the decks set them: the copies of benches/model_mismatch.sp, the
+# carrier of benches/model_step.sp from time zero with the step averaged
+# over whole microseconds, and the code step of benches/model_settle.sp
+MISMATCH_COPIES     = 120
+STEP_WINDOW         = (3.0e-6, 4.0e-6)
+SETTLE_CHANGE       = 1.0e-6
+SETTLE_DECISION     = 2.0e-6
+SETTLE_START_LSB    = 62
+SETTLE_TRIAL_CODE   = 64
+# The chain as netlisted has no equalising switch, so a trial starts from
+# the level of the code before it. The equalised search is printed beside.
+EQUALISED           = False
+LIMITS              = "signoff/howl.limits.toml"
 
 
 def supply_volts():
@@ -55,6 +60,25 @@ def supply_volts():
     if not 1.0 < volts < 2.5:
         raise MeasureError(f"SIGNOFF_VDD of {volts} V is outside the supply range")
     return volts
+
+
+def at_own_temperature():
+    """True when the run is at its corner's own temperature, where the rows
+    without a temperature of their own are judged."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not corner or text is None:
+        raise MeasureError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
+    try:
+        temperature = float(text)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: {text}") from error
+    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry.get("name") == corner:
+            return abs(float(entry["temp"]) - temperature) < 1e-6
+    raise MeasureError(f"corner {corner} is not in {LIMITS}")
 
 
 def read_table(folder, name):
@@ -117,9 +141,37 @@ def run_comparator(folder, vdd, common_mode):
                            ".param input_cm": f".param input_cm = {common_mode:.6g}"})
 
 
-def run_mismatch(folder, common_mode):
-    return run_model_deck("model_mismatch", folder,
-                          {".param input_cm": f".param input_cm = {common_mode:.6g}"})
+def run_mismatch(folder):
+    return run_model_deck("model_mismatch", folder, {})
+
+
+def run_units(folder, hold):
+    text = dac.assemble("benches/model_units.sp", folder,
+                        {".param hold_v": f".param hold_v = {hold:.6g}"})
+    return receive.run_deck("model_units", text, folder)
+
+
+def settle_window(nulls):
+    """Iatb of the settling deck's offset, SETTLE_START_LSB from code zero,
+    and the window of the trial code's transfer. Under the trial code the
+    start level lies as far beyond the offset as the trial's step, so the
+    window runs from four LSB short of the offset to four beyond that."""
+    (zero, _), (unit, _) = nulls[1]
+    step = unit - zero
+    offset = zero + SETTLE_START_LSB * step
+    ends = (offset - 4 * step, offset + (SETTLE_TRIAL_CODE + 4) * step)
+    return offset, min(ends), max(ends), abs(step)
+
+
+def run_settle(folder, vdd, nulls):
+    offset, low, high, step = settle_window(nulls)
+    return run_model_deck("model_settle", folder, {
+        "set vhigh": f"set vhigh = {vdd:g}",
+        "set offset_iatb": f"set offset_iatb = {offset:.9g}",
+        "set window_low": f"set window_low = {low:.9g}",
+        "set window_high": f"set window_high = {high:.9g}",
+        "set window_step": f"set window_step = {step:.9g}",
+    })
 
 
 # ----------------------------------------------------------------------------
@@ -258,19 +310,76 @@ def chain_noise(folder):
 
 
 def transistor_step(folder):
+    """Detector step under the carrier against the quiet operating point at
+    time zero, and the gate figures of the same run."""
     table = read_table(folder, "step.txt")
     time = column(table, "time")
     difference = column(table, "v(rep)") - column(table, "v(det)")
     gates = column(table, "v(xdut.gd)") - column(table, "v(xdut.gr)")
-    quiet = measure.mean_over(time, difference, *QUIET_WINDOW)
+    if time[0] != 0.0:
+        raise MeasureError("the carrier run does not start at time zero")
     carrier = measure.mean_over(time, difference, *STEP_WINDOW)
     window = (time >= STEP_WINDOW[0]) & (time <= STEP_WINDOW[1])
     gate = column(table, "v(xdut.gd)")[window]
     return {
-        "step": carrier - quiet,
+        "step": carrier - difference[0],
         "gate_peak": float(np.ptp(gate) / 2),
-        "gate_drift": measure.mean_over(time, gates, *STEP_WINDOW)
-        - measure.mean_over(time, gates, *QUIET_WINDOW),
+        "gate_drift": measure.mean_over(time, gates, *STEP_WINDOW) - gates[0],
+    }
+
+
+def compression(folder, nulls):
+    """LSB at code +64 over that at code zero, both from chain nulls: the
+    input pair's compression with the detector outputs 64 LSB apart."""
+    _, at_64 = null_point(read_table(folder, "null_s1_64.txt"), "null of code +64")
+    _, at_65 = null_point(read_table(folder, "null_s1_65.txt"), "null of code +65")
+    (_, zero), (_, unit) = nulls[1]
+    return hm._positive((at_65 - at_64) / (unit - zero), "compression")
+
+
+def settle_ratio(folder, nulls):
+    """Settling error of the MSB trial 2 us after its code change, over the
+    step from the start level to the settled one, both at the detector
+    output. A level of o2 is referred there through the trial code's own
+    DC transfer."""
+    offset, _, _, _ = settle_window(nulls)
+    run = read_table(folder, "settle.txt")
+    time = column(run, "time")
+    o2 = column(run, "v(o2p)") - column(run, "v(o2n)")
+    start_o2, decision_o2 = measure.sample(
+        time, o2, [SETTLE_CHANGE, SETTLE_CHANGE + SETTLE_DECISION])
+
+    transfer = read_table(folder, "settle_transfer.txt")
+    sweep = column(transfer, "i-sweep")
+    level = column(transfer, "v(rep)") - column(transfer, "v(det)")
+    balance = column(transfer, "v(o2p)") - column(transfer, "v(o2n)")
+    held = float(np.interp(offset, sweep, level))
+    settled_o2 = float(np.interp(offset, sweep, balance))
+    trial_null = float(np.interp(single_crossing(sweep, balance, "trial transfer"),
+                                 sweep, level))
+    _, zero_null = nulls[0][0]
+    span = trial_null - zero_null
+
+    # o2 still at or beyond the start level's: the trial has not left it
+    (zero, _), (unit, _) = nulls[1]
+    start = offset + SETTLE_TRIAL_CODE * (unit - zero)
+    start_o2_level = float(np.interp(start, sweep, balance))
+    if (decision_o2 - start_o2_level) * (start_o2_level - settled_o2) >= 0:
+        ratio = 1.0
+    else:
+        seen = float(np.interp(single_crossing(sweep, balance - decision_o2,
+                                               "level at the decision"),
+                               sweep, level))
+        ratio = (seen - held) / span
+    if not 0.0 <= ratio <= 1.0:
+        raise MeasureError(f"settling ratio {ratio:.4g} lies outside 0 to 1")
+    return {
+        "ratio": ratio,
+        "start_o2_mv": 1e3 * start_o2,
+        "decision_o2_mv": 1e3 * decision_o2,
+        "settled_o2_mv": 1e3 * settled_o2,
+        "settled_level_mv": 1e3 * (held - trial_null),
+        "step_mv": 1e3 * span,
     }
 
 
@@ -298,50 +407,81 @@ def comparator_noise(folder, t_integrate):
                                           1 / (2 * t_integrate)))
 
 
-def offset_spread(folder, output):
-    """Offset of each copy at the detector output: its quiet detector
-    difference less the baseband input difference that balances o2."""
-    quiet = receive.read_figures(output, [f"quiet{index}"
-                                          for index in range(MISMATCH_COPIES)])
-    offsets = []
+def offset_spread(folder):
+    """Offsets of the detector and baseband copies at the detector output,
+    from the one operating point of the mismatch deck: the whole chain, the
+    detector alone and the baseband alone, with the worst stage 2 balance
+    that the copies' loops left."""
+    table = read_table(folder, "mismatch.txt")
+    detector, null, balance = [], [], []
     for index in range(MISMATCH_COPIES):
-        table = read_table(folder, f"mismatch{index}.txt")
-        time = column(table, "time")
-        ramp = column(table, "v(diff)")
-        rising = time <= RAMP_TIME
-        balance = column(table, f"v(o2p{index})") - column(table, f"v(o2n{index})")
-        up = single_crossing(time[rising], balance[rising], f"baseband copy {index}")
-        down = single_crossing(time[~rising], balance[~rising], f"baseband copy {index}")
-        null = np.mean(np.interp([up, down], time, ramp))
-        offsets.append(quiet[f"quiet{index}"] - null)
-    return np.array(offsets)
+        detector.append(column(table, f"rep{index}")[0] - column(table, f"det{index}")[0])
+        null.append(column(table, f"inp{index}")[0] - column(table, f"inn{index}")[0])
+        balance.append(column(table, f"o2p{index}")[0] - column(table, f"o2n{index}")[0])
+    offsets = hm.offset_split(detector, null)
+    offsets["balance"] = float(np.max(np.abs(balance)))
+    return offsets
+
+
+def unit_spread(folder):
+    bits, halves = dac.split_currents(folder, "dac_units.txt")
+    return hm.unit_spread(bits, halves)
 
 
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
 
-def seed_weights(copies, weights, trials):
-    """Per-trial trim weights in mV from the DAC mismatch copies, trial k
-    taking copy k modulo their count. Currents turn into mV at the
-    detector output by the chain's own LSB over its unit current."""
-    if not copies:
-        raise MeasureError("no DAC mismatch copies")
-    scale = weights[1]["lsb_mv"] / weights[1]["amps"][0]
-    pick = np.arange(trials) % len(copies)
-    plus = [copy[1] for copy in copies]
-    minus = [copy[0] for copy in copies]
+def spans(weights):
+    """Largest offset that each sign can null, every bit and the half cell
+    on, in mV at the detector output."""
+    return {sign: float(np.sum(side["mv"]) + side["half_mv"])
+            for sign, side in weights.items()}
+
+
+def systematic_shares(amps):
+    """Each bit's current against its share of the whole, less one."""
+    units = hm.bit_units()
+    amps = np.asarray(amps, dtype=float)
+    return amps / (units * amps.sum() / units.sum()) - 1
+
+
+def offset_figures(offsets, span):
+    chain = 1e3 * offsets["chain"]
+    sigma = float(np.std(chain, ddof=1))
+    mean = float(np.mean(chain))
+    beyond = (chain > span[1]) | (chain < -span[0])
     return {
-        "positive_mv": scale * np.array([side["bits"] for side in plus])[pick],
-        "negative_mv": -scale * np.array([side["bits"] for side in minus])[pick],
-        "half_positive_mv": scale * np.array([side["half"] for side in plus])[pick],
-        "half_negative_mv": -scale * np.array([side["half"] for side in minus])[pick],
-        "zero_plus_mv": scale * np.array([side["zero"] for side in plus])[pick],
-        "zero_minus_mv": scale * np.array([side["zero"] for side in minus])[pick],
+        "offset_sigma_mv": sigma,
+        "offset_mean_mv": mean,
+        "offset_detector_sigma_mv": float(np.std(1e3 * offsets["detector"], ddof=1)),
+        "offset_baseband_sigma_mv": float(np.std(1e3 * offsets["baseband"], ddof=1)),
+        "offset_copies": int(chain.size),
+        "offset_loop_balance_uv": 1e6 * offsets["balance"],
+        "span_positive_mv": span[1],
+        "span_negative_mv": span[0],
+        "span_mv": min(span.values()),
+        "span_to_sigma": hm.span_over_sigma(span[1], span[0], sigma),
+        "offset_beyond_span_pct": 100 * hm.beyond_span_fraction(sigma, span[1], mean, span[0]),
+        "offset_copies_beyond_span": int(np.sum(beyond)),
     }
 
 
-def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, offsets):
+def part_figures(model_mv, thresholds, sigma):
+    """Sensitivity of the median and of the first-percentile calibration,
+    and the share that misses a bit error rate of 1e-3 at -50 dBm."""
+    parts = hm.part_sensitivity_dbm(model_mv, thresholds, sigma)
+    figures = {
+        "sensitivity_median_dbm": hm.part_percentile(parts, 0.5),
+        "sensitivity_p1_dbm": hm.part_percentile(parts, hm.SENSITIVITY_SHARE),
+        "never_reach_pct": 100 * hm.missing_share(model_mv, thresholds, sigma),
+        "never_reach_any_power_pct": 100 * float(np.mean(np.isinf(parts))),
+    }
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
+
+
+def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
+             offsets, settle, pair_compression):
     """Figures of the model from the block results, in mV, uV and dB."""
     gate = hm.gate_peak(hm.INPUT_DBM, chain["gate_gain"])
     model_step = hm.detector_step(chain["a_det"], gate, law["n_ut"])
@@ -360,7 +500,6 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
     chain_rms = 1e3 * max(noise["simulated_rms"], noise["fitted_rms"])
     sigma = hm.rss(chain_rms, comparator)
 
-    transistor = 1e3 * step["step"]
     model_mv = 1e3 * model_step
     ber = float(hm.bit_error_rate(model_mv, threshold, sigma))
     try:
@@ -368,41 +507,49 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
     except hm.ModelError:
         sensitivity = None
 
-    # Calibrations with decision noise, each on the weights of one DAC
-    # mismatch copy. The searches with thr 0 and thr 8 see the same noise,
-    # so they differ only in the finish.
-    offsets_mv = 1e3 * offsets
-    offset_sigma = float(np.std(offsets_mv, ddof=1))
-    offset_mean = float(np.mean(offsets_mv))
-    span = hm.SPAN_LSB * lsb
+    # Offsets and the span
+    span = spans(weights)
+    offset = offset_figures(offsets, span)
+
+    # Calibrations with decision noise and settling, each part on trim
+    # weights drawn from the unit spread. The searches with thr 0 and thr 8
+    # see the same noise, so they differ only in the finish.
     drawn = np.random.default_rng(hm.RESIDUAL_SEED).normal(
-        offset_mean, offset_sigma, hm.RESIDUAL_TRIALS)
-    seeds = seed_weights(copies, weights, hm.RESIDUAL_TRIALS)
-    trim = (seeds["positive_mv"], seeds["negative_mv"], seeds["half_positive_mv"],
-            seeds["half_negative_mv"], sigma)
-    levels = {"zero_plus": seeds["zero_plus_mv"], "zero_minus": seeds["zero_minus_mv"]}
-    residual, _ = hm.calibrate(drawn, *trim, np.random.default_rng(hm.RESIDUAL_SEED + 1),
-                               threshold_code=0, **levels)
-    seen, saturated = hm.calibrate(drawn, *trim,
-                                   np.random.default_rng(hm.RESIDUAL_SEED + 1),
-                                   threshold_code=hm.THRESHOLD_CODE, **levels)
+        offset["offset_mean_mv"], offset["offset_sigma_mv"], hm.RESIDUAL_TRIALS)
+    trim = hm.draw_trim(positive["mv"], negative["mv"], positive["half_mv"],
+                        negative["half_mv"], spread,
+                        np.random.default_rng(hm.RESIDUAL_SEED + 2), hm.RESIDUAL_TRIALS)
+    levels = {"zero_plus": zeros["plus_mv"], "zero_minus": zeros["minus_mv"],
+              "settle_ratio": settle["ratio"]}
+
+    def search(threshold_code, equalised=EQUALISED):
+        return hm.calibrate(drawn, trim["weights_positive"], trim["weights_negative"],
+                            trim["half_positive"], trim["half_negative"], sigma,
+                            np.random.default_rng(hm.RESIDUAL_SEED + 1),
+                            threshold_code=threshold_code, equalised=equalised, **levels)
+
+    residual, _ = search(0)
+    seen, saturated = search(hm.THRESHOLD_CODE)
+    other, _ = search(0, not EQUALISED)
     # the signal that a calibrated part needs to read 1
     thresholds = -seen
-    over = np.abs(residual) > hm.RESIDUAL_LIMIT_MV
     try:
         calibrated_sensitivity = hm.mean_sensitivity_dbm(model_mv, thresholds, sigma)
     except hm.ModelError:
         calibrated_sensitivity = None
 
+    # Residual at the worst carry
+    carry = max(hm.carry_dnl_3sigma(spread["unit"], systematic_shares(side["amps"]))
+                for side in weights.values())
+    lsb_largest = max(positive["lsb_mv"], negative["lsb_mv"])
+    settle_mv = settle["ratio"] * lsb_largest
+    mode = "equalised" if not EQUALISED else "unequalised"
+
     figures = {
         "threshold_noise_ratio": threshold / sigma,
-        "gain_error_pct": hm.percent_error(model_mv, transistor),
         "model_step_mv": model_mv,
-        "transistor_step_mv": transistor,
         "gate_gain": chain["gate_gain"],
         "gate_mv": 1e3 * gate,
-        "transistor_gate_mv": 1e3 * step["gate_peak"],
-        "gate_drift_uv": 1e6 * step["gate_drift"],
         "a_det": chain["a_det"],
         "n_ut_mv": 1e3 * law["n_ut"],
         "a_det_dc": law["dc_gain"],
@@ -410,7 +557,7 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
         "lsb_mv": lsb,
         "lsb_negative_mv": negative["lsb_mv"],
         "half_cell_lsb": positive["half_mv"] / lsb,
-        "span_mv": span,
+        **offset,
         "dnl_lsb": hm.worst_magnitude(dnl),
         "monotonic": int(hm.monotonic(positive["mv"], negative["mv"],
                                       zeros["plus_mv"], zeros["minus_mv"])),
@@ -429,16 +576,28 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
         "bit_error_rate": ber,
         "false_margin_db": hm.false_margin_db(threshold, sigma),
         "false_bit_rate": hm.false_bit_rate(threshold, sigma),
-        "offset_sigma_mv": offset_sigma,
-        "offset_mean_mv": offset_mean,
-        "offset_beyond_span_pct": 100 * hm.beyond_span_fraction(offset_sigma, span, offset_mean),
+        "unit_sigma_pct": 100 * spread["unit"],
+        "gain_sigma_pct": 100 * spread["gain"],
+        "half_sigma_pct": 100 * spread["half"],
+        "dac_unit_copies": spread["copies"],
+        "dnl_carry_3sigma_lsb": carry,
+        "input_pair_compression": pair_compression,
+        "settle_ratio": settle["ratio"],
+        "settle_error_lsb": settle["ratio"] * settle["step_mv"] / lsb,
+        "settle_start_o2_mv": settle["start_o2_mv"],
+        "settle_decision_o2_mv": settle["decision_o2_mv"],
+        "settle_settled_o2_mv": settle["settled_o2_mv"],
+        "settle_allowance_mv": settle_mv,
+        "residual_worst_carry_mv": hm.residual_bound(lsb_largest, carry,
+                                                     pair_compression, settle_mv),
         "residual_silicon_rms_mv": float(np.sqrt(np.mean(residual ** 2))),
-        "residual_over_limit_pct": 100 * float(np.mean(over)),
+        "residual_over_limit_pct": 100 * float(np.mean(np.abs(residual) > hm.RESIDUAL_LIMIT_MV)),
+        f"residual_{mode}_rms_mv": float(np.sqrt(np.mean(other ** 2))),
+        f"residual_{mode}_over_limit_pct": 100 * float(np.mean(np.abs(other) > hm.RESIDUAL_LIMIT_MV)),
         "zero_step_lsb": abs(zeros["step_lsb"]),
         "zero_step_signed_lsb": zeros["step_lsb"],
         "zero_plus_mv": zeros["plus_mv"],
         "zero_minus_mv": zeros["minus_mv"],
-        "dac_copies": len(copies),
         "calibrated_threshold_mean_mv": float(np.mean(thresholds)),
         "calibrated_threshold_sigma_mv": float(np.std(thresholds)),
         "threshold_noise_p1": hm.threshold_percentile(thresholds, sigma, 1.0),
@@ -446,7 +605,16 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
         "bit_error_rate_mean": hm.mean_bit_error_rate(model_mv, thresholds, sigma),
         "wake_word_error_mean": hm.mean_wake_word_error(model_mv, thresholds, sigma),
         "saturated_pct": 100 * float(np.mean(saturated)),
+        **part_figures(model_mv, thresholds, sigma),
     }
+    if step is not None:
+        transistor = 1e3 * step["step"]
+        figures.update({
+            "gain_error_pct": hm.percent_error(model_mv, transistor),
+            "transistor_step_mv": transistor,
+            "transistor_gate_mv": 1e3 * step["gate_peak"],
+            "gate_drift_uv": 1e6 * step["gate_drift"],
+        })
     if sensitivity is not None:
         figures["sensitivity_dbm"] = sensitivity
     if calibrated_sensitivity is not None:
@@ -469,51 +637,60 @@ def evaluate(chain, law, noise, weights, zeros, copies, step, comparator_in_v, o
 
 def run(folder):
     vdd = supply_volts()
+    transistor_step_wanted = at_own_temperature()
 
-    # The carrier transient and the DAC mismatch deck each take about as
-    # long as the other decks together, so they run beside them, each in a
-    # folder of its own because every run writes its .spiceinit.
+    # The carrier transient and the mismatch copies need nothing from the
+    # other decks, so they run beside them, each in a folder of its own
+    # because every run writes its .spiceinit. One worker keeps the bench
+    # at two ngspice processes.
     step_folder = os.path.join(folder, "step")
-    dac_folder = os.path.join(folder, "dac")
-    for path in (step_folder, dac_folder):
+    mismatch_folder = os.path.join(folder, "mismatch")
+    for path in (step_folder, mismatch_folder):
         os.makedirs(path, exist_ok=True)
-    pool = ThreadPoolExecutor(max_workers=2)
-    step_run = pool.submit(run_step, step_folder)
-    dac_run = pool.submit(dac.simulate, dac_folder)
+    pool = ThreadPoolExecutor(max_workers=1)
+    step_run = pool.submit(run_step, step_folder) if transistor_step_wanted else None
+    mismatch_run = pool.submit(run_mismatch, mismatch_folder)
     try:
-        figures, curves = run_blocks(folder, vdd, step_run, dac_run)
+        figures, curves = run_blocks(folder, vdd, step_run, mismatch_run)
     finally:
-        pool.shutdown(wait=True)
+        pool.shutdown(wait=True, cancel_futures=True)
     return figures, curves
 
 
-def run_blocks(folder, vdd, step_run, dac_run):
+def run_blocks(folder, vdd, step_run, mismatch_run):
     output = run_trim(folder, vdd)
     bias = receive.read_figures(output, ["ibias_ua"])
     nulls = trim_nulls(folder)
 
     output = run_chain(folder, vdd, nulls)
     currents = trim_currents(output)
-    chain = receive.read_figures(output, ["gate_gain", "a_det", "o2_cm", "det_q",
-                                          "trip_o2_mv"])
+    chain = receive.read_figures(output, ["gate_gain", "a_det", "o2_cm", "o1_cm",
+                                          "det_q", "trip_o2_mv"])
     weights = trim_weights(nulls, currents)
     zeros = zero_levels(nulls, weights[1]["lsb_mv"])
     law = square_law(folder)
     noise = chain_noise(folder)
+    pair_compression = compression(folder, nulls)
+
+    run_units(folder, chain["o1_cm"])
+    spread = unit_spread(folder)
+
+    run_settle(folder, vdd, nulls)
+    settle = settle_ratio(folder, nulls)
 
     run_comparator(folder, vdd, chain["o2_cm"])
     t_integrate = integration_time(folder)
     comparator_in_v = comparator_noise(folder, t_integrate)
 
-    output = run_mismatch(folder, chain["det_q"])
-    offsets = offset_spread(folder, output)
+    mismatch_run.result()
+    offsets = offset_spread(os.path.join(folder, "mismatch"))
+    step = None
+    if step_run is not None:
+        step_run.result()
+        step = transistor_step(os.path.join(folder, "step"))
 
-    step_run.result()
-    step = transistor_step(os.path.join(folder, "step"))
-    copies, _ = dac_run.result()
-
-    figures, curves = evaluate(chain, law, noise, weights, zeros, copies, step,
-                               comparator_in_v, offsets)
+    figures, curves = evaluate(chain, law, noise, weights, zeros, spread, step,
+                               comparator_in_v, offsets, settle, pair_compression)
     figures["integration_time_ns"] = 1e9 * t_integrate
     figures["ibias_ua"] = bias["ibias_ua"]
     return figures, curves
@@ -534,6 +711,12 @@ def main(argv=None):
     if "sensitivity_dbm" not in figures:
         print("model: no input power reaches a bit error rate of "
               f"{hm.TARGET_BER:g}, so sensitivity_dbm is not printed")
+    if "sensitivity_p1_dbm" not in figures:
+        print("model: more than 1 % of calibrations never reach a bit error rate "
+              f"of {hm.TARGET_BER:g}, so sensitivity_p1_dbm is not printed")
+    if "gain_error_pct" not in figures:
+        print("model: the carrier transient runs at the corner's own temperature "
+              "only, so gain_error_pct is not printed here")
     print("model: noise figures are estimates from .noise, which ngspice "
           "cannot run on the clocked comparator")
     record = {

@@ -82,6 +82,35 @@ let s0_half_amps = i(vsense_n) - i(vsense_p)
 print s0_half_amps
 
 * ----------------------------------------------------------------------------
+* Input-pair compression
+* ----------------------------------------------------------------------------
+* The nulls of codes +64 and +65 give the LSB with the detector outputs
+* 64 LSB apart, where the stage 1 pair has compressed.
+alter Vhalf dc = 0
+alter Vsgn dc = $vhigh
+alter Vm6 dc = $vhigh
+let centre = ($s1_zero) + 64 * ($s1_step)
+let low = centre - 2 * abs($s1_step)
+let high = centre + 2 * abs($s1_step)
+let increment = abs($s1_step) / 5
+set low = $&low
+set high = $&high
+set increment = $&increment
+dc Iatb $low $high $increment
+wrdata null_s1_64.txt v(rep) v(det) v(o2p) v(o2n)
+
+alter Vm0 dc = $vhigh
+let low = $low + ($s1_step)
+let high = $high + ($s1_step)
+set low = $&low
+set high = $&high
+dc Iatb $low $high $increment
+wrdata null_s1_65.txt v(rep) v(det) v(o2p) v(o2n)
+alter Vm0 dc = 0
+alter Vm6 dc = 0
+alter Vhalf dc = $vhigh
+
+* ----------------------------------------------------------------------------
 * Listening code
 * ----------------------------------------------------------------------------
 * A calibration that found no offset ends at +8.5 LSB with thr = 8
@@ -94,6 +123,8 @@ let ibias_ua = 1e6 * i(Vunit)
 print ibias_ua
 let det_q = v(det)
 print det_q
+let o1_cm = (v(o1p) + v(o1n)) / 2
+print o1_cm
 set det_q = $&det_q
 
 * ----------------------------------------------------------------------------
@@ -119,7 +150,7 @@ alter Iinj acmag=0
 * The output transfer is kept within a few millivolts of gate offset,
 * because the bleed carries most of the branch current and the diode load
 * turns off once the detector current falls by some 15 %.
-dc Iinj -20e-9 20e-9 0.4e-9
+dc Iinj -20e-9 20e-9 1e-9
 wrdata transfer.txt v(xdut.gd) v(xdut.gr) v(rep) v(det)
 
 * Under the carrier the output pole keeps det still at RF, so only the
@@ -127,7 +158,7 @@ wrdata transfer.txt v(xdut.gd) v(xdut.gr) v(rep) v(det)
 * here and Vhold carries the change in the detector drain current alone.
 alter Vhold dc = $det_q
 alter Rhold = 1
-dc Iinj -100e-9 100e-9 2e-9
+dc Iinj -100e-9 100e-9 5e-9
 wrdata held.txt v(xdut.gd) i(vhold)
 alter Rhold = 1e12
 

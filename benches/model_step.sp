@@ -12,8 +12,8 @@ Vsupply    vdd_dut    0          {vdd}
 Vbench     vdd_bench  0          {vdd}
 .include benches/bench_bias.spice
 
-* carrier from 0.5 us
-Vemf       emf        0          dc 0 sin(0 {emf_peak} 916e6 0.5u)
+* carrier from time zero, the quiet level being the operating point there
+Vemf       emf        0          dc 0 sin(0 {emf_peak} 916e6 0)
 Xfixture   emf        0          0          rf_in      0          0          0          0          0          howl_fixture
 Xdut       vdd_dut    0          vbp        rf_in      det        rep        howl_det
 Xbaseband  vdd_bench  0          vbn        rep        det        o1p        o1n        o2p        o2n        howl_bb
@@ -27,7 +27,7 @@ set wr_singlescale
 * under the carrier unless reltol is tight.
 option reltol=1e-5
 save v(rep) v(det) v(xdut.gd) v(xdut.gr)
-tran 50p 4.5u 0 50p
+tran 50p 4u 0 50p
 wrdata step.txt v(rep) v(det) v(xdut.gd) v(xdut.gr)
 .endc
 

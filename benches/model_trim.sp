@@ -35,9 +35,9 @@ if r_diff <= 0
   quit 1
 end
 
-* null window of 2 mV either side at the detector output, 40 steps
+* null window of 2 mV either side at the detector output, 20 steps
 let null_high = 2e-3 / r_diff
-let null_step = 2 * null_high / 40
+let null_step = 2 * null_high / 20
 set null_high = $&null_high
 set null_step = $&null_step
 

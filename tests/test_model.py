@@ -383,22 +383,36 @@ def test_null_with_missing_vector_fails(tmp_path):
         bench.null_point(bench.read_table(str(tmp_path), "null.txt"), "null")
 
 
-def test_ramped_nulls_cancel_the_lag(tmp_path, monkeypatch):
+def write_mismatch(folder, detector, null, balance=0.0, drop=None):
+    columns = {}
+    for index, (quiet, bb) in enumerate(zip(detector, null)):
+        columns[f"rep{index}"] = [1.3 + quiet / 2]
+        columns[f"det{index}"] = [1.3 - quiet / 2]
+        columns[f"inp{index}"] = [1.3 + bb / 2]
+        columns[f"inn{index}"] = [1.3 - bb / 2]
+        columns[f"o2p{index}"] = [1.06 + balance / 2]
+        columns[f"o2n{index}"] = [1.06 - balance / 2]
+    if drop:
+        columns.pop(drop)
+    write_table(folder / "mismatch.txt", columns)
+
+
+def test_offsets_from_one_operating_point(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "MISMATCH_COPIES", 2)
-    time = np.linspace(0, 2 * bench.RAMP_TIME, 2001)
-    span = bench.MISMATCH_SPAN_V
-    ramp = np.interp(time, [0, bench.RAMP_TIME, 2 * bench.RAMP_TIME], [-span, span, -span])
-    lag = 60e-6 * np.where(time <= bench.RAMP_TIME, 1.0, -1.0)
-    for index, null in enumerate((1.5e-3, -2.5e-3)):
-        balance = np.tanh(60 * (ramp - lag - null))
-        write_table(tmp_path / f"mismatch{index}.txt", {
-            "time": time, "v(diff)": ramp,
-            f"v(o2p{index})": 1.0 + balance / 2,
-            f"v(o2n{index})": 1.0 - balance / 2,
-        })
-    output = "quiet0 = 4.0e-03\nquiet1 = -1.0e-03\n"
-    offsets = bench.offset_spread(str(tmp_path), output)
-    assert offsets == pytest.approx([2.5e-3, 1.5e-3], abs=1e-7)
+    # detector 4 mV and baseband null 1.5 mV: the chain is 2.5 mV off
+    write_mismatch(tmp_path, [4.0e-3, -1.0e-3], [1.5e-3, -2.5e-3], balance=-12e-6)
+    offsets = bench.offset_spread(str(tmp_path))
+    assert offsets["chain"] == pytest.approx([2.5e-3, 1.5e-3], abs=1e-9)
+    assert offsets["detector"] == pytest.approx([4.0e-3, -1.0e-3], abs=1e-9)
+    assert offsets["baseband"] == pytest.approx([-1.5e-3, 2.5e-3], abs=1e-9)
+    assert offsets["balance"] == pytest.approx(12e-6, rel=1e-6)
+
+
+def test_offsets_with_a_copy_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "MISMATCH_COPIES", 2)
+    write_mismatch(tmp_path, [4.0e-3, -1.0e-3], [1.5e-3, -2.5e-3], drop="inn1")
+    with pytest.raises(MeasureError):
+        bench.offset_spread(str(tmp_path))
 
 
 def test_integration_time_from_the_latch_outputs(tmp_path):
@@ -425,24 +439,6 @@ def test_zero_levels_against_the_disconnected_dac():
     mirrored = {1: ((0.0, -0.01e-3), (0.0, -0.21e-3)), 0: ((0.0, 0.03e-3), (0.0, 0.23e-3)),
                 "off": (0.0, 0.0)}
     assert bench.zero_levels(mirrored, 0.2)["step_lsb"] == pytest.approx(0.2, rel=1e-9)
-
-
-def test_seed_weights_in_mv_by_copy():
-    weights = {1: {"lsb_mv": 0.2, "amps": 1.0e-9 * IDEAL_WEIGHTS}}
-    copies = []
-    for scale in (1.0, 1.1):
-        copies.append({
-            1: {"zero": 0.05e-9, "bits": scale * 1.0e-9 * IDEAL_WEIGHTS, "half": 0.5e-9},
-            0: {"zero": -0.02e-9, "bits": -scale * 1.0e-9 * IDEAL_WEIGHTS, "half": -0.5e-9},
-        })
-    seeds = bench.seed_weights(copies, weights, 3)
-    assert seeds["positive_mv"][1] == pytest.approx(0.22 * IDEAL_WEIGHTS, rel=1e-9)
-    assert seeds["negative_mv"][2] == pytest.approx(0.2 * IDEAL_WEIGHTS, rel=1e-9)
-    assert seeds["half_negative_mv"] == pytest.approx([0.1, 0.1, 0.1], rel=1e-9)
-    assert seeds["zero_plus_mv"] == pytest.approx([0.01, 0.01, 0.01], rel=1e-9)
-    assert seeds["zero_minus_mv"] == pytest.approx([-0.004, -0.004, -0.004], rel=1e-9)
-    with pytest.raises(MeasureError):
-        bench.seed_weights([], weights, 3)
 
 
 def test_missing_trim_current_fails():
@@ -493,3 +489,362 @@ def test_supply_must_be_a_number(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(MeasureError):
         bench.supply_volts()
+
+
+# ----------------------------------------------------------------------------
+# Offsets against the span
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("positive, negative, mean", [
+    (3.0, 2.0, 0.0),
+    (2.0, 3.0, 0.0),
+    (3.0, 2.5, 0.5),
+])
+def test_beyond_each_span(positive, negative, mean):
+    expected = q_reference(positive - mean) + q_reference(negative + mean)
+    assert hm.beyond_span_fraction(1.0, positive, mean, negative) == pytest.approx(
+        expected, rel=1e-9)
+
+
+def test_span_over_sigma_takes_the_smaller_sign():
+    assert hm.span_over_sigma(24.0, 22.8, 5.7) == pytest.approx(4.0, rel=1e-9)
+    assert hm.span_over_sigma(22.8, 24.0, 5.7) == pytest.approx(4.0, rel=1e-9)
+    with pytest.raises(hm.ModelError):
+        hm.span_over_sigma(24.0, 22.8, 0.0)
+
+
+def test_offset_split_needs_equal_counts():
+    split = hm.offset_split([4.0, -1.0], [1.5, -2.5])
+    assert split["chain"] == pytest.approx([2.5, 1.5])
+    with pytest.raises(hm.ModelError):
+        hm.offset_split([4.0, -1.0], [1.5])
+    with pytest.raises(hm.ModelError):
+        hm.offset_split([4.0, float("nan")], [1.5, 1.0])
+
+
+def test_offset_figures_of_the_bench():
+    offsets = {"chain": np.array([5.0e-3, -5.0e-3, 3.0e-3, -3.0e-3, 30e-3]),
+               "detector": np.zeros(5), "baseband": np.zeros(5), "balance": 1e-6}
+    figures = bench.offset_figures(offsets, {1: 28.0, 0: 26.0})
+    assert figures["offset_sigma_mv"] == pytest.approx(np.std([5, -5, 3, -3, 30], ddof=1))
+    assert figures["span_mv"] == 26.0
+    assert figures["span_to_sigma"] == pytest.approx(26.0 / figures["offset_sigma_mv"])
+    assert figures["offset_copies_beyond_span"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC from its unit spread
+# ----------------------------------------------------------------------------
+
+def drawn_copies(count, unit, gain=0.0, half=0.0, seed=9):
+    rng = np.random.default_rng(seed)
+    scale = 1 + gain * rng.standard_normal(count)
+    bits = hm.draw_bits(unit, count, rng) * scale[:, None]
+    halves = 0.5 * scale * (1 + half * rng.standard_normal(count))
+    return bits, halves
+
+
+def test_unit_spread_known_answer():
+    bits, halves = drawn_copies(4000, 0.02, gain=0.01, half=0.015)
+    spread = hm.unit_spread(bits, halves)
+    assert spread["unit"] == pytest.approx(0.02, rel=0.04)
+    assert spread["gain"] == pytest.approx(0.01, rel=0.08)
+    assert spread["half"] == pytest.approx(0.015, rel=0.08)
+    assert spread["half_units"] == pytest.approx(0.5, rel=1e-3)
+    assert np.max(np.abs(spread["systematic"])) < 0.003
+
+
+def test_unit_spread_finds_a_systematic_bit():
+    bits, _ = drawn_copies(4000, 0.0)
+    bits[:, 6] *= 1.01
+    spread = hm.unit_spread(bits)
+    # bit 6 carries 64.64 of 127.64 units: its share is 0.5 % high
+    assert spread["systematic"][6] == pytest.approx(64.64 / 64 * 127 / 127.64 - 1, rel=1e-6)
+    assert spread["unit"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bits", [
+    np.ones((2, 7)),
+    np.ones((5, 6)),
+    np.vstack([np.ones((4, 7)), [[1, 2, 4, 8, -16, 32, 64]]]),
+    np.vstack([np.ones((4, 7)), [[1, 2, 4, 8, float("nan"), 32, 64]]]),
+])
+def test_unit_spread_of_bad_copies_fails(bits):
+    with pytest.raises(hm.ModelError):
+        hm.unit_spread(bits)
+
+
+def test_carry_dnl_known_answer():
+    weights = np.array([1.0, 2, 4, 8, 16, 32, 63.5])
+    assert hm.carry_dnl(weights)[0] == pytest.approx([0, 0, 0, 0, 0, -0.5], abs=1e-12)
+    # the carries are the DNL steps into codes 2, 4, ..., 64
+    weights = np.array([1.02, 1.97, 4.05, 7.9, 16.2, 31.7, 64.3])
+    full = hm.differential_nonlinearity(weights)
+    assert hm.carry_dnl(weights)[0] == pytest.approx(full[[1, 3, 7, 15, 31, 63]], rel=1e-12)
+
+
+def test_carry_spread_against_drawn_dacs():
+    assert hm.carry_dnl_sigma(0.02) == pytest.approx(math.sqrt(130) * 0.02, rel=1e-12)
+    assert hm.carry_dnl_sigma(0.02, 1) == pytest.approx(math.sqrt(6) * 0.02, rel=1e-12)
+    drawn = hm.carry_dnl(hm.draw_bits(0.02, 100000, np.random.default_rng(4)))
+    spread = np.std(drawn, axis=0)
+    expected = [hm.carry_dnl_sigma(0.02, bit) for bit in range(1, 7)]
+    assert spread == pytest.approx(expected, rel=0.03)
+
+
+def test_no_carry_below_bit_1():
+    with pytest.raises(hm.ModelError):
+        hm.carry_dnl_sigma(0.02, 0)
+
+
+@pytest.mark.parametrize("centre", [0.1, -0.1])
+def test_carry_at_3_sigma_with_a_systematic_carry(centre):
+    assert hm.carry_dnl_3sigma(0.02) == pytest.approx(3 * math.sqrt(130) * 0.02, rel=1e-9)
+    # bit 6 a tenth of a unit long or short moves the carry into 64 by as much
+    shares = np.zeros(7)
+    shares[6] = (64 + centre) / 64 * 127 / (127 + centre) - 1
+    shares[:6] = -centre / (127 + centre)
+    assert hm.carry_dnl_3sigma(0.02, shares) == pytest.approx(
+        0.1 + 3 * math.sqrt(130) * 0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_carry_at_3_sigma_picks_the_worst_carry(order):
+    # carry into 32 at 0.5 LSB against 0.1 at the carry into 64, either way
+    first, second = order
+    weights = np.array([1.0, 2, 4, 8, 16, 32, 64])
+    weights[first] += 0.5 if first == 5 else 0.1
+    weights[second] += 0.5 if second == 5 else 0.1
+    shares = weights / (hm.bit_units() * weights.sum() / 127) - 1
+    centre = np.abs(hm.carry_dnl(weights)[0])
+    expected = max(centre[4] + 3 * math.sqrt(66) * 0.01, centre[5] + 3 * math.sqrt(130) * 0.01)
+    assert hm.carry_dnl_3sigma(0.01, shares) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(centre[4] + 3 * math.sqrt(66) * 0.01)
+
+
+def test_share_over_half_an_lsb():
+    # the carry into 64 alone at 0.228 LSB rms leaves 2.85 % beyond 0.5 LSB,
+    # the carry into 32 adds at most 0.21 %, and the LSB's own error in the
+    # division fattens the tails a little beyond the linear spread
+    alone = 2 * q_reference(0.5 / (math.sqrt(130) * 0.02))
+    share = hm.dnl_exceed_share(0.02)
+    assert alone <= share <= alone + 0.0021 + 0.001
+    assert hm.dnl_exceed_share(0.004) == 0.0
+    assert hm.dnl_exceed_share(0.1) > 0.6
+
+
+def test_drawn_trim_shares_cells_between_signs():
+    spread = {"unit": 0.02, "gain": 0.01, "half": 0.015}
+    trim = hm.draw_trim(0.2 * IDEAL_WEIGHTS, 0.21 * IDEAL_WEIGHTS, 0.1, 0.105, spread,
+                        np.random.default_rng(2), 50000)
+    ratio = trim["weights_negative"] / trim["weights_positive"]
+    assert ratio == pytest.approx(np.full(ratio.shape, 1.05), rel=1e-12)
+    # bit 6 spreads by the gain and 2 % / 8
+    assert np.std(trim["weights_positive"][:, 6] / 12.8) == pytest.approx(
+        math.sqrt(0.01 ** 2 + 0.0025 ** 2), rel=0.03)
+    assert np.std(trim["half_positive"] / 0.1) == pytest.approx(
+        math.sqrt(0.01 ** 2 + 0.015 ** 2), rel=0.03)
+
+
+def test_residual_bound_of_the_budget():
+    # (0.5 + 0.35) x 0.216 mV x 1.04 + 0.02 mV
+    assert hm.residual_bound(0.216, 0.35, 1.04, 0.02) == pytest.approx(0.210944, rel=1e-9)
+    assert hm.residual_bound(0.216, 0.7, 1.0, 0.0) == pytest.approx(0.2592, rel=1e-9)
+    with pytest.raises(hm.ModelError):
+        hm.residual_bound(0.216, -0.35, 1.04, 0.02)
+    with pytest.raises(hm.ModelError):
+        hm.residual_bound(0.216, 0.35, float("nan"), 0.02)
+
+
+def test_systematic_shares_of_nominal_currents():
+    amps = 1e-9 * np.array([1, 2, 4, 8, 16, 32, 64.64])
+    shares = bench.systematic_shares(amps)
+    assert shares[6] == pytest.approx(64.64 / 64 * 127 / 127.64 - 1, rel=1e-9)
+    assert shares[0] == pytest.approx(127 / 127.64 - 1, rel=1e-9)
+
+
+def test_spans_of_each_sign():
+    weights = {1: {"mv": 0.2 * IDEAL_WEIGHTS, "half_mv": 0.1},
+               0: {"mv": 0.19 * IDEAL_WEIGHTS, "half_mv": 0.095}}
+    assert bench.spans(weights) == pytest.approx({1: 25.5, 0: 24.225})
+
+
+# ----------------------------------------------------------------------------
+# Settling of a trial
+# ----------------------------------------------------------------------------
+
+def settle_search(offsets, ratio, equalised, sigma=0.0):
+    return hm.calibration_residual(np.asarray(offsets, dtype=float), IDEAL_WEIGHTS,
+                                   IDEAL_WEIGHTS, 0.5, 0.5, sigma,
+                                   np.random.default_rng(1), settle_ratio=ratio,
+                                   equalised=equalised)
+
+
+@pytest.mark.parametrize("over", [0.5, 1.0, 2.0, 6.0])
+def test_unequalised_msb_trial_keeps_a_small_overcorrection(over):
+    # From code zero at 64 - over LSB, the +64 trial settles at -over, but
+    # 2 us after the change it still reads 64 x 0.15 - over above zero, so
+    # bit 6 is kept and the search ends at 64 with the half cell.
+    residual = settle_search([64.0 - over - 0.2], 0.15, equalised=False)
+    assert residual == pytest.approx([-over - 0.2 - 0.5], abs=1e-9)
+    assert settle_search([64.0 - over - 0.2], 0.15, equalised=True) == pytest.approx(
+        settle_search([64.0 - over - 0.2], 0.0, equalised=True), abs=1e-12)
+
+
+def test_unequalised_trial_decides_right_beyond_its_window():
+    # 12 LSB of overcorrection lies beyond 64 x 0.15 = 9.6 LSB
+    assert np.abs(settle_search([51.7], 0.15, equalised=False)) <= 0.5
+
+
+def test_negative_offsets_see_the_same_window():
+    residual = settle_search([-61.8], 0.15, equalised=False)
+    assert residual == pytest.approx([2.7], abs=1e-9)
+
+
+def test_equalised_trials_keep_their_sign():
+    offsets = np.linspace(-100, 100, 2001)
+    quiet = settle_search(offsets, 0.0, equalised=True)
+    assert settle_search(offsets, 0.9, equalised=True) == pytest.approx(quiet, abs=1e-12)
+    assert np.max(np.abs(quiet[np.abs(offsets) < 127])) <= 0.5
+
+
+def test_settling_ratio_outside_zero_to_one_fails():
+    with pytest.raises(hm.ModelError):
+        settle_search([10.0], 1.2, equalised=False)
+    with pytest.raises(hm.ModelError):
+        settle_search([10.0], -0.1, equalised=False)
+
+
+def write_settle(folder, ratio, gain=7.0, lsb=0.2e-3, null_zero=0.0):
+    """A linear chain: the null of code zero at null_zero, that of +64 at
+    64 LSB above it; o2 is gain per LSB of level, and at the decision it
+    reads the settled level plus ratio times the 64 LSB step."""
+    step = -lsb / 1e-9 * 1e-9 / 800e3  # Iatb for one LSB at 800 kohm
+    nulls = {1: ((null_zero / 800e3 * 0, null_zero), (step, null_zero + lsb)),
+             0: ((0.0, null_zero), (-step, null_zero - lsb))}
+    offset, low, high, increment = bench.settle_window(nulls)
+    sweep = np.arange(low, high + increment / 2, increment)
+    level = -800e3 * sweep + null_zero
+    trial_null = null_zero + 64 * lsb
+    balance = gain * (level - trial_null) / lsb * 1e-3
+    write_table(folder / "settle_transfer.txt", {
+        "i-sweep": sweep, "v(rep)": 1.3 + level / 2, "v(det)": 1.3 - level / 2,
+        "v(o2p)": 1.0 + balance / 2, "v(o2n)": 1.0 - balance / 2})
+    held = -800e3 * offset + null_zero
+    settled = gain * (held - trial_null) / lsb * 1e-3
+    decision = settled + ratio * 64 * gain * 1e-3
+    time = np.linspace(0, 3.2e-6, 321)
+    o2 = np.where(time < 1e-6, 0.33, decision)
+    write_table(folder / "settle.txt", {"time": time, "v(o2p)": 1.0 + o2 / 2,
+                                        "v(o2n)": 1.0 - o2 / 2})
+    return nulls
+
+
+@pytest.mark.parametrize("ratio", [0.01, 0.2])
+def test_settling_ratio_of_a_linear_chain(tmp_path, ratio):
+    nulls = write_settle(tmp_path, ratio)
+    settle = bench.settle_ratio(str(tmp_path), nulls)
+    assert settle["ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert settle["settled_level_mv"] == pytest.approx(-0.4, rel=1e-6)
+    assert settle["step_mv"] == pytest.approx(12.8, rel=1e-6)
+
+
+def test_settling_beyond_the_transfer_is_the_start(tmp_path):
+    nulls = write_settle(tmp_path, 1.5)
+    assert bench.settle_ratio(str(tmp_path), nulls)["ratio"] == 1.0
+
+
+def test_settling_without_its_run_fails(tmp_path):
+    nulls = write_settle(tmp_path, 0.1)
+    os.remove(tmp_path / "settle.txt")
+    with pytest.raises(MeasureError):
+        bench.settle_ratio(str(tmp_path), nulls)
+
+
+def test_compression_from_the_nulls_at_64(tmp_path):
+    sweep = np.linspace(-2e-9, 2e-9, 21)
+    for name, null in (("null_s1_64.txt", 12.8e-3), ("null_s1_65.txt", 13.004e-3)):
+        level = null - 800e3 * sweep
+        balance = 40 * (level - null)
+        write_table(tmp_path / name, {"i-sweep": sweep, "v(rep)": 1.3 + level / 2,
+                                      "v(det)": 1.3 - level / 2, "v(o2p)": 1 + balance / 2,
+                                      "v(o2n)": 1 - balance / 2})
+    nulls = {1: ((0.0, 0.0), (-0.25e-9, 0.2e-3))}
+    assert bench.compression(str(tmp_path), nulls) == pytest.approx(1.02, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# A calibrated part's sensitivity
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("thresholds", [[1.5, 2.0], [2.0, 1.5]])
+def test_part_sensitivity_equals_the_search(thresholds):
+    parts = hm.part_sensitivity_dbm(4.0, thresholds, 0.25)
+    expected = [hm.sensitivity_dbm(4.0, value, 0.25) for value in thresholds]
+    assert parts == pytest.approx(expected, abs=1e-6)
+
+
+def test_part_with_a_low_threshold_never_reaches():
+    # Q(0.7 / 0.25) / 2 is 1.3e-3, above the target on its own
+    parts = hm.part_sensitivity_dbm(4.0, [0.7, 1.5], 0.25)
+    assert np.isinf(parts[0]) and np.isfinite(parts[1])
+    with pytest.raises(hm.ModelError):
+        hm.part_sensitivity_dbm(4.0, [1.5, float("nan")], 0.25)
+
+
+@pytest.mark.parametrize("values", [[-53.0, -52.0, -51.0, np.inf],
+                                    [np.inf, -51.0, -52.0, -53.0]])
+def test_part_percentiles_in_both_orders(values):
+    assert hm.part_percentile(values, 0.5) == -52.0
+    assert hm.part_percentile(values, 0.75) == -51.0
+    assert hm.part_percentile(values, 0.99) == np.inf
+    with pytest.raises(hm.ModelError):
+        hm.part_percentile([-52.0, float("nan")], 0.5)
+
+
+def test_missing_share_at_the_input():
+    # a threshold far above the step, one far below, two good
+    thresholds = [8.0, 0.1, 1.5, 1.6]
+    assert hm.missing_share(4.0, thresholds, 0.25) == pytest.approx(0.5)
+
+
+def test_part_figures_leave_out_an_unreached_percentile():
+    thresholds = np.concatenate([np.full(97, 1.5), np.full(3, 0.2)])
+    figures = bench.part_figures(4.0, thresholds, 0.25)
+    assert figures["sensitivity_median_dbm"] == pytest.approx(
+        hm.sensitivity_dbm(4.0, 1.5, 0.25), abs=1e-6)
+    assert "sensitivity_p1_dbm" not in figures
+    assert figures["never_reach_pct"] == pytest.approx(3.0)
+
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, temp, expected", [
+    ("tt", "27", True), ("tt", "70", False), ("ss_cold", "0", True), ("ff_hot", "0", False),
+])
+def test_own_temperature_of_each_corner(monkeypatch, corner, temp, expected):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    assert bench.at_own_temperature() is expected
+
+
+@pytest.mark.parametrize("corner, temp", [("tt_slow", "27"), ("tt", "hot")])
+def test_unknown_corner_or_temperature_fails(monkeypatch, corner, temp):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    with pytest.raises(MeasureError):
+        bench.at_own_temperature()
+
+
+def test_step_against_the_quiet_point_at_time_zero(tmp_path):
+    time = np.linspace(0, 4e-6, 4001)
+    difference = np.where(time < 0.5e-6, 0.3e-3, 0.3e-3 + 3.5e-3)
+    gate = 11e-3 * np.sin(2 * np.pi * 916e6 * time)
+    write_table(tmp_path / "step.txt", {
+        "time": time, "v(rep)": 1.3 + difference / 2, "v(det)": 1.3 - difference / 2,
+        "v(xdut.gd)": 0.36 + gate, "v(xdut.gr)": np.full(time.size, 0.36)})
+    step = bench.transistor_step(str(tmp_path))
+    assert step["step"] == pytest.approx(3.5e-3, rel=1e-9)
+    assert step["gate_peak"] == pytest.approx(11e-3, rel=0.02)
