@@ -848,3 +848,19 @@ def test_step_against_the_quiet_point_at_time_zero(tmp_path):
     step = bench.transistor_step(str(tmp_path))
     assert step["step"] == pytest.approx(3.5e-3, rel=1e-9)
     assert step["gate_peak"] == pytest.approx(11e-3, rel=0.02)
+
+
+def test_compression_without_its_null_table_fails(tmp_path):
+    nulls = {1: ((0.0, 0.0), (-0.25e-9, 0.2e-3))}
+    with pytest.raises(MeasureError):
+        bench.compression(str(tmp_path), nulls)
+
+
+def test_drawn_dacs_need_a_spread_and_finite_weights():
+    with pytest.raises(hm.ModelError):
+        hm.dnl_exceed_share(-0.02)
+    spread = {"unit": 0.02, "gain": 0.01, "half": 0.015}
+    weights = 0.2 * IDEAL_WEIGHTS
+    weights[3] = float("nan")
+    with pytest.raises(hm.ModelError):
+        hm.draw_trim(weights, weights, 0.1, 0.1, spread, np.random.default_rng(2), 10)
