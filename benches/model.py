@@ -38,6 +38,8 @@ from measure import MeasureError  # noqa: E402
 # carrier of benches/model_step.sp from time zero with the step averaged
 # over whole microseconds, and the code step of benches/model_settle.sp
 MISMATCH_COPIES     = 120
+# stage 2 balance that a copy's loop must reach, some 25 uV at the input
+LOOP_BALANCE_LIMIT  = 1e-3
 STEP_WINDOW         = (3.0e-6, 4.0e-6)
 SETTLE_CHANGE       = 1.0e-6
 SETTLE_DECISION     = 2.0e-6
@@ -420,6 +422,9 @@ def offset_spread(folder):
         balance.append(column(table, f"o2p{index}")[0] - column(table, f"o2n{index}")[0])
     offsets = hm.offset_split(detector, null)
     offsets["balance"] = float(np.max(np.abs(balance)))
+    if offsets["balance"] > LOOP_BALANCE_LIMIT:
+        raise MeasureError(f"a copy's loop left {1e3 * offsets['balance']:.3g} mV on its "
+                           "stage 2, so its null was not found")
     return offsets
 
 

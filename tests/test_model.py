@@ -408,6 +408,13 @@ def test_offsets_from_one_operating_point(tmp_path, monkeypatch):
     assert offsets["balance"] == pytest.approx(12e-6, rel=1e-6)
 
 
+def test_offsets_of_an_open_loop_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "MISMATCH_COPIES", 2)
+    write_mismatch(tmp_path, [4.0e-3, -1.0e-3], [1.5e-3, -2.5e-3], balance=0.3)
+    with pytest.raises(MeasureError):
+        bench.offset_spread(str(tmp_path))
+
+
 def test_offsets_with_a_copy_missing_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "MISMATCH_COPIES", 2)
     write_mismatch(tmp_path, [4.0e-3, -1.0e-3], [1.5e-3, -2.5e-3], drop="inn1")
