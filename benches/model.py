@@ -83,6 +83,19 @@ def at_own_temperature():
     raise MeasureError(f"corner {corner} is not in {LIMITS}")
 
 
+def carrier_run_wanted():
+    """The carrier transient feeds gain_error_pct alone, which is judged at
+    the corner's own temperature. signoff names the run that it makes for a
+    row's temperature CORNER_temp_T, and such a run at the corner's own
+    temperature repeats the corner's run, so the transient is left to the
+    corner's run. A folder named otherwise runs it."""
+    if not at_own_temperature():
+        return False
+    corner = os.environ["SIGNOFF_CORNER"]
+    name = os.path.basename(os.path.normpath(os.environ.get("SIGNOFF_DIR", "")))
+    return not name.startswith(f"{corner}_temp_")
+
+
 def read_table(folder, name):
     return measure.load_table(os.path.join(folder, name))
 
@@ -642,7 +655,7 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
 
 def run(folder):
     vdd = supply_volts()
-    transistor_step_wanted = at_own_temperature()
+    transistor_step_wanted = carrier_run_wanted()
 
     # The carrier transient and the mismatch copies need nothing from the
     # other decks, so they run beside them, each in a folder of its own
@@ -720,8 +733,8 @@ def main(argv=None):
         print("model: more than 1 % of calibrations never reach a bit error rate "
               f"of {hm.TARGET_BER:g}, so sensitivity_p1_dbm is not printed")
     if "gain_error_pct" not in figures:
-        print("model: the carrier transient runs at the corner's own temperature "
-              "only, so gain_error_pct is not printed here")
+        print("model: the carrier transient runs in the corner's own run only, "
+              "so gain_error_pct is not printed here")
     print("model: noise figures are estimates from .noise, which ngspice "
           "cannot run on the clocked comparator")
     record = {

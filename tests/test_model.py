@@ -837,6 +837,17 @@ def test_own_temperature_of_each_corner(monkeypatch, corner, temp, expected):
     assert bench.at_own_temperature() is expected
 
 
+@pytest.mark.parametrize("folder, temp, expected", [
+    ("runs/ss_cold", "0", True), ("runs/ss_cold_temp_0", "0", False),
+    ("runs/ss_cold_temp_70", "70", False), ("runs/cold_run", "0", True),
+])
+def test_carrier_run_in_the_corner_run_only(monkeypatch, folder, temp, expected):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_DIR", folder)
+    assert bench.carrier_run_wanted() is expected
+
+
 @pytest.mark.parametrize("corner, temp", [("tt_slow", "27"), ("tt", "hot")])
 def test_unknown_corner_or_temperature_fails(monkeypatch, corner, temp):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
