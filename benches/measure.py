@@ -262,7 +262,9 @@ def trim_figures(table):
     The injection walks one step a decision toward the trip point and then
     across it, so the first 0 to 1 and 1 to 0 changes of data each bracket
     the trip point between two decisions. Their mean, less the quiet
-    differential before the search, is the residual.
+    differential before the search, is the residual. The calibration time
+    is judged at the worst phase of en against the clock, one period more
+    than this bench's phase gives.
     """
     time = vector(table, "time")
     half = supply_level(table) / 2
@@ -293,7 +295,8 @@ def trim_figures(table):
         "flip_spread_mv": (flip_up - flip_down) * 1e3,
         "flip_step_mv": max(step_up, step_down) * 1e3,
         "quiet_mv": quiet * 1e3,
-        "cal_time_us": (t_cal - t_en) * 1e6,
+        "cal_time_us": (t_cal - t_en + BIT_PERIOD) * 1e6,
+        "cal_time_bench_us": (t_cal - t_en) * 1e6,
         "cal_code_lsb": trim_code(table, t_cal + BIT_PERIOD),
         "cal_sat": saturation_flag(table, t_cal + BIT_PERIOD),
     }

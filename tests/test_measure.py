@@ -203,6 +203,14 @@ def test_trim_residual_known_trip(tmp_path, trip):
     assert figures["cal_sat"] == 0
 
 
+def test_trim_calibration_time_at_worst_phase(tmp_path):
+    # the table's cal_done rises 64 us after en; the worst phase adds a period
+    path = write_table(tmp_path / "trim.txt", trim_table(0.1e-3))
+    figures = measure.trim_figures(measure.load_table(path))
+    assert figures["cal_time_bench_us"] == pytest.approx(64.0, abs=0.05)
+    assert figures["cal_time_us"] == pytest.approx(68.0, abs=0.05)
+
+
 @pytest.mark.parametrize("trip", [0.13e-3, -0.13e-3])
 def test_trim_hysteresis_cancels(tmp_path, trip):
     # 0.1 mV of hysteresis: the two flips lie apart, their mean on the trip
