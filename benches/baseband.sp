@@ -76,12 +76,15 @@ option reltol=1e-5 vntol=1e-8 abstol=1e-13
 * give the hysteresis. A hysteresis wider than the fine window shows in the
 * coarse sweeps, which run in both directions too. A failed measure keeps its
 * old value, so each one is preset to a value outside the sweep and checked
-* afterwards.
-dc Vdiff -20m 20m 0.5m
+* afterwards. Under the sign-off's start-up file every point with the trim
+* DAC attached falls back to gmin stepping, some 0.3 s a point at ss_cold,
+* so the coarse sweep spans four sigma of the baseband offset in 1 mV steps
+* and the fine one 0.1 mV either side in 10 uV steps.
+dc Vdiff -10m 10m 1m
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
-dc Vdiff 20m -20m -0.5m
+dc Vdiff 10m -10m -1m
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
@@ -95,16 +98,16 @@ else
   let coarse_spread = 1
 end
 set coarse_spread = $&coarse_spread
-let fine_low = centre - 0.2e-3
-let fine_high = centre + 0.2e-3
+let fine_low = centre - 0.1e-3
+let fine_high = centre + 0.1e-3
 set fine_low = $&fine_low
 set fine_high = $&fine_high
 
-dc Vdiff $fine_low $fine_high 5u
+dc Vdiff $fine_low $fine_high 10u
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
-dc Vdiff $fine_high $fine_low -5u
+dc Vdiff $fine_high $fine_low -10u
 let crossing = 1
 meas dc crossing when v(o2p)=v(o2n) cross=1
 
