@@ -40,14 +40,17 @@ The blocks are listed below.
    * - Baseband
      - howl_bb
      - Two NMOS pairs with diode and cross-coupled pfet_01v8 loads (ratio
-       0.7), MIM pole at the stage 2 output
+       0.7), 19 fF MIM at each stage 2 output
    * - Trim DAC
      - howl_dac
-     - Seven binary-weighted bits of 24 um2 unit stacks, a half-LSB cell
-       and sign steering into the stage 1 outputs
+     - 48 um2 unit stacks: bits 6 to 4 as seven thermometer-coded segments
+       of 16 units, bits 3 to 0 binary, a half-LSB cell, a cascode and one
+       switch pair in every cell, sign steering into the stage 1 outputs
    * - Comparator
      - howl_cmp
-     - StrongARM latch with an SR latch and a clock buffer
+     - StrongARM latch with an SR latch, a clock buffer and the stage 1
+       equaliser, a transmission gate closed from the decision until clk
+       falls
    * - Logic
      - howl_sar
      - Synthesisable SystemVerilog search with its clock gated after
@@ -83,7 +86,15 @@ The ports of the top level howl_rx are listed below.
      - 250 kHz bit clock; the rising edge decides the bit that ends there
    * - thr5 to thr0
      - in
-     - Threshold code in trim LSB, 8 in use
+     - Threshold code in trim LSB, 6 in use
+   * - load
+     - in
+     - High when the reset releases: the code on code7 to code0 is applied
+       with the half cell on and the search is skipped. Low in use
+   * - code7 to code0
+     - in
+     - Stored trim code for load: code7 the sign, code6 to code0 the
+       magnitude. Read only while load is high
    * - data
      - out
      - Recovered bit, valid from 0.2 us after a rising clk edge to the next
@@ -150,9 +161,29 @@ the next decision. The sequence is given below.
 
 An offset beyond the span saturates the code at 127 and cal_done still
 rises. cal_sat then rises with it, and so it does when the finish held the
-magnitude at 127 and so shortened the threshold, which happens with thr = 8
-for a searched code of +120 or more. A host that sees cal_sat high should
+magnitude at 127 and so shortened the threshold, which happens with thr = 6
+for a searched code of +122 or more. A host that sees cal_sat high should
 recalibrate, because the threshold of that part may be far below thr LSB.
+
+Every trial is decided from balance. Once the latch has decided, a
+transmission gate in howl_cmp shorts the stage 1 outputs until clk falls,
+which is when the logic changes the code, so stage 2 leaves any rail inside
+the clk-high half and the new trial settles for the whole 2 us from a
+balanced chain. The equaliser runs in every period, also while listening,
+so its release charge is the same in the search as in use and is nulled
+with the offset. Each trim cell has one switch pair and a cascode, so a code
+change neither kicks stage 1 nor disturbs the unit stacks. The recovery
+bench decides MSB and bit 5 trials 0.5 to 6 LSB past a railed stage 2 with
+a settling error of at most 0.25 LSB at every corner (section 4).
+
+A host can restore a stored code instead of calibrating. With load high
+when the reset releases, the logic applies code7 to code0 with the half cell
+on, raises cal_done after the two synchroniser periods and sets cal_sat for
+a magnitude of 127. The code is the one that the search left on the trim,
+threshold included, so a stored code holds only at the supply and
+temperature at which it was found. howl_rx does not bring the trim lines
+out in this release: the receive and strong benches read them inside the
+block after their calibration run and load them for the carrier run.
 
 .. image:: datasheet_calibration.png
 

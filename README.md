@@ -26,10 +26,10 @@ en -> howl_bias (beta multiplier, start-up) -> vbp, vbn, bias_ok -> howl_sar <- 
 |---|---|---|
 | Bias | howl_bias | Weak-inversion beta multiplier with res_high_po, start-up pull, power-down, bias_ok |
 | Detector | howl_det | nfet_01v8_lvt common source in weak inversion with a matched replica, 67 kohm gate feeds in two bars, 4 pF MIM couplings, diode loads with bleeds |
-| Baseband | howl_bb | Two NMOS pairs with diode and cross-coupled pfet loads (ratio 0.7), MIM pole at the stage 2 output |
-| Trim DAC | howl_dac | 7 binary-weighted bits of 24 um2 unit stacks, half-LSB cell, sign steering into the stage 1 outputs |
-| Comparator | howl_cmp | StrongARM latch with buffered outputs, SR latch and clock buffer |
-| Logic | howl_sar | SystemVerilog search, Sync, Wait, Sign, 7 bits and Finish in half-LSB units, clock gated after cal_done |
+| Baseband | howl_bb | Two NMOS pairs with diode and cross-coupled pfet loads (ratio 0.7), 19 fF MIM at each stage 2 output |
+| Trim DAC | howl_dac | 48 um2 unit stacks with a cascode and one switch pair a cell: bits 6 to 4 as seven 16-unit segments, bits 3 to 0 binary, half-LSB cell, sign steering into the stage 1 outputs |
+| Comparator | howl_cmp | StrongARM latch with buffered outputs, SR latch, clock buffer and the stage 1 equaliser |
+| Logic | howl_sar | SystemVerilog search, Sync, Wait, Sign, 7 bits and Finish in half-LSB units, clock gated after cal_done, load of a stored code |
 
 The top level howl_rx (cells/howl_rx.spice) joins the blocks. In the benches
 howl_sar runs from its RTL through ngspice's d_cosim and Verilator.
@@ -47,24 +47,23 @@ trim DAC and comparator are still schematics with wire estimates.
 
 ## 2. Results
 
-doc/datasheet.rst is the datasheet: ports, operation with the enable,
-input range and recalibration rules, every row of the specification with
-its figure at each corner, the model's predictions with the thresholds of
-calibrated parts, the sensitivity sweep, the layout and the logic. Its
-figures come from one run of `bash .ci/run` on a clean clone at commit
-97da8c2, with the detector and baseband extracted, the bias, trim DAC and
-comparator as schematics, and every block bench biased from howl_bias.
-In that run howl_det and howl_bb ended SIGNOFF PASS and howl ended
-SIGNOFF OPEN: every row of the specification was met at every corner, and
-the one miss, the project's strong-input row at ss_cold, is on
-signoff/pending with its attempts. The run took about an hour on 8
-cores, twice the 30-minute aim (datasheet section 9). The threshold over
-noise at 70 C is 6.22 to 6.67 against at least 4, and the model's conversion gain is within 2.8 to 8.4 % of the
-transistors. Over calibrations with decision noise the first percentile of
-threshold over noise is 3.6 to 4.4, under 4 at ss_cold and 0 C, which is
-the next stage's work. The lowest power received on transistors at tt was
--52 dBm (`make sweep`, before the gate resistors were shortened), and the model
-puts the sensitivity for a bit error rate of 1e-3 at -50.9 to -53.8 dBm.
+The table below gives every row of the specification and the project's main
+rows with their limits and their figures at each corner. The whole-receiver
+figures come from transistor benches with the detector and baseband
+extracted and the bias, trim DAC and comparator as schematics, and the
+model's from its block simulations at the same corner. It was written by
+doc/results_table.py from the sign-off report of the CI run named in
+doc/datasheet.rst, section 4; a sampled row shows its worst seed. Only a
+`signoff run` whose last line reads SIGNOFF PASS is signed off, and
+signoff/pending lists what is still open.
+
+<!-- results table: written by doc/results_table.py -->
+<!-- end of results table -->
+
+doc/datasheet.rst is the datasheet: ports, operation with the enable, the
+equaliser and the load port, input range and recalibration rules, every row
+of the specification at each corner, the model's predictions for calibrated
+parts, the layout and the logic.
 
 ## 3. Getting started
 
@@ -94,7 +93,7 @@ The other targets are listed below with their run times on this machine.
 | Target | Runs | Time |
 |---|---|---|
 | `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 6 min |
-| `make strong` | Strong-input bench at tt from -30 to 0 dBm, two at a time | 25 min |
+| `make strong` | Strong-input bench, CORNER (tt) from FROM to TO dBm (-30 to 0) in STEP dB (10), two at a time | 9 min a power |
 | `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
 | `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
@@ -115,7 +114,9 @@ The ports of howl_rx are listed below.
 | rf_in | analog in | From the L-match, AC-coupled on chip |
 | en | in | Low powers down the bias and resets the logic. It must stay low until vdd is within 1.62 to 1.98 V, because bias_ok alone releases the search as soon as the bias starts (near 0.95 V at tt) |
 | clk | in | 250 kHz bit clock; the rising edge decides the bit that ends there |
-| thr5 to thr0 | in | Threshold code in trim LSB, 8 in use |
+| thr5 to thr0 | in | Threshold code in trim LSB, 6 in use |
+| load | in | High when the reset releases: the stored code on code7 to code0 is applied and the search skipped. Low in use |
+| code7 to code0 | in | Stored trim code, code7 the sign and code6 to code0 the magnitude, read only while load is high |
 | data | out | Recovered bit, held from 0.2 us after a rising clk edge to the next |
 | cal_done | out | High from the end of calibration until en falls |
 | cal_sat | out | High from the rise of cal_done until en falls when the trim was clipped, that is when the search ended at magnitude 127 or the finish held the magnitude at 127 and shortened the threshold. Low in reset and during calibration |
@@ -133,6 +134,14 @@ on a rising edge is read 2 us later. The sequence is listed below.
 | Sign | 1 | Decision at code zero sets the sign |
 | Magnitude | 7 | Bits 6 to 0, each kept while the offset keeps its sign |
 | Finish | 1 | t = 2 c + d + 2 thr in half-LSB units, applied as sign(t) and (abs(t) - 1)/2 with the half cell on; cal_done rises and the logic clock stops |
+
+Every trial settles from a balanced chain. Once the latch has decided, a
+transmission gate in howl_cmp shorts the stage 1 outputs until clk falls and
+the code changes, so a stage 2 railed by the previous trial leaves the rail
+inside the clk-high half. The same equaliser acts in every period while
+listening, which lets the bit after a -10 dBm bit be read correctly. With
+load high when the reset releases, the logic skips the search and applies
+the code on code7 to code0.
 
 Calibration needs a quiet input. A carrier present during the search is
 nulled with the offset and raises the trip point by its own step, so a
