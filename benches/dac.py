@@ -5,7 +5,8 @@
 """Runs the trim DAC mismatch deck and prints its linearity figures.
 
 benches/dac_mismatch.sp holds split copies of howl_dac, every cell of a
-copy on an ammeter of its own, and whole copies at code +0 and -0. The deck
+copy (seven segments, four binary cells and the half cell) on an ammeter of
+its own, and whole copies at code +0 and -0. The deck
 runs on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because the sign-off gives a
 plain deck bench statistical models only for sampled rows.
 """
@@ -34,15 +35,20 @@ from measure import MeasureError  # noqa: E402
 
 DECK          = "benches/dac_mismatch.sp"
 TABLE         = "dac_mismatch.txt"
-BITS          = hm.MAGNITUDE_BITS
+CELLS         = hm.CELLS
 DNL_LIMIT     = 0.35
 SPLIT_NAME    = "howl_dac_split"
 # code lines of howl_dac, in the order of its ports
 CODE_LINES    = ("m6", "m5", "m4", "m3", "m2", "m1", "m0", "half")
+# Control of each cell in the model's cell order: XB0 to XB3, then XS1 to
+# XS7 as the decoder turns them on. XS4 takes m6 itself, which is high
+# exactly for a magnitude of 64 and more.
+CELL_CONTROLS = ("m0", "m1", "m2", "m3", "seg1", "seg2", "seg3", "m6", "seg5",
+                 "seg6", "seg7")
 # table rows: the deck writes sign + first
 SIGN_ROWS     = {1: 0, 0: 1}
 
-AMMETER = re.compile(r"^(?:i\()?v\.x([sz])(\d+)\.v(b[0-6h]|p|n)(?:#branch|\))$")
+AMMETER = re.compile(r"^(?:i\()?v\.x([sz])(\d+)\.v(c\d+|ch|p|n)(?:#branch|\))$")
 
 
 # ----------------------------------------------------------------------------
@@ -82,11 +88,22 @@ def instance_nodes(tokens):
     return words[:-1], words[-1]
 
 
+def units_of(tokens):
+    for token in tokens:
+        if token.lower().startswith("units="):
+            try:
+                return float(token.split("=", 1)[1])
+            except ValueError as error:
+                raise MeasureError(f"unreadable cell size {token}") from error
+    return 1.0
+
+
 def split_dac(text):
-    """howl_dac_split: howl_dac with the output of every bit cell and of the
-    half cell moved from the sum node to a port of its own, named after its
-    code line with _out. Everything else, reference branch included, is
-    the cell's own."""
+    """howl_dac_split: howl_dac with the output of every cell on sum (each
+    segment, each binary cell and the half cell) moved to a port of its
+    own, named after its control line with _out, in the model's cell order
+    and then the half cell. Everything else, reference branch and decoder
+    included, is the DAC's own."""
     lines = netlist_lines(text)
     cell_ports, _ = subcircuit(lines, "howl_dac_cell")
     if "out" not in cell_ports or "ctl" not in cell_ports:
@@ -104,18 +121,25 @@ def split_dac(text):
             if model == "howl_dac_cell":
                 out = nodes[cell_ports.index("out")]
                 ctl = nodes[cell_ports.index("ctl")]
-                if out == "sum" and ctl in CODE_LINES:
-                    position = 1 + cell_ports.index("out")
-                    tokens[position] = f"{ctl}_out"
+                if out == "sum":
+                    if ctl not in CELL_CONTROLS:
+                        raise MeasureError(f"cell {tokens[0]} on sum has control {ctl}, "
+                                           "which is no cell of the trim")
+                    expected = hm.CELL_UNITS[CELL_CONTROLS.index(ctl)]
+                    if units_of(tokens) != expected:
+                        raise MeasureError(f"cell {tokens[0]} on {ctl} has "
+                                           f"{units_of(tokens):g} units, not {expected:g}")
+                    tokens[1 + cell_ports.index("out")] = f"{ctl}_out"
                     moved.append(ctl)
-            elif len(nodes) >= 4 and nodes[0] == "sum" and nodes[1] in CODE_LINES:
-                tokens[1] = f"{nodes[1]}_out"
-                moved.append(nodes[1])
+            elif len(nodes) >= 4 and nodes[0] == "sum" and nodes[1] == "half":
+                tokens[1] = "half_out"
+                moved.append("half")
         split.append(" ".join(tokens))
-    if sorted(moved) != sorted(CODE_LINES):
-        raise MeasureError("howl_dac does not join exactly one cell a code line to "
-                           f"sum (found {', '.join(moved) or 'none'})")
-    outputs = " ".join(f"{line}_out" for line in CODE_LINES)
+    wanted = list(CELL_CONTROLS) + ["half"]
+    if sorted(moved) != sorted(wanted):
+        raise MeasureError("howl_dac does not join exactly one cell a control to sum "
+                           f"(found {', '.join(moved) or 'none'})")
+    outputs = " ".join(f"{line}_out" for line in wanted)
     header = f".subckt {SPLIT_NAME} {' '.join(ports)} {outputs}"
     return "\n".join([header, *split, f".ends {SPLIT_NAME}"]) + "\n"
 
@@ -169,7 +193,8 @@ def read_text(folder_or_text, name):
 
 def ammeters(table):
     """Columns of the split copies' cells and the zero copies' outputs:
-    {"s": {copy: {cell: name}}, "z": {copy: {"p"/"n": name}}}."""
+    {"s": {copy: {meter: name}}, "z": {copy: {"p"/"n": name}}}, meter c0 to
+    c10 for the cells in the model's order and ch for the half cell."""
     found = {"s": {}, "z": {}}
     for name in table:
         match = AMMETER.match(name)
@@ -196,13 +221,14 @@ def finite(values, name):
 
 
 def split_currents(folder_or_text, table_name=TABLE, row=0):
-    """Bit currents (one row a copy, LSB first) and half-cell currents of
-    the split copies, in amps sunk from their ammeters."""
+    """Cell currents (one row a copy, in the model's cell order) and
+    half-cell currents of the split copies, in amps sunk from their
+    ammeters."""
     table = parse_table(read_text(folder_or_text, table_name))
     found = ammeters(table)["s"]
     if not found:
         raise MeasureError("no split DAC copy currents in the table")
-    meters = [f"b{bit}" for bit in range(BITS)] + ["bh"]
+    meters = [f"c{cell}" for cell in range(CELLS)] + ["ch"]
     copies = copy_indices(found, meters, "split")
     if measure.vector(table, "config").size <= row:
         raise MeasureError(f"the DAC table has no row {row}")
@@ -211,7 +237,7 @@ def split_currents(folder_or_text, table_name=TABLE, row=0):
                       for meter in meters] for copy in copies])
     if np.any(sunk <= 0):
         raise MeasureError("a DAC cell current does not flow into the DAC")
-    return sunk[:, :BITS], sunk[:, BITS]
+    return sunk[:, :CELLS], sunk[:, CELLS]
 
 
 def zero_currents(folder_or_text, table_name=TABLE):
@@ -236,11 +262,11 @@ def zero_currents(folder_or_text, table_name=TABLE):
 # Figures
 # ----------------------------------------------------------------------------
 
-def monotonic_with_zero(bits, zero_plus, zero_minus):
+def monotonic_with_zero(cells, zero_plus, zero_minus):
     """True when codes -127 to -1, both zeros and +1 to +127 rise in order.
     The zeros may lie either way round, but both between codes -1 and +1."""
     codes = np.arange(hm.FULL_SCALE_CODE + 1)
-    levels = hm.code_levels(bits, codes)
+    levels = hm.code_levels(cells, codes)
     upper = zero_plus + levels
     lower = (zero_minus - levels)[::-1]
     return bool(np.all(np.diff(upper) > 0) and np.all(np.diff(lower) > 0)
@@ -248,43 +274,51 @@ def monotonic_with_zero(bits, zero_plus, zero_minus):
                 and max(zero_plus, zero_minus) < upper[1])
 
 
-def dac_figures(bits, halves, zeros):
-    """Linearity over the split copies in LSB of each copy's own bit 0, the
+def worst_dnl(cells, max_code):
+    """Worst abs(DNL) of each copy over the steps into codes 1 to max_code."""
+    return np.array([np.max(np.abs(hm.differential_nonlinearity(row, max_code)))
+                     for row in cells])
+
+
+def dac_figures(cells, halves, zeros):
+    """Linearity over the split copies in LSB of each copy's own XB0, the
     DNL of parts drawn from their unit spread, and the zero step of the
     whole copies in LSB of the mean unit."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 2 or bits.shape[0] == 0:
+    cells = np.asarray(cells, dtype=float)
+    if cells.ndim != 2 or cells.shape[0] == 0:
         raise MeasureError("no DAC copies to take figures from")
-    spread = hm.unit_spread(bits, halves)
-    carries = hm.carry_dnl(bits)
-    major = carries[:, -1]
-    worst_by_copy = np.max(np.abs(carries), axis=1)
-    unit = float(np.mean(bits.sum(axis=1) / hm.bit_units().sum()))
+    spread = hm.unit_spread(cells, halves)
+    segment = hm.carry_dnl(cells)[:, hm.segment_columns()]
+    worst_low = worst_dnl(cells, hm.DNL_CODES)
+    worst_all = worst_dnl(cells, hm.FULL_SCALE_CODE)
+    unit = float(np.mean(cells.sum(axis=1) / hm.cell_units().sum()))
 
     step_amps = zeros[1] - zeros[0]
     step_lsb = step_amps / unit
-    pairs = min(len(bits), len(step_amps))
+    pairs = min(len(cells), len(step_amps))
     return {
-        "copies": len(bits),
+        "copies": len(cells),
         "zero_copies": len(step_amps),
         "unit_na": 1e9 * unit,
         "half_cell_lsb": spread["half_units"],
         "unit_sigma_pct": 100 * spread["unit"],
         "gain_sigma_pct": 100 * spread["gain"],
         "half_sigma_pct": 100 * spread["half"],
-        "dnl_worst_lsb": float(np.max(worst_by_copy)),
-        "dnl_carry_worst_lsb": hm.worst_magnitude(major),
-        "dnl_rms_carry_lsb": float(np.sqrt(np.mean(major ** 2))),
+        "dnl_worst_lsb": float(np.max(worst_low)),
+        "dnl_worst_all_lsb": float(np.max(worst_all)),
+        "dnl_worst_copy": int(np.argmax(worst_all)),
+        "dnl_carry_worst_lsb": hm.worst_magnitude(segment),
+        "dnl_rms_carry_lsb": float(np.sqrt(np.mean(segment ** 2))),
         "dnl_carry_sigma_lsb": hm.carry_dnl_sigma(spread["unit"]),
         "dnl_carry_3sigma_lsb": hm.carry_dnl_3sigma(spread["unit"], spread["systematic"]),
-        "dnl_over_limit": int(np.sum(worst_by_copy > DNL_LIMIT)),
-        "dnl_copies_over_half": int(np.sum(worst_by_copy > hm.DNL_PART_LIMIT)),
+        "dnl_over_limit": int(np.sum(worst_all > DNL_LIMIT)),
+        "dnl_copies_over_half": int(np.sum(worst_all > hm.DNL_PART_LIMIT)),
         "dnl_over_half_pct": 100 * hm.dnl_exceed_share(spread["unit"],
                                                       systematic=spread["systematic"]),
         "zero_step_lsb": hm.worst_magnitude(step_lsb),
         "zero_step_mean_lsb": float(np.mean(step_lsb)),
         "zero_step_mean_na": 1e9 * float(np.mean(step_amps)),
-        "monotonic_copies": sum(monotonic_with_zero(bits[copy], zeros[1][copy], zeros[0][copy])
+        "monotonic_copies": sum(monotonic_with_zero(cells[copy], zeros[1][copy], zeros[0][copy])
                                 for copy in range(pairs)),
     }
 
@@ -294,8 +328,8 @@ def dac_figures(bits, halves, zeros):
 # ----------------------------------------------------------------------------
 
 def read_run(folder_or_text):
-    bits, halves = split_currents(folder_or_text)
-    return bits, halves, zero_currents(folder_or_text)
+    cells, halves = split_currents(folder_or_text)
+    return cells, halves, zero_currents(folder_or_text)
 
 
 def simulate(folder):

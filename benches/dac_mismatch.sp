@@ -114,9 +114,9 @@ RCSGN  csgn_d    csgn  2k
 * Receive chain at the listening code
 * ----------------------------------------------------------------------------
 * The chain sets the stage 1 common mode that the copies are held at. Its
-* DAC sits at +8.5 LSB (sign, bit 3 and the half cell), the code of a
-* calibration that found no offset with thr = 8. howl_bias feeds the chain
-* and every copy.
+* DAC sits at +6.5 LSB (sign, bits 2 and 1 and the half cell), the code of
+* a calibration that found no offset with thr = 6. howl_bias feeds the
+* chain and every copy.
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XBIAS  vdd       0 en vbp vbn bias_ok                                     howl_bias
 XDET   vdd_chain 0 vbp rf_in atb_n atb_p                                  howl_det
@@ -129,13 +129,13 @@ CLBOK  bias_ok   0 2f
 VCHAIN vdd_chain 0 {vdd}
 
 RLSGN  vdd_chain lsgn  2k
-RLM3   vdd_chain lm3   2k
+RLM2   vdd_chain lm2   2k
+RLM1   vdd_chain lm1   2k
 RLHALF vdd_chain lhalf 2k
 RLM6   lm6       0     2k
 RLM5   lm5       0     2k
 RLM4   lm4       0     2k
-RLM2   lm2       0     2k
-RLM1   lm1       0     2k
+RLM3   lm3       0     2k
 RLM0   lm0       0     2k
 
 .control
@@ -143,7 +143,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* The cell currents are read to about 1e-5 of bit 6, so the DC solution is
+* The cell currents are read to about 1e-5 of a segment, so the DC solution is
 * made tighter than the run's. Without rshunt some solutions from scratch
 * fell back to gmin stepping after 1000 iterations.
 option reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=1000 rshunt=1e13 klu

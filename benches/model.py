@@ -41,13 +41,12 @@ MISMATCH_COPIES     = 120
 # stage 2 balance that a copy's loop must reach, some 25 uV at the input
 LOOP_BALANCE_LIMIT  = 1e-3
 STEP_WINDOW         = (3.0e-6, 4.0e-6)
-SETTLE_CHANGE       = 1.0e-6
+SETTLE_CHANGE       = 3.0e-6
 SETTLE_DECISION     = 2.0e-6
 SETTLE_START_LSB    = 62
 SETTLE_TRIAL_CODE   = 64
-# The chain as netlisted has no equalising switch, so a trial starts from
-# the level of the code before it. The equalised search is printed beside.
-EQUALISED           = False
+# settling runs of benches/model_settle.sp, with the clock driven and held
+SETTLE_TABLES       = {"equalised": "settle.txt", "open": "settle_open.txt"}
 LIMITS              = "signoff/howl.limits.toml"
 
 
@@ -111,14 +110,30 @@ def column(table, name):
 # Decks
 # ----------------------------------------------------------------------------
 
+# Magnitudes whose trim currents the chain deck reads: the binary cells
+# alone, then one more segment at each multiple of 16
+CELL_CODES = (1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112)
+
+
 def bit_configurations():
     """Every trim setting whose current the chain deck reads."""
     names = []
     for sign in (1, 0):
         names.append(f"s{sign}_zero")
-        names.extend(f"s{sign}_b{bit}" for bit in range(hm.MAGNITUDE_BITS))
+        names.extend(f"s{sign}_c{code}" for code in CELL_CODES)
         names.append(f"s{sign}_half")
     return names
+
+
+def cell_currents(levels):
+    """Cell currents in the model's order from the currents of CELL_CODES
+    less that of code zero: each binary cell from its own code, each
+    segment as the step from the multiple of 16 below."""
+    levels = dict(zip(CELL_CODES, levels))
+    binary = [levels[1 << bit] for bit in range(hm.BINARY_BITS)]
+    segments = [levels[hm.SEGMENT_UNITS * k] - levels.get(hm.SEGMENT_UNITS * (k - 1), 0.0)
+                for k in range(1, hm.SEGMENTS + 1)]
+    return np.array(binary + segments)
 
 
 # nulls of the trim deck, by table name
@@ -170,12 +185,14 @@ def settle_window(nulls):
     """Iatb of the settling deck's offset, SETTLE_START_LSB from code zero,
     and the window of the trial code's transfer. Under the trial code the
     start level lies as far beyond the offset as the trial's step, so the
-    window runs from four LSB short of the offset to four beyond that."""
+    window runs from four LSB short of the offset to four beyond that, in
+    fifths of an LSB, because an equalised trial settles within a fraction
+    of one."""
     (zero, _), (unit, _) = nulls[1]
     step = unit - zero
     offset = zero + SETTLE_START_LSB * step
     ends = (offset - 4 * step, offset + (SETTLE_TRIAL_CODE + 4) * step)
-    return offset, min(ends), max(ends), abs(step)
+    return offset, min(ends), max(ends), abs(step) / 5
 
 
 def run_settle(folder, vdd, nulls):
@@ -243,9 +260,10 @@ def trim_currents(output):
 
 
 def trim_weights(nulls, currents):
-    """Bit weights in mV at the detector output, per sign.
+    """Cell weights in mV at the detector output, per sign, in the
+    model's cell order.
 
-    The LSB is the shift of the null that the unit cell makes. The other
+    The LSB is the shift of the null that cell XB0 makes. The other
     weights scale it by their currents, read near their own nulls, so the
     DNL is the DAC's own and leaves out the first stage's compression.
     """
@@ -254,8 +272,8 @@ def trim_weights(nulls, currents):
         (_, zero_v), (_, unit_v) = nulls[sign]
         lsb = 1e3 * (unit_v - zero_v)
         zero = currents[f"s{sign}_zero_amps"]
-        amps = np.array([currents[f"s{sign}_b{bit}_amps"] - zero
-                         for bit in range(hm.MAGNITUDE_BITS)])
+        amps = cell_currents([currents[f"s{sign}_c{code}_amps"] - zero
+                              for code in CELL_CODES])
         half = currents[f"s{sign}_half_amps"] - zero
         if not (np.all(side * amps > 0) and side * half > 0):
             raise MeasureError(f"trim currents of sign {sign} do not all flow "
@@ -352,13 +370,14 @@ def compression(folder, nulls):
     return hm._positive((at_65 - at_64) / (unit - zero), "compression")
 
 
-def settle_ratio(folder, nulls):
+def settle_ratio(folder, nulls, table=SETTLE_TABLES["equalised"]):
     """Settling error of the MSB trial 2 us after its code change, over the
-    step from the start level to the settled one, both at the detector
-    output. A level of o2 is referred there through the trial code's own
-    DC transfer."""
+    code step, both at the detector output: the level that the chain
+    shows at the decision less the settled one, over the level of the code
+    before the change less the settled one. A level of o2 is referred
+    there through the trial code's own DC transfer."""
     offset, _, _, _ = settle_window(nulls)
-    run = read_table(folder, "settle.txt")
+    run = read_table(folder, table)
     time = column(run, "time")
     o2 = column(run, "v(o2p)") - column(run, "v(o2n)")
     start_o2, decision_o2 = measure.sample(
@@ -386,8 +405,10 @@ def settle_ratio(folder, nulls):
                                                "level at the decision"),
                                sweep, level))
         ratio = (seen - held) / span
-    if not 0.0 <= ratio <= 1.0:
-        raise MeasureError(f"settling ratio {ratio:.4g} lies outside 0 to 1")
+    # An equalised trial may overshoot a little, which a negative ratio
+    # keeps; one that overshoots by the whole step is not a settling error.
+    if not -1.0 < ratio <= 1.0:
+        raise MeasureError(f"settling ratio {ratio:.4g} lies outside -1 to 1")
     return {
         "ratio": ratio,
         "start_o2_mv": 1e3 * start_o2,
@@ -451,15 +472,15 @@ def unit_spread(folder):
 # ----------------------------------------------------------------------------
 
 def spans(weights):
-    """Largest offset that each sign can null, every bit and the half cell
+    """Largest offset that each sign can null, every cell and the half cell
     on, in mV at the detector output."""
     return {sign: float(np.sum(side["mv"]) + side["half_mv"])
             for sign, side in weights.items()}
 
 
 def systematic_shares(amps):
-    """Each bit's current against its share of the whole, less one."""
-    units = hm.bit_units()
+    """Each cell's current against its share of the whole, less one."""
+    units = hm.cell_units()
     amps = np.asarray(amps, dtype=float)
     return amps / (units * amps.sum() / units.sum()) - 1
 
@@ -509,8 +530,8 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
     threshold = hm.THRESHOLD_CODE * lsb
     # the step from -0 to +0 should be none, so it enters the DNL as it is
     dnl = np.concatenate((
-        hm.differential_nonlinearity(positive["amps"]),
-        hm.differential_nonlinearity(negative["amps"]),
+        hm.differential_nonlinearity(positive["amps"], hm.FULL_SCALE_CODE),
+        hm.differential_nonlinearity(negative["amps"], hm.FULL_SCALE_CODE),
         [zeros["step_lsb"]]))
 
     comparator = 1e3 * comparator_in_v / noise["baseband_gain"]
@@ -530,25 +551,28 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
     offset = offset_figures(offsets, span)
 
     # Calibrations with decision noise and settling, each part on trim
-    # weights drawn from the unit spread. The searches with thr 0 and thr 8
-    # see the same noise, so they differ only in the finish.
+    # weights drawn from the unit spread. The searches with thr 0 and thr 6
+    # see the same noise, so they differ only in the finish. The chain
+    # equalises its stage 1 outputs in every period, and the search without
+    # the equaliser is printed beside.
     drawn = np.random.default_rng(hm.RESIDUAL_SEED).normal(
         offset["offset_mean_mv"], offset["offset_sigma_mv"], hm.RESIDUAL_TRIALS)
     trim = hm.draw_trim(positive["mv"], negative["mv"], positive["half_mv"],
                         negative["half_mv"], spread,
                         np.random.default_rng(hm.RESIDUAL_SEED + 2), hm.RESIDUAL_TRIALS)
-    levels = {"zero_plus": zeros["plus_mv"], "zero_minus": zeros["minus_mv"],
-              "settle_ratio": settle["ratio"]}
+    levels = {"zero_plus": zeros["plus_mv"], "zero_minus": zeros["minus_mv"]}
+    equalised = settle["equalised"]
+    opened = settle["open"]
 
-    def search(threshold_code, equalised=EQUALISED):
+    def search(threshold_code, ratio=equalised["ratio"]):
         return hm.calibrate(drawn, trim["weights_positive"], trim["weights_negative"],
                             trim["half_positive"], trim["half_negative"], sigma,
                             np.random.default_rng(hm.RESIDUAL_SEED + 1),
-                            threshold_code=threshold_code, equalised=equalised, **levels)
+                            threshold_code=threshold_code, settle_ratio=ratio, **levels)
 
     residual, _ = search(0)
     seen, saturated = search(hm.THRESHOLD_CODE)
-    other, _ = search(0, not EQUALISED)
+    unequalised, _ = search(0, opened["ratio"])
     # the signal that a calibrated part needs to read 1
     thresholds = -seen
     try:
@@ -556,12 +580,11 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
     except hm.ModelError:
         calibrated_sensitivity = None
 
-    # Residual at the worst carry
+    # Residual at the worst carry, a multiple of 16 with the segments
     carry = max(hm.carry_dnl_3sigma(spread["unit"], systematic_shares(side["amps"]))
                 for side in weights.values())
     lsb_largest = max(positive["lsb_mv"], negative["lsb_mv"])
-    settle_mv = settle["ratio"] * lsb_largest
-    mode = "equalised" if not EQUALISED else "unequalised"
+    settle_mv = abs(equalised["ratio"]) * lsb_largest
 
     figures = {
         "threshold_noise_ratio": threshold / sigma,
@@ -600,18 +623,21 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
         "dac_unit_copies": spread["copies"],
         "dnl_carry_3sigma_lsb": carry,
         "input_pair_compression": pair_compression,
-        "settle_ratio": settle["ratio"],
-        "settle_error_lsb": settle["ratio"] * settle["step_mv"] / lsb,
-        "settle_start_o2_mv": settle["start_o2_mv"],
-        "settle_decision_o2_mv": settle["decision_o2_mv"],
-        "settle_settled_o2_mv": settle["settled_o2_mv"],
+        "settle_ratio": equalised["ratio"],
+        "settle_error_lsb": equalised["ratio"] * equalised["step_mv"] / lsb,
+        "settle_start_o2_mv": equalised["start_o2_mv"],
+        "settle_decision_o2_mv": equalised["decision_o2_mv"],
+        "settle_settled_o2_mv": equalised["settled_o2_mv"],
+        "settle_ratio_unequalised": opened["ratio"],
+        "settle_error_unequalised_lsb": opened["ratio"] * opened["step_mv"] / lsb,
         "settle_allowance_mv": settle_mv,
         "residual_worst_carry_mv": hm.residual_bound(lsb_largest, carry,
                                                      pair_compression, settle_mv),
         "residual_silicon_rms_mv": float(np.sqrt(np.mean(residual ** 2))),
         "residual_over_limit_pct": 100 * float(np.mean(np.abs(residual) > hm.RESIDUAL_LIMIT_MV)),
-        f"residual_{mode}_rms_mv": float(np.sqrt(np.mean(other ** 2))),
-        f"residual_{mode}_over_limit_pct": 100 * float(np.mean(np.abs(other) > hm.RESIDUAL_LIMIT_MV)),
+        "residual_unequalised_rms_mv": float(np.sqrt(np.mean(unequalised ** 2))),
+        "residual_unequalised_over_limit_pct": 100 * float(
+            np.mean(np.abs(unequalised) > hm.RESIDUAL_LIMIT_MV)),
         "zero_step_lsb": abs(zeros["step_lsb"]),
         "zero_step_signed_lsb": zeros["step_lsb"],
         "zero_plus_mv": zeros["plus_mv"],
@@ -694,7 +720,8 @@ def run_blocks(folder, vdd, step_run, mismatch_run):
     spread = unit_spread(folder)
 
     run_settle(folder, vdd, nulls)
-    settle = settle_ratio(folder, nulls)
+    settle = {mode: settle_ratio(folder, nulls, table)
+              for mode, table in SETTLE_TABLES.items()}
 
     run_comparator(folder, vdd, chain["o2_cm"])
     t_integrate = integration_time(folder)

@@ -23,63 +23,54 @@ set s0_step = 0
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 * ----------------------------------------------------------------------------
-* Trim currents, sign +
+* Trim currents
 * ----------------------------------------------------------------------------
-alter Vsgn dc = $vhigh
-alter Iatb dc = $s1_zero
-op
-let s1_zero_amps = i(vsense_n) - i(vsense_p)
-print s1_zero_amps
+* Codes 1, 2, 4 and 8 give the binary cells, and the codes 16 k give the
+* segments as the decoder adds them, one more at each, so every cell's
+* current is the step between two of these. Each code is read near its
+* own null.
+foreach sign 1 0
+  if $sign = 1
+    alter Vsgn dc = $vhigh
+    set zero = $s1_zero
+    set step = $s1_step
+  else
+    alter Vsgn dc = 0
+    set zero = $s0_zero
+    set step = $s0_step
+  end
+  alter Vhalf dc = 0
+  alter Iatb dc = $zero
+  foreach line 6 5 4 3 2 1 0
+    alter Vm$line dc = 0
+  end
+  op
+  let s{$sign}_zero_amps = i(vsense_n) - i(vsense_p)
+  print s{$sign}_zero_amps
 
-set previous = half
-foreach bit 0 1 2 3 4 5 6
-  alter V$previous dc = 0
-  alter Vm$bit dc = $vhigh
-  let inject = ($s1_zero) + 2^$bit * ($s1_step)
+  foreach code 1 2 4 8 16 32 48 64 80 96 112
+    foreach line 6 5 4 3 2 1 0
+      let weight = 2^$line
+      let high = $vhigh * (floor($code / weight) - 2 * floor($code / (2 * weight)))
+      alter Vm$line dc = $&high
+    end
+    let inject = ($zero) + $code * ($step)
+    alter Iatb dc = $&inject
+    op
+    let s{$sign}_c{$code}_amps = i(vsense_n) - i(vsense_p)
+    print s{$sign}_c{$code}_amps
+  end
+
+  foreach line 6 5 4 3 2 1 0
+    alter Vm$line dc = 0
+  end
+  alter Vhalf dc = $vhigh
+  let inject = ($zero) + 0.5 * ($step)
   alter Iatb dc = $&inject
   op
-  let s1_b{$bit}_amps = i(vsense_n) - i(vsense_p)
-  print s1_b{$bit}_amps
-  set previous = m$bit
+  let s{$sign}_half_amps = i(vsense_n) - i(vsense_p)
+  print s{$sign}_half_amps
 end
-
-alter Vm6 dc = 0
-alter Vhalf dc = $vhigh
-let inject = ($s1_zero) + 0.5 * ($s1_step)
-alter Iatb dc = $&inject
-op
-let s1_half_amps = i(vsense_n) - i(vsense_p)
-print s1_half_amps
-
-* ----------------------------------------------------------------------------
-* Trim currents, sign -
-* ----------------------------------------------------------------------------
-alter Vhalf dc = 0
-alter Vsgn dc = 0
-alter Iatb dc = $s0_zero
-op
-let s0_zero_amps = i(vsense_n) - i(vsense_p)
-print s0_zero_amps
-
-set previous = half
-foreach bit 0 1 2 3 4 5 6
-  alter V$previous dc = 0
-  alter Vm$bit dc = $vhigh
-  let inject = ($s0_zero) + 2^$bit * ($s0_step)
-  alter Iatb dc = $&inject
-  op
-  let s0_b{$bit}_amps = i(vsense_n) - i(vsense_p)
-  print s0_b{$bit}_amps
-  set previous = m$bit
-end
-
-alter Vm6 dc = 0
-alter Vhalf dc = $vhigh
-let inject = ($s0_zero) + 0.5 * ($s0_step)
-alter Iatb dc = $&inject
-op
-let s0_half_amps = i(vsense_n) - i(vsense_p)
-print s0_half_amps
 
 * ----------------------------------------------------------------------------
 * Input-pair compression
@@ -113,11 +104,12 @@ alter Vhalf dc = $vhigh
 * ----------------------------------------------------------------------------
 * Listening code
 * ----------------------------------------------------------------------------
-* A calibration that found no offset ends at +8.5 LSB with thr = 8
-* (t = 2 x 0 + 1 + 16), so sign, bit 3 and the half cell.
+* A calibration that found no offset ends at +6.5 LSB with thr = 6
+* (t = 2 x 0 + 1 + 12), so sign, bits 2 and 1 and the half cell.
 alter Iatb dc = 0
 alter Vsgn dc = $vhigh
-alter Vm3 dc = $vhigh
+alter Vm2 dc = $vhigh
+alter Vm1 dc = $vhigh
 op
 let ibias_ua = 1e6 * i(Vunit)
 print ibias_ua
@@ -168,7 +160,7 @@ alter Rhold = 1e12
 * The baseband gain moves by half between balance and a few LSB away from
 * it, so the chain's gain and noise are taken where the comparator decides:
 * Iatb puts the detector outputs at the null of the listening code.
-let inject = ($s1_zero) + 8.5 * ($s1_step)
+let inject = ($s1_zero) + 6.5 * ($s1_step)
 alter Iatb dc = $&inject
 op
 let o2_cm = (v(o2p) + v(o2n)) / 2

@@ -1,4 +1,4 @@
-HOWL model: chain settling after a code step from a railed stage 2
+HOWL model: chain settling of the MSB trial, with and without the equaliser
 * ----------------------------------------------------------------------------
 * model_settle.sp  MSB trial decided 2 us after its code change
 * ----------------------------------------------------------------------------
@@ -21,16 +21,28 @@ set window_high = 0
 set window_step = 0
 
 * ----------------------------------------------------------------------------
-* Code step
+* Code step, clocked as the logic does
 * ----------------------------------------------------------------------------
-* Code -0 rails stage 2 until 1 us, when the MSB trial +64 overcorrects the
-* offset by 2 LSB. The decision on it would come at 3 us.
+* Code -0 rails stage 2. clk rises at 1 us, the comparator decides and the
+* equaliser shorts the stage 1 outputs until clk falls at 3 us, when the
+* MSB trial +64 overcorrects the offset by 2 LSB. The trial is read at
+* 5 us, just before the next rising edge.
 alter Iatb dc = $offset_iatb
-alter @Vsgn[pwl] = [ 0 0 1u 0 1.001u $vhigh ]
-alter @Vm6[pwl] = [ 0 0 1u 0 1.001u $vhigh ]
-save v(o2p) v(o2n)
-tran 5n 3.2u 0 5n
-wrdata settle.txt v(o2p) v(o2n)
+alter @Vsgn[pwl] = [ 0 0 3u 0 3.005u $vhigh ]
+alter @Vm6[pwl] = [ 0 0 3u 0 3.005u $vhigh ]
+alter @Vclk[pwl] = [ 0 0 1u 0 1.005u $vhigh 3u $vhigh 3.005u 0 5u 0 5.005u $vhigh ]
+save v(o2p) v(o2n) v(o1p) v(o1n)
+tran 5n 5.2u 0 5n
+wrdata settle.txt v(o2p) v(o2n) v(o1p) v(o1n)
+
+* ----------------------------------------------------------------------------
+* Same step without the equaliser
+* ----------------------------------------------------------------------------
+* clk stays low, so the comparator stays in reset and the equaliser open,
+* and the trial starts from the railed stage 2 of code -0.
+alter @Vclk[pwl] = [ 0 0 6u 0 ]
+tran 5n 5.2u 0 5n
+wrdata settle_open.txt v(o2p) v(o2n) v(o1p) v(o1n)
 
 * ----------------------------------------------------------------------------
 * Transfer at the trial code

@@ -20,7 +20,7 @@ F_LOW   = 1.0 / T_RECAL
 
 INPUT_DBM          = -50.0
 SOURCE_OHMS        = 50.0
-THRESHOLD_CODE     = 8
+THRESHOLD_CODE     = 6
 WAKE_WORD_BITS     = 8
 TARGET_BER         = 1e-3
 MAGNITUDE_BITS     = 7
@@ -113,21 +113,64 @@ def percent_error(model, reference):
 
 
 # ----------------------------------------------------------------------------
+# Trim DAC cells
+# ----------------------------------------------------------------------------
+
+# Cells in the order of a weight vector: the binary cells XB0 to XB3, then
+# the segments in the order that the decoder turns them on (XS1 to XS7,
+# XS4 being the one on m6).
+BINARY_BITS    = 4
+SEGMENTS       = 7
+SEGMENT_UNITS  = 16
+CELL_UNITS     = np.array([1.0, 2.0, 4.0, 8.0] + [16.0] * SEGMENTS)
+CELLS          = CELL_UNITS.size
+# codes whose step from the code below changes more than bit 0; every
+# other step repeats one of these or is bit 0 itself
+CARRY_CODES    = (2, 4, 8, 16, 32, 48, 64, 80, 96, 112)
+SEGMENT_CARRY  = 16
+
+
+def cell_units():
+    return CELL_UNITS.copy()
+
+
+def cell_mask(codes):
+    """Cells on at each magnitude code (codes x cells): the binary cells of
+    code mod 16 and the first floor(code / 16) segments."""
+    codes = np.asarray(codes)
+    if codes.size and not np.issubdtype(codes.dtype, np.integer):
+        if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+            raise ModelError("magnitude codes must be whole numbers")
+    codes = np.atleast_1d(codes).astype(int)
+    if np.any(codes < 0) or np.any(codes > FULL_SCALE_CODE):
+        raise ModelError(f"magnitude codes lie between 0 and {FULL_SCALE_CODE}")
+    binary = (codes[:, None] >> np.arange(BINARY_BITS)) & 1
+    segments = (codes[:, None] // SEGMENT_UNITS) > np.arange(SEGMENTS)
+    return np.concatenate((binary, segments.astype(int)), axis=1)
+
+
+def _cell_weights(weights, what="cell weights"):
+    weights = _finite_array(weights, what)
+    if weights.shape[-1] != CELLS:
+        raise ModelError(f"the trim has {CELLS} cells (4 binary, 7 segments), "
+                         f"not {weights.shape[-1]}")
+    return weights
+
+
+# ----------------------------------------------------------------------------
 # Trim resolution
 # ----------------------------------------------------------------------------
 
 def code_levels(weights, codes):
-    """Trim levels of non-negative magnitude codes from the bit weights,
-    one set of weights (bits) or one a code (codes x bits)."""
-    weights = _finite_array(weights, "bit weights")
-    codes = np.asarray(codes, dtype=int)
-    bits = (codes[:, None] >> np.arange(weights.shape[-1])) & 1
-    return np.sum(bits * weights, axis=-1)
+    """Trim levels of magnitude codes from the cell weights, one set of
+    weights (cells) or one a code (codes x cells)."""
+    weights = _cell_weights(weights)
+    return np.sum(cell_mask(codes) * weights, axis=-1)
 
 
 def differential_nonlinearity(weights, max_code=DNL_CODES):
     """DNL in LSB of the steps into codes 1 to max_code, LSB = bit 0."""
-    weights = _finite_array(weights, "bit weights")
+    weights = _cell_weights(weights)
     lsb = _positive(float(weights[0]), "unit weight")
     levels = code_levels(weights, np.arange(max_code + 1))
     return np.diff(levels) / lsb - 1.0
@@ -334,7 +377,7 @@ def offset_split(detector, null):
 
 def correction(sign, magnitude, half, weights_positive, weights_negative,
                half_positive, half_negative, zero_plus=0.0, zero_minus=0.0):
-    """Trim correction of sign-magnitude codes from the bit weights, with
+    """Trim correction of sign-magnitude codes from the cell weights, with
     the levels of codes +0 and -0 against no trim at all."""
     up = zero_plus + code_levels(weights_positive, magnitude) + half * half_positive
     down = -zero_minus + code_levels(weights_negative, magnitude) + half * half_negative
@@ -343,7 +386,7 @@ def correction(sign, magnitude, half, weights_positive, weights_negative,
 
 def calibrate(offsets, weights_positive, weights_negative, half_positive,
               half_negative, decision_sigma, rng, threshold_code=0,
-              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0, equalised=True):
+              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0):
     """The SAR search of howl_sar on each offset.
 
     Returns what the comparator sees at the final code with the input quiet
@@ -351,25 +394,28 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     finish clipped at full scale, which shortens the threshold, or a search
     that ended at full scale. An offset is positive when the comparator
     reads 1 at code zero, and a positive code subtracts from it. Every
-    decision sees fresh Gaussian noise. Weights, half cells and zero levels
-    may be one set or one a offset.
+    decision sees fresh Gaussian noise. Cell weights, half cells and zero
+    levels may be one set or one a offset. The search makes binary trials
+    on the magnitude bits; the cell weights give the level of each
+    magnitude through the segment decoder.
 
-    A trial is decided 2 us after its code change, so the comparator sees
-    the settled level plus settle_ratio times the start level less the
-    settled level. The start level is 0 when the stage outputs are
-    equalised before every code change, and otherwise the settled level of
-    the code before the change. Code zero is held through the wait, so the
-    sign decision has settled.
+    A trial is decided 2 us after its code change. The comparator then
+    sees the settled level plus settle_ratio times the level of the code
+    before the change less the settled level. With the equaliser the
+    stage outputs are shorted from the previous decision to the code
+    change, so what is left is the trim current's own slow tail, which
+    follows the code step, and settle_ratio is the one measured on the
+    equalised chain. A search without the equaliser is drawn with the
+    larger ratio measured or given for that chain. Code zero is held
+    through the wait, so the sign decision has settled.
     """
     offsets = _finite_array(offsets, "offsets")
-    weights_positive = _finite_array(weights_positive, "weights")
-    weights_negative = _finite_array(weights_negative, "weights")
-    if weights_positive.shape[-1] != MAGNITUDE_BITS or weights_negative.shape[-1] != MAGNITUDE_BITS:
-        raise ModelError(f"the trim has {MAGNITUDE_BITS} magnitude bits")
+    weights_positive = _cell_weights(weights_positive)
+    weights_negative = _cell_weights(weights_negative)
     if decision_sigma < 0:
         raise ModelError("decision noise cannot be negative")
-    if not 0.0 <= settle_ratio <= 1.0:
-        raise ModelError(f"settling ratio {settle_ratio} lies outside 0 to 1")
+    if not -1.0 <= settle_ratio <= 1.0:
+        raise ModelError(f"settling ratio {settle_ratio} lies outside -1 to 1")
     count = offsets.size
     weights = (weights_positive, weights_negative, half_positive, half_negative,
                zero_plus, zero_minus)
@@ -389,8 +435,7 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     magnitude = np.full(count, 1 << (MAGNITUDE_BITS - 1))
     for bit in range(MAGNITUDE_BITS - 1, -1, -1):
         settled = level(sign, magnitude, 0)
-        start = 0.0 if equalised else previous
-        still = decide(settled + settle_ratio * (start - settled)) == sign
+        still = decide(settled + settle_ratio * (previous - settled)) == sign
         previous = settled
         magnitude = np.where(still, magnitude, magnitude & ~(1 << bit))
         if bit > 0:
@@ -410,11 +455,11 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
 def calibration_residual(offsets, weights_positive, weights_negative,
                          half_positive, half_negative, decision_sigma, rng,
                          threshold_code=0, zero_plus=0.0, zero_minus=0.0,
-                         settle_ratio=0.0, equalised=True):
+                         settle_ratio=0.0):
     """Offsets left after the SAR search of howl_sar, one per offset."""
     seen, _ = calibrate(offsets, weights_positive, weights_negative, half_positive,
                         half_negative, decision_sigma, rng, threshold_code,
-                        zero_plus, zero_minus, settle_ratio, equalised)
+                        zero_plus, zero_minus, settle_ratio)
     return seen
 
 
@@ -422,36 +467,33 @@ def calibration_residual(offsets, weights_positive, weights_negative,
 # Trim DAC mismatch
 # ----------------------------------------------------------------------------
 
-def bit_units():
-    return 2.0 ** np.arange(MAGNITUDE_BITS)
-
-
-def unit_spread(bits, halves=None):
+def unit_spread(cells, halves=None):
     """Relative spreads of the trim from mismatch copies of its cells.
 
-    bits holds one row a copy, the current of every bit, LSB first. A bit
-    of 2^k units is taken to scatter by unit / sqrt(2^k), unit being the
-    spread of one unit, about its own mean share of the copy; gain is the
-    spread of a copy's whole scale (its reference branch), half that of the
-    half cell against its copy. The mean shares (systematic, one a bit) and
-    the mean half cell in units come with them.
+    cells holds one row a copy, the current of every cell in the order of
+    CELL_UNITS. A cell of u units is taken to scatter by unit / sqrt(u),
+    unit being the spread of one unit, about its own mean share of the
+    copy; gain is the spread of a copy's whole scale (its reference
+    branch), half that of the half cell against its copy. The mean shares
+    (systematic, one a cell) and the mean half cell in units come with
+    them.
     """
-    bits = _finite_array(bits, "bit currents")
-    if bits.ndim != 2 or bits.shape[1] != MAGNITUDE_BITS:
-        raise ModelError(f"bit currents need one row a copy of {MAGNITUDE_BITS} bits")
-    copies = bits.shape[0]
+    cells = _finite_array(cells, "cell currents")
+    if cells.ndim != 2 or cells.shape[1] != CELLS:
+        raise ModelError(f"cell currents need one row a copy of {CELLS} cells")
+    copies = cells.shape[0]
     if copies < 3:
         raise ModelError("the spread needs at least three copies")
-    if np.any(bits <= 0):
-        raise ModelError("bit currents must be positive")
-    units = bit_units()
-    scale = bits.sum(axis=1) / units.sum()
-    share = bits / (units * scale[:, None]) - 1
+    if np.any(cells <= 0):
+        raise ModelError("cell currents must be positive")
+    units = cell_units()
+    scale = cells.sum(axis=1) / units.sum()
+    share = cells / (units * scale[:, None]) - 1
     systematic = share.mean(axis=0)
 
-    # Each copy's sum of 2^k share^2 has the expectation 6 unit^2, the
-    # copy's own scale having taken one of the seven.
-    unit_variance = np.sum(units * (share - systematic) ** 2) / (6 * (copies - 1))
+    # Each copy's sum of u share^2 has the expectation (CELLS - 1) unit^2,
+    # the copy's own scale having taken one.
+    unit_variance = np.sum(units * (share - systematic) ** 2) / ((CELLS - 1) * (copies - 1))
     common = unit_variance / units.sum()
     gain = np.var(scale / scale.mean(), ddof=1) - common
     result = {
@@ -471,26 +513,39 @@ def unit_spread(bits, halves=None):
     return result
 
 
-def carry_dnl(weights):
-    """DNL in LSB of bit 0 at the carries into codes 2, 4, ..., 64, one row
-    a set of weights. Every other step of the magnitude repeats one of
-    these or is bit 0 itself."""
-    weights = np.atleast_2d(_finite_array(weights, "bit weights"))
-    if weights.shape[-1] != MAGNITUDE_BITS:
-        raise ModelError(f"the trim has {MAGNITUDE_BITS} magnitude bits")
+def _carry_steps(codes=CARRY_CODES):
+    """Cells switched at each code against the code below: +1 on, -1 off."""
+    codes = np.asarray(codes, dtype=int)
+    if np.any(codes < 1):
+        raise ModelError("a carry needs a code below it")
+    return cell_mask(codes) - cell_mask(codes - 1)
+
+
+def carry_dnl(weights, codes=CARRY_CODES):
+    """DNL in LSB of cell XB0 at the steps into codes, one row a set of
+    weights. The default codes are every carry of the magnitude."""
+    weights = np.atleast_2d(_cell_weights(weights))
     if np.any(weights[..., 0] <= 0):
         raise ModelError("the unit weight must be positive")
-    below = np.cumsum(weights, axis=-1)[..., :-1]
-    return (weights[..., 1:] - below) / weights[..., :1] - 1.0
+    steps = weights @ _carry_steps(codes).T
+    return steps / weights[..., :1] - 1.0
 
 
-def carry_dnl_sigma(unit, bit=MAGNITUDE_BITS - 1):
-    """Spread of the DNL at the carry into bit, LSB of bit 0, for units
-    that scatter independently by unit: 2^k from the bit, 2^k - 2 from the
-    bits below but 0, and 4 from bit 0, counted in the step and the LSB."""
-    if not 1 <= bit < MAGNITUDE_BITS:
-        raise ModelError(f"no carry into bit {bit}")
-    return math.sqrt(2.0 ** (bit + 1) + 2) * unit
+def segment_columns(codes=CARRY_CODES):
+    """Columns of carry_dnl at the carries into a new segment."""
+    return [index for index, code in enumerate(codes) if code % SEGMENT_UNITS == 0]
+
+
+def carry_dnl_sigma(unit, code=SEGMENT_CARRY):
+    """Spread of the DNL at the step into code, LSB of XB0, for units that
+    scatter independently by unit: every unit switched on or off counts,
+    and XB0 twice more when it turns off, being the LSB too."""
+    if code not in CARRY_CODES:
+        raise ModelError(f"no carry into code {code}")
+    switched = _carry_steps([code])[0]
+    units = cell_units()
+    variance = np.sum(np.abs(switched[1:]) * units[1:]) + (switched[0] - 1) ** 2
+    return math.sqrt(variance) * unit
 
 
 def carry_dnl_3sigma(unit, systematic=None):
@@ -498,30 +553,30 @@ def carry_dnl_3sigma(unit, systematic=None):
     each carry plus three times its spread."""
     if not unit >= 0:
         raise ModelError(f"unit spread {unit} is not a non-negative number")
-    shares = np.zeros(MAGNITUDE_BITS) if systematic is None else _finite_array(
+    shares = np.zeros(CELLS) if systematic is None else _cell_weights(
         systematic, "systematic shares")
-    centre = carry_dnl(bit_units() * (1 + shares))[0]
-    spread = np.array([carry_dnl_sigma(unit, bit) for bit in range(1, MAGNITUDE_BITS)])
+    centre = carry_dnl(cell_units() * (1 + shares))[0]
+    spread = np.array([carry_dnl_sigma(unit, code) for code in CARRY_CODES])
     return float(np.max(np.abs(centre) + 3 * spread))
 
 
-def draw_bits(units_spread, count, rng, systematic=None):
-    """count sets of bit weights in units, each unit scattering by
+def draw_cells(units_spread, count, rng, systematic=None):
+    """count sets of cell weights in units, each unit scattering by
     units_spread about the systematic shares."""
-    if units_spread < 0:
+    if not units_spread >= 0:
         raise ModelError("the unit spread cannot be negative")
-    units = bit_units()
-    shares = np.zeros(MAGNITUDE_BITS) if systematic is None else _finite_array(
+    units = cell_units()
+    shares = np.zeros(CELLS) if systematic is None else _cell_weights(
         systematic, "systematic shares")
-    error = rng.standard_normal((count, MAGNITUDE_BITS)) * units_spread / np.sqrt(units)
+    error = rng.standard_normal((count, CELLS)) * units_spread / np.sqrt(units)
     return units * (1 + shares) * (1 + error)
 
 
 def dnl_exceed_share(units_spread, limit=DNL_PART_LIMIT, systematic=None,
                      draws=DNL_DRAWS, seed=DNL_SEED):
     """Share of DACs drawn from the unit spread with any abs(DNL) over limit."""
-    bits = draw_bits(units_spread, draws, np.random.default_rng(seed), systematic)
-    return float(np.mean(np.any(np.abs(carry_dnl(bits)) > limit, axis=1)))
+    cells = draw_cells(units_spread, draws, np.random.default_rng(seed), systematic)
+    return float(np.mean(np.any(np.abs(carry_dnl(cells)) > limit, axis=1)))
 
 
 def draw_trim(weights_positive, weights_negative, half_positive, half_negative,
@@ -530,10 +585,10 @@ def draw_trim(weights_positive, weights_negative, half_positive, half_negative,
     steer the same cells, so one draw a part serves both, with the gain of
     its reference branch on every cell."""
     gain = 1 + spread["gain"] * rng.standard_normal(trials)
-    cells = draw_bits(spread["unit"], trials, rng) / bit_units()
+    cells = draw_cells(spread["unit"], trials, rng) / cell_units()
     half = 1 + spread.get("half", 0.0) * rng.standard_normal(trials)
-    positive = _finite_array(weights_positive, "weights")
-    negative = _finite_array(weights_negative, "weights")
+    positive = _cell_weights(weights_positive)
+    negative = _cell_weights(weights_negative)
     return {
         "weights_positive": gain[:, None] * cells * positive,
         "weights_negative": gain[:, None] * cells * negative,

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import special
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
@@ -15,6 +16,11 @@ import howl_model as hm  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 UNIT = 1.2e-9
+
+
+def norm_tail(x):
+    return 0.5 * special.erfc(x / np.sqrt(2))
+
 # every ammeter also carries this leakage, which the readings must keep apart
 LEAK = 0.07e-12
 
@@ -23,18 +29,25 @@ LEAK = 0.07e-12
 # Synthetic tables
 # ----------------------------------------------------------------------------
 
-def ideal_bits(bit6_units=64.0):
-    return UNIT * np.array([1, 2, 4, 8, 16, 32, bit6_units], dtype=float)
+# cells in the model's order: XB0 to XB3, then XS1 to XS7
+SEGMENT = 4
+
+
+def ideal_bits(segment4_units=16.0):
+    """Cell currents of a copy with XS4 (on m6) at segment4_units."""
+    cells = UNIT * hm.cell_units()
+    cells[SEGMENT + 3] = UNIT * segment4_units
+    return cells
 
 
 def table_text(split, zero, drop=None, garble=None, configs=(0, 1)):
     """A table as the deck writes it: config, the cell ammeters of every
-    split copy (bits, half), the output ammeters of every zero copy
+    split copy (cells, half), the output ammeters of every zero copy
     ((+0 sunk by outp, outn), (-0 sunk by outp, outn)) and a node voltage."""
     names = ["config", "hold"]
     for index in range(len(split)):
-        names += [f"v.xs{index}.vb{bit}#branch" for bit in range(7)]
-        names += [f"v.xs{index}.vbh#branch", f"v.xs{index}.voutp#branch"]
+        names += [f"v.xs{index}.vc{cell}#branch" for cell in range(hm.CELLS)]
+        names += [f"v.xs{index}.vch#branch", f"v.xs{index}.voutp#branch"]
     for index in range(len(zero)):
         names += [f"v.xz{index}.vp#branch", f"v.xz{index}.vn#branch"]
     lines = []
@@ -71,9 +84,9 @@ def figures_of(split, zero=None):
 def spread_copies(count, unit, seed=5):
     """Split copies whose units scatter by unit, on a fixed seed."""
     rng = np.random.default_rng(seed)
-    units = 2.0 ** np.arange(7)
-    bits = UNIT * units * (1 + rng.standard_normal((count, 7)) * unit / np.sqrt(units))
-    return [(row, 0.5 * UNIT) for row in bits]
+    units = hm.cell_units()
+    cells = UNIT * units * (1 + rng.standard_normal((count, hm.CELLS)) * unit / np.sqrt(units))
+    return [(row, 0.5 * UNIT) for row in cells]
 
 
 # ----------------------------------------------------------------------------
@@ -81,20 +94,26 @@ def spread_copies(count, unit, seed=5):
 # ----------------------------------------------------------------------------
 
 NETLIST = """
-.subckt howl_dac_cell vdd vss gline ctl out dump dummy units=1
-XMS1 cell gline vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult={units} m={units}
+.subckt howl_dac_cell vdd vss gline vcas ctl out dump dummy units=1
+XMS1 tap gline vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult={units} m={units}
+XMC cell vcas tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult={units} m={units}
 XMON out ctl cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends howl_dac_cell
 .subckt howl_dac vdd vss vbp sgn m6 m5 m4 m3 m2 m1 m0 half outp outn
-XMRN gline gline vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 mult=100 m=100
-XB6 vdd vss gline m6 sum vdd sumd howl_dac_cell units=64
-XB5 vdd vss gline m5 sum vdd sumd howl_dac_cell units=32
-XB4 vdd vss gline m4 sum vdd sumd howl_dac_cell units=16
-XB3 vdd vss gline m3 sum vdd sumd howl_dac_cell units=8
-XB2 vdd vss gline m2 sum vdd sumd howl_dac_cell units=4
-XB1 vdd vss gline m1 sum vdd sumd howl_dac_cell
+XMRN gline gline vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult=75 m=75
+XMD6E seg6 nd6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS7 vdd vss gline vcas seg7 sum vdd sumd howl_dac_cell units=16
+XS6 vdd vss gline vcas seg6 sum vdd sumd howl_dac_cell units=16
+XS5 vdd vss gline vcas seg5 sum vdd sumd howl_dac_cell units=16
+XS4 vdd vss gline vcas m6 sum vdd sumd howl_dac_cell units=16
+XS3 vdd vss gline vcas seg3 sum vdd sumd howl_dac_cell units=16
+XS2 vdd vss gline vcas seg2 sum vdd sumd howl_dac_cell units=16
+XS1 vdd vss gline vcas seg1 sum vdd sumd howl_dac_cell units=16
+XB3 vdd vss gline vcas m3 sum vdd sumd howl_dac_cell units=8
+XB2 vdd vss gline vcas m2 sum vdd sumd howl_dac_cell units=4
+XB1 vdd vss gline vcas m1 sum vdd sumd howl_dac_cell
 + units=2
-XB0 vdd vss gline m0 sum vdd sumd howl_dac_cell units=1
+XB0 vdd vss gline vcas m0 sum vdd sumd howl_dac_cell units=1
 XMHON sum half hc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ half cell switch
 XMSP outp sgn sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends howl_dac
@@ -105,18 +124,37 @@ def test_split_moves_every_cell_to_its_own_port():
     split = dac.split_dac(NETLIST)
     lines = split.splitlines()
     assert lines[0].split()[1] == "howl_dac_split"
-    assert lines[0].split()[-8:] == [f"{line}_out" for line in dac.CODE_LINES]
-    assert "XB6 vdd vss gline m6 m6_out vdd sumd howl_dac_cell units=64" in lines
-    assert "XB1 vdd vss gline m1 m1_out vdd sumd howl_dac_cell units=2" in lines
+    # outputs in the model's order, the segments as the decoder adds them
+    assert lines[0].split()[-12:] == [
+        "m0_out", "m1_out", "m2_out", "m3_out", "seg1_out", "seg2_out", "seg3_out",
+        "m6_out", "seg5_out", "seg6_out", "seg7_out", "half_out"]
+    assert "XS4 vdd vss gline vcas m6 m6_out vdd sumd howl_dac_cell units=16" in lines
+    assert "XS7 vdd vss gline vcas seg7 seg7_out vdd sumd howl_dac_cell units=16" in lines
+    assert "XB1 vdd vss gline vcas m1 m1_out vdd sumd howl_dac_cell units=2" in lines
     assert any(line.startswith("XMHON half_out half hc") for line in lines)
-    # the sign switch and the reference stay as they are
+    # the sign switch, the decoder and the reference stay as they are
     assert "XMSP outp sgn sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert "XMD6E seg6 nd6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
     assert any(line.startswith("XMRN gline gline") for line in lines)
 
 
-def test_split_without_a_cell_on_sum_fails():
+@pytest.mark.parametrize("old, new", [
+    ("XB3 vdd vss gline vcas m3 sum", "XB3 vdd vss gline vcas m3 sum3"),
+    ("XS5 vdd vss gline vcas seg5 sum", "XS5 vdd vss gline vcas seg5 sum5"),
+    # two cells on one control, none on another
+    ("XS6 vdd vss gline vcas seg6 sum", "XS6 vdd vss gline vcas seg7 sum"),
+    # a segment of 32 units, or a binary cell of 16
+    ("XS2 vdd vss gline vcas seg2 sum vdd sumd howl_dac_cell units=16",
+     "XS2 vdd vss gline vcas seg2 sum vdd sumd howl_dac_cell units=32"),
+    ("XB3 vdd vss gline vcas m3 sum vdd sumd howl_dac_cell units=8",
+     "XB3 vdd vss gline vcas m3 sum vdd sumd howl_dac_cell units=16"),
+    # a cell on a line that is no control of the trim
+    ("XS1 vdd vss gline vcas seg1 sum", "XS1 vdd vss gline vcas m4 sum"),
+])
+def test_split_of_a_garbled_dac_fails(old, new):
+    assert old in NETLIST
     with pytest.raises(MeasureError):
-        dac.split_dac(NETLIST.replace("XB3 vdd vss gline m3 sum", "XB3 vdd vss gline m3 sum3"))
+        dac.split_dac(NETLIST.replace(old, new))
 
 
 def test_split_without_the_dac_fails():
@@ -130,7 +168,7 @@ def test_split_without_the_dac_fails():
 
 def test_split_currents_known_answer():
     bits, halves = dac.split_currents(table_text([(ideal_bits(), 0.6e-9)], [zero_copy()]))
-    assert bits.shape == (1, 7)
+    assert bits.shape == (1, hm.CELLS)
     assert bits[0] == pytest.approx(ideal_bits(), rel=1e-6)
     assert halves == pytest.approx([0.6e-9], rel=1e-6)
 
@@ -146,7 +184,7 @@ def test_currents_from_folder(tmp_path):
     (tmp_path / dac.TABLE).write_text(table_text([(ideal_bits(), 0.6e-9)] * 2,
                                                  [zero_copy()] * 3))
     bits, halves, zeros = dac.read_run(str(tmp_path))
-    assert bits.shape == (2, 7)
+    assert bits.shape == (2, hm.CELLS)
     assert zeros[1].shape == (3,)
 
 
@@ -165,8 +203,8 @@ def test_empty_table_fails():
         dac.read_run("\n")
 
 
-@pytest.mark.parametrize("column", ["v.xs1.vb3#branch", "v.xs0.vbh#branch",
-                                    "v.xz1.vn#branch"])
+@pytest.mark.parametrize("column", ["v.xs1.vc3#branch", "v.xs0.vc10#branch",
+                                    "v.xs0.vch#branch", "v.xz1.vn#branch"])
 def test_missing_ammeter_fails(column):
     text = table_text([(ideal_bits(), 0.6e-9)] * 2, [zero_copy()] * 2, drop=column)
     with pytest.raises(MeasureError):
@@ -209,6 +247,7 @@ def test_ideal_copies():
     assert figures["unit_na"] == pytest.approx(1.2, rel=1e-6)
     assert figures["half_cell_lsb"] == pytest.approx(0.5, rel=1e-6)
     assert figures["dnl_worst_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["dnl_worst_all_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert figures["unit_sigma_pct"] == pytest.approx(0.0, abs=1e-4)
     assert figures["dnl_over_half_pct"] == 0.0
     assert figures["zero_step_lsb"] == pytest.approx(0.0, abs=1e-6)
@@ -216,34 +255,56 @@ def test_ideal_copies():
     assert figures["monotonic_copies"] == 3
 
 
+def segment_copy(segment, units):
+    """A copy whose segment (1 to 7, as the decoder adds them) has units."""
+    cells = ideal_bits()
+    cells[SEGMENT + segment - 1] = UNIT * units
+    return cells, 0.5 * UNIT
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_carry_worst_and_rms_in_both_orders(order):
-    # bit 6 of 63.6 and of 64.1 units: carries of -0.4 and +0.1 LSB
-    copies = [(ideal_bits(63.6), 0.5 * UNIT), (ideal_bits(), 0.5 * UNIT),
-              (ideal_bits(64.1), 0.5 * UNIT)]
+    # XS4 (on m6) of 15.6 and of 16.1 units: carries into 64 of -0.4 and
+    # +0.1 LSB, among the 21 segment carries of the three copies
+    copies = [segment_copy(4, 15.6), segment_copy(4, 16.0), segment_copy(4, 16.1)]
     figures = figures_of([copies[index] for index in order])
     assert figures["dnl_worst_lsb"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["dnl_worst_all_lsb"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["dnl_worst_copy"] == order.index(0)
     assert figures["dnl_carry_worst_lsb"] == pytest.approx(0.4, rel=1e-4)
     assert figures["dnl_rms_carry_lsb"] == pytest.approx(
-        np.sqrt((0.4 ** 2 + 0.1 ** 2) / 3), rel=1e-4)
+        np.sqrt((0.4 ** 2 + 0.1 ** 2) / 21), rel=1e-4)
     assert figures["dnl_over_limit"] == 1
     assert figures["dnl_copies_over_half"] == 0
 
 
+@pytest.mark.parametrize("segment, low, every", [(4, 0.45, 0.45), (6, 0.0, 0.45),
+                                                 (1, 0.45, 0.45)])
+def test_worst_dnl_up_to_64_and_over_all_codes(segment, low, every):
+    # a long segment beyond code 64 counts over all codes alone
+    figures = figures_of([segment_copy(segment, 16.45), segment_copy(segment, 16.0),
+                          segment_copy(segment, 16.0)])
+    assert figures["dnl_worst_lsb"] == pytest.approx(low, abs=1e-4)
+    assert figures["dnl_worst_all_lsb"] == pytest.approx(every, rel=1e-4)
+    assert figures["dnl_worst_copy"] == 0
+
+
 def test_unit_spread_and_carry_from_many_copies():
-    # units of 2 % rms: the carry into 64 spreads by sqrt(130) x 2 %
+    # units of 2 % rms: each segment carry spreads by sqrt(34) x 2 %
     figures = figures_of(spread_copies(2000, 0.02))
     assert figures["unit_sigma_pct"] == pytest.approx(2.0, rel=0.04)
-    assert figures["dnl_carry_sigma_lsb"] == pytest.approx(np.sqrt(130) * 0.02, rel=0.04)
-    assert figures["dnl_rms_carry_lsb"] == pytest.approx(np.sqrt(130) * 0.02, rel=0.06)
-    assert figures["dnl_carry_3sigma_lsb"] == pytest.approx(3 * np.sqrt(130) * 0.02, rel=0.05)
+    assert figures["dnl_carry_sigma_lsb"] == pytest.approx(np.sqrt(34) * 0.02, rel=0.04)
+    assert figures["dnl_rms_carry_lsb"] == pytest.approx(np.sqrt(34) * 0.02, rel=0.06)
+    assert figures["dnl_carry_3sigma_lsb"] == pytest.approx(3 * np.sqrt(34) * 0.02, rel=0.06)
 
 
 def test_share_over_half_an_lsb_from_the_unit_spread():
-    # carry into 64 at 0.228 LSB rms: 2.85 % beyond 0.5 LSB, the carry into
-    # 32 adds at most 0.21 % and the lower ones almost nothing
-    figures = figures_of(spread_copies(2000, 0.02))
-    assert 2.6 < figures["dnl_over_half_pct"] < 3.3
+    # At 5 % a segment carry alone leaves 8.6 % beyond 0.5 LSB; the share
+    # lies between that and the sum over all ten carries.
+    figures = figures_of(spread_copies(2000, 0.05))
+    each = [2 * norm_tail(0.5 / hm.carry_dnl_sigma(0.05, code)) for code in hm.CARRY_CODES]
+    assert 100 * max(each) < figures["dnl_over_half_pct"] < 100 * sum(each)
+    assert figures_of(spread_copies(2000, 0.02))["dnl_over_half_pct"] < 0.1
 
 
 def test_zero_step_known_answer():
@@ -264,8 +325,8 @@ def test_zero_step_worst_and_sign_in_both_orders(order):
     assert figures["zero_step_mean_na"] == pytest.approx(-0.24, rel=1e-4)
 
 
-def test_short_bit_is_not_monotonic():
-    figures = figures_of([(ideal_bits(), 0.5 * UNIT), (ideal_bits(62.5), 0.5 * UNIT),
+def test_short_segment_is_not_monotonic():
+    figures = figures_of([(ideal_bits(), 0.5 * UNIT), (ideal_bits(14.5), 0.5 * UNIT),
                           (ideal_bits(), 0.5 * UNIT)])
     assert figures["monotonic_copies"] == 2
 
@@ -282,4 +343,4 @@ def test_two_copies_give_no_spread():
 
 def test_no_copies_fail():
     with pytest.raises(MeasureError):
-        dac.dac_figures(np.zeros((0, 7)), np.zeros(0), {1: np.zeros(0), 0: np.zeros(0)})
+        dac.dac_figures(np.zeros((0, hm.CELLS)), np.zeros(0), {1: np.zeros(0), 0: np.zeros(0)})

@@ -18,7 +18,9 @@ import howl_model as hm  # noqa: E402
 import model as bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-IDEAL_WEIGHTS = np.array([1.0, 2, 4, 8, 16, 32, 64])
+IDEAL_WEIGHTS = hm.cell_units()
+# cells in the model's order: XB0 to XB3, then XS1 to XS7
+SEGMENT = 4
 
 
 def q_reference(x):
@@ -196,20 +198,27 @@ def test_worst_magnitude_in_both_orders(values, expected):
     assert hm.worst_magnitude(values) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("msb, bit5, expected", [
-    (63.6, 32.0, 0.4),
-    (64.0, 32.3, 0.3),
+@pytest.mark.parametrize("segment, bit3, expected", [
+    (15.6, 8.0, 0.4),
+    (16.0, 8.3, 0.3),
 ])
-def test_dnl_worst_at_either_carry(msb, bit5, expected):
-    weights = np.array([1.0, 2, 4, 8, 16, bit5, msb])
+def test_dnl_worst_at_either_carry(segment, bit3, expected):
+    # XS4 (on m6) short by 0.4 LSB against XB3 long by 0.3, which is worst
+    # at the carry into 16 once bit 3 is on
+    weights = hm.cell_units()
+    weights[SEGMENT + 3] = segment
+    weights[3] = bit3
     assert hm.worst_magnitude(hm.differential_nonlinearity(weights)) == pytest.approx(
         expected, rel=1e-9)
 
 
-def test_short_msb_is_not_monotonic():
-    weights = np.array([1.0, 2, 4, 8, 16, 32, 62])
+def test_short_segment_is_not_monotonic():
+    weights = hm.cell_units()
+    weights[SEGMENT + 6] = 14.5
     assert not hm.monotonic(weights, IDEAL_WEIGHTS)
     assert not hm.monotonic(IDEAL_WEIGHTS, weights)
+    # codes up to 64 never reach XS7
+    assert np.all(hm.differential_nonlinearity(weights) == pytest.approx(0.0, abs=1e-12))
 
 
 def test_beyond_span_of_a_normal_spread():
@@ -233,8 +242,13 @@ def test_search_centres_within_half_an_lsb():
 
 
 def test_finish_adds_threshold_in_half_lsb():
-    # a search result of -3 with thr = 8 applies +4.5 LSB
-    assert search([-3.3], threshold_code=8) == pytest.approx([-3.3 - 4.5], abs=1e-9)
+    # a search result of -3 with thr = 6 applies +2.5 LSB
+    assert search([-3.3], threshold_code=6) == pytest.approx([-3.3 - 2.5], abs=1e-9)
+
+
+def test_threshold_code_of_the_segmented_dac():
+    # the LSB a third larger, so 6 codes keep the threshold near 8 old LSB
+    assert hm.THRESHOLD_CODE == 6
 
 
 def test_search_saturates_at_full_scale():
@@ -250,11 +264,11 @@ def test_decision_noise_widens_the_residual():
 
 
 def test_threshold_shortened_near_full_scale():
-    # c = 120 with thr 8: t = 2 x 120 + 1 + 16 = 257, clipped to 127.5 LSB
+    # c = 122 with thr 6: t = 2 x 122 + 1 + 12 = 257, clipped to 127.5 LSB
     rng = np.random.default_rng(1)
-    seen, saturated = hm.calibrate(np.array([120.3, 119.3, 100.3]), IDEAL_WEIGHTS,
-                                   IDEAL_WEIGHTS, 0.5, 0.5, 0.0, rng, threshold_code=8)
-    assert seen == pytest.approx([120.3 - 127.5, 119.3 - 127.5, 100.3 - 108.5], abs=1e-9)
+    seen, saturated = hm.calibrate(np.array([122.3, 121.3, 100.3]), IDEAL_WEIGHTS,
+                                   IDEAL_WEIGHTS, 0.5, 0.5, 0.0, rng, threshold_code=6)
+    assert seen == pytest.approx([122.3 - 127.5, 121.3 - 127.5, 100.3 - 106.5], abs=1e-9)
     assert list(saturated) == [True, False, False]
 
 
@@ -291,10 +305,23 @@ def test_zero_step_counts_in_monotonicity():
     assert not hm.monotonic(IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.0, 1.2)
 
 
-def test_search_needs_seven_bits():
+def test_search_needs_every_cell():
     with pytest.raises(hm.ModelError):
-        hm.calibration_residual([1.0], IDEAL_WEIGHTS[:6], IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
+        hm.calibration_residual([1.0], IDEAL_WEIGHTS[:10], IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
                                 np.random.default_rng(1))
+    # seven binary weights are no longer a trim
+    with pytest.raises(hm.ModelError):
+        hm.calibration_residual([1.0], 2.0 ** np.arange(7), 2.0 ** np.arange(7), 0.5, 0.5,
+                                0.0, np.random.default_rng(1))
+
+
+def test_search_through_the_segments():
+    # XS4 (on m6) 0.4 LSB short: an offset of 63.9 keeps code 64 (63.6 LSB)
+    # and the half cell takes it to -0.2
+    weights = hm.cell_units()
+    weights[SEGMENT + 3] = 15.6
+    assert hm.calibration_residual([63.9], weights, weights, 0.5, 0.5, 0.0,
+                                   np.random.default_rng(1)) == pytest.approx([-0.2], abs=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -462,29 +489,49 @@ def test_garbled_trim_current_fails():
         bench.trim_currents(text.replace("1.2e-09", "abc", 1))
 
 
-def test_trim_weights_in_mv_and_units():
-    nulls = {1: ((0.0, 0.02e-3), (0.0, 0.22e-3)), 0: ((0.0, -0.02e-3), (0.0, -0.22e-3))}
+def chain_currents(cells, zero=0.1e-9, unit=1.2e-9):
+    """Trim currents of the chain deck for cells in units, model order."""
+    levels = hm.code_levels(np.asarray(cells, dtype=float), bench.CELL_CODES)
     currents = {}
     for sign, side in ((1, 1.0), (0, -1.0)):
-        currents[f"s{sign}_zero_amps"] = side * 0.1e-9
-        for bit in range(7):
-            currents[f"s{sign}_b{bit}_amps"] = side * (0.1e-9 + 1.2e-9 * 2 ** bit)
-        currents[f"s{sign}_half_amps"] = side * (0.1e-9 + 0.6e-9)
-    weights = bench.trim_weights(nulls, currents)
+        currents[f"s{sign}_zero_amps"] = side * zero
+        for code, level in zip(bench.CELL_CODES, levels):
+            currents[f"s{sign}_c{code}_amps"] = side * (zero + unit * level)
+        currents[f"s{sign}_half_amps"] = side * (zero + 0.5 * unit)
+    return currents
+
+
+def test_trim_weights_in_mv_and_units():
+    nulls = {1: ((0.0, 0.02e-3), (0.0, 0.22e-3)), 0: ((0.0, -0.02e-3), (0.0, -0.22e-3))}
+    weights = bench.trim_weights(nulls, chain_currents(IDEAL_WEIGHTS))
     assert weights[1]["lsb_mv"] == pytest.approx(0.2, rel=1e-9)
     assert weights[0]["mv"] == pytest.approx(0.2 * IDEAL_WEIGHTS, rel=1e-9)
     assert weights[1]["half_mv"] == pytest.approx(0.1, rel=1e-9)
 
 
+@pytest.mark.parametrize("segment", range(hm.SEGMENTS))
+def test_trim_weights_find_each_segment(segment):
+    # one segment 0.3 units long is found in its own place and no other
+    cells = hm.cell_units()
+    cells[SEGMENT + segment] += 0.3
+    nulls = {1: ((0.0, 0.0), (0.0, 0.2e-3)), 0: ((0.0, 0.0), (0.0, -0.2e-3))}
+    weights = bench.trim_weights(nulls, chain_currents(cells))
+    assert weights[1]["amps"] / 1.2e-9 == pytest.approx(cells, rel=1e-9)
+    assert weights[0]["mv"] == pytest.approx(0.2 * cells, rel=1e-9)
+
+
 def test_trim_current_the_wrong_way_fails():
     nulls = {1: ((0.0, 0.0), (0.0, 0.2e-3)), 0: ((0.0, 0.0), (0.0, -0.2e-3))}
-    currents = {}
-    for sign, side in ((1, 1.0), (0, -1.0)):
-        currents[f"s{sign}_zero_amps"] = 0.0
-        for bit in range(7):
-            currents[f"s{sign}_b{bit}_amps"] = side * 1.2e-9 * 2 ** bit
-        currents[f"s{sign}_half_amps"] = side * 0.6e-9
-    currents["s1_b4_amps"] = -currents["s1_b4_amps"]
+    currents = chain_currents(IDEAL_WEIGHTS, zero=0.0)
+    currents["s1_c16_amps"] = -currents["s1_c16_amps"]
+    with pytest.raises(MeasureError):
+        bench.trim_weights(nulls, currents)
+
+
+def test_a_segment_that_adds_nothing_fails():
+    nulls = {1: ((0.0, 0.0), (0.0, 0.2e-3)), 0: ((0.0, 0.0), (0.0, -0.2e-3))}
+    currents = chain_currents(IDEAL_WEIGHTS, zero=0.0)
+    currents["s0_c80_amps"] = currents["s0_c64_amps"]
     with pytest.raises(MeasureError):
         bench.trim_weights(nulls, currents)
 
@@ -546,14 +593,14 @@ def test_offset_figures_of_the_bench():
 def drawn_copies(count, unit, gain=0.0, half=0.0, seed=9):
     rng = np.random.default_rng(seed)
     scale = 1 + gain * rng.standard_normal(count)
-    bits = hm.draw_bits(unit, count, rng) * scale[:, None]
+    cells = hm.draw_cells(unit, count, rng) * scale[:, None]
     halves = 0.5 * scale * (1 + half * rng.standard_normal(count))
-    return bits, halves
+    return cells, halves
 
 
 def test_unit_spread_known_answer():
-    bits, halves = drawn_copies(4000, 0.02, gain=0.01, half=0.015)
-    spread = hm.unit_spread(bits, halves)
+    cells, halves = drawn_copies(4000, 0.02, gain=0.01, half=0.015)
+    spread = hm.unit_spread(cells, halves)
     assert spread["unit"] == pytest.approx(0.02, rel=0.04)
     assert spread["gain"] == pytest.approx(0.01, rel=0.08)
     assert spread["half"] == pytest.approx(0.015, rel=0.08)
@@ -561,83 +608,154 @@ def test_unit_spread_known_answer():
     assert np.max(np.abs(spread["systematic"])) < 0.003
 
 
-def test_unit_spread_finds_a_systematic_bit():
-    bits, _ = drawn_copies(4000, 0.0)
-    bits[:, 6] *= 1.01
-    spread = hm.unit_spread(bits)
-    # bit 6 carries 64.64 of 127.64 units: its share is 0.5 % high
-    assert spread["systematic"][6] == pytest.approx(64.64 / 64 * 127 / 127.64 - 1, rel=1e-6)
+def test_unit_spread_finds_a_systematic_segment():
+    cells, _ = drawn_copies(4000, 0.0)
+    cells[:, SEGMENT + 3] *= 1.01
+    spread = hm.unit_spread(cells)
+    # XS4 carries 16.16 of 127.16 units: its share is 0.87 % high
+    assert spread["systematic"][SEGMENT + 3] == pytest.approx(
+        16.16 / 16 * 127 / 127.16 - 1, rel=1e-6)
     assert spread["unit"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("bits", [
-    np.ones((2, 7)),
-    np.ones((5, 6)),
-    np.vstack([np.ones((4, 7)), [[1, 2, 4, 8, -16, 32, 64]]]),
-    np.vstack([np.ones((4, 7)), [[1, 2, 4, 8, float("nan"), 32, 64]]]),
+@pytest.mark.parametrize("cells", [
+    np.ones((2, 11)),
+    np.ones((5, 7)),
+    np.vstack([np.ones((4, 11)), [[1, 2, 4, 8, -16, 16, 16, 16, 16, 16, 16]]]),
+    np.vstack([np.ones((4, 11)), [[1, 2, 4, 8, float("nan"), 16, 16, 16, 16, 16, 16]]]),
 ])
-def test_unit_spread_of_bad_copies_fails(bits):
+def test_unit_spread_of_bad_copies_fails(cells):
     with pytest.raises(hm.ModelError):
-        hm.unit_spread(bits)
+        hm.unit_spread(cells)
+
+
+# ----------------------------------------------------------------------------
+# Segmented level mapping
+# ----------------------------------------------------------------------------
+
+# every cell a different weight, so a cell counted twice or in the wrong
+# place moves the level
+DISTINCT = np.array([1.01, 2.02, 3.97, 8.05, 16.1, 15.8, 16.3, 15.7, 16.2, 15.9, 16.4])
+
+
+@pytest.mark.parametrize("code, cells", [
+    (0, []),
+    (1, [0]),
+    (15, [0, 1, 2, 3]),
+    (16, [4]),
+    (37, [0, 2, 4, 5]),
+    (64, [4, 5, 6, 7]),
+    (100, [2, 4, 5, 6, 7, 8, 9]),
+    (127, list(range(11))),
+])
+def test_code_levels_known_answer(code, cells):
+    assert hm.code_levels(DISTINCT, [code])[0] == pytest.approx(DISTINCT[cells].sum(),
+                                                               rel=1e-12)
+
+
+def test_code_levels_of_nominal_cells_are_the_codes():
+    codes = np.arange(hm.FULL_SCALE_CODE + 1)
+    assert hm.code_levels(IDEAL_WEIGHTS, codes) == pytest.approx(codes, abs=1e-12)
+
+
+def test_segments_turn_on_in_decoder_order():
+    # each multiple of 16 adds the next segment, XS4 (on m6) at code 64
+    levels = hm.code_levels(DISTINCT, 16 * np.arange(8))
+    assert np.diff(levels) == pytest.approx(DISTINCT[SEGMENT:], rel=1e-12)
+    swapped = DISTINCT.copy()
+    swapped[[SEGMENT + 3, SEGMENT + 4]] = swapped[[SEGMENT + 4, SEGMENT + 3]]
+    assert hm.code_levels(swapped, [64])[0] != pytest.approx(
+        hm.code_levels(DISTINCT, [64])[0], rel=1e-6)
+
+
+def test_code_levels_one_set_a_code():
+    weights = np.vstack([IDEAL_WEIGHTS, 2 * IDEAL_WEIGHTS])
+    assert hm.code_levels(weights, [37, 37]) == pytest.approx([37, 74], rel=1e-12)
+
+
+@pytest.mark.parametrize("weights, codes", [
+    (2.0 ** np.arange(7), [5]),
+    (hm.cell_units()[:10], [5]),
+    (np.where(np.arange(11) == 5, np.nan, hm.cell_units()), [5]),
+    (hm.cell_units(), [128]),
+    (hm.cell_units(), [-1]),
+    (hm.cell_units(), [2.5]),
+])
+def test_garbled_levels_fail(weights, codes):
+    with pytest.raises(hm.ModelError):
+        hm.code_levels(weights, codes)
 
 
 def test_carry_dnl_known_answer():
-    weights = np.array([1.0, 2, 4, 8, 16, 32, 63.5])
-    assert hm.carry_dnl(weights)[0] == pytest.approx([0, 0, 0, 0, 0, -0.5], abs=1e-12)
-    # the carries are the DNL steps into codes 2, 4, ..., 64
-    weights = np.array([1.02, 1.97, 4.05, 7.9, 16.2, 31.7, 64.3])
-    full = hm.differential_nonlinearity(weights)
-    assert hm.carry_dnl(weights)[0] == pytest.approx(full[[1, 3, 7, 15, 31, 63]], rel=1e-12)
+    weights = hm.cell_units()
+    weights[SEGMENT + 3] = 15.5
+    # the carries are the steps into 2, 4, 8 and each multiple of 16
+    assert list(hm.CARRY_CODES) == [2, 4, 8, 16, 32, 48, 64, 80, 96, 112]
+    assert hm.carry_dnl(weights)[0] == pytest.approx(
+        [0, 0, 0, 0, 0, 0, -0.5, 0, 0, 0], abs=1e-12)
+    full = hm.differential_nonlinearity(DISTINCT, hm.FULL_SCALE_CODE)
+    codes = np.array(hm.CARRY_CODES)
+    assert hm.carry_dnl(DISTINCT)[0] == pytest.approx(full[codes - 1], rel=1e-12)
+    # every other step is a binary carry or XB0 itself
+    others = np.setdiff1d(np.arange(1, 128), codes)
+    low = np.array([hm.differential_nonlinearity(DISTINCT, 15)[(code % 16) - 1]
+                    if code % 16 else 0.0 for code in others])
+    assert full[others - 1] == pytest.approx(low, abs=1e-12)
 
 
 def test_carry_spread_against_drawn_dacs():
-    assert hm.carry_dnl_sigma(0.02) == pytest.approx(math.sqrt(130) * 0.02, rel=1e-12)
-    assert hm.carry_dnl_sigma(0.02, 1) == pytest.approx(math.sqrt(6) * 0.02, rel=1e-12)
-    drawn = hm.carry_dnl(hm.draw_bits(0.02, 100000, np.random.default_rng(4)))
+    # 16 units on, 15 off, XB0 twice more as the LSB: sqrt(34) units
+    assert hm.carry_dnl_sigma(0.02) == pytest.approx(math.sqrt(34) * 0.02, rel=1e-12)
+    assert hm.carry_dnl_sigma(0.02, 64) == pytest.approx(math.sqrt(34) * 0.02, rel=1e-12)
+    assert hm.carry_dnl_sigma(0.02, 2) == pytest.approx(math.sqrt(6) * 0.02, rel=1e-12)
+    assert hm.carry_dnl_sigma(0.02, 8) == pytest.approx(math.sqrt(18) * 0.02, rel=1e-12)
+    drawn = hm.carry_dnl(hm.draw_cells(0.02, 100000, np.random.default_rng(4)))
     spread = np.std(drawn, axis=0)
-    expected = [hm.carry_dnl_sigma(0.02, bit) for bit in range(1, 7)]
+    expected = [hm.carry_dnl_sigma(0.02, code) for code in hm.CARRY_CODES]
     assert spread == pytest.approx(expected, rel=0.03)
 
 
-def test_no_carry_below_bit_1():
+@pytest.mark.parametrize("code", [0, 1, 3, 17, 128])
+def test_no_carry_into_other_codes(code):
     with pytest.raises(hm.ModelError):
-        hm.carry_dnl_sigma(0.02, 0)
+        hm.carry_dnl_sigma(0.02, code)
 
 
 @pytest.mark.parametrize("centre", [0.1, -0.1])
 def test_carry_at_3_sigma_with_a_systematic_carry(centre):
-    assert hm.carry_dnl_3sigma(0.02) == pytest.approx(3 * math.sqrt(130) * 0.02, rel=1e-9)
-    # bit 6 a tenth of a unit long or short moves the carry into 64 by as much
-    shares = np.zeros(7)
-    shares[6] = (64 + centre) / 64 * 127 / (127 + centre) - 1
-    shares[:6] = -centre / (127 + centre)
+    assert hm.carry_dnl_3sigma(0.02) == pytest.approx(3 * math.sqrt(34) * 0.02, rel=1e-9)
+    # XS4 a tenth of a unit long or short moves the carry into 64 by as much
+    shares = np.full(11, -centre / (127 + centre))
+    shares[SEGMENT + 3] = (16 + centre) / 16 * 127 / (127 + centre) - 1
     assert hm.carry_dnl_3sigma(0.02, shares) == pytest.approx(
-        0.1 + 3 * math.sqrt(130) * 0.02, rel=1e-3)
+        0.1 + 3 * math.sqrt(34) * 0.02, rel=1e-3)
 
 
-@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+@pytest.mark.parametrize("order", [(SEGMENT + 1, SEGMENT + 5), (SEGMENT + 5, SEGMENT + 1)])
 def test_carry_at_3_sigma_picks_the_worst_carry(order):
-    # carry into 32 at 0.5 LSB against 0.1 at the carry into 64, either way
+    # one segment 0.5 LSB long against another 0.1 long, either way round
     first, second = order
-    weights = np.array([1.0, 2, 4, 8, 16, 32, 64])
-    weights[first] += 0.5 if first == 5 else 0.1
-    weights[second] += 0.5 if second == 5 else 0.1
-    shares = weights / (hm.bit_units() * weights.sum() / 127) - 1
+    weights = hm.cell_units()
+    weights[first] += 0.5
+    weights[second] += 0.1
+    shares = weights / (hm.cell_units() * weights.sum() / 127) - 1
     centre = np.abs(hm.carry_dnl(weights)[0])
-    expected = max(centre[4] + 3 * math.sqrt(66) * 0.01, centre[5] + 3 * math.sqrt(130) * 0.01)
+    carry = hm.CARRY_CODES.index(16 * (first - SEGMENT + 1))
+    expected = centre[carry] + 3 * math.sqrt(34) * 0.01
     assert hm.carry_dnl_3sigma(0.01, shares) == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(centre[4] + 3 * math.sqrt(66) * 0.01)
+    assert centre[carry] == pytest.approx(np.max(centre), rel=1e-12)
 
 
 def test_share_over_half_an_lsb():
-    # the carry into 64 alone at 0.228 LSB rms leaves 2.85 % beyond 0.5 LSB,
-    # the carry into 32 adds at most 0.21 %, and the LSB's own error in the
-    # division fattens the tails a little beyond the linear spread
-    alone = 2 * q_reference(0.5 / (math.sqrt(130) * 0.02))
-    share = hm.dnl_exceed_share(0.02)
-    assert alone <= share <= alone + 0.0021 + 0.001
+    # A segment carry at sqrt(34) x 2 % = 0.117 LSB rms leaves 2e-5 beyond
+    # 0.5 LSB. At 5 % one carry alone leaves 8.6 %, and the share lies
+    # between that and the sum over all ten carries.
+    assert hm.dnl_exceed_share(0.02) < 1e-3
+    each = [2 * q_reference(0.5 / hm.carry_dnl_sigma(0.05, code)) for code in hm.CARRY_CODES]
+    share = hm.dnl_exceed_share(0.05)
+    assert max(each) < share < sum(each)
     assert hm.dnl_exceed_share(0.004) == 0.0
-    assert hm.dnl_exceed_share(0.1) > 0.6
+    assert hm.dnl_exceed_share(0.12) > 0.9
 
 
 def test_drawn_trim_shares_cells_between_signs():
@@ -646,9 +764,9 @@ def test_drawn_trim_shares_cells_between_signs():
                         np.random.default_rng(2), 50000)
     ratio = trim["weights_negative"] / trim["weights_positive"]
     assert ratio == pytest.approx(np.full(ratio.shape, 1.05), rel=1e-12)
-    # bit 6 spreads by the gain and 2 % / 8
-    assert np.std(trim["weights_positive"][:, 6] / 12.8) == pytest.approx(
-        math.sqrt(0.01 ** 2 + 0.0025 ** 2), rel=0.03)
+    # a segment spreads by the gain and 2 % / 4
+    assert np.std(trim["weights_positive"][:, SEGMENT + 3] / 3.2) == pytest.approx(
+        math.sqrt(0.01 ** 2 + 0.005 ** 2), rel=0.03)
     assert np.std(trim["half_positive"] / 0.1) == pytest.approx(
         math.sqrt(0.01 ** 2 + 0.015 ** 2), rel=0.03)
 
@@ -664,9 +782,10 @@ def test_residual_bound_of_the_budget():
 
 
 def test_systematic_shares_of_nominal_currents():
-    amps = 1e-9 * np.array([1, 2, 4, 8, 16, 32, 64.64])
+    amps = 1e-9 * hm.cell_units()
+    amps[SEGMENT + 3] = 16.64e-9
     shares = bench.systematic_shares(amps)
-    assert shares[6] == pytest.approx(64.64 / 64 * 127 / 127.64 - 1, rel=1e-9)
+    assert shares[SEGMENT + 3] == pytest.approx(16.64 / 16 * 127 / 127.64 - 1, rel=1e-9)
     assert shares[0] == pytest.approx(127 / 127.64 - 1, rel=1e-9)
 
 
@@ -680,11 +799,16 @@ def test_spans_of_each_sign():
 # Settling of a trial
 # ----------------------------------------------------------------------------
 
-def settle_search(offsets, ratio, equalised, sigma=0.0):
+# Ratios of the error at the decision to the code step, of the order of
+# the chain's without and with the equaliser
+UNEQUALISED_RATIO = 0.15
+EQUALISED_RATIO   = 0.005
+
+
+def settle_search(offsets, ratio, sigma=0.0):
     return hm.calibration_residual(np.asarray(offsets, dtype=float), IDEAL_WEIGHTS,
                                    IDEAL_WEIGHTS, 0.5, 0.5, sigma,
-                                   np.random.default_rng(1), settle_ratio=ratio,
-                                   equalised=equalised)
+                                   np.random.default_rng(1), settle_ratio=ratio)
 
 
 @pytest.mark.parametrize("over", [0.5, 1.0, 2.0, 6.0])
@@ -692,37 +816,56 @@ def test_unequalised_msb_trial_keeps_a_small_overcorrection(over):
     # From code zero at 64 - over LSB, the +64 trial settles at -over, but
     # 2 us after the change it still reads 64 x 0.15 - over above zero, so
     # bit 6 is kept and the search ends at 64 with the half cell.
-    residual = settle_search([64.0 - over - 0.2], 0.15, equalised=False)
+    residual = settle_search([64.0 - over - 0.2], UNEQUALISED_RATIO)
     assert residual == pytest.approx([-over - 0.2 - 0.5], abs=1e-9)
-    assert settle_search([64.0 - over - 0.2], 0.15, equalised=True) == pytest.approx(
-        settle_search([64.0 - over - 0.2], 0.0, equalised=True), abs=1e-12)
+
+
+@pytest.mark.parametrize("over", [0.5, 1.0, 2.0, 6.0])
+def test_equalised_msb_trial_decides_right(over):
+    # 64 x 0.005 = 0.32 LSB of tail, less than any of these overcorrections
+    residual = settle_search([64.0 - over - 0.2], EQUALISED_RATIO)
+    assert residual == pytest.approx(settle_search([64.0 - over - 0.2], 0.0), abs=1e-12)
+    assert abs(residual[0]) <= 0.5
 
 
 def test_unequalised_trial_decides_right_beyond_its_window():
     # 12 LSB of overcorrection lies beyond 64 x 0.15 = 9.6 LSB
-    assert np.abs(settle_search([51.7], 0.15, equalised=False)) <= 0.5
+    assert np.abs(settle_search([51.7], UNEQUALISED_RATIO)) <= 0.5
 
 
 def test_negative_offsets_see_the_same_window():
-    residual = settle_search([-61.8], 0.15, equalised=False)
+    residual = settle_search([-61.8], UNEQUALISED_RATIO)
     assert residual == pytest.approx([2.7], abs=1e-9)
+    assert np.abs(settle_search([-61.8], EQUALISED_RATIO)) <= 0.5
 
 
-def test_equalised_trials_keep_their_sign():
-    offsets = np.linspace(-100, 100, 2001)
-    quiet = settle_search(offsets, 0.0, equalised=True)
-    assert settle_search(offsets, 0.9, equalised=True) == pytest.approx(quiet, abs=1e-12)
-    assert np.max(np.abs(quiet[np.abs(offsets) < 127])) <= 0.5
+def test_equalised_tail_stays_within_its_window():
+    # a wrong decision needs a settled level within 64 x ratio of zero, so
+    # no residual goes beyond half an LSB plus that
+    offsets = np.linspace(-100, 100, 2001) + 0.03
+    quiet = settle_search(offsets, 0.0)
+    equalised = settle_search(offsets, EQUALISED_RATIO)
+    unequalised = settle_search(offsets, UNEQUALISED_RATIO)
+    assert np.max(np.abs(quiet)) <= 0.5
+    assert np.max(np.abs(equalised)) <= 0.5 + 64 * EQUALISED_RATIO
+    assert np.mean(np.abs(equalised) > 0.5) < np.mean(np.abs(unequalised) > 0.5)
 
 
-def test_settling_ratio_outside_zero_to_one_fails():
+def test_overshoot_is_a_negative_ratio():
+    # A trial past its settled level reads the other way: at 64.3 the +64
+    # trial settles at 0.3 but reads 0.3 - 0.64, so the search ends at 63.
+    assert settle_search([64.3], -0.01) == pytest.approx([0.8], abs=1e-9)
+    assert settle_search([64.9], -0.01) == pytest.approx([0.4], abs=1e-9)
+
+
+def test_settling_ratio_outside_its_range_fails():
     with pytest.raises(hm.ModelError):
-        settle_search([10.0], 1.2, equalised=False)
+        settle_search([10.0], 1.2)
     with pytest.raises(hm.ModelError):
-        settle_search([10.0], -0.1, equalised=False)
+        settle_search([10.0], -1.2)
 
 
-def write_settle(folder, ratio, gain=7.0, lsb=0.2e-3, null_zero=0.0):
+def write_settle(folder, ratio, gain=7.0, lsb=0.2e-3, null_zero=0.0, table="settle.txt"):
     """A linear chain: the null of code zero at null_zero, that of +64 at
     64 LSB above it; o2 is gain per LSB of level, and at the decision it
     reads the settled level plus ratio times the 64 LSB step."""
@@ -740,20 +883,35 @@ def write_settle(folder, ratio, gain=7.0, lsb=0.2e-3, null_zero=0.0):
     held = -800e3 * offset + null_zero
     settled = gain * (held - trial_null) / lsb * 1e-3
     decision = settled + ratio * 64 * gain * 1e-3
-    time = np.linspace(0, 3.2e-6, 321)
-    o2 = np.where(time < 1e-6, 0.33, decision)
-    write_table(folder / "settle.txt", {"time": time, "v(o2p)": 1.0 + o2 / 2,
-                                        "v(o2n)": 1.0 - o2 / 2})
+    time = np.linspace(0, 5.2e-6, 521)
+    o2 = np.where(time < 3e-6, 0.33, decision)
+    write_table(folder / table, {"time": time, "v(o2p)": 1.0 + o2 / 2,
+                                 "v(o2n)": 1.0 - o2 / 2})
     return nulls
 
 
-@pytest.mark.parametrize("ratio", [0.01, 0.2])
+@pytest.mark.parametrize("ratio", [0.01, 0.2, -0.02])
 def test_settling_ratio_of_a_linear_chain(tmp_path, ratio):
     nulls = write_settle(tmp_path, ratio)
     settle = bench.settle_ratio(str(tmp_path), nulls)
     assert settle["ratio"] == pytest.approx(ratio, rel=1e-6)
     assert settle["settled_level_mv"] == pytest.approx(-0.4, rel=1e-6)
     assert settle["step_mv"] == pytest.approx(12.8, rel=1e-6)
+
+
+def test_settling_ratio_of_each_run(tmp_path):
+    # the clocked and the unclocked runs are read from their own tables
+    nulls = write_settle(tmp_path, 0.004)
+    write_settle(tmp_path, 0.15, table="settle_open.txt")
+    ratios = {mode: bench.settle_ratio(str(tmp_path), nulls, table)["ratio"]
+              for mode, table in bench.SETTLE_TABLES.items()}
+    assert ratios == pytest.approx({"equalised": 0.004, "open": 0.15}, rel=1e-6)
+
+
+def test_settling_timed_as_the_logic(tmp_path):
+    # the code changes as clk falls, and the trial is read 2 us later
+    assert bench.SETTLE_CHANGE == pytest.approx(3e-6)
+    assert bench.SETTLE_DECISION == pytest.approx(2e-6)
 
 
 def test_settling_beyond_the_transfer_is_the_start(tmp_path):
