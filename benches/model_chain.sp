@@ -13,7 +13,7 @@ set wr_singlescale
 
 * Set by benches/model.py: the logic high, and per sign the Iatb of the
 * null at code zero and its change for one unit, from the trim deck, so
-* that each bit is read near its own null.
+* that each code is read near its own null.
 set vhigh = 1.8
 set s1_zero = 0
 set s1_step = 0
