@@ -799,10 +799,13 @@ def test_spans_of_each_sign():
 # Settling of a trial
 # ----------------------------------------------------------------------------
 
-# Ratios of the error at the decision to the code step, of the order of
-# the chain's without and with the equaliser
-UNEQUALISED_RATIO = 0.15
-EQUALISED_RATIO   = 0.005
+# Ratios of the error at the decision to the code step. The equalised one
+# and the smaller unequalised one are of the order that the model bench
+# measured at ss_cold; the larger unequalised one is a given chain that
+# leaves its rail slowly.
+EQUALISED_RATIO       = 0.0004
+UNEQUALISED_MEASURED  = 0.01
+UNEQUALISED_RATIO     = 0.15
 
 
 def settle_search(offsets, ratio, sigma=0.0):
@@ -820,9 +823,20 @@ def test_unequalised_msb_trial_keeps_a_small_overcorrection(over):
     assert residual == pytest.approx([-over - 0.2 - 0.5], abs=1e-9)
 
 
+@pytest.mark.parametrize("over", [0.1, 0.3, 0.6])
+def test_small_overcorrection_with_and_without_the_equaliser(over):
+    # Without the equaliser 64 x 0.01 = 0.64 LSB of tail is left at the
+    # decision, so the +64 trial is kept and the search ends at 64 with the
+    # half cell. With it 0.026 LSB is left, and the search ends at 63.
+    unequalised = settle_search([64.0 - over], UNEQUALISED_MEASURED)
+    equalised = settle_search([64.0 - over], EQUALISED_RATIO)
+    assert unequalised == pytest.approx([-over - 0.5], abs=1e-9)
+    assert equalised == pytest.approx([0.5 - over], abs=1e-9)
+
+
 @pytest.mark.parametrize("over", [0.5, 1.0, 2.0, 6.0])
 def test_equalised_msb_trial_decides_right(over):
-    # 64 x 0.005 = 0.32 LSB of tail, less than any of these overcorrections
+    # 64 x 0.0004 = 0.026 LSB of tail, less than any of these overcorrections
     residual = settle_search([64.0 - over - 0.2], EQUALISED_RATIO)
     assert residual == pytest.approx(settle_search([64.0 - over - 0.2], 0.0), abs=1e-12)
     assert abs(residual[0]) <= 0.5
