@@ -801,9 +801,9 @@ def test_spans_of_each_sign():
 
 # Ratios of the error at the decision to the code step. The equalised one
 # and the smaller unequalised one are of the order that the model bench
-# measured at ss_cold; the larger unequalised one is a given chain that
-# leaves its rail slowly.
-EQUALISED_RATIO       = 0.0004
+# measured (at most 0.00044 and 0.0103 over the corners); the larger
+# unequalised one is a given chain that leaves its rail slowly.
+EQUALISED_RATIO       = 0.0005
 UNEQUALISED_MEASURED  = 0.01
 UNEQUALISED_RATIO     = 0.15
 
@@ -827,7 +827,7 @@ def test_unequalised_msb_trial_keeps_a_small_overcorrection(over):
 def test_small_overcorrection_with_and_without_the_equaliser(over):
     # Without the equaliser 64 x 0.01 = 0.64 LSB of tail is left at the
     # decision, so the +64 trial is kept and the search ends at 64 with the
-    # half cell. With it 0.026 LSB is left, and the search ends at 63.
+    # half cell. With it 0.032 LSB is left, and the search ends at 63.
     unequalised = settle_search([64.0 - over], UNEQUALISED_MEASURED)
     equalised = settle_search([64.0 - over], EQUALISED_RATIO)
     assert unequalised == pytest.approx([-over - 0.5], abs=1e-9)
@@ -836,7 +836,7 @@ def test_small_overcorrection_with_and_without_the_equaliser(over):
 
 @pytest.mark.parametrize("over", [0.5, 1.0, 2.0, 6.0])
 def test_equalised_msb_trial_decides_right(over):
-    # 64 x 0.0004 = 0.026 LSB of tail, less than any of these overcorrections
+    # 64 x 0.0005 = 0.032 LSB of tail, less than any of these overcorrections
     residual = settle_search([64.0 - over - 0.2], EQUALISED_RATIO)
     assert residual == pytest.approx(settle_search([64.0 - over - 0.2], 0.0), abs=1e-12)
     assert abs(residual[0]) <= 0.5
