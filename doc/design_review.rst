@@ -415,11 +415,16 @@ run.
        so about 1 % of calibrations ended saturated or with a shortened
        threshold.
      - Yield loss of about 1 % at ss_cold
-     - The detector transistor dominates the spread and cannot grow, so
-       the replica, which is off the RF path, is drawn at four times its
-       area, and the spread is measured over 120 copies.
-     - model bench rows span_over_sigma (at least 4, every corner) and
-       offset_beyond_span (printed)
+     - The detector and replica transistors set 6.2 of the chain's 7.0 mV
+       at ss_cold (200 copies). The detector transistor cannot grow, and a
+       larger replica at the same current left a systematic offset of 7.6 to
+       12.2 mV (note det_replica_strings); larger bleeds and stage 1 loads
+       bought 0.1 mV each (notes det_bleed_area, bb_load_area). So the span
+       grows instead: the LSB is a third larger and the threshold code is
+       6, which keeps the threshold in millivolts. The spread is measured
+       over 120 copies placed first.
+     - model bench rows span_to_offset_sigma (at least 4, every corner)
+       and the share of offsets beyond the span (printed)
    * - G3
      - The sensitivity averaged over calibrations was set by the one part
        in a hundred that never reaches a bit error rate of 1e-3.
@@ -478,8 +483,10 @@ run.
      - The LSB follows n Ut, so raising it for span breaks the residual at
        ff_hot.
      - Span and residual cannot both be met by the LSB alone
-     - The LSB is unchanged. The spread falls with the replica's area, and
-       the DAC units are 48 um2, with a cascode in every bit so that their
-       larger gate line adds nothing to the recovery tail.
-     - model bench rows span_over_sigma and the worst-carry residual;
+     - The LSB is a third larger (threshold code 6). The residual at the
+       worst carry holds because bits 6 to 4 drive seven thermometer-coded
+       segments of 16 units, so a carry swaps at most 31 units, and the
+       units are 48 um2. A cascode in every cell keeps the larger gate line
+       out of the recovery tail.
+     - model bench rows span_to_offset_sigma and model_residual_worst_carry;
        dac_mismatch bench carry DNL at 3 sigma
