@@ -210,9 +210,10 @@ it halves for every 3 dB less input power.
 
 A strong bit drives the detector and the baseband far out of their linear
 range, and the bit after it is received correctly only once both have
-recovered. The strong bench sends a bit 1 at the given power and a 0 after
-it. The table below gives the input range that its runs support, on the
-extracted detector and baseband.
+recovered. The strong bench calibrates with the input quiet, then sends a
+bit 1 at the given power and a 0 after it from the loaded code. The table
+below gives the input range that its runs support, on the extracted
+detector and baseband.
 
 .. list-table::
    :header-rows: 1
@@ -221,27 +222,33 @@ extracted detector and baseband.
    * - Figure
      - Value
      - Run
-   * - Maximum input for correct reception, tt
-     - at least 0 dBm
-     - ``make strong``, -30, -20, -10 and 0 dBm all received
-   * - Maximum input for correct reception, ff_hot
-     - at least -10 dBm
-     - strong bench at -10 dBm
    * - Maximum input for correct reception, ss_cold
-     - -45 dBm
-     - strong bench: received at -45 dBm, missed at -40, -30 and -10 dBm
+     - -5 dBm
+     - ``make strong CORNER=ss_cold FROM=-45 TO=0 STEP=5`` at 5f335ea,
+       whose circuits are those of the CI run: received from -45 to -5 dBm,
+       the 0 after a 0 dBm bit read as 1
+   * - Maximum input for correct reception, tt and ff_hot
+     - at least -10 dBm
+     - strong bench at -10 dBm, CI run of section 4
    * - Absolute maximum input
      - -13 dBm
      - drain-to-gate voltage of the detector transistor at 1.8 V, reached
-       at -12.9 dBm at ff_hot and -8.4 dBm at tt
+       at -12.9 dBm at ff_hot and -8.4 dBm at tt (earlier strong runs);
+       2.15 V at 0 dBm and 1.74 V at -5 dBm at ss_cold in the sweep above
 
-The absolute maximum is set by the gate of the detector transistor XMD,
-which the L-match and the 4 pF coupling swing about 1.1 V each way at
--10 dBm while its drain sits near 1.2 V, so the drain-to-gate voltage at the
-negative carrier peak passes 1.8 V first at ff_hot. At ss_cold a strong bit
-rails baseband stage 2, whose cross-coupled load slews it back at about
-0.4 V/us, so the next bit reads 1 above about -45 dBm. Both are open items
-(section 9).
+After a strong bit the equaliser holds the stage 1 outputs at balance from
+the decision until clk falls, so the baseband starts the next bit from
+balance. What is left at that bit's decision is the detector's own output
+pole. Over the microsecond before the 0 after a -10 dBm bit the detector
+output still sits 1.34 mV above its quiet level at ss_cold, against a
+threshold of 1.41 mV, and 0.23 and 0.03 mV at tt and ff_hot (rows
+strong_residue and strong_threshold). At ss_cold that residue grows from
+0.32 mV after a -45 dBm bit to 1.34 mV after -10 and -5 dBm, so the margin
+there is small. The absolute maximum is set by the gate of the detector
+transistor XMD, which the L-match and the 4 pF coupling swing about 1.1 V
+each way at -10 dBm while its drain sits near 1.2 V, so the drain-to-gate
+voltage at the negative carrier peak passes 1.8 V first at ff_hot; it is an
+open item (section 9).
 
 3.5 Recalibration
 ~~~~~~~~~~~~~~~~~
@@ -262,17 +269,17 @@ carrier.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from one run of ``bash .ci/run`` on a clean
-clone at commit 97da8c2, which signs off signoff/howl.toml, howl_det.toml
+clone at commit 2180808, which signs off signoff/howl.toml, howl_det.toml
 and howl_bb.toml. In the whole receiver the detector and the baseband are
 their extracted layouts (capacitance only, parallel fingers merged), and
 the bias, trim DAC and comparator are schematics with wire estimates. Every
-block bench takes its bias from howl_bias. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and
-ff_hot (ff, 1.98 V, 70 C, low R and C).
+block bench takes its bias from howl_bias. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V,
+70 C, low R and C).
 
-The table below gives every row of the specification with its limit and its
-figure at each corner. Where a row samples mismatch, the worst of its 10
-fixed-seed samples is shown.
+The table below gives every row of the specification and the project's
+main rows with their limits and their figures at each corner. Where a row
+samples mismatch, the worst of its 10 fixed-seed samples is shown.
 
 .. list-table::
    :header-rows: 1
@@ -286,9 +293,9 @@ fixed-seed samples is shown.
      - Source
    * - Listening current at 1.8 V
      - at most 6 uA at tt (stretch 3.5)
-     - 3.31 uA
-     - 2.66 uA, printed
-     - 4.42 uA, printed
+     - 3.36 uA
+     - 2.70 uA, printed
+     - 4.62 uA, printed
      - listen bench, extracted core
    * - Bits 1, 0, 1 at -50 dBm
      - 3 bits at every corner and at tt alone
@@ -298,27 +305,27 @@ fixed-seed samples is shown.
      - receive bench, extracted core
    * - Residual offset after calibration
      - at most 0.25 mV
-     - 0.117 mV
-     - 0.098 mV
-     - 0.096 mV
+     - 0.109 mV
+     - 0.088 mV
+     - 0.150 mV
      - trim bench, 10 samples, extracted core
    * - Offset before trim
      - printed
-     - -8.8 to 7.3 mV
-     - -10.5 to 7.6 mV
-     - -8.0 to 7.4 mV
+     - -8.0 to 6.2 mV
+     - -9.6 to 6.6 mV
+     - -7.2 to 6.6 mV
      - trim bench, 10 samples, extracted core
-   * - Calibration time from en
+   * - Calibration time from en, worst clock phase
      - at most 100 us
-     - 76.0 us
-     - 76.0 us
-     - 76.0 us
-     - trim bench, extracted core
+     - 80.0 us
+     - 80.0 us
+     - 80.0 us
+     - trim bench (76.0 us at its phase plus one period), extracted core
    * - Threshold over noise at 70 C
      - at least 4
-     - 6.54
-     - 6.22
-     - 6.67
+     - 6.27
+     - 6.04
+     - 6.46
      - model, noise an estimate from .noise
    * - Model conversion gain against transistors
      - within 15 %
@@ -338,24 +345,66 @@ fixed-seed samples is shown.
      - 12.0 us
      - 10.1 us
      - startup bench, schematic
+   * - bias_ok after en
+     - at most 4 us, project row
+     - 0.23 us
+     - 0.32 us
+     - 0.19 us
+     - startup bench, schematic
+   * - Settling error at a search decision after a rail
+     - at most 0.25 LSB, project row
+     - 0.029 LSB
+     - 0.068 LSB
+     - 0.017 LSB
+     - recovery bench, extracted core
+   * - Wrong decisions after a rail
+     - 0, project row
+     - 0 of 24
+     - 0 of 24
+     - 0 of 24
+     - recovery bench, extracted core
    * - Bits 1, 0 with the 1 at -10 dBm
-     - 2 bits, project row, pending at ss_cold
+     - 2 bits, project row
      - 2
-     - 1
+     - 2
      - 2
      - strong bench, extracted core
+   * - Detector residue before that 0, against the threshold
+     - printed
+     - 0.23 of 1.52 mV
+     - 1.34 of 1.41 mV
+     - 0.03 of 1.71 mV
+     - strong bench, extracted core
+   * - Trim span over chain offset sigma
+     - at least 4, project row
+     - 5.59
+     - 4.48
+     - 6.87
+     - model, 120 copies, extracted core
+   * - Detector-gate drift under the carrier
+     - at most 30 uV, project row
+     - 3.5 uV
+     - 3.1 uV
+     - 3.9 uV
+     - receive bench, extracted core
+   * - In-circuit step against the detector alone
+     - within 5 %, project row
+     - 0.27 %
+     - 2.16 %
+     - 0.96 %
+     - receive bench, extracted core
+   * - Quiet output, carrier run against calibration run
+     - at most 0.05 LSB, project row
+     - 0.00004 LSB
+     - 0.00025 LSB
+     - 0.00001 LSB
+     - receive bench, extracted core
    * - Step between trim codes +0 and -0
      - at most 0.1 LSB, project row
-     - 2.0e-07 LSB
-     - 3.0e-07 LSB
-     - 7.2e-08 LSB
+     - 1.8e-08 LSB
+     - 5.8e-07 LSB
+     - 1.3e-07 LSB
      - model bench, chain nulls, extracted core
-   * - DNL for codes up to 64, worst of 40 mismatch copies
-     - printed
-     - 0.69 LSB
-     - 0.76 LSB
-     - 0.62 LSB
-     - DAC mismatch bench, schematic
    * - Unit bias current of the block benches
      - printed
      - 0.0995 uA
@@ -364,33 +413,33 @@ fixed-seed samples is shown.
      - howl_bias in the detector, baseband and model benches
    * - SAR bench failures
      - 0
-     - 0 of 6,425 cases
-     -
-     -
+     - 0
+     - -
+     - -
      - Icarus, no corner
    * - Unknown outputs after reset
      - 0
-     - 0 of 19,234 samples
-     -
-     -
+     - 0
+     - -
+     - -
      - Icarus, no corner
    * - Routing violations
      - 0
      - 0
-     -
-     -
+     - -
+     - -
      - OpenROAD flow
    * - Setup and hold slack, slow Liberty
      - at least 0 ns, 5 % derate
-     - 1192.9 and 0.80 ns
-     -
-     -
+     - 1192.0 and 0.82 ns
+     - -
+     - -
      - OpenROAD flow
    * - Setup and hold slack, fast Liberty
      - at least 0 ns, 5 % derate
-     - 1197.8 and 0.098 ns
-     -
-     -
+     - 1197.8 and 0.10 ns
+     - -
+     - -
      - OpenROAD flow
 
 The rows of the drawn blocks are held in their own sign-offs, on the
@@ -416,11 +465,13 @@ extracted block alone. Both passed in the same run.
      - at least 30
      - 45.2
      - 47.2
-     - 32.2
+     - 40.2
      - baseband bench, extracted howl_bb
 
-The baseband gain at ff_hot fell from 39.4 to 32.2 with the comparator's
-input clamp (section 9), which loads stage 2 near balance at that corner.
+The baseband gain at ff_hot is back at 40.2 from 32.2 now that the
+comparator's input clamp is gone. In the same run the DAC mismatch bench at
+tt was killed by the kernel's out-of-memory killer, so its printed DNL rows
+hold ss_cold and ff_hot only (section 9 and the pending list).
 
 4.2 Receive bench
 ~~~~~~~~~~~~~~~~~
@@ -932,7 +983,7 @@ gate, which keeps toggling while the receiver listens.
 -----------------
 
 Each planted fault is a patch applied to a copy of the project, and the row
-named below must fail under it. The CI run of section 4 caught all four.
+named below must fail under it. The CI run of section 4 caught all five.
 
 .. list-table::
    :header-rows: 1
@@ -953,38 +1004,36 @@ named below must fail under it. The CI run of section 4 caught all four.
    * - Threshold subtracted instead of added
      - howl_sar
      - sar_bench
+   * - Equaliser gate drives swapped, so it is closed at the decision
+     - howl_cmp
+     - recovery_settling
 
 9. Limitations
 --------------
 
 The figures above hold with the caveats below.
 
-* At ss_cold a strong bit rails baseband stage 2, which recovers too slowly
-  for the next bit above about -45 dBm (section 3.4). The row
-  strong_input_bits is on the pending list with its attempts.
 * At ff_hot a -10 dBm input puts 2.03 V from drain to gate on the detector
   transistor, so the absolute maximum input of -13 dBm lies below the
   strong-input row's power. A limiter at rf_in within about 15 fF would
   raise it.
-* The comparator's input clamp (section 4.1) speeds the recovery of a
-  railed stage 2, but a search whose offset lies just under a trial level at
-  ss_cold still decides with little margin, and the clamp costs about a
-  fifth of the baseband gain at ff_hot.
+* After a -10 dBm bit at ss_cold the detector's own output pole still holds
+  most of the threshold over the microsecond before the next decision
+  (strong bench, rows strong_residue and strong_threshold), so the 0 after
+  a strong bit is read with a small margin there.
 * The residual row is met on noiseless transients. With decision noise the
-  model leaves about a quarter of the calibrations above 0.25 mV, and the
-  first percentile of threshold over noise falls under 4 at 0 C
-  (section 5.3).
-* Over 40 mismatch copies the trim DAC's DNL at the carry from 63 to 64
-  exceeds 0.35 LSB in a few copies at every corner. The nominal DNL of
-  section 5.2 is that of devices without mismatch.
-* The worst DNL over 40 mismatch copies moves between draws of the copies
-  (0.35 to 0.45 LSB in the run at f285682, 0.62 to 0.76 LSB in the run of
-  section 4, whose comparator put two devices ahead of the copies in the
-  draw order), so it is a sample figure, not a bound.
-* One run of ``bash .ci/run`` takes about an hour on 8 cores, twice the
-  30 minutes aimed at. The receive runs take about 30 minutes each under
-  that load, and the DAC mismatch deck, run inside every model run, takes
-  up to 12 minutes at ff_hot.
+  model still leaves a share of the calibrations above 0.25 mV (section
+  5.3); cutting the decision noise is the next release's work.
+* howl_rx does not bring the trim code out, so a host cannot yet store the
+  code that the load port restores.
+* The offset spread is set by the detector pair, which cannot grow without
+  costing gate amplitude, so the span was widened instead. The LSB is a
+  third larger than in the first releases, and the residual at the worst
+  carry of the segmented DAC is a model figure, not a bound.
+* The DAC mismatch bench did not finish at tt in the CI run (out of
+  memory in gmin stepping), so its DNL figures are from ss_cold and ff_hot.
+* One run of ``bash .ci/run`` took 60 minutes and 4.95 core-hours on 8
+  cores, against the 30 minutes and 3 core-hours aimed at (pending list).
 * Not run: the receive bench at the crossed corners, the sensitivity sweep
-  after the gate resistors were shortened, and the receiver with the bias,
-  trim DAC and comparator drawn.
+  with this release's threshold, and the receiver with the bias, trim DAC
+  and comparator drawn.

@@ -122,7 +122,7 @@ def build(values, limits_by_row):
         for corner in CORNERS:
             entries = values[row].get(corner)
             if not entries:
-                cells.append("not run")
+                cells.append("tt only" if list(values[row]) == ["tt"] else "not run")
                 continue
             unit = entries[0][1]
             netlists.update(entry[2] for entry in entries)
