@@ -666,9 +666,9 @@ noise is judged. The ff_hot corner is already at 70 C.
    * - Gate amplitude at -50 dBm
      - 11.09 mV
      - 11.09 mV
-     - 11.03 mV
+     - 11.04 mV
      - 11.18 mV
-     - 11.28 mV
+     - 11.29 mV
    * - A_det
      - 5.34
      - 6.39
@@ -691,74 +691,74 @@ noise is judged. The ff_hot corner is already at 70 C.
      - 3.74 mV
      - 4.66 mV
      - 2.99 mV
-     - 3.51 mV
-     - 4.13 mV
+     - -
+     - -
    * - Gain error
      - 4.7 %
      - 8.4 %
      - 2.8 %
-     - 3.8 %
-     - 6.3 %
+     - -
+     - -
    * - LSB at the detector output
-     - 0.193 mV
-     - 0.179 mV
-     - 0.218 mV
-     - 0.219 mV
-     - 0.220 mV
-   * - DNL, codes up to 64, nominal devices
-     - 0.070 LSB
-     - 0.077 LSB
-     - 0.067 LSB
-     - 0.063 LSB
-     - 0.050 LSB
+     - 0.252 mV
+     - 0.235 mV
+     - 0.283 mV
+     - 0.286 mV
+     - 0.290 mV
+   * - DNL, all codes, nominal devices
+     - 0.009 LSB
+     - 0.009 LSB
+     - 0.009 LSB
+     - 0.009 LSB
+     - 0.008 LSB
    * - Span
-     - 24.6 mV
-     - 22.8 mV
-     - 27.8 mV
-     - 27.9 mV
-     - 28.0 mV
-   * - Threshold, 8 LSB
-     - 1.54 mV
-     - 1.43 mV
+     - 32.0 mV
+     - 29.9 mV
+     - 36.0 mV
+     - 36.4 mV
+     - 36.9 mV
+   * - Threshold, 6 LSB
+     - 1.51 mV
+     - 1.41 mV
+     - 1.70 mV
+     - 1.72 mV
      - 1.74 mV
-     - 1.75 mV
-     - 1.76 mV
    * - Baseband gain at the trip point
-     - 44.4
-     - 46.3
-     - 31.6
-     - 38.0
+     - 44.5
+     - 46.4
+     - 39.5
+     - 38.7
      - 37.7
    * - Chain noise, simulated and fitted
-     - 237 and 237 uV
-     - 237 and 235 uV
-     - 260 and 259 uV
-     - 267 and 266 uV
-     - 282 and 278 uV
+     - 247 and 247 uV
+     - 247 and 244 uV
+     - 263 and 262 uV
+     - 273 and 272 uV
+     - 288 and 284 uV
    * - Flicker corner
-     - 957 Hz
-     - 818 Hz
+     - 946 Hz
+     - 810 Hz
      - 1100 Hz
-     - 888 Hz
-     - 745 Hz
+     - 887 Hz
+     - 736 Hz
    * - Comparator noise at its input, at the detector
      - 644 and 14 uV
      - 549 and 12 uV
-     - 799 and 25 uV
+     - 799 and 20 uV
      - 688 and 18 uV
-     - 622 and 17 uV
+     - 622 and 16 uV
    * - Decision noise sigma
-     - 237 uV
-     - 237 uV
-     - 261 uV
-     - 267 uV
-     - 283 uV
+     - 247 uV
+     - 247 uV
+     - 263 uV
+     - 274 uV
+     - 288 uV
    * - Threshold over noise
-     - 6.50
-     - 6.02
-     - 6.67
-     - 6.54
-     - 6.22
+     - 6.11
+     - 5.70
+     - 6.46
+     - 6.27
+     - 6.04
 
 The model uses the larger of the simulated and fitted chain noise. It leaves
 out the compression of the detector's diode loads, so its step reads 2 to
