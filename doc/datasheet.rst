@@ -770,8 +770,10 @@ its integration phase.
 ~~~~~~~~~~~~~~~
 
 The predictions of the model at each corner's own temperature are given
-below. They come from the same runs as section 5.2 and are estimates
-wherever noise enters.
+below, from the model runs of the CI run of section 4. They are estimates
+wherever noise enters. The offset spread comes from 120 detector and
+baseband copies placed first in their deck, each nulled by a bench loop in
+one operating point.
 
 .. list-table::
    :header-rows: 1
@@ -781,43 +783,48 @@ wherever noise enters.
      - tt
      - ss_cold
      - ff_hot
-   * - Sensitivity, bit error rate of 1e-3
+   * - Sensitivity, bit error rate of 1e-3, nominal threshold
      - -52.5 dBm
      - -53.8 dBm
-     - -50.9 dBm
+     - -51.0 dBm
    * - Wake word error, 8 bits at -50 dBm
-     - 1.6e-10
-     - 3.5e-09
-     - 7.4e-07
+     - 2.0e-09
+     - 2.4e-08
+     - 3.7e-07
    * - False-detection margin, threshold over noise
-     - 16.3 dB
-     - 15.6 dB
-     - 16.5 dB
-   * - False bit rate, input quiet
-     - 4.1e-11
-     - 8.9e-10
-     - 1.3e-11
-   * - Offset spread before trim, sigma of 24 copies
-     - 6.7 mV
-     - 8.1 mV
-     - 6.0 mV
+     - 15.7 dB
+     - 15.1 dB
+     - 16.2 dB
+   * - Offset spread before trim, sigma of 120 copies
+     - 5.73 mV
+     - 6.66 mV
+     - 5.25 mV
+   * - Trim span over that sigma
+     - 5.59
+     - 4.48
+     - 6.87
    * - Offsets beyond the trim span
-     - 0.033 %
-     - 0.584 %
-     - 0.001 %
+     - 2e-06 %
+     - 8e-04 %
+     - 7e-10 %
+   * - Residual at the worst carry, noiseless
+     - 0.191 mV
+     - 0.184 mV
+     - 0.207 mV
    * - Residual rms with decision noise
-     - 0.209 mV
-     - 0.364 mV
-     - 0.223 mV
+     - 0.225 mV
+     - 0.220 mV
+     - 0.245 mV
    * - Calibrations with a residual over 0.25 mV
-     - 22 %
-     - 22 %
-     - 26 %
+     - 27 %
+     - 25 %
+     - 31 %
 
 The table below gives the figures of calibrated parts, the threshold of
-each being 8 LSB less the residual its own search left, over the 20,000
-drawn calibrations, at both ends of the temperature range. They come from
-the model runs of the same CI run and are estimates.
+each being 6 LSB less the residual its own search left, over the 20,000
+drawn calibrations, at both ends of the temperature range. Each search is
+drawn with the decision noise on every decision, DAC weights drawn from the
+measured unit spread, and the settling error of the equalised chain.
 
 .. list-table::
    :header-rows: 1
@@ -831,48 +838,54 @@ the model runs of the same CI run and are estimates.
      - ff_hot, 0 C
      - ff_hot, 70 C
    * - First percentile of threshold over noise
-     - 4.05
-     - 4.29
-     - 3.61
-     - 4.00
-     - 4.27
-     - 4.44
+     - 3.82
+     - 4.13
+     - 3.59
+     - 3.91
+     - 3.98
+     - 4.30
+   * - Sensitivity of the median calibration
+     - -53.0 dBm
+     - -51.6 dBm
+     - -53.8 dBm
+     - -52.3 dBm
+     - -52.3 dBm
+     - -51.0 dBm
+   * - Sensitivity of the first-percentile calibration
+     - -52.1 dBm
+     - -50.7 dBm
+     - -52.8 dBm
+     - -51.4 dBm
+     - -51.4 dBm
+     - -50.1 dBm
+   * - Calibrations that never reach 1e-3 at -50 dBm
+     - 0.080 %
+     - 0.015 %
+     - 0.095 %
+     - 0.050 %
+     - 0.030 %
+     - 0.685 %
    * - False bit rate, averaged
-     - 4.5e-04
-     - 1.1e-06
-     - 2.0e-03
-     - 2.0e-04
-     - 1.1e-04
-     - 5.4e-07
+     - 8.7e-06
+     - 1.9e-06
+     - 1.2e-05
+     - 5.1e-06
+     - 3.2e-06
+     - 1.9e-06
    * - Bit error rate at -50 dBm, averaged
-     - 4.0e-04
-     - 5.5e-07
-     - 1.7e-03
-     - 1.9e-04
-     - 8.0e-05
-     - 1.9e-05
-   * - Sensitivity for an averaged bit error rate of 1e-3
-     - -52.6 dBm
-     - -51.3 dBm
-     - -46.1 dBm
-     - -51.9 dBm
-     - -52.0 dBm
-     - -50.6 dBm
-   * - Calibrations flagged by cal_sat
-     - 0.19 %
-     - 0.01 %
-     - 0.95 %
-     - 0.09 %
-     - 0.05 %
-     - 0.00 %
+     - 4.3e-06
+     - 9.8e-07
+     - 6.0e-06
+     - 2.5e-06
+     - 1.6e-06
+     - 3.8e-05
 
-Most of the averaged false bit rate comes from the few calibrations that
-cal_sat flags, whose threshold is shortened, and the rest from the low tail
-of the residual. The next stage of the design cuts the decision noise that
-sets that tail.
+No calibration of the 20,000 ends flagged by cal_sat at any corner, against
+0.95 % at ss_cold and 0 C in the previous release, because the span now
+covers 4.5 sigma and more of the offset spread.
 
 The noiseless residual row of section 4.1 sees only quantisation. With
-decision noise of 1.4 to 1.6 LSB rms at each single-shot decision, the model
+decision noise of about one LSB rms at each single-shot decision, the model
 leaves about a quarter of the calibrations above 0.25 mV. A search of one
 decision a period cannot average within the calibration time, so this is
 stated here and not fixed. Every decision draws the whole noise from 1 Hz
@@ -880,7 +893,8 @@ afresh, which overstates the flicker part shared by the 8 decisions of one
 search. That part is small, with a flicker corner near 700 Hz against a
 noise bandwidth near 270 kHz.
 
-At the model's sensitivity at tt the step is 2.32 mV against 0.269 mV rms.
+In the previous release's CI run (97da8c2), at the model's sensitivity at tt
+the step was 2.32 mV against 0.269 mV rms.
 "Transceiver Design" (Chapter V of a thesis on low-power transceivers for
 wireless sensor networks, section V.2.3.4) takes the SNR as the mean signal
 power over the noise power, which makes this 15.7 dB. Its OOK equation
@@ -893,8 +907,9 @@ is in tests/test_model.py.
 .. image:: datasheet_error_rate.png
 
 The bit error rate against input power at every model run of the CI run at
-bfa1730 is plotted above, with the nominal threshold of 8 LSB; the plot was
-not drawn again from the run of section 4.
+bfa1730 is plotted above, with the nominal threshold of 8 LSB of that
+release's smaller LSB; the plot was not drawn again from the run of
+section 4.
 The floor at high power is the false bit rate with the input quiet.
 
 6. Layout
