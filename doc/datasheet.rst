@@ -476,9 +476,15 @@ hold ss_cold and ff_hot only (section 9 and the pending list).
 4.2 Receive bench
 ~~~~~~~~~~~~~~~~~
 
-The receive bench calibrates with the input quiet, then receives the bits
-1, 0, 1 at -50 dBm and runs the detector alone at the gate amplitude the
-receiver saw. The table below gives the figures of the same runs.
+The receive bench calibrates with the input quiet in a run of its own, at
+the sign-off's tolerance, and reads the code that the search found. A
+second run loads that code through the load port, lets the receiver settle
+quiet and receives the bits 1, 0, 1 at -50 dBm at reltol 1e-5, which keeps
+the drift of the isolated detector gates within microvolts. The quiet
+detector output of the two runs agrees within 0.0003 LSB at every corner
+(row receive_quiet_agreement). The detector alone then runs at the gate
+amplitude the receiver saw. The table below gives the figures of the CI run
+of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +502,7 @@ receiver saw. The table below gives the figures of the same runs.
      - 11.02 mV
    * - Step in the receiver
      -
-     - 3.75 mV
+     - 3.74 mV
      - 4.61 mV
      - 3.00 mV
    * - Step of the detector alone, same gate amplitude
@@ -506,14 +512,14 @@ receiver saw. The table below gives the figures of the same runs.
      - 2.97 mV
    * - Step error
      - at most 5 %
-     - 0.4 %
-     - 2.0 %
+     - 0.3 %
+     - 2.2 %
      - 1.0 %
    * - Gate drift under the carrier
      - at most 30 uV
      - 3.5 uV
-     - 3.0 uV
-     - 3.7 uV
+     - 3.1 uV
+     - 3.9 uV
    * - Bits received after a calibration under a -50 dBm sender
      - printed
      - 1
