@@ -960,7 +960,9 @@ capacitance-only extraction of both blocks with parallel fingers merged.
 --------
 
 howl_sar is synthesisable SystemVerilog (rtl/howl_sar.sv). In the receiver
-benches it runs from its RTL through ngspice's d_cosim and Verilator. The
+benches it runs from its RTL through ngspice's d_cosim and Verilator. With
+load high at the reset release it skips the search and applies code7 to
+code0 with the half cell on after the synchroniser. The
 table below gives its own checks from the same CI run.
 
 .. list-table::
@@ -971,33 +973,33 @@ table below gives its own checks from the same CI run.
      - Run
      - Figure
    * - Self-checking bench against a reference model of the search
-     - Icarus Verilog, 6,457 cases: every offset the trim can null in both
+     - Icarus Verilog, 6,732 cases: every offset the trim can null in both
        signs, thr of 0, 8 and 63, saturation with the cal_sat flag, the
-       half-LSB cases, en
-       dropped in the search, bias_ok late
+       half-LSB cases, en dropped in the search, bias_ok late, and every
+       code loaded through the load port
      - 0 failures
    * - Reset test
      - Icarus Verilog, every flop unknown, en high from time zero, bias_ok
        late, outputs sampled through a calibration
-     - 0 unknown outputs of 19,234
+     - 0 unknown outputs of 24,035
    * - Routing
      - Stock OpenROAD flow, sky130_fd_sc_hd
      - 0 violations
    * - Slack at the slow Liberty corner (ss, 100 C, 1.60 V)
      - 5 % derate, maximum extraction
-     - setup 1193.1 ns, hold 0.84 ns
+     - setup 1192.0 ns, hold 0.82 ns
    * - Slack at the fast Liberty corner (ff, -40 C, 1.95 V)
      - 5 % derate, minimum extraction
-     - setup 1198.0 ns, hold 0.113 ns
+     - setup 1197.8 ns, hold 0.101 ns
    * - Power while listening at 250 kHz
      - tt Liberty, activity from a gate-level run of the routed netlist
        after cal_done, with received bits on cmp
-     - 98.3 nW
+     - 95.6 nW
 
 The kit's logic library has no Liberty at the receiver's own corners, so
-the flow is timed at its slow and fast ones. The logic power is 0.055 uA at
+the flow is timed at its slow and fast ones. The logic power is 0.053 uA at
 1.8 V, counted apart from the listening current of section 4, which makes
-3.36 uA at tt with the logic. Most of it is the clock tree ahead of the
+3.41 uA at tt with the logic. Most of it is the clock tree ahead of the
 gate, which keeps toggling while the receiver listens.
 
 8. Planted faults
