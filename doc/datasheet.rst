@@ -574,9 +574,11 @@ table was read again from the same runs once that was mended.
      - 0.99 mV
      - 5.4 %
 
-The lowest power received on transistors is -52 dBm at tt. The transient is
-noiseless, so a power is missed only once the step falls under the trip
-point: the threshold of 8 LSB (1.54 mV at tt, model bench) plus the residual
+The lowest power received on transistors was -52 dBm at tt in that sweep,
+which ran with the previous release's threshold (8 LSB of 0.193 mV; 6 LSB
+of 0.252 mV now gives 1.51 mV). The transient is noiseless, so a power is
+missed only once the step falls under the trip point: the threshold of
+8 LSB (1.54 mV at tt, model bench) plus the residual
 that the calibration leaves with nominal devices (0.12 mV at tt, trim
 bench), about 1.66 mV. The step of 1.62 mV at -54 dBm falls just under it.
 The model's sensitivity in section 5 adds the noise.
@@ -614,13 +616,16 @@ howl_bias. Its equations are listed below.
        drain held at its quiescent voltage
    * - Trim LSB
      - Shift of the chain's null at the detector output that the unit cell
-       makes, at each sign; the other bit weights follow their currents
+       makes, at each sign; the other cells (four binary, seven segments of
+       16 units, the half cell) follow their currents, and a magnitude c
+       turns on floor(c/16) segments and the binary cells of c mod 16
    * - Threshold, nominal
-     - theta = 8 LSB
+     - theta = 6 LSB (8 LSB in releases before the LSB was made a third
+       larger)
    * - Threshold of a calibrated part
      - theta_k = the signal that the comparator needs to read 1 at the
-       final code of search k with thr = 8, the same search and noise as
-       its residual, so theta_k = 8 LSB less the residual, shortened where
+       final code of search k with thr = 6, the same search and noise as
+       its residual, so theta_k = 6 LSB less the residual, shortened where
        the finish holds the magnitude at 127
    * - Noise
      - S(f) = S_w (1 + f_c / f) abs(H(f))^2 fitted to .noise of the detector
