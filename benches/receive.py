@@ -320,6 +320,18 @@ def calibration_summary(found):
 # Benches
 # ----------------------------------------------------------------------------
 
+def bit_figures(bits, dbm, found):
+    """The bits sent and received at dbm, with the calibration they ran on."""
+    figures = {
+        "bits_ok": bits["bits_ok"],
+        "bits_sent": bits["bits_sent"],
+        "bits_received": bits["bits_received"],
+        "input_dbm": dbm,
+    }
+    figures.update(calibration_summary(found))
+    return figures
+
+
 def receive(folder, dbm):
     found = calibrate(folder)
     lsb = threshold(folder, found, THRESHOLD_CODE)
@@ -335,13 +347,7 @@ def receive(folder, dbm):
     reference = read_figures(output, ["step_mv", "gate_mv"])
     error_pct = agreement(raw["step_v"], reference["step_mv"])
 
-    figures = {
-        "bits_ok": bits["bits_ok"],
-        "bits_sent": bits["bits_sent"],
-        "bits_received": bits["bits_received"],
-        "input_dbm": dbm,
-    }
-    figures.update(calibration_summary(found))
+    figures = bit_figures(bits, dbm, found)
     figures.update({
         "step_mv": 1e3 * raw["step_v"],
         "gate_mv": gate_mv,
@@ -369,13 +375,7 @@ def strong(folder, dbm):
     bits = measure.strong_figures(table)
     raw = read_figures(output, STRONG_FIGURES)
 
-    figures = {
-        "bits_ok": bits["bits_ok"],
-        "bits_sent": bits["bits_sent"],
-        "bits_received": bits["bits_received"],
-        "input_dbm": dbm,
-    }
-    figures.update(calibration_summary(found))
+    figures = bit_figures(bits, dbm, found)
     figures.update({key: raw[key] for key in STRONG_FIGURES[:5]})
     figures.update({
         "residue_mv": 1e3 * raw["residue_v"],

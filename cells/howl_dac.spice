@@ -2,11 +2,12 @@
 * howl_dac.spice  Sign-magnitude current trim DAC, 7 bits and half cell
 * ----------------------------------------------------------------------------
 
-* One unit is four series nfet w=2 l=6 (48 um2), about 1.2 nA at tt.
+* One unit is four series nfet w=2 l=6 (48 um2), about 1.6 nA at tt.
 * A cell is a number of unit stacks in parallel, drawn as m on the stack
-* devices. Each cell has one switch pair whatever its weight: a switch scaled with the
-* bit kicked the sum node by some 0.17 V on every MSB trial (its gate charge),
-* which railed stage 2 the wrong way ahead of the decision.
+* devices. Each cell has one switch pair whatever its weight: switches
+* scaled with the bit kicked the sum node by some 0.17 V on every MSB trial
+* (their gate charge), which railed stage 2 the wrong way ahead of the
+* decision.
 .subckt howl_dac_cell vdd vss gline vcas ctl out dump dummy units=1
 XMS1  n1   gline vss  vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit stack, 48 um2 for carry DNL
 XMS2  n2   gline n1   vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit stack
@@ -18,8 +19,8 @@ XMS4  tap  gline n3   vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult={units} m={units}
 * code. Without the cascode that step reached the stack and, through its
 * gate overlap, the gate line, whose 4 us settling left 0.2 LSB of the MSB
 * trial missing at the decision.
-XMC   cell vcas  tap  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult={units} m={units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, same density as XMRC
-XMON  out  ctl   cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one switch a bit, small gate charge
+XMC   cell vcas  tap  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 mult={units} m={units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cascode, a twentieth of XMRC density
+XMON  out  ctl   cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one switch a cell, small gate charge
 XMDUM dummy vss  cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of XMON, held off
 XMOFF dump ctlb  cell vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump keeps the cell on
 XMIN  ctlb ctl   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min inverter, static
@@ -48,6 +49,12 @@ XMRC  vcas  vcas  gline vss sky130_fd_pr__nfet_01v8 w=1.84 l=4 mult=4 m=4 ad=0.5
 XMRN  gline gline vss   vss sky130_fd_pr__nfet_01v8 w=2 l=6 mult=75 m=75 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ reference diode, same device as the stack
 CWGL  gline vss   20f                                                                               $ wire estimate, gate line
 CWCAS vcas  vss   20f                                                                               $ wire estimate, cascode line
+CWSG1 seg1  vss   2f                                                                                $ wire estimate, segment line
+CWSG2 seg2  vss   2f                                                                                $ wire estimate, segment line
+CWSG3 seg3  vss   2f                                                                                $ wire estimate, segment line
+CWSG5 seg5  vss   2f                                                                                $ wire estimate, segment line
+CWSG6 seg6  vss   2f                                                                                $ wire estimate, segment line
+CWSG7 seg7  vss   2f                                                                                $ wire estimate, segment line
 
 * ----------------------------------------------------------------------------
 * Segment decoder

@@ -403,7 +403,9 @@ run.
        loads. A transmission gate in howl_cmp shorts the stage 1 outputs
        once the latch has decided and opens when clk falls, so every trial
        settles from balance. Each bit has one switch pair and a cascode
-       (note dac_cascode_gate_line). The clamp is removed. The recovery
+       (note dac_cascode_gate_line). The clamp is removed, and the stage 2
+       pole capacitors are 19 fF so that stage 2 follows the detector's
+       decay after a strong bit (note bb_strong_input_pole). The recovery
        bench on the landed design read 9.1 LSB and 6 wrong decisions at
        ss_cold, 1.2 LSB and 3 at tt (schematic DAC and comparator,
        extracted core, runs of this review's bench on commit 7a1fdaf).

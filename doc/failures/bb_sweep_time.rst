@@ -34,3 +34,15 @@ the fine window shows as a failing figure from the coarse sweeps. One run at
 ss_cold then took 24 s, with the same offset and hysteresis as before
 (``signoff sim signoff/howl.toml baseband --corner ss_cold --samples 0``,
 schematic).
+
+Later
+-----
+
+With the cascoded, segmented trim DAC the same bench took 138 s a run at
+ss_cold under the sign-off's start-up file, against 10 s with ngspice's
+defaults: with ngbehavior=hsa every sweep point with the DAC attached falls
+back to gmin stepping, and removing the cascodes, the decoder or the lvt
+sign switches one at a time did not change that. The coarse sweep now spans
++/-10 mV in 1 mV steps (four sigma of the baseband offset) and the fine one
++/-0.1 mV in 10 uV steps, 39 s a run at ss_cold with the same offset and
+hysteresis.
