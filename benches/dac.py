@@ -4,11 +4,16 @@
 # ----------------------------------------------------------------------------
 """Runs the trim DAC mismatch deck and prints its linearity figures.
 
-benches/dac_mismatch.sp holds split copies of howl_dac, every cell of a
-copy (seven segments, four binary cells and the half cell) on an ammeter of
-its own, and whole copies at code +0 and -0. The deck
-runs on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because the sign-off gives a
-plain deck bench statistical models only for sampled rows.
+benches/dac_chain.sp finds the stage 1 common mode of the chain at the
+listening code. benches/dac_mismatch.sp holds split copies of howl_dac at
+that voltage, every cell of a copy (seven segments, four binary cells and
+the half cell) on an ammeter of its own, and benches/dac_zero.sp whole
+copies at code +0 and -0. The copies have decks of their own because the
+chain's operating point fell back to gmin stepping, which took some ten
+minutes a corner with the copies in it, and because 80 copies in one deck
+held 11 GB. The decks run on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because
+the sign-off gives a plain deck bench statistical models only for sampled
+rows.
 """
 
 import argparse
@@ -33,8 +38,11 @@ from measure import MeasureError  # noqa: E402
 # Deck and its table
 # ----------------------------------------------------------------------------
 
+CHAIN_DECK    = "benches/dac_chain.sp"
 DECK          = "benches/dac_mismatch.sp"
+ZERO_DECK     = "benches/dac_zero.sp"
 TABLE         = "dac_mismatch.txt"
+ZERO_TABLE    = "dac_zero.txt"
 CELLS         = hm.CELLS
 DNL_LIMIT     = 0.35
 SPLIT_NAME    = "howl_dac_split"
@@ -240,7 +248,7 @@ def split_currents(folder_or_text, table_name=TABLE, row=0):
     return sunk[:, :CELLS], sunk[:, CELLS]
 
 
-def zero_currents(folder_or_text, table_name=TABLE):
+def zero_currents(folder_or_text, table_name=ZERO_TABLE):
     """Per sign, the current of every zero copy at code zero: i(outp) less
     i(outn) sunk by the copy, so sign + pulls on outp."""
     table = parse_table(read_text(folder_or_text, table_name))
@@ -328,15 +336,19 @@ def dac_figures(cells, halves, zeros):
 # ----------------------------------------------------------------------------
 
 def read_run(folder_or_text):
+    """Split and zero copies from a run folder's two tables, or from one
+    text that holds both."""
     cells, halves = split_currents(folder_or_text)
     return cells, halves, zero_currents(folder_or_text)
 
 
 def simulate(folder):
-    """Run the deck in folder on the sign-off netlists and read it back."""
-    text = assemble(DECK, folder, {})
-    output = receive.run_deck("dac_mismatch", text, folder)
+    """Run the decks in folder on the sign-off netlists and read them back."""
+    output = receive.run_deck("dac_chain", assemble(CHAIN_DECK, folder, {}), folder)
     chain = receive.read_figures(output, ["dac_hold_v", "chain_o1_mv"])
+    hold = {".param hold_v": f".param hold_v = {chain['dac_hold_v']:.9g}"}
+    receive.run_deck("dac_mismatch", assemble(DECK, folder, hold), folder)
+    receive.run_deck("dac_zero", assemble(ZERO_DECK, folder, hold), folder)
     return read_run(folder), chain
 
 

@@ -259,12 +259,13 @@ def trim_flip(time, diff, data_level, edges, falling):
 def trim_figures(table):
     """Residual offset after trim from the trip-point search.
 
-    The injection walks one step a decision toward the trip point and then
-    across it, so the first 0 to 1 and 1 to 0 changes of data each bracket
-    the trip point between two decisions. Their mean, less the quiet
-    differential before the search, is the residual. The calibration time
-    is judged at the worst phase of en against the clock, one period more
-    than this bench's phase gives.
+    The injection walks fast and then one slow step a decision toward the
+    trip point and across it, so the first 0 to 1 and 1 to 0 changes of
+    data between decisions of the slow part each bracket the trip point
+    within a slow step. Their mean, less the quiet differential before the
+    search, is the residual. The calibration time is judged at the worst
+    phase of en against the clock, one period more than this bench's phase
+    gives.
     """
     time = vector(table, "time")
     half = supply_level(table) / 2
@@ -284,8 +285,14 @@ def trim_figures(table):
         raise MeasureError("the search starts before calibration has settled")
     quiet = mean_over(time, diff, t_start - BIT_PERIOD, t_start)
 
+    # the slow part starts where the speed falls halfway to its last value
+    speed = vector(table, "v(fast)")
+    slow = speed[-1]
+    falls = crossings(time, speed, (speed[moving[0]] + slow) / 2, rising=False)
+    t_slow = falls[0] if speed[moving[0]] > slow and falls.size else t_start
+
     edges = crossings(time, vector(table, "v(clk)"), half)
-    edges = edges[(edges > t_start) & (edges + DATA_READ_DELAY < time[-1])]
+    edges = edges[(edges > t_slow) & (edges + DATA_READ_DELAY < time[-1])]
     flip_up, step_up = trim_flip(time, diff, data_level, edges, falling=False)
     flip_down, step_down = trim_flip(time, diff, data_level, edges, falling=True)
     trip = (flip_up + flip_down) / 2

@@ -186,13 +186,15 @@ def settle_window(nulls):
     and the window of the trial code's transfer. Under the trial code the
     start level lies as far beyond the offset as the trial's step, so the
     window runs from four LSB short of the offset to four beyond that, in
-    fifths of an LSB, because an equalised trial settles within a fraction
-    of one."""
+    steps of one LSB. Every point of the sweep falls back to gmin stepping,
+    and the transfer is smooth on that scale: on the ss_cold run of the CI
+    at 2180808, reading every fifth point of its sweep in fifths of an LSB
+    moved the settling ratios by 4e-5."""
     (zero, _), (unit, _) = nulls[1]
     step = unit - zero
     offset = zero + SETTLE_START_LSB * step
     ends = (offset - 4 * step, offset + (SETTLE_TRIAL_CODE + 4) * step)
-    return offset, min(ends), max(ends), abs(step) / 5
+    return offset, min(ends), max(ends), abs(step)
 
 
 def run_settle(folder, vdd, nulls):

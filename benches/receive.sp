@@ -65,10 +65,14 @@ save v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n)
 * At the default tolerance the solver's error charges the isolated detector
 * gates under the carrier, a false step of a millivolt and more. reltol=1e-5
 * keeps the gate differential within microvolts. ngspice drops trtol to 1
-* when XSPICE devices are present, which made the run take half an hour;
-* xtrtol restores the default of 7. The logic's events follow the clock edges,
-* which are breakpoints of the clock source already.
-option reltol=1e-5 xtrtol=7
+* when XSPICE devices are present, which made the run take half an hour.
+* xtrtol sets the truncation error allowed per step, which alone sets the
+* points per carrier cycle: on the tt run of the CI at 2180808, 7 gave
+* 336,551 points in 1182 s and a step 0.27 % above the detector alone's, 20
+* gave 237,446 points in 789 s and 0.39 % below, and 50 gave 1.8 % below and
+* 100 4.5 % below. The logic's events follow the clock edges, which are
+* breakpoints of the clock source already.
+option reltol=1e-5 xtrtol=20
 tran 10n 54u
 
 * ----------------------------------------------------------------------------
@@ -114,7 +118,7 @@ else
   print gate_drift_v step_v gate_peak_v quiet_atb_v
 end
 
-* the carrier makes some 300,000 points, so the table is resampled at 10 ns
+* the carrier makes some 240,000 points, so the table is resampled at 10 ns
 linearize v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 set wr_singlescale
 set wr_vecnames

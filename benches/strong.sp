@@ -60,9 +60,10 @@ XSAT   cal_sat 0 howl_fixture_sat
 .control
 save v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(env) v(atb_p) v(atb_n) v(xrx.xdet.gd) v(xrx.xdet.gr) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 
-* The same tolerances as the receive bench, for the same reason: the isolated
-* detector gates drift under the carrier at a looser reltol.
-option reltol=1e-5 xtrtol=7
+* The same tolerances as the receive bench, for the same reasons: the
+* isolated detector gates drift under the carrier at a looser reltol, and
+* xtrtol sets the points per carrier cycle.
+option reltol=1e-5 xtrtol=20
 tran 10n 50u
 
 * ----------------------------------------------------------------------------

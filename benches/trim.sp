@@ -42,16 +42,22 @@ VEMF   emf 0 0
 
 * Each side is driven through 10 Mohm from the mean of the two atb nodes plus
 * or minus half the injected ramp, so no common-mode current flows. ramp is
-* the DC sweep's source. From 86 us walk integrates a slope of 0.24 mV/us
-* whose sign follows data, so the injection moves toward the trip point by
-* 0.96 mV a decision and then steps across it each decision, up and down.
-* Through the 10 Mohm that step is 0.031, 0.040 and 0.055 mV at the detector
-* output at ff_hot, tt and ss_cold, so each crossing brackets the trip point
-* within one step and the residual is read to 0.028 mV or better. The 20
-* decisions reach a trip point 0.5 mV away at ff_hot and 0.9 mV at ss_cold.
+* the DC sweep's source. From 86 us walk integrates a slope whose sign
+* follows data, so the injection moves toward the trip point and then steps
+* across it each decision, up and down. Until 102 us the slope is four times
+* 0.24 mV/us (fast), 3.84 mV a decision, then 0.24 mV/us, 0.96 mV a
+* decision. Through the 10 Mohm the slow step is 0.031, 0.040 and 0.055 mV
+* at the detector output at ff_hot, tt and ss_cold, so each crossing in the
+* slow part brackets the trip point within one step and the residual is
+* read to 0.028 mV or better. The four fast decisions cover 16 slow steps,
+* and the nine slow ones from 104 us bring back an overshoot of up to four
+* and cross twice, so a trip point up to some 0.7 mV away at ff_hot and
+* 1.2 mV at ss_cold is read in 13 decisions. One speed needed 20 decisions
+* for 0.5 and 0.9 mV, and the walk was half of the run's time points.
 VRAMP  ramp  0 dc 0
 VARM   armed 0 pwl(0 0 86u 0 86.01u 1)
-BWALK  0 walk i = {walk_slope} * 1p * v(armed) * (v(data) > {vdd / 2} ? -1 : 1)
+VFAST  fast  0 pwl(0 {walk_fast} 102u {walk_fast} 102.01u 1)
+BWALK  0 walk i = {walk_slope} * 1p * v(armed) * v(fast) * (v(data) > {vdd / 2} ? -1 : 1)
 CWALK  walk  0 1p
 RWALK  walk  0 1e15
 BINJP  injp 0 v = (v(atb_p) + v(atb_n)) / 2 + (v(ramp) + v(walk)) / 2
@@ -59,6 +65,7 @@ BINJN  injn 0 v = (v(atb_p) + v(atb_n)) / 2 - (v(ramp) + v(walk)) / 2
 RINJP  injp atb_p 10meg
 RINJN  injn atb_n 10meg
 .param walk_slope = 240
+.param walk_fast = 4
 
 * ----------------------------------------------------------------------------
 * Receiver
@@ -79,7 +86,7 @@ wrdata offset.txt v(ramp) v(atb_p) v(atb_n) v(xrx.o2p) v(xrx.o2n)
 * The print step is also the largest time step. 50 ns gave the same
 * residual, offset and calibration time as 10 ns at tt and ss_cold, in about
 * 60 % of the run time.
-tran 50n 168u
-wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(walk) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
+tran 50n 140u
+wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(walk) v(fast) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

@@ -181,14 +181,21 @@ def test_zero_currents_known_answer():
 
 
 def test_currents_from_folder(tmp_path):
-    (tmp_path / dac.TABLE).write_text(table_text([(ideal_bits(), 0.6e-9)] * 2,
-                                                 [zero_copy()] * 3))
+    text = table_text([(ideal_bits(), 0.6e-9)] * 2, [zero_copy()] * 3)
+    (tmp_path / dac.TABLE).write_text(text)
+    (tmp_path / dac.ZERO_TABLE).write_text(text)
     bits, halves, zeros = dac.read_run(str(tmp_path))
     assert bits.shape == (2, hm.CELLS)
     assert zeros[1].shape == (3,)
 
 
 def test_folder_without_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        dac.read_run(str(tmp_path))
+
+
+def test_folder_without_zero_table_fails(tmp_path):
+    (tmp_path / dac.TABLE).write_text(table_text([(ideal_bits(), 0.6e-9)], [zero_copy()]))
     with pytest.raises(MeasureError):
         dac.read_run(str(tmp_path))
 

@@ -92,14 +92,16 @@ def receive_table(bits="101", step_v=4.8e-3, received=None, saturated=False):
     return columns
 
 
-def trim_table(trip, saturated=False, hysteresis=0.0, start=86e-6, stop=168e-6):
-    """Trip-point search: from start the injection walks 0.04 mV a decision
-    toward where data flips, which is trip above the quiet differential,
-    raised by half the hysteresis for a rising input and lowered by half for
-    a falling one."""
+def trim_table(trip, saturated=False, hysteresis=0.0, start=86e-6, stop=168e-6,
+               fast=1.0, fast_until=0.0):
+    """Trip-point search: from start the injection walks 0.04 mV a decision,
+    fast times that until fast_until, toward where data flips, which is trip
+    above the quiet differential, raised by half the hysteresis for a rising
+    input and lowered by half for a falling one."""
     time = np.arange(0, stop, STEP)
     quiet = 0.8e-3
-    slope = 0.04e-3 / PERIOD
+    speed = np.where(time < fast_until, fast, 1.0)
+    slope = 0.04e-3 / PERIOD * speed
     walk = np.zeros_like(time)
     data = np.zeros_like(time)
     level = 0
@@ -109,7 +111,7 @@ def trim_table(trip, saturated=False, hysteresis=0.0, start=86e-6, stop=168e-6):
     for index in range(1, time.size):
         direction = -1.0 if level else 1.0
         moving = time[index] > start
-        walk[index] = walk[index - 1] + (slope * direction * STEP if moving else 0.0)
+        walk[index] = walk[index - 1] + (slope[index] * direction * STEP if moving else 0.0)
         if index in edges:
             rising = direction > 0 if moving else rising
             offset = trip + (hysteresis / 2 if rising else -hysteresis / 2)
@@ -121,6 +123,7 @@ def trim_table(trip, saturated=False, hysteresis=0.0, start=86e-6, stop=168e-6):
     diff = quiet + walk
     columns = receiver_columns(time, data, diff, 7.5, saturated)
     columns["v(walk)"] = walk
+    columns["v(fast)"] = speed
     return columns
 
 
@@ -201,6 +204,17 @@ def test_trim_residual_known_trip(tmp_path, trip):
     assert figures["quiet_mv"] == pytest.approx(0.8, abs=1e-6)
     assert figures["cal_code_lsb"] == pytest.approx(7.5)
     assert figures["cal_sat"] == 0
+
+
+@pytest.mark.parametrize("trip", [0.1e-3, -0.3e-3, 0.6e-3, -0.7e-3])
+def test_trim_residual_two_speeds(tmp_path, trip):
+    # four decisions four times as fast, then slow ones: the fast ones may
+    # flip data too, but only the slow ones bracket the trip point
+    path = write_table(tmp_path / "trim.txt",
+                       trim_table(trip, fast=4.0, fast_until=102e-6, stop=140e-6))
+    figures = measure.trim_figures(measure.load_table(path))
+    assert figures["trip_mv"] == pytest.approx(trip * 1e3, abs=0.021)
+    assert figures["flip_step_mv"] == pytest.approx(0.04, rel=0.02)
 
 
 def test_trim_calibration_time_at_worst_phase(tmp_path):

@@ -65,3 +65,43 @@ xtrtol=7 stays within 1 % of the trtol=1 step at the cost of the old
 reltol=1e-4 run. Raising reltol only at the carrier, by stopping the run and
 resuming after ``option reltol=1e-5``, had no effect (87 uV of drift): the
 tolerance is read when the analysis starts.
+
+Later, with the CI runs near an hour, the whole receive deck of the CI at
+2180808 (tt, 8 us of carrier) was run alone on this machine at four values
+of xtrtol, against the step of the detector alone at the same gate
+amplitude (3.733 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xtrtol
+     - Points
+     - Run time
+     - Gate drift
+     - Step against the detector alone
+   * - 7
+     - 336,551
+     - 1182 s
+     - 3.47 uV
+     - +0.27 %
+   * - 20
+     - 237,446
+     - 789 s
+     - 2.68 uV
+     - -0.39 %
+   * - 50
+     - 172,772
+     - 636 s
+     - 1.71 uV
+     - -1.8 %
+   * - 100
+     - 129,583
+     - 443 s
+     - 3.12 uV
+     - -4.5 %
+
+The receive and strong decks now set xtrtol=20: a third off each carrier
+run for a step within 0.4 % of the detector alone's. A maximum step of 40 or
+50 ps with xtrtol at 200 or 50 was tried too; it holds the whole 54 us run
+to that step, not only the carrier, and was stopped as slower.
+
