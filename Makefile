@@ -44,11 +44,13 @@ build/layout/%.gds: layout/%.tcl
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# The whole-receiver benches simulate the extraction with its parallel
-# fingers merged, which keeps every net and capacitor and halves the
-# device count of the carrier run.
+# The whole-receiver benches and the drawn blocks' own benches simulate the
+# extraction with its parallel fingers merged, which keeps every net and
+# capacitor and halves the device count of the carrier run. Each block's
+# configuration names this merged netlist through its merged entry, which
+# is emptied here so that signoff extract writes Magic's netlist.
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
