@@ -225,8 +225,9 @@ detector and baseband.
    * - Maximum input for correct reception, ss_cold
      - -5 dBm
      - ``make strong CORNER=ss_cold FROM=-45 TO=0 STEP=5`` at 5f335ea,
-       whose circuits are those of the CI run: received from -45 to -5 dBm,
-       the 0 after a 0 dBm bit read as 1
+       whose circuits are those of the CI run, with the carrier runs' step
+       control of that time (xtrtol=7): received from -45 to -5 dBm, the 0
+       after a 0 dBm bit read as 1
    * - Maximum input for correct reception, tt and ff_hot
      - at least -10 dBm
      - strong bench at -10 dBm, CI run of section 4
@@ -240,11 +241,12 @@ After a strong bit the equaliser holds the stage 1 outputs at balance from
 the decision until clk falls, so the baseband starts the next bit from
 balance. What is left at that bit's decision is the detector's own output
 pole. Over the microsecond before the 0 after a -10 dBm bit the detector
-output still sits 1.34 mV above its quiet level at ss_cold, against a
+output still sits 1.32 mV above its quiet level at ss_cold, against a
 threshold of 1.41 mV, and 0.23 and 0.03 mV at tt and ff_hot (rows
-strong_residue and strong_threshold). At ss_cold that residue grows from
-0.32 mV after a -45 dBm bit to 1.34 mV after -10 and -5 dBm, so the margin
-there is small. The absolute maximum is set by the gate of the detector
+strong_residue and strong_threshold). At ss_cold that residue grew from
+0.32 mV after a -45 dBm bit to 1.34 mV after -10 and -5 dBm in the sweep
+above, run before the carrier runs' step control was loosened (section
+4.2), so the margin there is small. The absolute maximum is set by the gate of the detector
 transistor XMD, which the L-match and the 4 pF coupling swing about 1.1 V
 each way at -10 dBm while its drain sits near 1.2 V, so the drain-to-gate
 voltage at the negative carrier peak passes 1.8 V first at ff_hot; it is an
@@ -269,7 +271,7 @@ carrier.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from one run of ``bash .ci/run`` on a clean
-clone at commit 2180808, which signs off signoff/howl.toml, howl_det.toml
+clone at commit 195db3b, which signs off signoff/howl.toml, howl_det.toml
 and howl_bb.toml. In the whole receiver the detector and the baseband are
 their extracted layouts (capacitance only, parallel fingers merged), and
 the bias, trim DAC and comparator are schematics with wire estimates. Every
@@ -305,7 +307,7 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - receive bench, extracted core
    * - Residual offset after calibration
      - at most 0.25 mV
-     - 0.109 mV
+     - 0.115 mV
      - 0.088 mV
      - 0.150 mV
      - trim bench, 10 samples, extracted core
@@ -372,7 +374,7 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
    * - Detector residue before that 0, against the threshold
      - printed
      - 0.23 of 1.52 mV
-     - 1.34 of 1.41 mV
+     - 1.32 of 1.41 mV
      - 0.03 of 1.71 mV
      - strong bench, extracted core
    * - Trim span over chain offset sigma
@@ -383,15 +385,15 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - model, 120 copies, extracted core
    * - Detector-gate drift under the carrier
      - at most 30 uV, project row
-     - 3.5 uV
-     - 3.1 uV
-     - 3.9 uV
+     - 2.7 uV
+     - 2.4 uV
+     - 3.0 uV
      - receive bench, extracted core
    * - In-circuit step against the detector alone
      - within 5 %, project row
-     - 0.27 %
-     - 2.16 %
-     - 0.96 %
+     - 0.37 %
+     - 2.02 %
+     - 1.04 %
      - receive bench, extracted core
    * - Quiet output, carrier run against calibration run
      - at most 0.05 LSB, project row
@@ -469,9 +471,11 @@ extracted block alone. Both passed in the same run.
      - baseband bench, extracted howl_bb
 
 The baseband gain at ff_hot is back at 40.2 from 32.2 now that the
-comparator's input clamp is gone. In the same run the DAC mismatch bench at
-tt was killed by the kernel's out-of-memory killer, so its printed DNL rows
-hold ss_cold and ff_hot only (section 9 and the pending list).
+comparator's input clamp is gone. The DAC mismatch bench, whose run at tt
+the kernel's out-of-memory killer stopped in the previous CI run (at
+2180808), now runs its copies in decks of their own and gives figures at
+every corner: a carry DNL at 3 sigma of 0.256, 0.279 and 0.225 LSB at tt,
+ss_cold and ff_hot.
 
 4.2 Receive bench
 ~~~~~~~~~~~~~~~~~
@@ -482,9 +486,13 @@ second run loads that code through the load port, lets the receiver settle
 quiet and receives the bits 1, 0, 1 at -50 dBm at reltol 1e-5, which keeps
 the drift of the isolated detector gates within microvolts. The quiet
 detector output of the two runs agrees within 0.0003 LSB at every corner
-(row receive_quiet_agreement). The detector alone then runs at the gate
-amplitude the receiver saw. The table below gives the figures of the CI run
-of section 4.
+(row receive_quiet_agreement). The carrier run sets xtrtol=20, the
+truncation error allowed per step, which gives some 30 points a carrier
+cycle: at tt it took 789 s alone against 1182 s at xtrtol=7, with a step
+0.4 % below the detector alone's against 0.3 % above (note
+receive_xspice_trtol). The detector alone then runs at the gate amplitude
+the receiver saw. The table below gives the figures of the CI run of
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -497,29 +505,29 @@ of section 4.
      - ff_hot
    * - Gate amplitude at -50 dBm
      -
-     - 11.06 mV
-     - 11.04 mV
      - 11.02 mV
+     - 10.98 mV
+     - 11.00 mV
    * - Step in the receiver
      -
-     - 3.74 mV
-     - 4.61 mV
-     - 3.00 mV
+     - 3.72 mV
+     - 4.56 mV
+     - 2.99 mV
    * - Step of the detector alone, same gate amplitude
      -
-     - 3.73 mV
-     - 4.71 mV
-     - 2.97 mV
+     - 3.70 mV
+     - 4.66 mV
+     - 2.96 mV
    * - Step error
      - at most 5 %
-     - 0.3 %
-     - 2.2 %
+     - 0.4 %
+     - 2.0 %
      - 1.0 %
    * - Gate drift under the carrier
      - at most 30 uV
-     - 3.5 uV
-     - 3.1 uV
-     - 3.9 uV
+     - 2.7 uV
+     - 2.4 uV
+     - 3.0 uV
    * - Bits received after a calibration under a -50 dBm sender
      - printed
      - 1
@@ -534,10 +542,11 @@ four powers at a time, until a power is missed. It was run on the circuits
 and receive bench of commit 6307dbe and gave the figures below. It was not
 run again after the detector's gate resistors were shortened (section 3.4),
 which lowered the gate amplitude at -50 dBm by 0.13 dB, from 11.22 to
-11.06 mV at tt. Each run took about 17 minutes with four running
-side by side. The first version of the script counted a missed power as a
-failed run, because ``signoff sim`` exits 1 when a row is missed, so the
-table was read again from the same runs once that was mended.
+11.06 mV at tt (the CI run at 2180808). Each run took about 17 minutes
+with four running side by side. The first version of the script counted a
+missed power as a failed run, because ``signoff sim`` exits 1 when a row is
+missed, so the table was read again from the same runs once that was
+mended.
 
 .. list-table::
    :header-rows: 1
@@ -1058,10 +1067,9 @@ The figures above hold with the caveats below.
   costing gate amplitude, so the span was widened instead. The LSB is a
   third larger than in the first releases, and the residual at the worst
   carry of the segmented DAC is a model figure, not a bound.
-* The DAC mismatch bench did not finish at tt in the CI run (out of
-  memory in gmin stepping), so its DNL figures are from ss_cold and ff_hot.
-* One run of ``bash .ci/run`` took 60 minutes and 4.95 core-hours on 8
-  cores, against the 30 minutes and 3 core-hours aimed at (pending list).
+* One run of ``bash .ci/run`` took 37.1 minutes and 4.07 core-hours on 8
+  cores (at 195db3b), against the 30 minutes and 3 core-hours aimed at
+  (pending list).
 * Not run: the receive bench at the crossed corners, the sensitivity sweep
   with this release's threshold, and the receiver with the bias, trim DAC
   and comparator drawn.

@@ -64,20 +64,20 @@ signoff/pending lists what is still open.
 | Supply current while listening, stretch | at most 3.5 | 3.356 | tt only | tt only | uA | schematic blocks, extracted core |
 | Bits 1, 0, 1 at -50 dBm, typical corner | at least 3 | 3 | tt only | tt only | bits | schematic blocks, extracted core |
 | Bits 1, 0, 1 at -50 dBm, every corner | at least 3 | 3 | 3 | 3 | bits | schematic blocks, extracted core |
-| Residual offset after calibration, 10 seeds | at most 0.25 | 0.1091 | 0.08817 | 0.1496 | mV | schematic blocks, extracted core |
+| Residual offset after calibration, 10 seeds | at most 0.25 | 0.1145 | 0.08818 | 0.1496 | mV | schematic blocks, extracted core |
 | Offset before trim, 10 seeds | no limit | -8.043 | -9.645 | -7.178 | mV | schematic blocks, extracted core |
 | Calibration time after enable, worst clock phase | at most 100 | 80 | 80 | 80 | us | schematic blocks, extracted core |
 | Threshold over rms noise at 70 C | at least 4 | 6.267 | 6.04 | 6.455 |  | model |
 | Conversion gain, model against transistors | at most 15 | 4.747 | 8.419 | 2.794 | % | model |
 | Baseband hysteresis, 10 seeds | at most 20 | 0 | 0 | 0 | uV | schematic blocks, extracted core |
 | Bias start-up to 90 % | at most 25 | 11.11 | 11.96 | 10.14 | us | schematic blocks, extracted core |
-| Settling error at a search decision after a rail | at most 0.25 | 0.02853 | 0.06849 | 0.01654 | LSB | schematic blocks, extracted core |
+| Settling error at a search decision after a rail | at most 0.25 | 0.02854 | 0.06847 | 0.01654 | LSB | schematic blocks, extracted core |
 | Wrong decisions after a rail | at most 0 | 0 | 0 | 0 |  | schematic blocks, extracted core |
 | Bits 1, 0 with the 1 at -10 dBm | at least 2 | 2 | 2 | 2 | bits | schematic blocks, extracted core |
 | Trim span over chain offset sigma | at least 4 | 5.594 | 4.483 | 6.871 |  | model |
-| Detector-gate drift under the carrier | at most 30 | 3.474 | 3.148 | 3.85 | uV | schematic blocks, extracted core |
-| In-circuit step against the detector alone | at most 5 | 0.2692 | 2.159 | 0.9592 | % | schematic blocks, extracted core |
-| Quiet output, carrier run against calibration run | at most 0.05 | 3.94e-05 | 0.000247 | 6.38e-06 | LSB | schematic blocks, extracted core |
+| Detector-gate drift under the carrier | at most 30 | 2.717 | 2.428 | 2.982 | uV | schematic blocks, extracted core |
+| In-circuit step against the detector alone | at most 5 | 0.3668 | 2.02 | 1.04 | % | schematic blocks, extracted core |
+| Quiet output, carrier run against calibration run | at most 0.05 | 3.89e-05 | 0.000247 | 6.33e-06 | LSB | schematic blocks, extracted core |
 | bias_ok after en | at most 4 | 0.233 | 0.3168 | 0.1928 | us | schematic blocks, extracted core |
 | Step between trim codes +0 and -0 | at most 0.1 | 1.8e-08 | 5.8e-07 | 1.27e-07 | LSB | model |
 <!-- end of results table -->
@@ -102,7 +102,8 @@ Build the logic model, draw the core and extract it:
 
 Run the whole receiver at the typical corner and print the received bits.
 It calibrates in a run of its own and then runs the carrier from the code
-it found, about 13 minutes in all, almost all of it the 8 us of carrier.
+it found, about 15 minutes in all, 13 of them the 8 us of carrier (the
+carrier run took 789 s alone on this machine).
 DBM sets another carrier power (for example `make receive DBM=-56`):
 
     make receive
@@ -120,7 +121,7 @@ The other targets are listed below with their run times on this machine.
 | `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
 | `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
-| `make signoff` | Sign-off of the whole receiver | 60 min |
+| `make signoff` | Sign-off of the whole receiver | 35 min on 8 cores |
 | `make crossed` | Short benches at the crossed corners (doc/crossed_corners.rst) | 25 min |
 | `make plots`, `make picture` | Datasheet curves and the layout picture, from finished runs | 1 min |
 
