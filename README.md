@@ -116,7 +116,7 @@ The other targets are listed below with their run times on this machine.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 14 min on one core |
+| `make model` | Block simulations and the model at tt, 0 C, 27 C and 70 C | 9 min on one core |
 | `make strong` | Strong-input bench, CORNER (tt) from FROM to TO dBm (-30 to 0) in STEP dB (10), two at a time | 9 min a power |
 | `make sweep` | Receive at tt from -50 dBm down in 2 dB steps, four at a time | 17 min a batch of four |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
