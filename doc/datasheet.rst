@@ -488,7 +488,7 @@ the drift of the isolated detector gates within microvolts. The quiet
 detector output of the two runs agrees within 0.0003 LSB at every corner
 (row receive_quiet_agreement). The carrier run sets xtrtol=20, the
 truncation error allowed per step, which gives some 30 points a carrier
-cycle: at tt it took 789 s alone against 1182 s at xtrtol=7, with a step
+cycle: at tt it took 789 s against 1182 s at xtrtol=7, with a step
 0.4 % below the detector alone's against 0.3 % above (note
 receive_xspice_trtol). The detector alone then runs at the gate amplitude
 the receiver saw. The table below gives the figures of the CI run of

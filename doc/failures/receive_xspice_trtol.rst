@@ -67,9 +67,10 @@ resuming after ``option reltol=1e-5``, had no effect (87 uV of drift): the
 tolerance is read when the analysis starts.
 
 Later, with the CI runs near an hour, the whole receive deck of the CI at
-2180808 (tt, 8 us of carrier) was run alone on this machine at four values
+2180808 (tt, 8 us of carrier) was run on this machine at four values
 of xtrtol, against the step of the detector alone at the same gate
-amplitude (3.733 mV):
+amplitude (3.733 mV). The runs at 7 and 20 ran side by side with two
+others, those at 50 and 100 with each other:
 
 .. list-table::
    :header-rows: 1

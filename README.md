@@ -103,7 +103,7 @@ Build the logic model, draw the core and extract it:
 Run the whole receiver at the typical corner and print the received bits.
 It calibrates in a run of its own and then runs the carrier from the code
 it found, about 15 minutes in all, 13 of them the 8 us of carrier (the
-carrier run took 789 s alone on this machine).
+carrier run took 789 s on this machine beside three other runs).
 DBM sets another carrier power (for example `make receive DBM=-56`):
 
     make receive
