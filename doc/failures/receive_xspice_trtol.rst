@@ -69,8 +69,8 @@ tolerance is read when the analysis starts.
 Later, with the CI runs near an hour, the whole receive deck of the CI at
 2180808 (tt, 8 us of carrier) was run on this machine at four values
 of xtrtol, against the step of the detector alone at the same gate
-amplitude (3.733 mV). The runs at 7 and 20 ran side by side with two
-others, those at 50 and 100 with each other:
+amplitude (3.733 mV). Each run shared the 8 cores with one to four other
+simulations:
 
 .. list-table::
    :header-rows: 1
