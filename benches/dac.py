@@ -8,10 +8,11 @@ benches/dac_chain.sp finds the stage 1 common mode of the chain at the
 listening code. benches/dac_mismatch.sp holds split copies of howl_dac at
 that voltage, every cell of a copy (seven segments, four binary cells and
 the half cell) on an ammeter of its own, and benches/dac_zero.sp whole
-copies at code +0 and -0. The copies have decks of their own because the
-chain's operating point fell back to gmin stepping, which took some ten
-minutes a corner with the copies in it, and because 80 copies in one deck
-held 11 GB. The decks run on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because
+copies at code +0 and -0. One deck of the chain and 80 copies took some
+ten minutes a corner, its operating points falling back to gmin stepping,
+and held 11 GB; apart, the chain and the split copies converge without it
+and the largest deck holds some 5.6 GB (doc/failures, the DAC bench's
+memory note). The decks run on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because
 the sign-off gives a plain deck bench statistical models only for sampled
 rows.
 """

@@ -18,7 +18,8 @@ HOWL trim DAC: step between codes +0 and -0 of 20 mismatch copies
 * ----------------------------------------------------------------------------
 * The copies come ahead of the bias, so that no other device moves their
 * draws. Their step is leakage through the sign switches and their dummies,
-* a few thousandths of an LSB, so twenty copies show its spread.
+* some 1e-8 LSB at the worst of twenty copies in the CI at 195db3b, so
+* twenty copies show its spread.
 XZ0     vdd  0  vbp  csgn  hold  dac_zero_copy
 XZ1     vdd  0  vbp  csgn  hold  dac_zero_copy
 XZ2     vdd  0  vbp  csgn  hold  dac_zero_copy
