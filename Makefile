@@ -10,7 +10,7 @@ BENCHES := startup baseband detector listen receive trim model
 DRAWN   := howl_det howl_bb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout extract picture plots crossed lint $(BENCHES) sweep strong \
+.PHONY: all cosim layout extract picture plots crossed lint $(BENCHES) sweep strong band blocker channels \
         sar_bench sar_reset sar_flow signoff test clean
 
 all: cosim layout extract
@@ -85,6 +85,30 @@ receive: cosim extract
 	rm -rf build/receive_$(DBM)
 	HOWL_INPUT_DBM=$(DBM) $(SIGNOFF) sim $(CONFIG) receive --corner tt --out build/receive_$(DBM)
 	cat build/receive_$(DBM)/spec/receive/tt/command.log
+
+# Receive at tt on the band's edge channels, 906 and 924 MHz, side by side
+# (some 20 minutes)
+band: cosim extract
+	rm -rf build/band && mkdir -p build/band
+	for mhz in 906 924; do \
+	    HOWL_CARRIER_MHZ=$$mhz $(SIGNOFF) sim $(CONFIG) receive --corner tt --samples 0 \
+	        --out build/band/$$mhz > build/band/$$mhz.log 2>&1 & \
+	done; wait
+	for mhz in 906 924; do \
+	    echo "$$mhz MHz:"; cat build/band/$$mhz/spec/receive/tt/command.log; \
+	done
+
+# Channel-selection attempts through the bench match at tt, with their
+# table in build/channels/channels.csv (about 15 s)
+channels:
+	$(PYTHON) benches/channels.py --out build/channels
+
+# A CW blocker 2 MHz from a -50 dBm wanted signal, stepped in 3 dB until
+# 1, 0, 1 is lost, for a blocker after cal_done and for one present from
+# enable with the shunt and with rf_open high, three runs at a time, into
+# build/blocker/blocker.csv (about 1.5 hours)
+blocker: cosim extract
+	$(PYTHON) benches/blocker.py --out build/blocker
 
 # Receive at tt from -50 dBm down in 2 dB steps, four powers side by side,
 # until a batch holds a missed power (some 25 minutes a batch)

@@ -17,7 +17,7 @@ Vbench        vdd_bench  0          {vdd}
 * A quiet howl_det on the bias lines gives the input common mode of this
 * corner.
 .include benches/bench_bias.spice
-Xdetector     vdd_bench  0          vbp        0          det        rep        howl_det
+Xdetector     vdd_bench  0          vbp        0          det        rep        vdd_bench  0          howl_det
 
 * ----------------------------------------------------------------------------
 * Differential source

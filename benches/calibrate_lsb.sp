@@ -24,12 +24,14 @@ VM0    o_m0   0 0
 VHALF  o_half 0 0
 VCAL   o_cal  0 {vdd}
 VSAT   o_sat  0 0
+VSHUNT o_shunt 0 0
+VOPEN  rf_open 0 0
 
 * IATB pulls current out of atb_p into atb_n
 IATB   atb_p atb_n dc 0
 
 XRX    vdd 0 rf_in en clk atb_p atb_n o2p o2n o_sgn o_m6 o_m5 o_m4 o_m3 o_m2 o_m1
-+      o_m0 o_half o_cal o_sat howl_rx_core
++      o_m0 o_half o_cal o_sat o_shunt rf_open howl_rx_core
 
 .control
 * Codes in half-LSB units, signed as the finish writes them: the calibrated

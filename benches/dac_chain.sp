@@ -23,7 +23,7 @@ RCAL   cal_drive cal_done 2k
 * a calibration that found no offset with thr = 6.
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XBIAS  vdd       0 en vbp vbn bias_ok                                     howl_bias
-XDET   vdd_chain 0 vbp rf_in atb_n atb_p                                  howl_det
+XDET   vdd_chain 0 vbp rf_in atb_n atb_p vdd_chain 0                      howl_det
 XBB    vdd_chain 0 vbn atb_p atb_n o1p o1n o2p o2n                        howl_bb
 XDACL  vdd_chain 0 vbp lsgn lm6 lm5 lm4 lm3 lm2 lm1 lm0 lhalf o1p o1n     howl_dac
 XCMP   vdd_chain 0 clk o2p o2n data o1p o1n                               howl_cmp

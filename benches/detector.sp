@@ -26,7 +26,7 @@ Rsource       source     rf_in      50
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-Xdut          vdd_dut    0          vbp        rf_in      det        rep        howl_det
+Xdut          vdd_dut    0          vbp        rf_in      det        rep        vdd_dut    0          howl_det
 
 * gate probes for the differential gate admittance, zero except in that run
 Iprobe_d      0          xdut.gd    dc 0 ac 0

@@ -14,12 +14,14 @@
 * ----------------------------------------------------------------------------
 
 * 50 ohm source, shunt C on its side and a series inductor of Q = 15 at
-* 916 MHz into rf_in. rf_in was taken as 57.91 kohm in parallel with
-* 310.6 fF, the admittance that the detector bench prints at tt on the
-* extracted howl_det (zin_r_kohm, zin_c_ff). benches/lmatch.py solved the
-* series branch R + jwL + Z(rf_in), with R = wL/15, and the shunt C so that
-* the source sees 50 ohm at 916 MHz, which puts 11.95 mV peak on rf_in for
-* 2 mV of EMF. The values stay the same at every corner, as on a board.
+* 916 MHz into rf_in. rf_in was taken as 57.87 kohm in parallel with
+* 323.3 fF, the admittance (zin_r_kohm, zin_c_ff) that the detector bench
+* prints at tt on the extracted howl_det with the rf_in shunt and the search
+* capacitors drawn (signoff sim signoff/howl.toml detector --corner tt).
+* benches/lmatch.py solved the series branch R + jwL + Z(rf_in), with
+* R = wL/15, and the shunt C so that the source sees 50 ohm at 916 MHz, which
+* puts 11.72 mV peak on rf_in for 2 mV of EMF. The values stay the same at
+* every corner, as on a board.
 RSRC   emf   src   50
 CSH    src   vss   {lmatch_csh}
 LSER   src   lmid  {lmatch_l}
@@ -47,6 +49,6 @@ CLCAL  cal_done  vss 10f
 CLSAT  cal_sat   vss 10f
 .ends howl_fixture_sat
 
-.param lmatch_l   = 100.04n
-.param lmatch_rl  = 38.38
-.param lmatch_csh = 1.309p
+.param lmatch_l   = 96.56n
+.param lmatch_rl  = 37.05
+.param lmatch_csh = 1.512p

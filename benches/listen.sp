@@ -5,6 +5,7 @@ HOWL listen: supply current after calibration, input quiet
 
 .include cells/howl_rx.spice
 .include benches/howl_fixture.spice
+.include benches/howl_timing.spice
 
 * ----------------------------------------------------------------------------
 * Supply, enable and bit clock
@@ -21,6 +22,9 @@ RTHR3  thr3 0   10k
 RTHR2  thr2 vdd 10k
 RTHR1  thr1 vdd 10k
 RTHR0  thr0 0   10k
+
+* rf_in shorted during the search, the default mode
+RROPEN rf_open 0 10k
 
 * no code loaded, the search runs
 RLOAD  load  0 10k
@@ -41,12 +45,16 @@ VEMF   emf 0 0
 * ----------------------------------------------------------------------------
 
 XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
-+      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n rf_open howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 
 .control
-tran 10n 132u
+* one period for the code to settle, then the ten measured periods and a
+* spare one
+let tstop = cal_done_t + 13 * 4e-6 + 2e-6
+set tstop = $&tstop
+tran 10n $tstop
 set wr_singlescale
 set wr_vecnames
 wrdata listen.txt v(vdd) v(en) v(clk) v(cal_done) v(cal_sat) i(vdd)

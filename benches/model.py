@@ -47,6 +47,9 @@ SETTLE_START_LSB    = 62
 SETTLE_TRIAL_CODE   = 64
 # settling runs of benches/model_settle.sp, with the clock driven and held
 SETTLE_TABLES       = {"equalised": "settle.txt", "open": "settle_open.txt"}
+# the search state's runs of benches/model_chain.sp
+SEARCH_NOISE_TABLE  = "noise_search.txt"
+SEARCH_CHAIN_TABLE  = "chain_ac_search.txt"
 LIMITS              = "signoff/howl.limits.toml"
 
 
@@ -314,34 +317,56 @@ def square_law(folder):
     }
 
 
-def chain_noise(folder):
-    """Noise at the detector output: .noise at o2 over the baseband gain."""
-    shape = read_table(folder, "chain_ac.txt")
+def output_density(folder, noise_table="noise.txt", chain_table="chain_ac.txt"):
+    """Noise density at the detector output, .noise at o2 over the
+    baseband gain, with its frequencies, the gain and the chain's shape."""
+    shape = read_table(folder, chain_table)
     frequency = column(shape, "frequency")
     gain = column(shape, "baseband")[0]
     chain = column(shape, "chain")
-    gain_squared = (chain / chain[0]) ** 2
 
-    noise = read_table(folder, "noise.txt")
+    noise = read_table(folder, noise_table)
     noise_frequency = column(noise, "frequency")
     if noise_frequency.shape != frequency.shape or not np.allclose(
             noise_frequency, frequency, rtol=1e-9):
-        raise MeasureError("the noise and chain sweeps have different frequencies")
+        raise MeasureError(f"the sweeps of {noise_table} and {chain_table} have "
+                           "different frequencies")
     density = (column(noise, "onoise_spectrum") / gain) ** 2
+    return {
+        "frequency": frequency,
+        "density": density,
+        "baseband_gain": float(gain),
+        "gain_squared": (chain / chain[0]) ** 2,
+        "simulated_rms": math.sqrt(hm.integrate_density(frequency, density, hm.F_LOW,
+                                                        frequency[-1])),
+    }
 
-    f_high = frequency[-1]
-    simulated = hm.integrate_density(frequency, density, hm.F_LOW, f_high)
-    s_white, f_corner = hm.fit_two_part(frequency, density, gain_squared)
+
+def chain_noise(folder):
+    """Listening noise at the detector output, simulated and fitted."""
+    noise = output_density(folder)
+    frequency = noise["frequency"]
+    gain_squared = noise.pop("gain_squared")
+    s_white, f_corner = hm.fit_two_part(frequency, noise["density"], gain_squared)
     bandwidth = hm.noise_bandwidth(frequency, gain_squared)
     fitted = hm.two_part_integral(s_white, f_corner, hm.F_LOW, bandwidth)
     return {
-        "baseband_gain": float(gain),
+        **noise,
         "noise_bandwidth_hz": bandwidth,
         "s_white": s_white,
         "flicker_corner_hz": f_corner,
-        "simulated_rms": math.sqrt(simulated),
         "fitted_rms": math.sqrt(fitted),
     }
+
+
+def search_noise(folder):
+    """Noise at the detector output in the search state, with the search
+    capacitor between det and rep, and its correlation one period apart."""
+    noise = output_density(folder, SEARCH_NOISE_TABLE, SEARCH_CHAIN_TABLE)
+    noise.pop("gain_squared")
+    shared = hm.autocorrelation(noise["frequency"], noise["density"], [0.0, hm.PERIOD_S])
+    noise["correlation"] = float(shared[1] / shared[0])
+    return noise
 
 
 def transistor_step(folder):
@@ -521,8 +546,8 @@ def part_figures(model_mv, thresholds, sigma):
     return {name: value for name, value in figures.items() if math.isfinite(value)}
 
 
-def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
-             offsets, settle, pair_compression):
+def evaluate(chain, law, noise, search_state, weights, zeros, spread, step,
+             comparator_in_v, offsets, settle, pair_compression):
     """Figures of the model from the block results, in mV, uV and dB."""
     gate = hm.gate_peak(hm.INPUT_DBM, chain["gate_gain"])
     model_step = hm.detector_step(chain["a_det"], gate, law["n_ut"])
@@ -552,11 +577,20 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
     span = spans(weights)
     offset = offset_figures(offsets, span)
 
+    # Decision covariances in mV^2, the search state's spectrum with the
+    # search capacitor and the listening one, each with and without votes
+    spectra = {"search": search_state, "listen": noise}
+    covariances = {
+        (state, votes): hm.decision_covariance(spectra[state]["frequency"],
+                                               1e6 * spectra[state]["density"],
+                                               comparator, votes)
+        for state in spectra for votes in (1, hm.VOTES)}
+
     # Calibrations with decision noise and settling, each part on trim
-    # weights drawn from the unit spread. The searches with thr 0 and thr 6
-    # see the same noise, so they differ only in the finish. The chain
-    # equalises its stage 1 outputs in every period, and the search without
-    # the equaliser is printed beside.
+    # weights drawn from the unit spread. Every search sees the same offsets,
+    # weights and noise seed, so the searches with thr 0 and thr 6 differ
+    # only in the finish. The chain equalises its stage 1 outputs in every
+    # period, and the search without the equaliser is printed beside.
     drawn = np.random.default_rng(hm.RESIDUAL_SEED).normal(
         offset["offset_mean_mv"], offset["offset_sigma_mv"], hm.RESIDUAL_TRIALS)
     trim = hm.draw_trim(positive["mv"], negative["mv"], positive["half_mv"],
@@ -566,15 +600,23 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
     equalised = settle["equalised"]
     opened = settle["open"]
 
-    def search(threshold_code, ratio=equalised["ratio"]):
+    def search(threshold_code=0, state="search", votes=hm.VOTES, ratio=equalised["ratio"]):
         return hm.calibrate(drawn, trim["weights_positive"], trim["weights_negative"],
-                            trim["half_positive"], trim["half_negative"], sigma,
+                            trim["half_positive"], trim["half_negative"],
+                            covariances[(state, votes)],
                             np.random.default_rng(hm.RESIDUAL_SEED + 1),
-                            threshold_code=threshold_code, settle_ratio=ratio, **levels)
+                            threshold_code=threshold_code, settle_ratio=ratio,
+                            votes=votes, **levels)
 
-    residual, _ = search(0)
+    def over_limit(left):
+        return 100 * float(np.mean(np.abs(left) > hm.RESIDUAL_LIMIT_MV))
+
+    residual, _ = search()
     seen, saturated = search(hm.THRESHOLD_CODE)
-    unequalised, _ = search(0, opened["ratio"])
+    unequalised, _ = search(ratio=opened["ratio"])
+    plain, _ = search(state="listen", votes=1)
+    capacitor_only, _ = search(votes=1)
+    votes_only, _ = search(state="listen")
     # the signal that a calibrated part needs to read 1
     thresholds = -seen
     try:
@@ -636,10 +678,16 @@ def evaluate(chain, law, noise, weights, zeros, spread, step, comparator_in_v,
         "residual_worst_carry_mv": hm.residual_bound(lsb_largest, carry,
                                                      pair_compression, settle_mv),
         "residual_silicon_rms_mv": float(np.sqrt(np.mean(residual ** 2))),
-        "residual_over_limit_pct": 100 * float(np.mean(np.abs(residual) > hm.RESIDUAL_LIMIT_MV)),
+        "residual_over_limit_pct": over_limit(residual),
+        "residual_plain_over_limit_pct": over_limit(plain),
+        "residual_cap_over_limit_pct": over_limit(capacitor_only),
+        "residual_votes_over_limit_pct": over_limit(votes_only),
         "residual_unequalised_rms_mv": float(np.sqrt(np.mean(unequalised ** 2))),
-        "residual_unequalised_over_limit_pct": 100 * float(
-            np.mean(np.abs(unequalised) > hm.RESIDUAL_LIMIT_MV)),
+        "residual_unequalised_over_limit_pct": over_limit(unequalised),
+        "search_noise_uv": 1e6 * search_state["simulated_rms"],
+        "search_correlation": search_state["correlation"],
+        "search_decision_noise_uv": 1e3 * math.sqrt(covariances[("search", hm.VOTES)][0, 0]),
+        "search_baseband_gain": search_state["baseband_gain"],
         "zero_step_lsb": abs(zeros["step_lsb"]),
         "zero_step_signed_lsb": zeros["step_lsb"],
         "zero_plus_mv": zeros["plus_mv"],
@@ -716,6 +764,7 @@ def run_blocks(folder, vdd, step_run, mismatch_run):
     zeros = zero_levels(nulls, weights[1]["lsb_mv"])
     law = square_law(folder)
     noise = chain_noise(folder)
+    search_state = search_noise(folder)
     pair_compression = compression(folder, nulls)
 
     run_units(folder, chain["o1_cm"])
@@ -736,8 +785,8 @@ def run_blocks(folder, vdd, step_run, mismatch_run):
         step_run.result()
         step = transistor_step(os.path.join(folder, "step"))
 
-    figures, curves = evaluate(chain, law, noise, weights, zeros, spread, step,
-                               comparator_in_v, offsets, settle, pair_compression)
+    figures, curves = evaluate(chain, law, noise, search_state, weights, zeros, spread,
+                               step, comparator_in_v, offsets, settle, pair_compression)
     figures["integration_time_ns"] = 1e9 * t_integrate
     figures["ibias_ua"] = bias["ibias_ua"]
     return figures, curves

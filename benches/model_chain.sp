@@ -22,6 +22,10 @@ set s0_step = 0
 
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
+* listening state until the search noise below
+alter Vcal_done dc = $vhigh
+alter Vshunt dc = 0
+
 * ----------------------------------------------------------------------------
 * Trim currents
 * ----------------------------------------------------------------------------
@@ -186,6 +190,27 @@ alter Vemf acmag=1
 noise v(o2p,o2n) Vemf dec 20 0.1 100e6
 setplot previous
 wrdata noise.txt onoise_spectrum
+
+* ----------------------------------------------------------------------------
+* Search state
+* ----------------------------------------------------------------------------
+* From reset until cal_done the search capacitor joins det and rep and the
+* shunt holds rf_in. The operating point is the one above, and the
+* baseband gain is read again for this state's own noise.
+alter Vcal_done dc = 0
+alter Vshunt dc = $vhigh
+alter Vemf acmag=0
+alter Iatb acmag=1
+ac dec 20 0.1 100e6
+let baseband = mag((v(o2p) - v(o2n)) / (v(rep) - v(det)))
+let chain = mag(v(o2p) - v(o2n))
+wrdata chain_ac_search.txt baseband chain
+alter Iatb acmag=0
+alter Vemf acmag=1
+
+noise v(o2p,o2n) Vemf dec 20 0.1 100e6
+setplot previous
+wrdata noise_search.txt onoise_spectrum
 .endc
 
 .end

@@ -19,7 +19,7 @@ Xfixture   emf        0          0          rf_in      0          0          0  
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xdut       vdd_dut    0          vbp        rf_in      det        rep        howl_det
+Xdut       vdd_dut    0          vbp        rf_in      det        rep        cal_done   shunt      howl_det
 Xbaseband  vdd_bench  0          vbn        rep        det        o1p        o1n        o2p        o2n        howl_bb
 Xdac       vdd_bench  0          vbp        sgn        m6 m5 m4 m3 m2 m1 m0  half       dacp       dacn       howl_dac
 Xcmp       vdd_bench  0          clk        o2p        o2n        data       o1p        o1n        howl_cmp
@@ -42,6 +42,12 @@ CWO1P      o1p        0          5f
 CWO1N      o1n        0          5f
 CWO2P      o2p        0          5f
 CWO2N      o2n        0          5f
+
+* Search state lines: cal_done low and rf_in shunted, as from reset until
+* cal_done, because the trim and settling decks model the search. A deck
+* that models listening sets them.
+Vcal_done  cal_done   0          0
+Vshunt     shunt      0          {vdd}
 
 * trim lines, all low until a deck sets them
 Vsgn       sgn        0          0

@@ -16,126 +16,126 @@ HOWL model: offset spread of 120 detector and baseband copies
 * ----------------------------------------------------------------------------
 * The copies come ahead of every other device, so an edit to the bias
 * below leaves their draws alone.
-Xdet0    vdd_dut    0  vbp  0  det0    rep0    howl_det
-Xdet1    vdd_dut    0  vbp  0  det1    rep1    howl_det
-Xdet2    vdd_dut    0  vbp  0  det2    rep2    howl_det
-Xdet3    vdd_dut    0  vbp  0  det3    rep3    howl_det
-Xdet4    vdd_dut    0  vbp  0  det4    rep4    howl_det
-Xdet5    vdd_dut    0  vbp  0  det5    rep5    howl_det
-Xdet6    vdd_dut    0  vbp  0  det6    rep6    howl_det
-Xdet7    vdd_dut    0  vbp  0  det7    rep7    howl_det
-Xdet8    vdd_dut    0  vbp  0  det8    rep8    howl_det
-Xdet9    vdd_dut    0  vbp  0  det9    rep9    howl_det
-Xdet10   vdd_dut    0  vbp  0  det10   rep10   howl_det
-Xdet11   vdd_dut    0  vbp  0  det11   rep11   howl_det
-Xdet12   vdd_dut    0  vbp  0  det12   rep12   howl_det
-Xdet13   vdd_dut    0  vbp  0  det13   rep13   howl_det
-Xdet14   vdd_dut    0  vbp  0  det14   rep14   howl_det
-Xdet15   vdd_dut    0  vbp  0  det15   rep15   howl_det
-Xdet16   vdd_dut    0  vbp  0  det16   rep16   howl_det
-Xdet17   vdd_dut    0  vbp  0  det17   rep17   howl_det
-Xdet18   vdd_dut    0  vbp  0  det18   rep18   howl_det
-Xdet19   vdd_dut    0  vbp  0  det19   rep19   howl_det
-Xdet20   vdd_dut    0  vbp  0  det20   rep20   howl_det
-Xdet21   vdd_dut    0  vbp  0  det21   rep21   howl_det
-Xdet22   vdd_dut    0  vbp  0  det22   rep22   howl_det
-Xdet23   vdd_dut    0  vbp  0  det23   rep23   howl_det
-Xdet24   vdd_dut    0  vbp  0  det24   rep24   howl_det
-Xdet25   vdd_dut    0  vbp  0  det25   rep25   howl_det
-Xdet26   vdd_dut    0  vbp  0  det26   rep26   howl_det
-Xdet27   vdd_dut    0  vbp  0  det27   rep27   howl_det
-Xdet28   vdd_dut    0  vbp  0  det28   rep28   howl_det
-Xdet29   vdd_dut    0  vbp  0  det29   rep29   howl_det
-Xdet30   vdd_dut    0  vbp  0  det30   rep30   howl_det
-Xdet31   vdd_dut    0  vbp  0  det31   rep31   howl_det
-Xdet32   vdd_dut    0  vbp  0  det32   rep32   howl_det
-Xdet33   vdd_dut    0  vbp  0  det33   rep33   howl_det
-Xdet34   vdd_dut    0  vbp  0  det34   rep34   howl_det
-Xdet35   vdd_dut    0  vbp  0  det35   rep35   howl_det
-Xdet36   vdd_dut    0  vbp  0  det36   rep36   howl_det
-Xdet37   vdd_dut    0  vbp  0  det37   rep37   howl_det
-Xdet38   vdd_dut    0  vbp  0  det38   rep38   howl_det
-Xdet39   vdd_dut    0  vbp  0  det39   rep39   howl_det
-Xdet40   vdd_dut    0  vbp  0  det40   rep40   howl_det
-Xdet41   vdd_dut    0  vbp  0  det41   rep41   howl_det
-Xdet42   vdd_dut    0  vbp  0  det42   rep42   howl_det
-Xdet43   vdd_dut    0  vbp  0  det43   rep43   howl_det
-Xdet44   vdd_dut    0  vbp  0  det44   rep44   howl_det
-Xdet45   vdd_dut    0  vbp  0  det45   rep45   howl_det
-Xdet46   vdd_dut    0  vbp  0  det46   rep46   howl_det
-Xdet47   vdd_dut    0  vbp  0  det47   rep47   howl_det
-Xdet48   vdd_dut    0  vbp  0  det48   rep48   howl_det
-Xdet49   vdd_dut    0  vbp  0  det49   rep49   howl_det
-Xdet50   vdd_dut    0  vbp  0  det50   rep50   howl_det
-Xdet51   vdd_dut    0  vbp  0  det51   rep51   howl_det
-Xdet52   vdd_dut    0  vbp  0  det52   rep52   howl_det
-Xdet53   vdd_dut    0  vbp  0  det53   rep53   howl_det
-Xdet54   vdd_dut    0  vbp  0  det54   rep54   howl_det
-Xdet55   vdd_dut    0  vbp  0  det55   rep55   howl_det
-Xdet56   vdd_dut    0  vbp  0  det56   rep56   howl_det
-Xdet57   vdd_dut    0  vbp  0  det57   rep57   howl_det
-Xdet58   vdd_dut    0  vbp  0  det58   rep58   howl_det
-Xdet59   vdd_dut    0  vbp  0  det59   rep59   howl_det
-Xdet60   vdd_dut    0  vbp  0  det60   rep60   howl_det
-Xdet61   vdd_dut    0  vbp  0  det61   rep61   howl_det
-Xdet62   vdd_dut    0  vbp  0  det62   rep62   howl_det
-Xdet63   vdd_dut    0  vbp  0  det63   rep63   howl_det
-Xdet64   vdd_dut    0  vbp  0  det64   rep64   howl_det
-Xdet65   vdd_dut    0  vbp  0  det65   rep65   howl_det
-Xdet66   vdd_dut    0  vbp  0  det66   rep66   howl_det
-Xdet67   vdd_dut    0  vbp  0  det67   rep67   howl_det
-Xdet68   vdd_dut    0  vbp  0  det68   rep68   howl_det
-Xdet69   vdd_dut    0  vbp  0  det69   rep69   howl_det
-Xdet70   vdd_dut    0  vbp  0  det70   rep70   howl_det
-Xdet71   vdd_dut    0  vbp  0  det71   rep71   howl_det
-Xdet72   vdd_dut    0  vbp  0  det72   rep72   howl_det
-Xdet73   vdd_dut    0  vbp  0  det73   rep73   howl_det
-Xdet74   vdd_dut    0  vbp  0  det74   rep74   howl_det
-Xdet75   vdd_dut    0  vbp  0  det75   rep75   howl_det
-Xdet76   vdd_dut    0  vbp  0  det76   rep76   howl_det
-Xdet77   vdd_dut    0  vbp  0  det77   rep77   howl_det
-Xdet78   vdd_dut    0  vbp  0  det78   rep78   howl_det
-Xdet79   vdd_dut    0  vbp  0  det79   rep79   howl_det
-Xdet80   vdd_dut    0  vbp  0  det80   rep80   howl_det
-Xdet81   vdd_dut    0  vbp  0  det81   rep81   howl_det
-Xdet82   vdd_dut    0  vbp  0  det82   rep82   howl_det
-Xdet83   vdd_dut    0  vbp  0  det83   rep83   howl_det
-Xdet84   vdd_dut    0  vbp  0  det84   rep84   howl_det
-Xdet85   vdd_dut    0  vbp  0  det85   rep85   howl_det
-Xdet86   vdd_dut    0  vbp  0  det86   rep86   howl_det
-Xdet87   vdd_dut    0  vbp  0  det87   rep87   howl_det
-Xdet88   vdd_dut    0  vbp  0  det88   rep88   howl_det
-Xdet89   vdd_dut    0  vbp  0  det89   rep89   howl_det
-Xdet90   vdd_dut    0  vbp  0  det90   rep90   howl_det
-Xdet91   vdd_dut    0  vbp  0  det91   rep91   howl_det
-Xdet92   vdd_dut    0  vbp  0  det92   rep92   howl_det
-Xdet93   vdd_dut    0  vbp  0  det93   rep93   howl_det
-Xdet94   vdd_dut    0  vbp  0  det94   rep94   howl_det
-Xdet95   vdd_dut    0  vbp  0  det95   rep95   howl_det
-Xdet96   vdd_dut    0  vbp  0  det96   rep96   howl_det
-Xdet97   vdd_dut    0  vbp  0  det97   rep97   howl_det
-Xdet98   vdd_dut    0  vbp  0  det98   rep98   howl_det
-Xdet99   vdd_dut    0  vbp  0  det99   rep99   howl_det
-Xdet100  vdd_dut    0  vbp  0  det100  rep100  howl_det
-Xdet101  vdd_dut    0  vbp  0  det101  rep101  howl_det
-Xdet102  vdd_dut    0  vbp  0  det102  rep102  howl_det
-Xdet103  vdd_dut    0  vbp  0  det103  rep103  howl_det
-Xdet104  vdd_dut    0  vbp  0  det104  rep104  howl_det
-Xdet105  vdd_dut    0  vbp  0  det105  rep105  howl_det
-Xdet106  vdd_dut    0  vbp  0  det106  rep106  howl_det
-Xdet107  vdd_dut    0  vbp  0  det107  rep107  howl_det
-Xdet108  vdd_dut    0  vbp  0  det108  rep108  howl_det
-Xdet109  vdd_dut    0  vbp  0  det109  rep109  howl_det
-Xdet110  vdd_dut    0  vbp  0  det110  rep110  howl_det
-Xdet111  vdd_dut    0  vbp  0  det111  rep111  howl_det
-Xdet112  vdd_dut    0  vbp  0  det112  rep112  howl_det
-Xdet113  vdd_dut    0  vbp  0  det113  rep113  howl_det
-Xdet114  vdd_dut    0  vbp  0  det114  rep114  howl_det
-Xdet115  vdd_dut    0  vbp  0  det115  rep115  howl_det
-Xdet116  vdd_dut    0  vbp  0  det116  rep116  howl_det
-Xdet117  vdd_dut    0  vbp  0  det117  rep117  howl_det
-Xdet118  vdd_dut    0  vbp  0  det118  rep118  howl_det
-Xdet119  vdd_dut    0  vbp  0  det119  rep119  howl_det
+Xdet0    vdd_dut    0  vbp  0  det0    rep0    vdd_dut  0  howl_det
+Xdet1    vdd_dut    0  vbp  0  det1    rep1    vdd_dut  0  howl_det
+Xdet2    vdd_dut    0  vbp  0  det2    rep2    vdd_dut  0  howl_det
+Xdet3    vdd_dut    0  vbp  0  det3    rep3    vdd_dut  0  howl_det
+Xdet4    vdd_dut    0  vbp  0  det4    rep4    vdd_dut  0  howl_det
+Xdet5    vdd_dut    0  vbp  0  det5    rep5    vdd_dut  0  howl_det
+Xdet6    vdd_dut    0  vbp  0  det6    rep6    vdd_dut  0  howl_det
+Xdet7    vdd_dut    0  vbp  0  det7    rep7    vdd_dut  0  howl_det
+Xdet8    vdd_dut    0  vbp  0  det8    rep8    vdd_dut  0  howl_det
+Xdet9    vdd_dut    0  vbp  0  det9    rep9    vdd_dut  0  howl_det
+Xdet10   vdd_dut    0  vbp  0  det10   rep10   vdd_dut  0  howl_det
+Xdet11   vdd_dut    0  vbp  0  det11   rep11   vdd_dut  0  howl_det
+Xdet12   vdd_dut    0  vbp  0  det12   rep12   vdd_dut  0  howl_det
+Xdet13   vdd_dut    0  vbp  0  det13   rep13   vdd_dut  0  howl_det
+Xdet14   vdd_dut    0  vbp  0  det14   rep14   vdd_dut  0  howl_det
+Xdet15   vdd_dut    0  vbp  0  det15   rep15   vdd_dut  0  howl_det
+Xdet16   vdd_dut    0  vbp  0  det16   rep16   vdd_dut  0  howl_det
+Xdet17   vdd_dut    0  vbp  0  det17   rep17   vdd_dut  0  howl_det
+Xdet18   vdd_dut    0  vbp  0  det18   rep18   vdd_dut  0  howl_det
+Xdet19   vdd_dut    0  vbp  0  det19   rep19   vdd_dut  0  howl_det
+Xdet20   vdd_dut    0  vbp  0  det20   rep20   vdd_dut  0  howl_det
+Xdet21   vdd_dut    0  vbp  0  det21   rep21   vdd_dut  0  howl_det
+Xdet22   vdd_dut    0  vbp  0  det22   rep22   vdd_dut  0  howl_det
+Xdet23   vdd_dut    0  vbp  0  det23   rep23   vdd_dut  0  howl_det
+Xdet24   vdd_dut    0  vbp  0  det24   rep24   vdd_dut  0  howl_det
+Xdet25   vdd_dut    0  vbp  0  det25   rep25   vdd_dut  0  howl_det
+Xdet26   vdd_dut    0  vbp  0  det26   rep26   vdd_dut  0  howl_det
+Xdet27   vdd_dut    0  vbp  0  det27   rep27   vdd_dut  0  howl_det
+Xdet28   vdd_dut    0  vbp  0  det28   rep28   vdd_dut  0  howl_det
+Xdet29   vdd_dut    0  vbp  0  det29   rep29   vdd_dut  0  howl_det
+Xdet30   vdd_dut    0  vbp  0  det30   rep30   vdd_dut  0  howl_det
+Xdet31   vdd_dut    0  vbp  0  det31   rep31   vdd_dut  0  howl_det
+Xdet32   vdd_dut    0  vbp  0  det32   rep32   vdd_dut  0  howl_det
+Xdet33   vdd_dut    0  vbp  0  det33   rep33   vdd_dut  0  howl_det
+Xdet34   vdd_dut    0  vbp  0  det34   rep34   vdd_dut  0  howl_det
+Xdet35   vdd_dut    0  vbp  0  det35   rep35   vdd_dut  0  howl_det
+Xdet36   vdd_dut    0  vbp  0  det36   rep36   vdd_dut  0  howl_det
+Xdet37   vdd_dut    0  vbp  0  det37   rep37   vdd_dut  0  howl_det
+Xdet38   vdd_dut    0  vbp  0  det38   rep38   vdd_dut  0  howl_det
+Xdet39   vdd_dut    0  vbp  0  det39   rep39   vdd_dut  0  howl_det
+Xdet40   vdd_dut    0  vbp  0  det40   rep40   vdd_dut  0  howl_det
+Xdet41   vdd_dut    0  vbp  0  det41   rep41   vdd_dut  0  howl_det
+Xdet42   vdd_dut    0  vbp  0  det42   rep42   vdd_dut  0  howl_det
+Xdet43   vdd_dut    0  vbp  0  det43   rep43   vdd_dut  0  howl_det
+Xdet44   vdd_dut    0  vbp  0  det44   rep44   vdd_dut  0  howl_det
+Xdet45   vdd_dut    0  vbp  0  det45   rep45   vdd_dut  0  howl_det
+Xdet46   vdd_dut    0  vbp  0  det46   rep46   vdd_dut  0  howl_det
+Xdet47   vdd_dut    0  vbp  0  det47   rep47   vdd_dut  0  howl_det
+Xdet48   vdd_dut    0  vbp  0  det48   rep48   vdd_dut  0  howl_det
+Xdet49   vdd_dut    0  vbp  0  det49   rep49   vdd_dut  0  howl_det
+Xdet50   vdd_dut    0  vbp  0  det50   rep50   vdd_dut  0  howl_det
+Xdet51   vdd_dut    0  vbp  0  det51   rep51   vdd_dut  0  howl_det
+Xdet52   vdd_dut    0  vbp  0  det52   rep52   vdd_dut  0  howl_det
+Xdet53   vdd_dut    0  vbp  0  det53   rep53   vdd_dut  0  howl_det
+Xdet54   vdd_dut    0  vbp  0  det54   rep54   vdd_dut  0  howl_det
+Xdet55   vdd_dut    0  vbp  0  det55   rep55   vdd_dut  0  howl_det
+Xdet56   vdd_dut    0  vbp  0  det56   rep56   vdd_dut  0  howl_det
+Xdet57   vdd_dut    0  vbp  0  det57   rep57   vdd_dut  0  howl_det
+Xdet58   vdd_dut    0  vbp  0  det58   rep58   vdd_dut  0  howl_det
+Xdet59   vdd_dut    0  vbp  0  det59   rep59   vdd_dut  0  howl_det
+Xdet60   vdd_dut    0  vbp  0  det60   rep60   vdd_dut  0  howl_det
+Xdet61   vdd_dut    0  vbp  0  det61   rep61   vdd_dut  0  howl_det
+Xdet62   vdd_dut    0  vbp  0  det62   rep62   vdd_dut  0  howl_det
+Xdet63   vdd_dut    0  vbp  0  det63   rep63   vdd_dut  0  howl_det
+Xdet64   vdd_dut    0  vbp  0  det64   rep64   vdd_dut  0  howl_det
+Xdet65   vdd_dut    0  vbp  0  det65   rep65   vdd_dut  0  howl_det
+Xdet66   vdd_dut    0  vbp  0  det66   rep66   vdd_dut  0  howl_det
+Xdet67   vdd_dut    0  vbp  0  det67   rep67   vdd_dut  0  howl_det
+Xdet68   vdd_dut    0  vbp  0  det68   rep68   vdd_dut  0  howl_det
+Xdet69   vdd_dut    0  vbp  0  det69   rep69   vdd_dut  0  howl_det
+Xdet70   vdd_dut    0  vbp  0  det70   rep70   vdd_dut  0  howl_det
+Xdet71   vdd_dut    0  vbp  0  det71   rep71   vdd_dut  0  howl_det
+Xdet72   vdd_dut    0  vbp  0  det72   rep72   vdd_dut  0  howl_det
+Xdet73   vdd_dut    0  vbp  0  det73   rep73   vdd_dut  0  howl_det
+Xdet74   vdd_dut    0  vbp  0  det74   rep74   vdd_dut  0  howl_det
+Xdet75   vdd_dut    0  vbp  0  det75   rep75   vdd_dut  0  howl_det
+Xdet76   vdd_dut    0  vbp  0  det76   rep76   vdd_dut  0  howl_det
+Xdet77   vdd_dut    0  vbp  0  det77   rep77   vdd_dut  0  howl_det
+Xdet78   vdd_dut    0  vbp  0  det78   rep78   vdd_dut  0  howl_det
+Xdet79   vdd_dut    0  vbp  0  det79   rep79   vdd_dut  0  howl_det
+Xdet80   vdd_dut    0  vbp  0  det80   rep80   vdd_dut  0  howl_det
+Xdet81   vdd_dut    0  vbp  0  det81   rep81   vdd_dut  0  howl_det
+Xdet82   vdd_dut    0  vbp  0  det82   rep82   vdd_dut  0  howl_det
+Xdet83   vdd_dut    0  vbp  0  det83   rep83   vdd_dut  0  howl_det
+Xdet84   vdd_dut    0  vbp  0  det84   rep84   vdd_dut  0  howl_det
+Xdet85   vdd_dut    0  vbp  0  det85   rep85   vdd_dut  0  howl_det
+Xdet86   vdd_dut    0  vbp  0  det86   rep86   vdd_dut  0  howl_det
+Xdet87   vdd_dut    0  vbp  0  det87   rep87   vdd_dut  0  howl_det
+Xdet88   vdd_dut    0  vbp  0  det88   rep88   vdd_dut  0  howl_det
+Xdet89   vdd_dut    0  vbp  0  det89   rep89   vdd_dut  0  howl_det
+Xdet90   vdd_dut    0  vbp  0  det90   rep90   vdd_dut  0  howl_det
+Xdet91   vdd_dut    0  vbp  0  det91   rep91   vdd_dut  0  howl_det
+Xdet92   vdd_dut    0  vbp  0  det92   rep92   vdd_dut  0  howl_det
+Xdet93   vdd_dut    0  vbp  0  det93   rep93   vdd_dut  0  howl_det
+Xdet94   vdd_dut    0  vbp  0  det94   rep94   vdd_dut  0  howl_det
+Xdet95   vdd_dut    0  vbp  0  det95   rep95   vdd_dut  0  howl_det
+Xdet96   vdd_dut    0  vbp  0  det96   rep96   vdd_dut  0  howl_det
+Xdet97   vdd_dut    0  vbp  0  det97   rep97   vdd_dut  0  howl_det
+Xdet98   vdd_dut    0  vbp  0  det98   rep98   vdd_dut  0  howl_det
+Xdet99   vdd_dut    0  vbp  0  det99   rep99   vdd_dut  0  howl_det
+Xdet100  vdd_dut    0  vbp  0  det100  rep100  vdd_dut  0  howl_det
+Xdet101  vdd_dut    0  vbp  0  det101  rep101  vdd_dut  0  howl_det
+Xdet102  vdd_dut    0  vbp  0  det102  rep102  vdd_dut  0  howl_det
+Xdet103  vdd_dut    0  vbp  0  det103  rep103  vdd_dut  0  howl_det
+Xdet104  vdd_dut    0  vbp  0  det104  rep104  vdd_dut  0  howl_det
+Xdet105  vdd_dut    0  vbp  0  det105  rep105  vdd_dut  0  howl_det
+Xdet106  vdd_dut    0  vbp  0  det106  rep106  vdd_dut  0  howl_det
+Xdet107  vdd_dut    0  vbp  0  det107  rep107  vdd_dut  0  howl_det
+Xdet108  vdd_dut    0  vbp  0  det108  rep108  vdd_dut  0  howl_det
+Xdet109  vdd_dut    0  vbp  0  det109  rep109  vdd_dut  0  howl_det
+Xdet110  vdd_dut    0  vbp  0  det110  rep110  vdd_dut  0  howl_det
+Xdet111  vdd_dut    0  vbp  0  det111  rep111  vdd_dut  0  howl_det
+Xdet112  vdd_dut    0  vbp  0  det112  rep112  vdd_dut  0  howl_det
+Xdet113  vdd_dut    0  vbp  0  det113  rep113  vdd_dut  0  howl_det
+Xdet114  vdd_dut    0  vbp  0  det114  rep114  vdd_dut  0  howl_det
+Xdet115  vdd_dut    0  vbp  0  det115  rep115  vdd_dut  0  howl_det
+Xdet116  vdd_dut    0  vbp  0  det116  rep116  vdd_dut  0  howl_det
+Xdet117  vdd_dut    0  vbp  0  det117  rep117  vdd_dut  0  howl_det
+Xdet118  vdd_dut    0  vbp  0  det118  rep118  vdd_dut  0  howl_det
+Xdet119  vdd_dut    0  vbp  0  det119  rep119  vdd_dut  0  howl_det
 
 Xbb0     vdd_bench  0  vbn  inp0    inn0    o1p0    o1n0    o2p0    o2n0    howl_bb
 Xbb1     vdd_bench  0  vbn  inp1    inn1    o1p1    o1n1    o2p1    o2n1    howl_bb

@@ -15,7 +15,7 @@ Vbench     vdd_bench  0          {vdd}
 * carrier from time zero, the quiet level being the operating point there
 Vemf       emf        0          dc 0 sin(0 {emf_peak} 916e6 0)
 Xfixture   emf        0          0          rf_in      0          0          0          0          0          howl_fixture
-Xdut       vdd_dut    0          vbp        rf_in      det        rep        howl_det
+Xdut       vdd_dut    0          vbp        rf_in      det        rep        vdd_dut    0          howl_det
 Xbaseband  vdd_bench  0          vbn        rep        det        o1p        o1n        o2p        o2n        howl_bb
 
 .control

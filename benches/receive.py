@@ -48,6 +48,10 @@ SOURCE_OHMS = 50.0
 # threshold code tied in the calibration deck
 THRESHOLD_CODE = 6
 
+# the channel centres of the band, 906 + 2 (k - 1) MHz
+CARRIER_HZ = 916e6
+BAND_HZ = (906e6, 924e6)
+
 
 def emf_peak(dbm, source_ohms=SOURCE_OHMS):
     """Peak EMF whose available power into a matched load is dbm."""
@@ -154,7 +158,7 @@ def run_deck(name, text, folder):
 
 CORE_PORTS = ["vdd", "vss", "rf_in", "en", "clk", "atb_p", "atb_n", "o2p", "o2n",
               "o_sgn", "o_m6", "o_m5", "o_m4", "o_m3", "o_m2", "o_m1", "o_m0",
-              "o_half", "o_cal", "o_sat"]
+              "o_half", "o_cal", "o_sat", "o_shunt", "rf_open"]
 
 LOGIC_MODELS = ("adc_bridge", "dac_bridge", "d_cosim")
 
@@ -233,9 +237,11 @@ def half_units(sign, magnitude, half):
 # Runs
 # ----------------------------------------------------------------------------
 
-def calibrate(folder):
-    """Quiet calibration at the sign-off's tolerance."""
-    output = run_deck("calibrate_run", assemble("benches/calibrate.sp", folder, {}), folder)
+def calibrate(folder, settings=None):
+    """Calibration at the sign-off's tolerance, quiet unless settings give a
+    blocker."""
+    output = run_deck("calibrate_run",
+                      assemble("benches/calibrate.sp", folder, settings or {}), folder)
     table = measure.load_table(os.path.join(folder, "calibrate.txt"))
     found = measure.calibration_figures(table)
     raw = read_figures(output, ["quiet_atb_v", "quiet_from_s"])
@@ -332,10 +338,82 @@ def bit_figures(bits, dbm, found):
     return figures
 
 
+def carrier_hz():
+    """Carrier frequency: HOWL_CARRIER_MHZ, else 916 MHz."""
+    text = os.environ.get("HOWL_CARRIER_MHZ")
+    if text is None:
+        return CARRIER_HZ
+    try:
+        value = 1e6 * float(text)
+    except ValueError:
+        raise MeasureError(f"HOWL_CARRIER_MHZ is not a number: {text!r}") from None
+    if not BAND_HZ[0] <= value <= BAND_HZ[1]:
+        raise MeasureError(f"HOWL_CARRIER_MHZ {text} lies outside 906 to 924 MHz")
+    return value
+
+
+# The blocker target's cases. A blocker present from enable reaches the
+# search through the rf_in shunt's isolation, or whole with rf_open high;
+# its detector step there is drawn out of atb_n through the test input, at
+# the drive that gave the receive bench's step at -50 dBm on the schematic
+# at tt, scaled as a square law. The carrier run holds the found code from
+# its start, so in both cases its blocker starts 6 us ahead of the first
+# bit, where the detector and baseband have long settled; a blocker over
+# the whole run took the run past 45 minutes at tt.
+BLOCKER_OFFSET_HZ = 2e6
+DRIVE_AT_MINUS_50 = 0.11
+BLOCKER_CASES = ("cal_done", "enable")
+
+
+def blocker_settings():
+    """Calibration and carrier settings of the blocker, from HOWL_BLOCKER_DBM,
+    HOWL_BLOCKER_FROM (cal_done or enable) and HOWL_BLOCKER_SEARCH_DB, the
+    loss to the detector gates during the search (the isolation with the
+    shunt on, 0 with rf_open high). None without HOWL_BLOCKER_DBM."""
+    text = os.environ.get("HOWL_BLOCKER_DBM")
+    if text is None:
+        return None
+    values = {}
+    for name in ("HOWL_BLOCKER_DBM", "HOWL_BLOCKER_SEARCH_DB"):
+        raw = os.environ.get(name)
+        if raw is None:
+            raise MeasureError(f"{name} is not set")
+        try:
+            values[name] = float(raw)
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {raw!r}") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{name} is not a finite number")
+    start = os.environ.get("HOWL_BLOCKER_FROM")
+    if start not in BLOCKER_CASES:
+        raise MeasureError(f"HOWL_BLOCKER_FROM must be one of {', '.join(BLOCKER_CASES)}")
+    dbm = values["HOWL_BLOCKER_DBM"]
+    search_db = values["HOWL_BLOCKER_SEARCH_DB"]
+    if search_db < 0:
+        raise MeasureError("HOWL_BLOCKER_SEARCH_DB is a loss and cannot be negative")
+    if start == "enable":
+        drive = DRIVE_AT_MINUS_50 * 10 ** ((dbm + 50 - search_db) / 10)
+    else:
+        drive = 0.0
+    return {
+        "dbm": dbm,
+        "from": start,
+        "search_db": search_db,
+        "drive_v": drive,
+        "calibration": {".param blocker_drive": f".param blocker_drive = {drive:.6g}"},
+        "carrier": {".param blocker_peak": f".param blocker_peak = {emf_peak(dbm):.6g}"},
+    }
+
+
 def receive(folder, dbm):
-    found = calibrate(folder)
+    blocker = blocker_settings()
+    found = calibrate(folder, blocker["calibration"] if blocker else None)
     lsb = threshold(folder, found, THRESHOLD_CODE)
-    settings = {".param emf_peak": f".param emf_peak = {emf_peak(dbm):.6g}"}
+    frequency = carrier_hz()
+    settings = {".param emf_peak": f".param emf_peak = {emf_peak(dbm):.6g}",
+                ".param carrier_hz": f".param carrier_hz = {frequency:.6g}"}
+    if blocker:
+        settings.update(blocker["carrier"])
     output, table = carrier(folder, "receive", "benches/receive.sp", found, settings)
     bits = measure.receive_figures(table)
     raw = read_figures(output, ["gate_drift_v", "step_v", "gate_peak_v", "quiet_atb_v"])
@@ -355,11 +433,18 @@ def receive(folder, dbm):
         "gate_drift_signed_uv": 1e6 * raw["gate_drift_v"],
         "reference_step_mv": reference["step_mv"],
         "reference_gate_mv": reference["gate_mv"],
+        "carrier_mhz": 1e-6 * frequency,
         "step_error_pct": abs(error_pct),
         "step_error_signed_pct": error_pct,
     })
     figures.update(lsb)
     figures.update(quiet_figures(found, raw["quiet_atb_v"], lsb["lsb_mv"]))
+    if blocker:
+        figures.update({
+            "blocker_dbm": blocker["dbm"],
+            "blocker_search_db": blocker["search_db"],
+            "blocker_drive_v": blocker["drive_v"],
+        })
     return figures
 
 

@@ -22,6 +22,9 @@ RTHR2  thr2 vdd 10k
 RTHR1  thr1 vdd 10k
 RTHR0  thr0 0   10k
 
+* rf_in shorted during the search, the default mode
+RROPEN rf_open 0 10k
+
 * Code found by benches/calibrate.sp, which the bench script sets line by
 * line (code7 the sign), loaded at the reset release
 RLOAD  load  vdd 10k
@@ -39,21 +42,29 @@ RCODE0 code0 0   10k
 * ----------------------------------------------------------------------------
 
 * -50 dBm available from 50 ohm is 2 mV peak EMF (emf_peak, which the bench
-* script sets for other powers), behind the fixture's L-match. The envelope
+* script sets for other powers) at 916 MHz (carrier_hz, which it sets for
+* the other channels), behind the fixture's L-match. The envelope
 * has 50 ns edges, bit 1 from 40 to 44 us, bit 0, bit 1 from 48 to 52 us,
 * so the rising clk edges at 44, 48 and 52 us decide them. The loaded code
 * is applied at 14 us, and the bias, the detector gates and the baseband
 * have settled by 40 us.
 .param emf_peak = 2m
+.param carrier_hz = 916e6
 VENV   env 0 pwl(0 0 40u 0 40.05u 1 44u 1 44.05u 0 48u 0 48.05u 1 52u 1 52.05u 0)
-BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
+
+* A CW blocker 2 MHz above, for the blocker target only, from 34 us with a
+* 50 ns edge; none at blocker_peak = 0
+.param blocker_peak = 0
+VBENV  benv 0 pwl(0 0 34u 0 34.05u 1)
+BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * {carrier_hz} * time)
++            + {blocker_peak} * v(benv) * sin(2 * pi * ({carrier_hz} + 2e6) * time)
 
 * ----------------------------------------------------------------------------
 * Receiver
 * ----------------------------------------------------------------------------
 
 XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
-+      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n rf_open howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 

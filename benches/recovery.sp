@@ -14,10 +14,11 @@ Vbench     vdd_bench  0          {vdd}
 * Chain
 * ----------------------------------------------------------------------------
 * The blocks and wire estimates of howl_rx, without the logic. The detector
-* is quiet. The offset under test sits in series with the stage 1 input,
+* is quiet and in its search state (cal_done low, so the search pole is in).
+* The offset under test sits in series with the stage 1 input,
 * and while the nulls are found a high-gain loop of the bench (Eloop) sets
 * it so that stage 2 balances; the loop is opened for the transients.
-Xdet       vdd        0          vbp        0          det        rep        howl_det
+Xdet       vdd        0          vbp        0          det        rep        0          vdd        howl_det
 Xbb        vdd        0          vbn        inp        det        o1p        o1n        o2p        o2n        howl_bb
 Xdac       vdd        0          vbp        sgn        m6         m5         m4         m3         m2         m1         m0         half       o1p        o1n        howl_dac
 Xcmp       vdd        0          clk        o2p        o2n        data       o1p        o1n        howl_cmp

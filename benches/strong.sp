@@ -22,6 +22,9 @@ RTHR2  thr2 vdd 10k
 RTHR1  thr1 vdd 10k
 RTHR0  thr0 0   10k
 
+* rf_in shorted during the search, the default mode
+RROPEN rf_open 0 10k
+
 * Code found by benches/calibrate.sp, which the bench script sets line by
 * line (code7 the sign), loaded at the reset release
 RLOAD  load  vdd 10k
@@ -53,7 +56,7 @@ BRF    emf 0 v = {emf_peak} * v(env) * sin(2 * pi * 916e6 * time)
 * ----------------------------------------------------------------------------
 
 XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
-+      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n rf_open howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 

@@ -5,6 +5,7 @@ HOWL trim: calibration time, residual and untrimmed offset
 
 .include cells/howl_rx.spice
 .include benches/howl_fixture.spice
+.include benches/howl_timing.spice
 
 * ----------------------------------------------------------------------------
 * Supply, enable and bit clock
@@ -22,6 +23,9 @@ RTHR3  thr3 0 10k
 RTHR2  thr2 0 10k
 RTHR1  thr1 0 10k
 RTHR0  thr0 0 10k
+
+* rf_in shorted during the search, the default mode
+RROPEN rf_open 0 10k
 
 * no code loaded, the search runs
 RLOAD  load  0 10k
@@ -42,21 +46,21 @@ VEMF   emf 0 0
 
 * Each side is driven through 10 Mohm from the mean of the two atb nodes plus
 * or minus half the injected ramp, so no common-mode current flows. ramp is
-* the DC sweep's source. From 86 us walk integrates a slope whose sign
+* the DC sweep's source. From 8 us after cal_done walk integrates a slope whose sign
 * follows data, so the injection moves toward the trip point and then steps
-* across it each decision, up and down. Until 102 us the slope is four times
+* across it each decision, up and down. For 16 us the slope is four times
 * 0.24 mV/us (fast), 3.84 mV a decision, then 0.24 mV/us, 0.96 mV a
 * decision. Through the 10 Mohm the slow step is 0.031, 0.040 and 0.055 mV
 * at the detector output at ff_hot, tt and ss_cold, so each crossing in the
 * slow part brackets the trip point within one step and the residual is
 * read to 0.028 mV or better. The four fast decisions cover 16 slow steps,
-* and the nine slow ones from 104 us bring back an overshoot of up to four
+* and the nine slow ones after them bring back an overshoot of up to four
 * and cross twice, so a trip point up to some 0.7 mV away at ff_hot and
 * 1.2 mV at ss_cold is read in 13 decisions. One speed needed 20 decisions
 * for 0.5 and 0.9 mV, and the walk was half of the run's time points.
 VRAMP  ramp  0 dc 0
-VARM   armed 0 pwl(0 0 86u 0 86.01u 1)
-VFAST  fast  0 pwl(0 {walk_fast} 102u {walk_fast} 102.01u 1)
+VARM   armed 0 pwl(0 0 {cal_done_t + 8u} 0 {cal_done_t + 8.01u} 1)
+VFAST  fast  0 pwl(0 {walk_fast} {cal_done_t + 24u} {walk_fast} {cal_done_t + 24.01u} 1)
 BWALK  0 walk i = {walk_slope} * 1p * v(armed) * v(fast) * (v(data) > {vdd / 2} ? -1 : 1)
 CWALK  walk  0 1p
 RWALK  walk  0 1e15
@@ -72,7 +76,7 @@ RINJN  injn atb_n 10meg
 * ----------------------------------------------------------------------------
 
 XRX    vdd 0 rf_in en clk thr5 thr4 thr3 thr2 thr1 thr0 load code7 code6 code5 code4
-+      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n howl_rx
++      code3 code2 code1 code0 data cal_done cal_sat atb_p atb_n rf_open howl_rx
 XFIX   emf en_drive clk_drive rf_in en clk data cal_done 0 howl_fixture
 XSAT   cal_sat 0 howl_fixture_sat
 
@@ -86,7 +90,9 @@ wrdata offset.txt v(ramp) v(atb_p) v(atb_n) v(xrx.o2p) v(xrx.o2n)
 * The print step is also the largest time step. 50 ns gave the same
 * residual, offset and calibration time as 10 ns at tt and ss_cold, in about
 * 60 % of the run time.
-tran 50n 140u
+let tstop = cal_done_t + 62e-6
+set tstop = $&tstop
+tran 50n $tstop
 wrdata trim.txt v(vdd) v(en) v(clk) v(data) v(cal_done) v(cal_sat) v(walk) v(fast) v(atb_p) v(atb_n) v(xrx.sgn) v(xrx.m6) v(xrx.m5) v(xrx.m4) v(xrx.m3) v(xrx.m2) v(xrx.m1) v(xrx.m0) v(xrx.half)
 .endc
 .end

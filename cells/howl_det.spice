@@ -2,7 +2,7 @@
 * howl_det.spice  Square-law envelope detector with matched replica
 ********************************************************************************
 
-.subckt howl_det vdd vss vbp rf_in det rep
+.subckt howl_det vdd vss vbp rf_in det rep cal_done shunt
 
 * ------------------------------------------------------------------------------
 * Gate bias
@@ -41,6 +41,15 @@ XCCD    rf_in   gd      sky130_fd_pr__cap_mim_m3_1 w=16.58 l=30 m=4             
 XCCR    vss     gr      sky130_fd_pr__cap_mim_m3_1 w=16.58 l=30 m=4                                                       $ 4 pF matched dummy
 
 * ------------------------------------------------------------------------------
+* Input shunt
+* ------------------------------------------------------------------------------
+* shunt is high from reset until cal_done unless the mode pin keeps rf_in
+* open. rf_in has no DC path on chip and sits at the board's 0 V, so the
+* switch carries no DC. Off, it turns on at a negative peak below about
+* -0.4 V, as the pad's own ESD diode would clamp at -0.6 V.
+XMSH    rf_in   shunt   vss     vss     sky130_fd_pr__nfet_01v8     w=2.75 l=0.15 ad=0.80  as=0.80  pd=6.08  ps=6.08  m=4 mult=4 $ four fingers, 70 ohm at tt, 32 dB at ss_cold
+
+* ------------------------------------------------------------------------------
 * Detector and replica
 * ------------------------------------------------------------------------------
 XMD     det     gd      vss     vss     sky130_fd_pr__nfet_01v8_lvt w=12.75 l=2.5 ad=3.70  as=3.70  pd=26.08 ps=26.08 m=2 mult=2 $ 0.47 uA, weak inversion
@@ -69,5 +78,18 @@ XMSR2   rep     vbp     sr      vdd     sky130_fd_pr__pfet_01v8     w=1    l=8  
 * and the capacitors can sit over the pair.
 XCOD    det     vss     sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6                                                          $ sets 300 kHz pole
 XCOR    rep     vss     sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6                                                          $ sets 300 kHz pole
+
+* ------------------------------------------------------------------------------
+* Search pole
+* ------------------------------------------------------------------------------
+* From reset until cal_done the pfets put 8 pF between det and rep, which
+* narrows the differential pole to some 25 kHz and cuts the noise of every
+* search decision. The capacitor carries no common-mode charge, so the
+* start-up slew of det and rep is unchanged. Its two halves are turned
+* opposite ways, so each side carries one bottom plate.
+XMXD    det     cal_done cxd    vdd     sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.44  as=0.44  pd=3.58  ps=3.58  m=1 mult=1 $ 5 kohm at ss_cold, zero well above the pole
+XMXR    rep     cal_done cxr    vdd     sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.44  as=0.44  pd=3.58  ps=3.58  m=1 mult=1 $ matched, so the release is common mode
+XCXA    cxd     cxr     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4                                                          $ 4 pF, bottom plate on the replica side
+XCXB    cxr     cxd     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4                                                          $ 4 pF, bottom plate on the detector side
 
 .ends howl_det

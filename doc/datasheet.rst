@@ -81,6 +81,11 @@ The ports of the top level howl_rx are listed below.
    * - en
      - in
      - Low powers down the bias and resets the logic, asynchronously
+   * - rf_open
+     - in
+     - Low in use: rf_in is shorted to vss from reset until cal_done. High
+       keeps rf_in open during the search, for a host that knows a steady
+       blocker is on the air
    * - clk
      - in
      - 250 kHz bit clock; the rising edge decides the bit that ends there
@@ -128,10 +133,10 @@ allowed.
 3.2 Calibration
 ~~~~~~~~~~~~~~~
 
-Calibration runs after every rise of en, with the input quiet. The search
-steps on the falling edge of clk, so each comparator decision taken on a
-rising edge is read 2 us later and the new code has 2 us to settle before
-the next decision. The sequence is given below.
+Calibration runs after every rise of en. The search steps on the falling
+edge of clk, so each comparator decision taken on a rising edge is read 2 us
+later and the new code has 2 us to settle before the next decision. The
+sequence is given below.
 
 .. list-table::
    :header-rows: 1
@@ -150,14 +155,30 @@ the next decision. The sequence is given below.
      - 1
      - Decision at code zero sets the sign
    * - Magnitude
-     - 7
-     - Bits 6 to 0, each kept while the offset keeps the sign found
+     - 11
+     - Bits 6 to 0, each kept while the offset keeps the sign found. Bits 1
+       and 0 are each decided by a majority of three decisions at the same
+       code
    * - Finish
      - 1
      - t = 2 c + d + 2 thr in half-LSB units (c the signed code, d = +1
        or -1 the centring direction), applied as sign(t) with
        (abs(t) - 1)/2 unit cells and the half cell on; cal_done rises and
        the logic clock stops
+
+cal_done rises 23 falling clk edges after the release, 92 us after en at
+the benches' clock phase and one period later at the worst phase.
+
+Two switches keep the search's decisions quiet and its input empty. From
+reset until cal_done, two pfets put 8 pF between the detector and replica
+outputs, which narrows the differential pole from about 300 kHz to some
+25 kHz and so cuts the noise that each decision sees. The capacitor carries
+no common-mode charge, so the start-up of the detector outputs is as fast as
+without it. Through the same interval an nfet of about 70 ohm shorts rf_in
+to vss, so a sender on the air reaches the detector gates at least 30 dB
+down (row rf_isolation) and its step, square law at that level, 60 dB down.
+rf_in sits at the board's DC, so the shunt carries no current. With rf_open
+high the shunt stays off and the search nulls whatever the input holds.
 
 An offset beyond the span saturates the code at 127 and cal_done still
 rises. cal_sat then rises with it, and so it does when the finish held the
@@ -257,12 +278,132 @@ open item (section 9).
 
 The offset drifts with temperature, supply and flicker noise, so the
 receiver must be recalibrated by cycling en at least once every second. The
-model integrates the noise from 1 Hz for that reason (section 5). A
-calibration needs a quiet input: a carrier present during the search is
-nulled with the offset and raises the trip point by its own step, which
-leaves the receiver deaf until the next calibration. Recalibration is
-therefore allowed only in an interval that the radio protocol keeps free of
-carrier.
+model integrates the noise from 1 Hz for that reason (section 5). With
+rf_open low, recalibration may fall at any time: the shunt keeps a sender
+out of the search, and a sender that repeats its wake word through a
+recalibration is heard afterwards (row live_calibration_bits at -50 and
+-30 dBm).
+
+With rf_open high a carrier present during the search is nulled with the
+offset and raises the trip point by its own step. That is what a host wants
+for a steady blocker, which is then taken out of the threshold, but a sender
+present during the search leaves the receiver deaf until the next
+calibration. In that mode recalibration is allowed only in an interval that
+the radio protocol keeps free of wanted carrier.
+
+3.6 Band
+~~~~~~~~
+
+HOWL receives every channel of the 906 to 924 MHz band with the same
+sensitivity and selects none of them. It has no LNA and no local
+oscillator, and the only selective part ahead of the detector is the bench
+L-match, a shunt capacitor at the 50 ohm source and a series inductor of
+Q = 15 into rf_in. Its loaded Q is about 6.6, so a carrier on any of the ten
+channel centres (906 + 2(k - 1) MHz) reaches the detector gate with nearly
+the same amplitude. The wake word, which the host decodes, names the channel
+for the main radio.
+
+The selectivity bench, an AC run from the fixture's EMF to the detector-gate
+differential on the extracted detector, gives the figures below, each
+channel against 916 MHz, with the return loss that the 50 ohm source sees at
+the band's edges. They come from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest gate amplitude difference against 916 MHz (at most 0.5 dB)
+     - FLAT_TT
+     - FLAT_SS
+     - FLAT_FF
+   * - Return loss, smaller of 906 and 924 MHz (at least 10 dB)
+     - RL_TT
+     - RL_SS
+     - RL_FF
+
+The receive bench at tt received 1, 0, 1 at -50 dBm on both edge channels
+(``make band``, extracted detector and baseband, uncommitted tree of this
+release before the CI run of section 4). The gate amplitude was 10.87 mV at
+906 MHz and 10.54 mV at 924 MHz, against 10.77 mV at 916 MHz in the receive
+bench run of the same tree.
+
+Three ways of selecting a channel were simulated through the bench match at
+tt (``make channels``, schematic detector with its rf_in padded to the
+extracted admittance, 57.88 kohm in parallel with 323.3 fF). Each is judged
+at its wanted channel by its rejection, the gate amplitude of a carrier on
+the wanted channel over that of a carrier 2 or 18 MHz away, the smaller of
+the two sides. Its cost is the gate amplitude given up at the wanted channel
+against the bench match at 916 MHz, which is a dB of input power for each
+dB, since the detector is square law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Attempt
+     - Wanted
+     - Rejection at 2 MHz
+     - Rejection at 18 MHz
+     - Cost
+   * - Bench match
+     - 916 MHz
+     - -0.01 dB
+     - 0.12 dB
+     - 0 dB
+   * - Capacitor bank at rf_in, code 7
+     - 906 MHz
+     - 0.00 dB
+     - 0.25 dB
+     - 0.24 dB
+   * - Capacitor bank at rf_in, code 0
+     - 924 MHz
+     - 0.00 dB
+     - 0.26 dB
+     - 0.05 dB
+   * - Match solved for a 200 ohm source
+     - 916 MHz
+     - -0.14 dB
+     - -1.16 dB
+     - 2.37 dB
+   * - Undercoupled match, 10 pF shunt capacitor
+     - 916 MHz
+     - 0.01 dB
+     - 0.77 dB
+     - 3.90 dB
+
+The capacitor bank has three binary bits of MIM units, each switched to vss
+by 1 um of nfet_01v8, and adds 4.9 fF to rf_in at code 0 and 18.5 fF at
+code 7. Set for each wanted channel, it centres the response and doubles
+the rejection 18 MHz away, but its capacitance and switch loss cost about as
+much gate amplitude as that gain. The match solved for a 200 ohm source
+moves the response peak below the wanted channel. The undercoupled match
+raises the loaded Q towards the inductor's own, which gains 0.65 dB of
+rejection 18 MHz away for 3.9 dB of sensitivity. Selecting one 2 MHz
+channel would take a resonator Q near 450.
+
+The adjacent-channel rejection of HOWL is therefore about 0 dB, and a
+carrier 2 MHz from the wanted one acts on the detector as if it were on it.
+The table below gives the highest continuous-wave blocker 2 MHz above a
+-50 dBm wanted signal that still leaves bits 1, 0, 1 received at tt
+(``make blocker``, stepped in 3 dB). A blocker present from enable is
+injected during the search as its detector step, through the isolation of
+the rf_in shunt (34.1 dB at tt from the isolation bench) or whole with
+rf_open high, and is on the air as a carrier from the found code on. A
+blocker that starts after cal_done meets the same receiver in both modes,
+because rf_open acts only during the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Case
+     - Highest kept
+     - First lost
+BLOCKER_ROWS
 
 4. Electrical characteristics
 -----------------------------

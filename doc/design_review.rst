@@ -492,3 +492,84 @@ run.
        out of the recovery tail.
      - model bench rows span_to_offset_sigma and model_residual_worst_carry;
        dac_mismatch bench carry DNL at 3 sigma
+
+6. Review of the calibration-in-silicon and band plan
+-----------------------------------------------------
+
+The plan for a calibration that holds under decision noise and under a
+sender, and for the 906 to 924 MHz band, was reviewed by reading and hand
+calculation against the specification (N1 to N5). Each entry names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - N1
+     - Votes on the sign and last bits cannot reach 1 % of calibrations
+       over 0.25 mV: with the noise halved and every error on the sign and
+       bits 1 and 0 removed, bits 2 to 6 still leave 2.2 % at tt. A
+       majority of three sharpens a decision by 1.5, not sqrt(3), and
+       votes through a narrowed pole are correlated.
+     - Blocks the stage's own target
+     - The noise falls on every decision: 8 pF between the detector outputs
+       from reset until cal_done narrows their differential pole during the
+       search. Bits 1 and 0 take a majority of three. The model draws the
+       search as the logic runs it, with the decisions' covariance taken
+       from the search-mode noise spectrum. What is left is shared by all
+       decisions of a search (noise below about 10 kHz) or comes from the
+       baseband above the detector pole, so 1 % is out of reach within
+       100 us, and the best figure stays on the pending list with its
+       attempts (note sar_search_residual_share).
+     - model bench, share over 0.25 mV and first percentile of threshold
+       over noise at every corner; a model test that gives about 27 % for
+       the earlier search
+   * - N2
+     - Capacitors from det and rep to vss, on from reset, slow the start-up
+       slew and push the calibration to 88 to 124 us, and decks that count
+       edges from fixed times break.
+     - Blocks calibration_time and, through the decks, listen_current and
+       residual_offset
+     - The capacitor sits between det and rep, so it carries no common-mode
+       charge. Every deck that counts edges after cal_done takes the
+       calibration length from one include, which a test holds against the
+       logic's constants.
+     - trim bench at ss_cold with 10 seeds; calibration_time at every
+       corner; test_timing
+   * - N3
+     - Once howl_dac and howl_bias are drawn, the circuit faults that patch
+       only their schematics fail no row.
+     - Blocks the faults check
+     - Planted faults in drawn blocks patch the drawing script and the
+       schematic alike, with the build set to the make target that redraws
+       and extracts. The new rf_in shunt fault is written so.
+     - fault det_shunt_narrow (isolation row); the bias and DAC faults
+       when those blocks are drawn
+   * - N4
+     - live_calibration injects its sender downstream of the rf_in shunt,
+       so it cannot show the shunt working, and a real carrier through the
+       search would take hours a corner.
+     - Misleads; the target cannot run
+     - The isolation is an .ac row at every corner. live_calibration
+       injects the sender during the search at the square of the
+       isolation row's limit and the full step during the bits, at -50 and
+       -30 dBm. A short -30 dBm carrier pair in the search state compares
+       the step through the shunt with the step at the same gate swing
+       without it.
+     - isolation bench, row rf_isolation; live_calibration, row
+       live_calibration_bits at -50 and -30 dBm; shunt_leak bench
+   * - N5
+     - The shunt keeps a steady blocker present at enable out of the
+       search, which otherwise nulls it, so the tolerance to such a blocker
+       falls, and the blocker figure named no case.
+     - Costs blocker tolerance; misleads
+     - The rf_open pin keeps rf_in open during the search for a host that
+       knows a steady blocker is on the air. The blocker target runs a
+       blocker after cal_done and one from enable, with the shunt and with
+       rf_open high, and records each.
+     - make blocker, recorded in the datasheet's band section

@@ -61,6 +61,14 @@ proc place {inst cell x y {orient ""}} {
 #          x 16.445..18.55 and the mirror image, y -0.125..0.125
 #  mim     cap_mim_m3_1 16.58 x 30: bottom plate (m3) -9.22..9.22 x -15.2..15.2,
 #          top plate (m4) x -8.825..7.365, y -14.805..14.805
+#  shunt   nfet_01v8 w l=0.15 nf: strips x = 0.48 (k - nf/2), diffusion -/+w/2,
+#          gate pads (m1, 0.29 wide) at alternate ends, y w/2+0.16..w/2+0.39
+#          over fingers -0.24, 0.72 and below fingers -0.72, 0.24
+#  switch  pfet_01v8 w=1.5 l=0.15: strips x = -/+0.22, diffusion y -0.93..0.57,
+#          gate pad m1 x -0.145..0.145 y 0.775..1.005
+#  search  cap_mim_m3_1 22 x 22: bottom plate (m3) -11.93..11.93 x -11.2..11.2,
+#          its m4 contact strip x 11.43..11.91, top plate (m4) x -11.535..10.075,
+#          y -10.805..10.805
 cellname create howl_det
 set c_finger [dev nfet_01v8_lvt {w 12.75 l 2.5 nf 1 guard 0 botc 0}]
 set c_mirror [dev nfet_01v8_lvt {w 7.7 l 2.5 nf 8 guard 0 botc 0}]
@@ -71,6 +79,11 @@ set bar_l    33
 set c_bar    [dev res_high_po_0p35 [list w 0.35 l $bar_l guard 0]]
 set c_cc     [dev cap_mim_m3_1 {w 16.58 l 30}]
 set c_co     [dev cap_mim_m3_1 {w 21.6 l 21.6}]
+set shunt_w  2.75
+set shunt_nf 4
+set c_shunt  [dev nfet_01v8 [list w $shunt_w l 0.15 nf $shunt_nf guard 0 botc 0]]
+set c_switch [dev pfet_01v8 {w 1.5 l 0.15 nf 1 guard 0 botc 0}]
+set c_cx     [dev cap_mim_m3_1 {w 22 l 22}]
 load howl_det
 
 # ------------------------------------------------------------------------------
@@ -253,6 +266,48 @@ foreach side {-1 1} name {XCCD XCCR} {
 via3_pad 16.95 11.8; hwire metal3 16.1 17.0 11.8 0.4; via2_pad 16.1 11.8; hwire metal2 15.55 16.1 11.8 0.4; via1_pad 15.55 11.8
 
 # ------------------------------------------------------------------------------
+# Input shunt XMSH: four fingers under the detector coupling, in a tap ring
+# ------------------------------------------------------------------------------
+# Odd strips are drains and rise in m2 to a bar, which climbs to the rf_in bar
+# in m4. Even strips are sources and drop to a bar on the ring, whose top band
+# runs on as a wide m1 strap to the array ring. At l = 0.15 the generator puts
+# the gate contacts at alternate ends, so an m1 loop on the right joins them.
+set xsh -38.0; set ysh -40.1
+set hw [expr {$shunt_w / 2.0}]
+set y_sdrain [expr {$ysh + $hw + 1.0}]; set y_ssource [expr {$ysh - $hw - 1.0}]
+place XMSH $c_shunt $xsh $ysh
+set xl [expr {$xsh - 0.24 * ($shunt_nf - 1) - 0.145}]
+rect metal1 $xl [expr {$ysh + $hw + 0.16}] [expr {$xsh + 1.8}] [expr {$ysh + $hw + 0.39}]
+rect metal1 $xl [expr {$ysh - $hw - 0.39}] [expr {$xsh + 1.8}] [expr {$ysh - $hw - 0.16}]
+rect metal1 [expr {$xsh + 1.5}] [expr {$ysh - $hw - 0.39}] [expr {$xsh + 1.8}] [expr {$ysh + $hw + 0.39}]
+via1_pad [expr {$xsh + 1.65}] $ysh
+hwire metal2 [expr {$xsh + 1.65}] [expr {$xsh + 5.0}] $ysh 0.3
+
+# strips
+for {set k 0} {$k <= $shunt_nf} {incr k} {
+    set x [expr {$xsh + 0.48 * ($k - $shunt_nf / 2.0)}]
+    via1_pad $x $ysh
+    if {$k % 2} { vwire metal2 $x $ysh $y_sdrain 0.3 } else { vwire metal2 $x $y_ssource $ysh 0.3 }
+}
+hwire metal2 [expr {$xsh - 0.5}] [expr {$xsh + 0.5}] $y_sdrain 0.4
+hwire metal2 [expr {$xsh - 3.0}] [expr {$xsh + 3.0}] $y_ssource 0.3
+via1_pad [expr {$xsh - 3.0}] $y_ssource; via1_pad [expr {$xsh + 3.0}] $y_ssource
+
+# tap ring and strap
+ptap [expr {$xsh - 3.25}] [expr {$ysh - 3.5}] [expr {$xsh + 3.25}] [expr {$ysh - 3.0}]
+ptap [expr {$xsh - 3.25}] [expr {$ysh + 2.5}] [expr {$xsh + 3.25}] [expr {$ysh + 3.0}]
+ptap [expr {$xsh - 3.25}] [expr {$ysh - 3.5}] [expr {$xsh - 2.75}] [expr {$ysh + 3.0}]
+ptap [expr {$xsh + 2.75}] [expr {$ysh - 3.5}] [expr {$xsh + 3.25}] [expr {$ysh + 3.0}]
+rect metal1 [expr {$xsh + 2.75}] [expr {$ysh + 2.5}] -17.3 [expr {$ysh + 3.8}]
+rect metal1 -17.3 [expr {$ysh + 2.5}] -15.3 -23.4
+
+# drain to the rf_in bar
+via2_pad $xsh $y_sdrain
+vwire metal3 $xsh $y_sdrain -37.0 0.4
+via3_pad $xsh -37.0
+vwire metal4 $xsh -37.0 -35.9 0.6
+
+# ------------------------------------------------------------------------------
 # Diode loads: XMLD and XMLR, two nf = 12 halves each, D R R D
 # ------------------------------------------------------------------------------
 # Odd strips are drains, joined to the gate pads at both ends (diode); even strips
@@ -391,20 +446,75 @@ foreach s {-1 1} {
 }
 
 # ------------------------------------------------------------------------------
+# Search switches XMXD and XMXR above the n-well taps
+# ------------------------------------------------------------------------------
+# The outer strip takes det (rep) from its trunk, the inner one goes to the
+# bottom plate of its own side's capacitor group overhead.
+set yx [u 55.0]
+foreach side {-1 1} name {XMXD XMXR} {
+    place $name $c_switch [expr {$side * 22.78}] $yx
+    set xo [expr {$side * 23.0}]; set xi [expr {$side * 22.56}]; set xp [expr {$side * 21.0}]
+    via1_pad $xo [expr {$yx - 0.7}]
+    via1_pad $xi [expr {$yx + 0.35}]
+    vwire metal3 $xo [u 41.35] [u 50.0] 0.4
+    via2_pad $xo [u 50.0]
+    vwire metal2 $xo [u 50.0] [expr {$yx - 0.7}] 0.3
+    hwire metal2 $xi $xp [expr {$yx + 0.35}] 0.3
+    vwire metal2 $xp [u 51.4] [expr {$yx + 0.35}] 0.3
+    via2_pad $xp [u 51.4]
+    rect nwell [expr {min($side * 20.4, $side * 25.0)}] [u 53.0] [expr {max($side * 20.4, $side * 25.0)}] [expr {$yx + 1.8}]
+}
+rect metal1 -22.925 [expr {$yx + 0.775}] 22.925 [expr {$yx + 1.005}]
+
+# ------------------------------------------------------------------------------
+# Search capacitors XCXB and XCXA: 2 x 2 units of 22 x 22 each, mirror images
+# ------------------------------------------------------------------------------
+# XCXB on the left has its bottom plates on cxd, XCXA on the right on cxr. The
+# top plates of each group join across the row gap and along a bar above it,
+# which crosses the axis onto a tongue of the other group's bottom plate. The
+# two bars sit at different heights so that neither meets the other's risers.
+set cxx {14.0 39.0}
+set cxy {79.2 103.2}
+set ybar(-1) 116.5; set ybar(1) 115.3
+foreach side {-1 1} name {XCXB XCXA} {
+    set n 0
+    set yt [expr {$ybar($side) + 0.3}]
+    foreach cx $cxx {
+        foreach cy $cxy {
+            if {$side < 0} { place ${name}$n $c_cx [expr {-$cx}] $cy h } else { place ${name}$n $c_cx $cx $cy }
+            incr n
+        }
+        set x [expr {$side * $cx}]
+        rect metal4 [expr {$x - 5.0}] 89.5 [expr {$x + 5.0}] 92.9
+        rect metal4 [expr {$x - 5.0}] 113.5 [expr {$x + 5.0}] $yt
+    }
+    rect metal3 [expr {min($side * 2.07, $side * 50.93)}] [u 51.0] [expr {max($side * 2.07, $side * 50.93)}] 114.4
+    set xv [expr {-$side * 3.0}]
+    hwire metal4 [expr {$side * 44.0}] [expr {$xv - $side * 0.22}] $ybar($side) 0.6
+    via3_pad $xv $ybar($side)
+    # tongue of the other side's bottom plate under the via
+    rect metal3 [expr {min($xv * 4.0 / 3.0, -$side * 2.07)}] 114.4 [expr {max($xv * 4.0 / 3.0, -$side * 2.07)}] $yt
+}
+
+# ------------------------------------------------------------------------------
 # Port and probe labels, on metal in the top cell
 # ------------------------------------------------------------------------------
 proc lab {name layer x y} {
     set_box $x $y $x $y
     label $name c $layer
 }
-lab vdd   metal3 -57.0 [u 35.0]
-lab vss   metal1 0.0 [u 12.45]
-lab vbp   metal1 -58.5 [u 45.0]
-lab rf_in metal4 -38.0 -35.9
-lab det   metal3 -23.0 [u 34.0]
-lab rep   metal3 23.0 [u 34.0]
-lab gd    metal3 -14.6 -15.0
-lab gr    metal3 14.6 -15.0
+lab vdd      metal3 -57.0 [u 35.0]
+lab vss      metal1 0.0 [u 12.45]
+lab vbp      metal1 -58.5 [u 45.0]
+lab rf_in    metal4 -38.0 -35.9
+lab det      metal3 -23.0 [u 34.0]
+lab rep      metal3 23.0 [u 34.0]
+lab gd       metal3 -14.6 -15.0
+lab gr       metal3 14.6 -15.0
+lab cal_done metal1 0.0 [expr {$yx + 0.89}]
+lab shunt    metal2 [expr {$xsh + 4.5}] $ysh
+lab cxd      metal3 -26.0 [u 51.5]
+lab cxr      metal3 26.0 [u 51.5]
 
 # ------------------------------------------------------------------------------
 # DRC summary and output

@@ -35,6 +35,14 @@ DNL_SEED           = 3
 DNL_PART_LIMIT     = 0.5
 SENSITIVITY_SHARE  = 0.99
 
+# howl_sar takes one decision a period and decides each of its last
+# VOTED_BITS bits by a majority of VOTES decisions at the same code. Both
+# counts must equal the localparams of the logic.
+PERIOD_S           = 4e-6
+VOTED_BITS         = 2
+VOTES              = 3
+SIGN_DECISION      = -1
+
 
 class ModelError(Exception):
     """The model cannot be evaluated from the figures it was given."""
@@ -345,6 +353,106 @@ def sensitivity_dbm(step_reference, threshold, sigma, target=TARGET_BER,
 
 
 # ----------------------------------------------------------------------------
+# Search schedule
+# ----------------------------------------------------------------------------
+
+def search_schedule(votes=VOTES, voted_bits=VOTED_BITS):
+    """Magnitude bit of every decision of a search in the order taken,
+    SIGN_DECISION for the sign at code zero."""
+    if votes < 1 or votes % 2 == 0:
+        raise ModelError(f"a majority needs an odd count of votes, not {votes}")
+    if not 0 <= voted_bits <= MAGNITUDE_BITS:
+        raise ModelError(f"{voted_bits} voted bits in a magnitude of {MAGNITUDE_BITS}")
+    bits = [SIGN_DECISION]
+    for bit in range(MAGNITUDE_BITS - 1, -1, -1):
+        bits.extend([bit] * (votes if bit < voted_bits else 1))
+    return np.array(bits)
+
+
+def decision_times(votes=VOTES, voted_bits=VOTED_BITS):
+    """Time of every decision of a search from the sign decision."""
+    return PERIOD_S * np.arange(search_schedule(votes, voted_bits).size)
+
+
+# ----------------------------------------------------------------------------
+# Correlated decision noise
+# ----------------------------------------------------------------------------
+
+# power-law steps per interval of the sweep in the autocorrelation
+REFINE = 16
+
+
+def autocorrelation(frequency, density, lags, f_low=F_LOW):
+    """R(tau), the integral of the one-sided density S(f) cos(2 pi f tau)
+    from f_low to the end of the sweep, at each lag.
+
+    S follows a power law between samples, as in integrate_density, and is
+    taken as a straight line over REFINE steps of each interval. Each step
+    is integrated with its cosine in closed form, so lags of many periods
+    of the highest frequency need no finer sweep.
+    """
+    frequency = _finite_array(frequency, "frequency")
+    f, s = _clip_band(frequency, density, f_low, frequency[-1])
+    lags = np.abs(_finite_array(lags, "lags"))
+
+    fraction = np.arange(REFINE) / REFINE
+    log_f = np.log(f)
+    fine = np.append((log_f[:-1, None] + np.diff(log_f)[:, None] * fraction).ravel(),
+                     log_f[-1])
+    fine_s = np.exp(np.interp(fine, log_f, np.log(s)))
+    fine_f = np.exp(fine)
+
+    # a line mean + tilt (f - middle) / half over middle +- half
+    middle = (fine_f[1:] + fine_f[:-1]) / 2
+    half = (fine_f[1:] - fine_f[:-1]) / 2
+    mean = (fine_s[1:] + fine_s[:-1]) / 2
+    tilt = (fine_s[1:] - fine_s[:-1]) / 2
+    omega = 2 * math.pi * lags[..., None]
+    x = omega * half
+    steps = 2 * half * (mean * np.cos(omega * middle) * special.spherical_jn(0, x)
+                        - tilt * np.sin(omega * middle) * special.spherical_jn(1, x))
+    return np.sum(steps, axis=-1)
+
+
+def decision_covariance(frequency, density, comparator_sigma, votes=VOTES,
+                        voted_bits=VOTED_BITS):
+    """Covariance of the decisions of a search in the order of
+    search_schedule, C_ij = R(|t_i - t_j|) + sigma_cmp^2 delta_ij. R comes
+    from the noise density referred to the detector output, where the
+    offsets are, and the comparator's own noise is white."""
+    if not comparator_sigma >= 0 or not math.isfinite(comparator_sigma):
+        raise ModelError(f"comparator noise {comparator_sigma} is not a non-negative number")
+    times = decision_times(votes, voted_bits)
+    lags = np.abs(times[:, None] - times[None, :])
+    return (autocorrelation(frequency, density, lags)
+            + comparator_sigma ** 2 * np.eye(times.size))
+
+
+def draw_decision_noise(noise, decisions, count, rng):
+    """count draws of the noise of every decision (count x decisions), from
+    one rms for independent decisions or from their covariance."""
+    noise = np.asarray(noise, dtype=float)
+    if noise.ndim == 0:
+        if not 0 <= noise < math.inf:
+            raise ModelError(f"decision noise {noise} is not a non-negative number")
+        return float(noise) * rng.standard_normal((count, decisions))
+    noise = _finite_array(noise, "decision covariance")
+    if noise.shape != (decisions, decisions):
+        raise ModelError(f"the covariance has shape {noise.shape}, but the search "
+                         f"takes {decisions} decisions")
+    if not np.allclose(noise, noise.T, rtol=1e-9, atol=0.0):
+        raise ModelError("the decision covariance is not symmetric")
+
+    # eigenvectors rather than Cholesky, so that fully shared noise, whose
+    # covariance is singular, can be drawn
+    values, vectors = np.linalg.eigh(noise)
+    if values[0] < -1e-9 * max(abs(values[-1]), 1e-300):
+        raise ModelError("the decision covariance is not positive semidefinite")
+    factor = vectors * np.sqrt(np.clip(values, 0.0, None))
+    return rng.standard_normal((count, decisions)) @ factor.T
+
+
+# ----------------------------------------------------------------------------
 # Offset spread and calibration
 # ----------------------------------------------------------------------------
 
@@ -385,19 +493,24 @@ def correction(sign, magnitude, half, weights_positive, weights_negative,
 
 
 def calibrate(offsets, weights_positive, weights_negative, half_positive,
-              half_negative, decision_sigma, rng, threshold_code=0,
-              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0):
+              half_negative, decision_noise, rng, threshold_code=0,
+              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0, votes=VOTES):
     """The SAR search of howl_sar on each offset.
 
     Returns what the comparator sees at the final code with the input quiet
     (offset less correction) and the saturation flag of the logic: the
     finish clipped at full scale, which shortens the threshold, or a search
     that ended at full scale. An offset is positive when the comparator
-    reads 1 at code zero, and a positive code subtracts from it. Every
-    decision sees fresh Gaussian noise. Cell weights, half cells and zero
-    levels may be one set or one a offset. The search makes binary trials
-    on the magnitude bits; the cell weights give the level of each
-    magnitude through the segment decoder.
+    reads 1 at code zero, and a positive code subtracts from it. Cell
+    weights, half cells and zero levels may be one set or one a offset.
+    The search makes binary trials on the magnitude bits; the cell weights
+    give the level of each magnitude through the segment decoder.
+
+    The decisions follow search_schedule, one a period: the sign at code
+    zero, then one a bit, with each of the last VOTED_BITS bits kept by a
+    majority of votes decisions at its code. decision_noise is either the
+    rms of independent decisions or their covariance in the order of the
+    schedule (decision_covariance), drawn jointly for each offset.
 
     A trial is decided 2 us after its code change. The comparator then
     sees the settled level plus settle_ratio times the level of the code
@@ -408,34 +521,45 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     equalised chain. A search without the equaliser is drawn with the
     larger ratio measured or given for that chain. Code zero is held
     through the wait, so the sign decision has settled.
+
+    The later votes of a bit are taken at the settled level. Their code
+    has not changed, so they see only what is left of the first vote's
+    tail, and for the one- and two-LSB steps of the voted bits that is far
+    below the decision noise. The equaliser's release in every period
+    settles the chain from balance towards the same level, which scales
+    the level but never turns its sign.
     """
     offsets = _finite_array(offsets, "offsets")
     weights_positive = _cell_weights(weights_positive)
     weights_negative = _cell_weights(weights_negative)
-    if decision_sigma < 0:
-        raise ModelError("decision noise cannot be negative")
     if not -1.0 <= settle_ratio <= 1.0:
         raise ModelError(f"settling ratio {settle_ratio} lies outside -1 to 1")
+    schedule = search_schedule(votes)
     count = offsets.size
+    noise = draw_decision_noise(decision_noise, schedule.size, count, rng)
     weights = (weights_positive, weights_negative, half_positive, half_negative,
                zero_plus, zero_minus)
 
     def level(sign, magnitude, half):
         return offsets - correction(sign, magnitude, half, *weights)
 
-    def decide(seen):
-        return seen + decision_sigma * rng.standard_normal(count) > 0
-
     # sign at code zero
     zero = np.zeros(count, dtype=int)
     previous = level(zero.astype(bool), zero, 0)
-    sign = decide(previous)
+    sign = previous + noise[:, 0] > 0
+    decision = 1
 
-    # magnitude, MSB first
+    # magnitude, MSB first, the voted bits by a majority
     magnitude = np.full(count, 1 << (MAGNITUDE_BITS - 1))
     for bit in range(MAGNITUDE_BITS - 1, -1, -1):
         settled = level(sign, magnitude, 0)
-        still = decide(settled + settle_ratio * (previous - settled)) == sign
+        repeats = np.count_nonzero(schedule == bit)
+        agreed = np.zeros(count, dtype=int)
+        for vote in range(repeats):
+            tail = settle_ratio * (previous - settled) if vote == 0 else 0.0
+            agreed += (settled + tail + noise[:, decision] > 0) == sign
+            decision += 1
+        still = agreed > repeats // 2
         previous = settled
         magnitude = np.where(still, magnitude, magnitude & ~(1 << bit))
         if bit > 0:
@@ -453,13 +577,13 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
 
 
 def calibration_residual(offsets, weights_positive, weights_negative,
-                         half_positive, half_negative, decision_sigma, rng,
+                         half_positive, half_negative, decision_noise, rng,
                          threshold_code=0, zero_plus=0.0, zero_minus=0.0,
-                         settle_ratio=0.0):
+                         settle_ratio=0.0, votes=VOTES):
     """Offsets left after the SAR search of howl_sar, one per offset."""
     seen, _ = calibrate(offsets, weights_positive, weights_negative, half_positive,
-                        half_negative, decision_sigma, rng, threshold_code,
-                        zero_plus, zero_minus, settle_ratio)
+                        half_negative, decision_noise, rng, threshold_code,
+                        zero_plus, zero_minus, settle_ratio, votes)
     return seen
 
 

@@ -10,11 +10,13 @@ module howl_sar (
     input  logic [5:0] thr,
     input  logic       load,
     input  logic [7:0] code,
+    input  logic       rf_open,
     output logic       sgn,
     output logic [6:0] mag,
     output logic       half,
     output logic       cal_done,
-    output logic       sat
+    output logic       sat,
+    output logic       shunt
 );
 
     // ------------------------------------------------------------------------
@@ -27,6 +29,13 @@ module howl_sar (
     // release, not 4.
     localparam int WAIT_PERIODS = 8;
 
+    // The last bits set the residual, so each is decided by a majority of
+    // VOTES decisions at the same code. Through the search pole the noise
+    // of successive decisions is partly shared, so a vote sharpens a
+    // decision by less than sqrt(VOTES).
+    localparam int VOTED_BITS = 2;
+    localparam int VOTES      = 3;
+
     typedef enum logic [2:0] {
         WAIT,
         SIGN,
@@ -38,6 +47,10 @@ module howl_sar (
     state_t     state;
     logic [3:0] count;
     logic [2:0] bit_index;
+    logic [1:0] vote;
+    logic [1:0] agreed;
+    logic       voted;
+    logic       keep;
     logic       sync_1;
     logic       sync_2;
     logic       arst_n;
@@ -63,6 +76,15 @@ module howl_sar (
     end
 
     assign gclk = clk_n & gate_open;
+
+    // ------------------------------------------------------------------------
+    // Input shunt
+    // ------------------------------------------------------------------------
+
+    // rf_in is shorted from reset until cal_done, so a sender on the air
+    // never reaches the search, unless rf_open asks for the input to stay
+    // open while a steady blocker is nulled with the offset.
+    assign shunt = ~cal_done & ~rf_open;
 
     // ------------------------------------------------------------------------
     // Reset release synchroniser
@@ -104,11 +126,22 @@ module howl_sar (
     // Search
     // ------------------------------------------------------------------------
 
+    // a trial bit is kept while the offset still has the sign found
+    always_comb begin
+        voted = bit_index < 3'(VOTED_BITS);
+        if (voted)
+            keep = 3'(agreed) + 3'(cmp == sgn) > 3'(VOTES / 2);
+        else
+            keep = cmp == sgn;
+    end
+
     always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) begin
             state     <= WAIT;
             count     <= '0;
             bit_index <= 3'd6;
+            vote      <= '0;
+            agreed    <= '0;
             sgn       <= 1'b0;
             mag       <= '0;
             half      <= 1'b0;
@@ -142,15 +175,22 @@ module howl_sar (
                     state     <= SEARCH;
                 end
 
-                // keep the trial bit while the offset still has the sign found
+                // a voted bit holds its code until its last decision
                 SEARCH: begin
-                    if (cmp != sgn)
-                        mag[bit_index] <= 1'b0;
-                    if (bit_index == 3'd0) begin
-                        state <= FINISH;
+                    if (voted && vote != 2'(VOTES - 1)) begin
+                        vote   <= vote + 2'd1;
+                        agreed <= agreed + 2'(cmp == sgn);
                     end else begin
-                        mag[bit_index - 3'd1] <= 1'b1;
-                        bit_index             <= bit_index - 3'd1;
+                        vote   <= '0;
+                        agreed <= '0;
+                        if (!keep)
+                            mag[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            state <= FINISH;
+                        end else begin
+                            mag[bit_index - 3'd1] <= 1'b1;
+                            bit_index             <= bit_index - 3'd1;
+                        end
                     end
                 end
 

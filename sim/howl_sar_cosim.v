@@ -5,8 +5,8 @@
 // d_cosim through Verilator reorders scalar ports, so the logic is seen
 // through one input vector and one output vector.
 module howl_sar_cosim (
-    input  wire [18:0] din,
-    output wire [10:0] dout
+    input  wire [19:0] din,
+    output wire [11:0] dout
 );
 
     howl_sar sar (
@@ -17,11 +17,13 @@ module howl_sar_cosim (
         .thr      (din[9:4]),
         .load     (din[10]),
         .code     (din[18:11]),
+        .rf_open  (din[19]),
         .sgn      (dout[0]),
         .mag      (dout[7:1]),
         .half     (dout[8]),
         .cal_done (dout[9]),
-        .sat      (dout[10])
+        .sat      (dout[10]),
+        .shunt    (dout[11])
     );
 
 endmodule

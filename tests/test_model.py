@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -322,6 +323,219 @@ def test_search_through_the_segments():
     weights[SEGMENT + 3] = 15.6
     assert hm.calibration_residual([63.9], weights, weights, 0.5, 0.5, 0.0,
                                    np.random.default_rng(1)) == pytest.approx([-0.2], abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Search schedule and correlated decisions
+# ----------------------------------------------------------------------------
+
+# tt at the CI run of 195db3b: decision noise, offset spread and LSB in mV
+TODAY_NOISE  = 0.247
+TODAY_OFFSET = 5.73
+TODAY_LSB    = 0.19
+
+
+def rtl_localparam(name):
+    with open(os.path.join(HERE, "..", "rtl", "howl_sar.sv")) as handle:
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", handle.read())
+    assert len(found) == 1, f"howl_sar declares {name} {len(found)} times"
+    return int(found[0])
+
+
+def test_schedule_counts_equal_the_logic():
+    assert rtl_localparam("VOTED_BITS") == hm.VOTED_BITS
+    assert rtl_localparam("VOTES") == hm.VOTES
+
+
+def test_schedule_as_the_logic_runs_it():
+    sign = hm.SIGN_DECISION
+    assert list(hm.search_schedule()) == [sign, 6, 5, 4, 3, 2, 1, 1, 1, 0, 0, 0]
+    assert list(hm.search_schedule(votes=1)) == [sign, 6, 5, 4, 3, 2, 1, 0]
+    assert hm.decision_times()[-1] == pytest.approx(44e-6, rel=1e-12)
+    with pytest.raises(hm.ModelError):
+        hm.search_schedule(votes=2)
+
+
+class FixedNoise:
+    """A generator whose standard normal draws are given."""
+
+    def __init__(self, draws):
+        self.draws = np.atleast_2d(np.asarray(draws, dtype=float))
+
+    def standard_normal(self, shape):
+        assert self.draws.shape == shape
+        return self.draws
+
+
+def fixed_search(offset, flipped, votes=hm.VOTES, ratio=0.0):
+    """One search of an offset with unit noise added to the decisions listed."""
+    draws = np.zeros(hm.search_schedule(votes).size)
+    draws[list(flipped)] = 1.0
+    return hm.calibration_residual([offset], IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.5, 0.5, 1.0,
+                                   FixedNoise(draws), settle_ratio=ratio, votes=votes)[0]
+
+
+@pytest.mark.parametrize("flipped, expected", [
+    ([], -0.2), ([9], -0.2), ([11], -0.2), ([9, 11], -1.2), ([10, 11], -1.2),
+])
+def test_majority_of_the_bit_0_votes(flipped, expected):
+    # the bit 0 trial of 10.3 reads -0.7 and is dropped unless two of its
+    # three decisions are pushed up by 1
+    assert fixed_search(10.3, flipped) == pytest.approx(expected, abs=1e-9)
+
+
+def test_single_decision_without_votes():
+    assert fixed_search(10.3, [7], votes=1) == pytest.approx(-1.2, abs=1e-9)
+
+
+def test_settling_tail_on_the_first_vote_alone():
+    # The bit 0 trial of 1.3 settles at +0.3 from -0.7, so its first
+    # decision reads 0.3 - 0.75 and the later two read 0.3.
+    assert fixed_search(1.3, [], votes=1, ratio=0.75) == pytest.approx(0.8, abs=1e-9)
+    assert fixed_search(1.3, [], ratio=0.75) == pytest.approx(-0.2, abs=1e-9)
+
+
+def today_search(noise, votes):
+    offsets = np.random.default_rng(hm.RESIDUAL_SEED).normal(0.0, TODAY_OFFSET,
+                                                              hm.RESIDUAL_TRIALS)
+    weights = TODAY_LSB * IDEAL_WEIGHTS
+    residual = hm.calibration_residual(offsets, weights, weights, TODAY_LSB / 2,
+                                       TODAY_LSB / 2, noise,
+                                       np.random.default_rng(hm.RESIDUAL_SEED + 1),
+                                       votes=votes)
+    return 100 * np.mean(np.abs(residual) > hm.RESIDUAL_LIMIT_MV)
+
+
+def test_today_search_leaves_about_a_quarter_over_the_limit():
+    assert 20 < today_search(TODAY_NOISE, 1) < 35
+
+
+def fully_shared(votes):
+    size = hm.search_schedule(votes).size
+    return TODAY_NOISE ** 2 * np.ones((size, size))
+
+
+def test_votes_gain_nothing_on_fully_shared_noise():
+    single = today_search(fully_shared(1), 1)
+    voted = today_search(fully_shared(hm.VOTES), hm.VOTES)
+    assert single > 20
+    assert voted == pytest.approx(single, abs=1.0)
+
+
+def test_votes_gain_on_white_noise():
+    single = today_search(TODAY_NOISE, 1)
+    assert today_search(TODAY_NOISE, hm.VOTES) < single - 4
+
+
+def test_white_covariance_is_the_plain_rms():
+    size = hm.search_schedule().size
+    assert today_search(TODAY_NOISE ** 2 * np.eye(size), hm.VOTES) == pytest.approx(
+        today_search(TODAY_NOISE, hm.VOTES), abs=1.0)
+
+
+# one pole at 25 kHz, 140 uV rms
+POLE_SIGMA = 140e-6
+POLE_RC    = 1 / (2 * math.pi * 25e3)
+
+
+def one_pole(sigma=POLE_SIGMA, rc=POLE_RC, top_decade=10):
+    frequency = np.logspace(-1, top_decade, 20 * (top_decade + 1) + 1)
+    density = 4 * sigma ** 2 * rc / (1 + (2 * math.pi * frequency * rc) ** 2)
+    return frequency, density
+
+
+def test_autocorrelation_of_one_pole():
+    # sigma^2 exp(-tau / RC), less the band below F_LOW, 4 sigma^2 RC F_LOW
+    frequency, density = one_pole()
+    lags = np.array([0.0, 4e-6, 8e-6, 12e-6, 44e-6])
+    expected = POLE_SIGMA ** 2 * (np.exp(-lags / POLE_RC) - 4 * POLE_RC * hm.F_LOW)
+    shared = hm.autocorrelation(frequency, density, lags)
+    assert shared == pytest.approx(expected, abs=1e-3 * POLE_SIGMA ** 2)
+    assert shared[0] == pytest.approx(
+        hm.integrate_density(frequency, density, hm.F_LOW, frequency[-1]), rel=1e-4)
+    assert hm.autocorrelation(frequency, density, -lags) == pytest.approx(shared, rel=1e-12)
+
+
+def test_autocorrelation_of_a_rising_line():
+    # S = a f is a power law, so it is taken exactly, and its cosine
+    # integral is a [f sin(w f) / w + cos(w f) / w^2] at every lag
+    frequency = np.logspace(0, 6, 7)
+    slope = 1e-20
+    lags = np.array([3.7e-6, 44e-6])
+    omega = 2 * math.pi * lags
+
+    def primitive(f):
+        return slope * (f * np.sin(omega * f) / omega + np.cos(omega * f) / omega ** 2)
+
+    expected = primitive(1e6) - primitive(1.0)
+    assert hm.autocorrelation(frequency, slope * frequency, lags) == pytest.approx(
+        expected, rel=1e-6)
+
+
+def test_covariance_from_the_schedule():
+    frequency, density = one_pole()
+    covariance = hm.decision_covariance(frequency, density, 50e-6)
+    shared = hm.autocorrelation(frequency, density, [0.0, 4e-6, 8e-6, 44e-6])
+    assert covariance.shape == (12, 12)
+    assert covariance[0, 0] == pytest.approx(shared[0] + 50e-6 ** 2, rel=1e-9)
+    assert covariance[6, 7] == pytest.approx(shared[1], rel=1e-9)
+    assert covariance[9, 7] == pytest.approx(shared[2], rel=1e-9)
+    assert covariance[11, 0] == pytest.approx(shared[3], rel=1e-9)
+    assert hm.decision_covariance(frequency, density, 0.0, votes=1).shape == (8, 8)
+
+
+def test_garbled_spectrum_fails():
+    frequency, density = one_pole()
+    negative = density.copy()
+    negative[40] = -negative[40]
+    with pytest.raises(hm.ModelError):
+        hm.autocorrelation(frequency, negative, [4e-6])
+    with pytest.raises(hm.ModelError):
+        hm.autocorrelation(frequency[:-1], density, [4e-6])
+    with pytest.raises(hm.ModelError):
+        hm.decision_covariance(frequency, density, -1e-6)
+
+
+@pytest.mark.parametrize("covariance", [
+    np.eye(8),
+    np.eye(12) + np.triu(np.full((12, 12), 0.1), 1),
+    np.eye(12) - 2 * np.ones((12, 12)) / 12,
+    np.where(np.eye(12) > 0, np.nan, 0.0),
+])
+def test_garbled_covariance_fails(covariance):
+    with pytest.raises(hm.ModelError):
+        hm.calibration_residual([10.3], IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.5, 0.5, covariance,
+                                np.random.default_rng(1))
+
+
+def write_search_noise(folder, gain=40.0, frequency=None):
+    """Search-state tables of a flat baseband behind a one-pole detector."""
+    sweep, density = one_pole(top_decade=8)
+    write_table(folder / bench.SEARCH_CHAIN_TABLE, {
+        "frequency": sweep, "baseband": np.full(sweep.size, gain),
+        "chain": gain / np.sqrt(1 + (2 * math.pi * sweep * POLE_RC) ** 2)})
+    write_table(folder / bench.SEARCH_NOISE_TABLE, {
+        "frequency": sweep if frequency is None else frequency,
+        "onoise_spectrum": gain * np.sqrt(density)})
+
+
+def test_search_noise_of_one_pole(tmp_path):
+    write_search_noise(tmp_path)
+    search = bench.search_noise(str(tmp_path))
+    assert search["baseband_gain"] == pytest.approx(40.0, rel=1e-12)
+    # the sweep ends at 100 MHz, 1.6e-3 of the one pole's power short
+    assert search["simulated_rms"] == pytest.approx(POLE_SIGMA, rel=2e-3)
+    assert search["correlation"] == pytest.approx(math.exp(-4e-6 / POLE_RC), abs=3e-3)
+
+
+def test_search_noise_of_other_sweeps_fails(tmp_path):
+    sweep, _ = one_pole(top_decade=8)
+    write_search_noise(tmp_path, frequency=1.01 * sweep)
+    with pytest.raises(MeasureError):
+        bench.search_noise(str(tmp_path))
+    os.remove(tmp_path / bench.SEARCH_NOISE_TABLE)
+    with pytest.raises(MeasureError):
+        bench.search_noise(str(tmp_path))
 
 
 # ----------------------------------------------------------------------------

@@ -101,15 +101,17 @@ def test_assemble_keeps_a_written_include(tmp_path, monkeypatch):
 
 RECEIVER = """* top
 .subckt howl_rx vdd vss rf_in en clk thr0 load code0 data cal_done cal_sat
-+ atb_p atb_n
++ atb_p atb_n rf_open
 XBIAS vdd vss en vbp vbn bias_ok howl_bias
-XDET  vdd vss vbp rf_in atb_n atb_p howl_det
+XDET  vdd vss vbp rf_in atb_n atb_p cal_done shunt howl_det
 XBB   vdd vss vbn atb_p atb_n o1p o1n o2p o2n howl_bb
 XCMP  vdd vss clk o2p o2n data howl_cmp
-ALIN  [code0 load thr0 data en clk]
-+     [d_code0 d_load d_thr0 d_cmp d_en d_clk] howl_logic_in
+ALIN  [rf_open code0 load thr0 data en clk]
++     [d_open d_code0 d_load d_thr0 d_cmp d_en d_clk] howl_logic_in
+CLOPEN rf_open vss 2f
 ASAR  [d_code0 d_load d_thr0 d_cmp d_en d_clk] [d_sat d_cal d_half d_m6 d_m5 d_m4
 +      d_m3 d_m2 d_m1 d_m0 d_sgn] howl_sar_model
+RDSH   o_shunt shunt   2k
 RDSAT  o_sat  cal_sat  2k
 RDCAL  o_cal  cal_done 2k
 RDHALF o_half half     2k
@@ -143,6 +145,11 @@ def test_core_of_a_receiver_without_trim_outputs_fails():
         receive.analog_core(RECEIVER.replace("RDM3   o_m3   m3 2k\n", ""))
     with pytest.raises(MeasureError, match="no complete"):
         receive.analog_core(RECEIVER.replace(".ends howl_rx", ""))
+
+
+def test_core_of_a_receiver_without_the_mode_pin_fails():
+    with pytest.raises(MeasureError, match="rf_open"):
+        receive.analog_core(RECEIVER.replace("+ atb_p atb_n rf_open", "+ atb_p atb_n"))
 
 
 # ----------------------------------------------------------------------------
@@ -264,3 +271,84 @@ def test_match_rejects_low_load():
     with pytest.raises(ValueError):
         lmatch.solve(40.0, 300e-15)
     assert lmatch.main(["0.01", "300"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Carrier frequency
+# ----------------------------------------------------------------------------
+
+def test_carrier_default_916(monkeypatch):
+    monkeypatch.delenv("HOWL_CARRIER_MHZ", raising=False)
+    assert receive.carrier_hz() == 916e6
+
+
+def test_carrier_band_edges(monkeypatch):
+    monkeypatch.setenv("HOWL_CARRIER_MHZ", "906")
+    assert receive.carrier_hz() == pytest.approx(906e6, rel=1e-12)
+    monkeypatch.setenv("HOWL_CARRIER_MHZ", "924")
+    assert receive.carrier_hz() == pytest.approx(924e6, rel=1e-12)
+
+
+def test_carrier_outside_band_fails(monkeypatch):
+    monkeypatch.setenv("HOWL_CARRIER_MHZ", "868")
+    with pytest.raises(MeasureError, match="outside"):
+        receive.carrier_hz()
+
+
+def test_carrier_garbled_fails(monkeypatch):
+    monkeypatch.setenv("HOWL_CARRIER_MHZ", "916MHz")
+    with pytest.raises(MeasureError, match="not a number"):
+        receive.carrier_hz()
+
+
+# ----------------------------------------------------------------------------
+# Blocker
+# ----------------------------------------------------------------------------
+
+BLOCKER_VARIABLES = ("HOWL_BLOCKER_DBM", "HOWL_BLOCKER_FROM", "HOWL_BLOCKER_SEARCH_DB")
+
+
+def set_blocker(monkeypatch, dbm, start, search_db):
+    for name, value in zip(BLOCKER_VARIABLES, (dbm, start, search_db)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+
+
+def test_no_blocker_without_its_power(monkeypatch):
+    set_blocker(monkeypatch, None, "enable", "30")
+    assert receive.blocker_settings() is None
+
+
+def test_blocker_from_enable_square_law_through_the_shunt(monkeypatch):
+    # -40 dBm through 30 dB is -70 dBm at the gates: 20 dB below -50 dBm
+    set_blocker(monkeypatch, "-40", "enable", "30")
+    found = receive.blocker_settings()
+    assert found["drive_v"] == pytest.approx(0.11e-2, rel=1e-9)
+    assert found["carrier"][".param blocker_peak"].endswith(f"{receive.emf_peak(-40):.6g}")
+
+
+def test_blocker_from_enable_with_the_input_open(monkeypatch):
+    set_blocker(monkeypatch, "-46", "enable", "0")
+    assert receive.blocker_settings()["drive_v"] == pytest.approx(0.11 * 10 ** 0.4, rel=1e-9)
+
+
+def test_blocker_after_cal_done_leaves_the_search_quiet(monkeypatch):
+    set_blocker(monkeypatch, "-40", "cal_done", "30")
+    found = receive.blocker_settings()
+    assert found["drive_v"] == 0
+    assert found["carrier"][".param blocker_peak"].endswith(f"{receive.emf_peak(-40):.6g}")
+
+
+@pytest.mark.parametrize("dbm,start,search_db,message", [
+    ("-40", "enable", None, "HOWL_BLOCKER_SEARCH_DB"),
+    ("-40", "later", "30", "HOWL_BLOCKER_FROM"),
+    ("-40", None, "30", "HOWL_BLOCKER_FROM"),
+    ("loud", "enable", "30", "not a number"),
+    ("-40", "enable", "-3", "cannot be negative"),
+])
+def test_blocker_garbled_fails(monkeypatch, dbm, start, search_db, message):
+    set_blocker(monkeypatch, dbm, start, search_db)
+    with pytest.raises(MeasureError, match=message):
+        receive.blocker_settings()

@@ -27,6 +27,7 @@ module howl_sar_listen_tb;
     logic       half;
     logic       cal_done;
     logic       sat;
+    logic       shunt;
     logic       listening = 1'b0;
     logic [7:0] bits = 8'hb5;
     string      vcd;
@@ -39,11 +40,13 @@ module howl_sar_listen_tb;
         .thr      (thr),
         .load     (load),
         .code     (code),
+        .rf_open  (1'b0),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
         .cal_done (cal_done),
-        .sat      (sat)
+        .sat      (sat),
+        .shunt    (shunt)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;

@@ -32,6 +32,7 @@ module howl_sar_power_up #(
     logic       half;
     logic       cal_done;
     logic       sat;
+    logic       shunt;
 
     int samples         = 0;
     int unknown_outputs = 0;
@@ -44,11 +45,13 @@ module howl_sar_power_up #(
         .thr      (thr),
         .load     (load),
         .code     (code),
+        .rf_open  (1'b0),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
         .cal_done (cal_done),
-        .sat      (sat)
+        .sat      (sat),
+        .shunt    (shunt)
     );
 
     // Nothing here touches the flops inside dut, which start unknown.
@@ -76,17 +79,17 @@ module howl_sar_power_up #(
         cmp <= #20 (OFFSET_LSB - (sgn ? 1.0 : -1.0) * (real'(mag) + (half ? 0.5 : 0.0))) > 0.0;
 
     task automatic check;
-        logic [10:0] outputs;
+        logic [11:0] outputs;
 
-        outputs = {sat, sgn, mag, half, cal_done};
+        outputs = {shunt, sat, sgn, mag, half, cal_done};
         samples++;
-        for (int b = 0; b < 11; b++)
+        for (int b = 0; b < 12; b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1)
                 unknown_outputs++;
     endtask
 
     // every change of an output is checked as it happens
-    always @(sat or sgn or mag or half or cal_done)
+    always @(shunt or sat or sgn or mag or half or cal_done)
         if (sampling)
             check();
 

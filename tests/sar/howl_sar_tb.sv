@@ -13,8 +13,11 @@ module howl_sar_tb;
     localparam int  SHOWN       = 12;
 
     // falling edges from the reset release to cal_done: synchroniser, wait,
-    // sign, seven bits, finish
-    localparam int  DONE_EDGES  = 2 + 8 + 1 + 7 + 1;
+    // sign, seven bits, two more votes on each of the two voted bits, finish
+    localparam int  VOTED_BITS  = 2;
+    localparam int  VOTES       = 3;
+    localparam int  DONE_EDGES  = 2 + 8 + 1 + 7 + VOTED_BITS * (VOTES - 1) + 1;
+    localparam int  DECISIONS   = 1 + 7 + VOTED_BITS * (VOTES - 1);
 
     // synchroniser, then the done state with the loaded code
     localparam int  LOAD_EDGES  = 2 + 1;
@@ -26,11 +29,13 @@ module howl_sar_tb;
     logic [5:0] thr;
     logic       load = 1'b0;
     logic [7:0] code = 8'd0;
+    logic       rf_open = 1'b0;
     logic       sgn;
     logic [6:0] mag;
     logic       half;
     logic       cal_done;
     logic       sat;
+    logic       shunt;
 
     howl_sar dut (
         .clk      (clk),
@@ -40,11 +45,13 @@ module howl_sar_tb;
         .thr      (thr),
         .load     (load),
         .code     (code),
+        .rf_open  (rf_open),
         .sgn      (sgn),
         .mag      (mag),
         .half     (half),
         .cal_done (cal_done),
-        .sat      (sat)
+        .sat      (sat),
+        .shunt    (shunt)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -60,8 +67,36 @@ module howl_sar_tb;
         correction = (s ? 1.0 : -1.0) * (real'(m) + (h ? 0.5 : 0.0));
     endfunction
 
-    always @(posedge clk)
-        cmp <= #(DECIDE_NS) (offset_lsb - correction(sgn, mag, half)) > 0.0;
+    // Decisions of a search are numbered from the sign decision, and a
+    // decision whose bit is set in flips comes out inverted, as noise would
+    // make it. The number is taken from the state that reads the decision.
+    localparam logic [DECISIONS-1:0] ONE = 1;
+
+    logic [DECISIONS-1:0] flips = '0;
+
+    function automatic int votes_of(input int b);
+        votes_of = b < VOTED_BITS ? VOTES : 1;
+    endfunction
+
+    function automatic int decision_index;
+        int index;
+        if (dut.state == dut.SIGN)
+            return 0;
+        if (dut.state != dut.SEARCH)
+            return -1;
+        index = 1;
+        for (int b = 6; b > int'(dut.bit_index); b--)
+            index += votes_of(b);
+        return index + int'(dut.vote);
+    endfunction
+
+    int decided;
+
+    always @(posedge clk) begin
+        decided = decision_index();
+        cmp <= #(DECIDE_NS) ((offset_lsb - correction(sgn, mag, half)) > 0.0)
+                            ^ (decided >= 0 && flips[decided]);
+    end
 
     // ------------------------------------------------------------------------
     // Reference model of the search
@@ -90,14 +125,24 @@ module howl_sar_tb;
         int   total;
         int   magnitude;
 
-        s              = x > 0.0;
+        int   index;
+        int   agreed;
+
+        s              = (x > 0.0) ^ flips[0];
+        index          = 1;
         kept           = 0;
         expected_count = 0;
         expect_code(9'd0);
         for (int b = 6; b >= 0; b--) begin
             trial = kept | (1 << b);
             expect_code({s, 7'(trial), 1'b0});
-            if (((x - (s ? 1.0 : -1.0) * trial) > 0.0) == s)
+            agreed = 0;
+            for (int v = 0; v < votes_of(b); v++) begin
+                if ((((x - (s ? 1.0 : -1.0) * trial) > 0.0) ^ flips[index]) == s)
+                    agreed++;
+                index++;
+            end
+            if (agreed > votes_of(b) / 2)
                 kept = trial;
         end
         expect_code({s, 7'(kept), 1'b0});
@@ -139,6 +184,15 @@ module howl_sar_tb;
         if (cal_done === 1'b1)
             gated_edges++;
 
+    // the input shunt follows cal_done and the mode pin at every moment
+    bit shunt_wrong;
+
+    always @(clk or cal_done or rf_open or shunt) begin
+        #1;
+        if (shunt !== (~cal_done & ~rf_open))
+            shunt_wrong = 1'b1;
+    end
+
     // outputs must sit at zero correction whenever en or bias_ok is low
     always @(clk) begin
         if ((en !== 1'b1 || bias_ok !== 1'b1) && {sat, sgn, mag, half, cal_done} !== 11'd0)
@@ -161,11 +215,16 @@ module howl_sar_tb;
             $display("FAIL %s", what);
     endtask
 
+    // every third case runs with rf_in kept open during the search
     task automatic start_case;
         case_failed = 1'b0;
+        shunt_wrong = 1'b0;
+        rf_open     = cases % 3 == 1;
     endtask
 
     task automatic end_case;
+        if (shunt_wrong)
+            fail($sformatf("case %0d: shunt differs from ~cal_done & ~rf_open", cases));
         cases++;
         if (case_failed)
             failures++;
@@ -488,6 +547,28 @@ module howl_sar_tb;
         end_case;
     endtask
 
+    // Decisions inverted as given. One inverted vote of three must leave the
+    // correction as it is without any, and the search must follow the model
+    // whatever is inverted.
+    task automatic vote_case(input real x, input int threshold,
+                             input logic [DECISIONS-1:0] inverted, input bit outvoted);
+        bit  ok;
+        real clean;
+
+        start_case;
+        align(1100.0);
+        flips = '0;
+        calibrate(x, threshold, PERIOD_NS, 1'b0, ok);
+        clean = measured_correction;
+        flips = inverted;
+        calibrate(x, threshold, PERIOD_NS, 1'b0, ok);
+        if (ok && outvoted && measured_correction != clean)
+            fail($sformatf("%s, decisions %b inverted: correction %0.1f LSB, %0.1f LSB without",
+                           describe(x, threshold), inverted, measured_correction, clean));
+        flips = '0;
+        end_case;
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -580,6 +661,22 @@ module howl_sar_tb;
             dropped_case(37.3, -52.6, 8, edges, 700.0, 100.0, 1'b0);
             load_case(8'b1001_0110, 8, 40.0, 500.0 + 100.0 * edges, 1'b0);
         end
+
+        // Votes. Decisions are numbered sign 0, bits 6 to 2 as 1 to 5, bit 1
+        // as 6 to 8 and bit 0 as 9 to 11. One vote of three inverted is
+        // outvoted, two are not, and a single decision is followed.
+        for (int v = 0; v < VOTES; v++) begin
+            vote_case( 10.3,  0, ONE << (6 + v), 1'b1);
+            vote_case(-10.3,  8, ONE << (9 + v), 1'b1);
+            vote_case( 0.75,  0, ONE << (9 + v), 1'b1);
+            vote_case(-1.6,   6, ONE << (6 + v), 1'b1);
+        end
+        vote_case( 10.3,  0, 12'b0000_1100_0000, 1'b0);
+        vote_case( 10.3,  0, 12'b0110_0000_0000, 1'b0);
+        vote_case(-33.1,  8, 12'b0000_0000_1000, 1'b0);
+        vote_case(  0.2,  0, 12'b0000_0000_0001, 1'b0);
+        vote_case( 77.7, 63, 12'b1111_1111_1111, 1'b0);
+        vote_case( -4.4,  6, 12'b0101_0101_0101, 1'b0);
 
         // load raised after its first step leaves the search as it is
         late_load_case( 17.4,  8, 3);

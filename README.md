@@ -137,6 +137,7 @@ The ports of howl_rx are listed below.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rf_in | analog in | From the L-match, AC-coupled on chip |
 | en | in | Low powers down the bias and resets the logic. It must stay low until vdd is within 1.62 to 1.98 V, because bias_ok alone releases the search as soon as the bias starts (near 0.95 V at tt) |
+| rf_open | in | Low in use: rf_in is shorted to vss from reset until cal_done. High keeps rf_in open during the search, for a host that knows a steady blocker is on the air |
 | clk | in | 250 kHz bit clock; the rising edge decides the bit that ends there |
 | thr5 to thr0 | in | Threshold code in trim LSB, 6 in use |
 | load | in | High when the reset releases: the stored code on code7 to code0 is applied and the search skipped. Low in use |
@@ -149,14 +150,16 @@ The ports of howl_rx are listed below.
 ## 5. Calibration
 
 The search steps on the falling edge of clk, so each comparator decision taken
-on a rising edge is read 2 us later. The sequence is listed below.
+on a rising edge is read 2 us later. From reset until cal_done two pfets put
+8 pF between the detector outputs, which narrows their differential pole and
+the noise of every decision. The sequence is listed below.
 
 | Step | Periods | Action |
 |---|---|---|
 | Sync | 2 | Release of en and bias_ok synchronised, code at zero |
 | Wait | 8 | Detector gates, DAC gate line and baseband settle |
 | Sign | 1 | Decision at code zero sets the sign |
-| Magnitude | 7 | Bits 6 to 0, each kept while the offset keeps its sign |
+| Magnitude | 11 | Bits 6 to 0, each kept while the offset keeps its sign; bits 1 and 0 by a majority of three decisions at the same code |
 | Finish | 1 | t = 2 c + d + 2 thr in half-LSB units, applied as sign(t) and (abs(t) - 1)/2 with the half cell on; cal_done rises and the logic clock stops |
 
 Every trial settles from a balanced chain. Once the latch has decided, a
@@ -167,12 +170,14 @@ listening, which lets the bit after a -10 dBm bit be read correctly. With
 load high when the reset releases, the logic skips the search and applies
 the code on code7 to code0.
 
-Calibration needs a quiet input. A carrier present during the search is
-nulled with the offset and raises the trip point by its own step, so a
-recalibration (en cycled) is allowed only in an interval that the radio
-protocol keeps free of carrier. The receiver must be recalibrated at least
-once a second, because the model integrates the noise, flicker included,
-from 1 Hz. cal_sat high after cal_done means that the trim was clipped and
+From reset until cal_done rf_in is shorted to vss by an nfet of about
+70 ohm, so a sender on the air during the search reaches the detector at
+least 30 dB down and a recalibration (en cycled) may fall at any time. With
+rf_open high the input stays open during the search, which then nulls a
+steady blocker with the offset, and a recalibration is then allowed only in
+an interval that the radio protocol keeps free of wanted carrier. The
+receiver must be recalibrated at least once a second, because the model
+integrates the noise, flicker included, from 1 Hz. cal_sat high after cal_done means that the trim was clipped and
 the threshold may be short, and the host should recalibrate.
 
 ## 6. Repository
