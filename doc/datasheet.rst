@@ -17,7 +17,10 @@ At enable an 8-bit sign-magnitude current trim into the first baseband stage
 nulls the offset of the whole chain by a successive-approximation search. A
 half-LSB step then centres the residual, and the threshold code on the pins
 is added in the same LSB. The decision threshold is therefore a calibrated
-number of LSB at the detector output.
+number of LSB at the detector output. During the search a switched
+capacitor narrows the detector's differential pole, so each decision sees
+about half the noise, and a shunt on rf_in keeps a sender on the air out of
+the search.
 
 The blocks are listed below.
 
@@ -36,7 +39,9 @@ The blocks are listed below.
      - howl_det
      - nfet_01v8_lvt pair in weak inversion, detector and replica, gates fed
        through 67 kohm res_high_po bars with 4 pF MIM couplings, pfet diode
-       loads with bleeds, MIM output poles
+       loads with bleeds, MIM output poles; 8 pF MIM between the outputs
+       through two pfets and an 11 um nfet shunt on rf_in, both on from
+       reset until cal_done
    * - Baseband
      - howl_bb
      - Two NMOS pairs with diode and cross-coupled pfet_01v8 loads (ratio
@@ -253,25 +258,29 @@ detector and baseband.
      - at least -10 dBm
      - strong bench at -10 dBm, CI run of section 4
    * - Absolute maximum input
-     - -13 dBm
-     - drain-to-gate voltage of the detector transistor at 1.8 V, reached
-       at -12.9 dBm at ff_hot and -8.4 dBm at tt (earlier strong runs);
-       2.15 V at 0 dBm and 1.74 V at -5 dBm at ss_cold in the sweep above
+     - at least -10 dBm
+     - drain-to-gate voltage of the detector transistor at -10 dBm: 1.30,
+       1.01 and 1.64 V at tt, ss_cold and ff_hot (strong bench, CI run of
+       section 4), against its rating of 1.8 V; not run above -10 dBm in
+       this release
 
 After a strong bit the equaliser holds the stage 1 outputs at balance from
 the decision until clk falls, so the baseband starts the next bit from
 balance. What is left at that bit's decision is the detector's own output
 pole. Over the microsecond before the 0 after a -10 dBm bit the detector
-output still sits 1.32 mV above its quiet level at ss_cold, against a
-threshold of 1.41 mV, and 0.23 and 0.03 mV at tt and ff_hot (rows
+output still sits 1.27 mV above its quiet level at ss_cold, against a
+threshold of 1.41 mV, and 0.22 and 0.03 mV at tt and ff_hot (rows
 strong_residue and strong_threshold). At ss_cold that residue grew from
 0.32 mV after a -45 dBm bit to 1.34 mV after -10 and -5 dBm in the sweep
 above, run before the carrier runs' step control was loosened (section
-4.2), so the margin there is small. The absolute maximum is set by the gate of the detector
-transistor XMD, which the L-match and the 4 pF coupling swing about 1.1 V
-each way at -10 dBm while its drain sits near 1.2 V, so the drain-to-gate
-voltage at the negative carrier peak passes 1.8 V first at ff_hot; it is an
-open item (section 9).
+4.2) and before the rf_in shunt, so the margin there is small.
+
+The off rf_in shunt conducts on the negative carrier peaks once rf_in falls
+below about -0.4 V, as the pad's ESD diode would at -0.6 V, so it limits the
+gate swing at -10 dBm to -0.40 to +0.86 V at ff_hot, against -0.84 to
++1.32 V without it. That keeps the detector transistor's drain-to-gate
+voltage within its rating at -10 dBm at every corner, which the previous
+release missed at ff_hot (2.03 V).
 
 3.5 Recalibration
 ~~~~~~~~~~~~~~~~~
@@ -317,13 +326,13 @@ the band's edges. They come from the CI run of section 4.
      - ss_cold
      - ff_hot
    * - Largest gate amplitude difference against 916 MHz (at most 0.5 dB)
-     - FLAT_TT
-     - FLAT_SS
-     - FLAT_FF
+     - 0.12 dB
+     - 0.19 dB
+     - 0.09 dB
    * - Return loss, smaller of 906 and 924 MHz (at least 10 dB)
-     - RL_TT
-     - RL_SS
-     - RL_FF
+     - 17.1 dB
+     - 15.0 dB
+     - 13.3 dB
 
 The receive bench at tt received 1, 0, 1 at -50 dBm on both edge channels
 (``make band``, extracted detector and baseband, uncommitted tree of this
@@ -412,7 +421,7 @@ BLOCKER_ROWS
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from one run of ``bash .ci/run`` on a clean
-clone at commit 195db3b, which signs off signoff/howl.toml, howl_det.toml
+clone at commit b1c052e, which signs off signoff/howl.toml, howl_det.toml
 and howl_bb.toml. In the whole receiver the detector and the baseband are
 their extracted layouts (capacitance only, parallel fingers merged), and
 the bias, trim DAC and comparator are schematics with wire estimates. Every
@@ -448,22 +457,22 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - receive bench, extracted core
    * - Residual offset after calibration
      - at most 0.25 mV
-     - 0.115 mV
-     - 0.088 mV
-     - 0.150 mV
+     - 0.109 mV
+     - 0.094 mV
+     - 0.101 mV
      - trim bench, 10 samples, extracted core
    * - Offset before trim
      - printed
-     - -8.0 to 6.2 mV
-     - -9.6 to 6.6 mV
-     - -7.2 to 6.6 mV
+     - -6.2 to 11.8 mV
+     - -8.1 to 12.9 mV
+     - -4.9 to 11.4 mV
      - trim bench, 10 samples, extracted core
    * - Calibration time from en, worst clock phase
      - at most 100 us
-     - 80.0 us
-     - 80.0 us
-     - 80.0 us
-     - trim bench (76.0 us at its phase plus one period), extracted core
+     - 96.0 us
+     - 96.0 us
+     - 96.0 us
+     - trim bench (92.0 us at its phase plus one period), extracted core
    * - Threshold over noise at 70 C
      - at least 4
      - 6.27
@@ -496,9 +505,9 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - startup bench, schematic
    * - Settling error at a search decision after a rail
      - at most 0.25 LSB, project row
-     - 0.029 LSB
-     - 0.068 LSB
-     - 0.017 LSB
+     - 0.078 LSB
+     - 0.079 LSB
+     - 0.069 LSB
      - recovery bench, extracted core
    * - Wrong decisions after a rail
      - 0, project row
@@ -514,40 +523,76 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - strong bench, extracted core
    * - Detector residue before that 0, against the threshold
      - printed
-     - 0.23 of 1.52 mV
-     - 1.32 of 1.41 mV
+     - 0.22 of 1.52 mV
+     - 1.27 of 1.41 mV
      - 0.03 of 1.71 mV
      - strong bench, extracted core
    * - Trim span over chain offset sigma
      - at least 4, project row
-     - 5.59
-     - 4.48
-     - 6.87
+     - 5.32
+     - 4.17
+     - 6.61
      - model, 120 copies, extracted core
    * - Detector-gate drift under the carrier
      - at most 30 uV, project row
-     - 2.7 uV
-     - 2.4 uV
-     - 3.0 uV
+     - 0.5 uV
+     - 1.3 uV
+     - 0.2 uV
      - receive bench, extracted core
    * - In-circuit step against the detector alone
      - within 5 %, project row
-     - 0.37 %
-     - 2.02 %
-     - 1.04 %
+     - 0.06 %
+     - 2.27 %
+     - 0.45 %
      - receive bench, extracted core
    * - Quiet output, carrier run against calibration run
      - at most 0.05 LSB, project row
      - 0.00004 LSB
-     - 0.00025 LSB
+     - 0.00019 LSB
      - 0.00001 LSB
      - receive bench, extracted core
    * - Step between trim codes +0 and -0
      - at most 0.1 LSB, project row
-     - 1.8e-08 LSB
-     - 5.8e-07 LSB
-     - 1.3e-07 LSB
+     - 5.2e-08 LSB
+     - 1.4e-07 LSB
+     - 2.0e-07 LSB
      - model bench, chain nulls, extracted core
+   * - Calibrations left over 0.25 mV with decision noise
+     - at most 1 %, project row, open
+     - 5.7 %
+     - 4.7 %
+     - 8.2 %
+     - model, search as howl_sar runs it
+   * - First percentile of threshold over noise at 70 C
+     - at least 4, project row
+     - 5.00
+     - 4.82
+     - 5.16
+     - model, 20,000 calibrations
+   * - Carrier at the gates, rf_in shunt off against on
+     - at least 30 dB, project row
+     - 34.1 dB
+     - 32.9 dB
+     - 34.6 dB
+     - isolation bench, extracted howl_det
+   * - Bits after a calibration under a sender
+     - 3 bits at -50 and at -30 dBm, project row
+     - 3 and 3
+     - 3 and 3
+     - 3 and 3
+     - live calibration case, extracted core
+   * - Gate amplitude of the ten channels against 916 MHz
+     - within 0.5 dB, project row
+     - 0.12 dB
+     - 0.19 dB
+     - 0.09 dB
+     - selectivity bench, extracted howl_det
+   * - Return loss at 906 and 924 MHz
+     - at least 10 dB, project row
+     - 17.1 dB
+     - 15.0 dB
+     - 13.3 dB
+     - selectivity bench, extracted howl_det
    * - Unit bias current of the block benches
      - printed
      - 0.0995 uA
@@ -574,13 +619,13 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - OpenROAD flow
    * - Setup and hold slack, slow Liberty
      - at least 0 ns, 5 % derate
-     - 1192.0 and 0.82 ns
+     - 1192.5 and 0.85 ns
      - -
      - -
      - OpenROAD flow
    * - Setup and hold slack, fast Liberty
      - at least 0 ns, 5 % derate
-     - 1197.8 and 0.10 ns
+     - 1197.9 and 0.10 ns
      - -
      - -
      - OpenROAD flow
@@ -646,34 +691,42 @@ section 4.
      - ff_hot
    * - Gate amplitude at -50 dBm
      -
-     - 11.02 mV
-     - 10.98 mV
-     - 11.00 mV
+     - 10.77 mV
+     - 10.70 mV
+     - 10.77 mV
    * - Step in the receiver
      -
-     - 3.72 mV
-     - 4.56 mV
-     - 2.99 mV
+     - 3.54 mV
+     - 4.34 mV
+     - 2.85 mV
    * - Step of the detector alone, same gate amplitude
      -
-     - 3.70 mV
-     - 4.66 mV
-     - 2.96 mV
+     - 3.55 mV
+     - 4.44 mV
+     - 2.84 mV
    * - Step error
      - at most 5 %
-     - 0.4 %
-     - 2.0 %
-     - 1.0 %
+     - -0.06 %
+     - -2.3 %
+     - +0.5 %
    * - Gate drift under the carrier
      - at most 30 uV
-     - 2.7 uV
-     - 2.4 uV
-     - 3.0 uV
-   * - Bits received after a calibration under a -50 dBm sender
-     - printed
-     - 1
-     - 1
-     - 1
+     - 0.5 uV
+     - 1.3 uV
+     - 0.2 uV
+   * - Threshold of 6 LSB at the found code
+     -
+     - 1.52 mV
+     - 1.41 mV
+     - 1.71 mV
+
+The gate amplitude is 0.2 dB lower than in the previous release (11.02 mV
+at tt), because the rf_in shunt's off capacitance and the switches' wiring
+add some 13 fF to rf_in, which the re-solved match only partly recovers.
+Under CI's load the receive runs took 41 to 42 minutes of their 45, against
+19.3 to 19.6 minutes in the previous release's CI run. Other simulations
+shared the machine during that run, and the receive deck alone costs some
+20 % more than before (ci_time on the pending list).
 
 4.3 Sensitivity on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -789,10 +842,14 @@ howl_bias. Its equations are listed below.
    * - Wake word error
      - 1 - (1 - BER)^8 at -50 dBm
    * - Residual with decision noise
-     - 20,000 searches as howl_sar makes them, offsets drawn from the
-       simulated offset spread, fresh Gaussian noise of sigma at every
-       decision, and each search on the bit weights, half cell and zero
-       levels of one of the 40 copies of the DAC mismatch deck
+     - 20,000 searches as howl_sar makes them, one decision a period with
+       a majority of three on bits 1 and 0, offsets drawn from the
+       simulated offset spread, and each search on DAC weights drawn from
+       the measured unit spread. The noise of the 12 decisions of a search
+       is drawn jointly, C_ij = R(abs(t_i - t_j)) + sigma_cmp^2 delta_ij,
+       with R(tau) the integral of S(f) cos(2 pi f tau) df from 1 Hz over
+       the chain's .noise in the search state (search pole in), referred
+       to the detector output
    * - Rates over calibrations
      - false-bit rate, bit error rate, wake-word error and sensitivity
        averaged over the thresholds theta_k, and the first percentile of
@@ -825,11 +882,11 @@ noise is judged. The ff_hot corner is already at 70 C.
      - tt, 70 C
      - ss_cold, 70 C
    * - Gate amplitude at -50 dBm
-     - 11.09 mV
-     - 11.09 mV
+     - 10.87 mV
+     - 10.85 mV
+     - 10.83 mV
+     - 10.96 mV
      - 11.04 mV
-     - 11.18 mV
-     - 11.29 mV
    * - A_det
      - 5.34
      - 6.39
@@ -843,15 +900,15 @@ noise is judged. The ff_hot corner is already at 70 C.
      - 46.2 mV
      - 45.6 mV
    * - Step, model
-     - 3.92 mV
-     - 5.06 mV
-     - 3.07 mV
-     - 3.65 mV
-     - 4.39 mV
+     - 3.77 mV
+     - 4.83 mV
+     - 2.96 mV
+     - 3.50 mV
+     - 4.20 mV
    * - Step, transistors through the L-match
-     - 3.74 mV
-     - 4.66 mV
-     - 2.99 mV
+     - 3.60 mV
+     - 4.46 mV
+     - 2.88 mV
      - -
      - -
    * - Gain error
@@ -945,47 +1002,48 @@ one operating point.
      - ss_cold
      - ff_hot
    * - Sensitivity, bit error rate of 1e-3, nominal threshold
-     - -52.5 dBm
-     - -53.8 dBm
-     - -51.0 dBm
+     - -52.3 dBm
+     - -53.6 dBm
+     - -50.8 dBm
    * - Wake word error, 8 bits at -50 dBm
-     - 2.0e-09
+     - 1.9e-09
      - 2.4e-08
-     - 3.7e-07
+     - 3.4e-06
    * - False-detection margin, threshold over noise
      - 15.7 dB
      - 15.1 dB
      - 16.2 dB
    * - Offset spread before trim, sigma of 120 copies
-     - 5.73 mV
-     - 6.66 mV
-     - 5.25 mV
+     - 6.03 mV
+     - 7.16 mV
+     - 5.45 mV
    * - Trim span over that sigma
-     - 5.59
-     - 4.48
-     - 6.87
+     - 5.32
+     - 4.17
+     - 6.61
    * - Offsets beyond the trim span
-     - 2e-06 %
-     - 8e-04 %
-     - 7e-10 %
+     - 1e-05 %
+     - 3e-03 %
+     - 5e-09 %
    * - Residual at the worst carry, noiseless
-     - 0.191 mV
+     - 0.192 mV
      - 0.184 mV
      - 0.207 mV
    * - Residual rms with decision noise
-     - 0.225 mV
-     - 0.220 mV
-     - 0.245 mV
+     - 0.132 mV
+     - 0.126 mV
+     - 0.144 mV
    * - Calibrations with a residual over 0.25 mV
-     - 27 %
-     - 25 %
-     - 31 %
+     - 5.7 %
+     - 4.7 %
+     - 8.2 %
 
 The table below gives the figures of calibrated parts, the threshold of
 each being 6 LSB less the residual its own search left, over the 20,000
 drawn calibrations, at both ends of the temperature range. Each search is
-drawn with the decision noise on every decision, DAC weights drawn from the
-measured unit spread, and the settling error of the equalised chain.
+drawn as howl_sar runs it, with the decisions' noise drawn jointly from the
+search-mode spectrum, DAC weights drawn from the measured unit spread, and
+the settling error of the equalised chain.
 
 .. list-table::
    :header-rows: 1
@@ -999,60 +1057,65 @@ measured unit spread, and the settling error of the equalised chain.
      - ff_hot, 0 C
      - ff_hot, 70 C
    * - First percentile of threshold over noise
-     - 3.82
-     - 4.13
-     - 3.59
-     - 3.91
-     - 3.98
-     - 4.30
+     - 4.75
+     - 5.00
+     - 4.50
+     - 4.82
+     - 4.89
+     - 5.16
    * - Sensitivity of the median calibration
+     - -52.9 dBm
+     - -51.5 dBm
+     - -53.6 dBm
+     - -52.1 dBm
+     - -52.2 dBm
+     - -50.8 dBm
+   * - Sensitivity of the first-percentile calibration
+     - -52.3 dBm
+     - -50.9 dBm
      - -53.0 dBm
      - -51.6 dBm
-     - -53.8 dBm
-     - -52.3 dBm
-     - -52.3 dBm
-     - -51.0 dBm
-   * - Sensitivity of the first-percentile calibration
-     - -52.1 dBm
-     - -50.7 dBm
-     - -52.8 dBm
-     - -51.4 dBm
-     - -51.4 dBm
-     - -50.1 dBm
+     - -51.6 dBm
+     - -50.2 dBm
    * - Calibrations that never reach 1e-3 at -50 dBm
-     - 0.080 %
-     - 0.015 %
-     - 0.095 %
-     - 0.050 %
-     - 0.030 %
-     - 0.685 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0.035 %
    * - False bit rate, averaged
-     - 8.7e-06
-     - 1.9e-06
-     - 1.2e-05
-     - 5.1e-06
-     - 3.2e-06
-     - 1.9e-06
+     - 5.7e-08
+     - 2.0e-08
+     - 2.7e-07
+     - 4.6e-08
+     - 3.9e-08
+     - 8.4e-09
    * - Bit error rate at -50 dBm, averaged
-     - 4.3e-06
-     - 9.8e-07
-     - 6.0e-06
-     - 2.5e-06
-     - 1.6e-06
-     - 3.8e-05
+     - 2.8e-08
+     - 1.2e-08
+     - 1.4e-07
+     - 2.3e-08
+     - 1.9e-08
+     - 7.2e-06
 
-No calibration of the 20,000 ends flagged by cal_sat at any corner, against
-0.95 % at ss_cold and 0 C in the previous release, because the span now
-covers 4.5 sigma and more of the offset spread.
+Of the 20,000 calibrations, 0.01 % end flagged by cal_sat at ss_cold and
+none at tt and ff_hot, because the span covers 4.2 sigma and more of the
+offset spread.
 
-The noiseless residual row of section 4.1 sees only quantisation. With
-decision noise of about one LSB rms at each single-shot decision, the model
-leaves about a quarter of the calibrations above 0.25 mV. A search of one
-decision a period cannot average within the calibration time, so this is
-stated here and not fixed. Every decision draws the whole noise from 1 Hz
-afresh, which overstates the flicker part shared by the 8 decisions of one
-search. That part is small, with a flicker corner near 700 Hz against a
-noise bandwidth near 270 kHz.
+The noiseless residual row of section 4.1 sees only quantisation. With the
+listening noise at every decision and no votes, as in the previous release,
+the same draws leave 26.9, 26.3 and 30.5 % of the calibrations above
+0.25 mV at tt, ss_cold and ff_hot, with the search pole alone 9.2, 7.2 and
+12.5 %, with the votes alone 19.0, 19.0 and 21.8 %, and with both 5.7, 4.7
+and 8.2 %. The search noise is 130, 125 and 145 uV against 252 to 288 uV
+while listening, with a correlation of 0.32, 0.38 and 0.25 between
+decisions one period apart.
+The search pole halves the noise of each decision but makes successive
+decisions share part of it, and the votes on bits 1 and 0 take four
+periods more. What is left lies partly below some 10 kHz, which every
+decision of a search shares, so further votes would not remove it (note
+sar_search_residual_share). The aim of 1 % stays on the pending list.
 
 In the previous release's CI run (97da8c2), at the model's sensitivity at tt
 the step was 2.32 mV against 0.269 mV rms.
@@ -1097,8 +1160,8 @@ CI run of section 4.
      - Wiring capacitance
      - Checks
    * - howl_det
-     - 13,594 um2
-     - 1,551 fF
+     - 19,210 um2
+     - 2,036 fF
      - Magic DRC clean, netgen LVS match, SIGNOFF PASS
    * - howl_bb
      - 1,311 um2
@@ -1106,7 +1169,11 @@ CI run of section 4.
      - Magic DRC clean, netgen LVS match, SIGNOFF PASS
 
 By their drawn sizes the eight coupling MIM units and the two output MIMs
-take about 4,900 um2 of the detector's area. Every whole-receiver bench simulates the
+take about 4,900 um2 of the detector's area, and the eight units of the
+8 pF search capacitor about 3,900 um2 more. The two search groups sit side
+by side above the feed rows, each group's top plates crossing the axis to
+the other group's bottom plates, and the rf_in shunt sits beside the rf_in
+bar in a ring of substrate taps of its own. Every whole-receiver bench simulates the
 capacitance-only extraction of both blocks with parallel fingers merged.
 
 .. image:: layout_core.png
@@ -1117,8 +1184,10 @@ capacitance-only extraction of both blocks with parallel fingers merged.
 howl_sar is synthesisable SystemVerilog (rtl/howl_sar.sv). In the receiver
 benches it runs from its RTL through ngspice's d_cosim and Verilator. With
 load high at the reset release it skips the search and applies code7 to
-code0 with the half cell on after the synchroniser. The
-table below gives its own checks from the same CI run.
+code0 with the half cell on after the synchroniser. Bits 1 and 0 of the
+search each hold their trial code for three periods and keep the bit by a
+majority of the three decisions. The shunt output is ~cal_done & ~rf_open.
+The table below gives its own checks from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1128,31 +1197,32 @@ table below gives its own checks from the same CI run.
      - Run
      - Figure
    * - Self-checking bench against a reference model of the search
-     - Icarus Verilog, 6,732 cases: every offset the trim can null in both
+     - Icarus Verilog, 6,766 cases: every offset the trim can null in both
        signs, thr of 0, 8 and 63, saturation with the cal_sat flag, the
-       half-LSB cases, en dropped in the search, bias_ok late, and every
-       code loaded through the load port
+       half-LSB cases, en dropped in the search, bias_ok late, every code
+       loaded through the load port, inverted decisions on the voted and
+       single bits, and the shunt output against cal_done and rf_open
      - 0 failures
    * - Reset test
      - Icarus Verilog, every flop unknown, en high from time zero, bias_ok
        late, outputs sampled through a calibration
-     - 0 unknown outputs of 24,035
+     - 0 unknown outputs of 24,040
    * - Routing
      - Stock OpenROAD flow, sky130_fd_sc_hd
      - 0 violations
    * - Slack at the slow Liberty corner (ss, 100 C, 1.60 V)
      - 5 % derate, maximum extraction
-     - setup 1192.0 ns, hold 0.82 ns
+     - setup 1192.5 ns, hold 0.85 ns
    * - Slack at the fast Liberty corner (ff, -40 C, 1.95 V)
      - 5 % derate, minimum extraction
-     - setup 1197.8 ns, hold 0.101 ns
+     - setup 1197.9 ns, hold 0.096 ns
    * - Power while listening at 250 kHz
      - tt Liberty, activity from a gate-level run of the routed netlist
        after cal_done, with received bits on cmp
-     - 95.6 nW
+     - 105.3 nW
 
 The kit's logic library has no Liberty at the receiver's own corners, so
-the flow is timed at its slow and fast ones. The logic power is 0.053 uA at
+the flow is timed at its slow and fast ones. The logic power is 0.059 uA at
 1.8 V, counted apart from the listening current of section 4, which makes
 3.41 uA at tt with the logic. Most of it is the clock tree ahead of the
 gate, which keeps toggling while the receiver listens.
@@ -1161,7 +1231,7 @@ gate, which keeps toggling while the receiver listens.
 -----------------
 
 Each planted fault is a patch applied to a copy of the project, and the row
-named below must fail under it. The CI run of section 4 caught all five.
+named below must fail under it. The CI run of section 4 caught all six.
 
 .. list-table::
    :header-rows: 1
@@ -1185,32 +1255,42 @@ named below must fail under it. The CI run of section 4 caught all five.
    * - Equaliser gate drives swapped, so it is closed at the decision
      - howl_cmp
      - recovery_settling
+   * - rf_in shunt drawn at a tenth of its width, in the drawing script and
+       the schematic alike
+     - howl_det layout
+     - rf_isolation
 
 9. Limitations
 --------------
 
 The figures above hold with the caveats below.
 
-* At ff_hot a -10 dBm input puts 2.03 V from drain to gate on the detector
-  transistor, so the absolute maximum input of -13 dBm lies below the
-  strong-input row's power. A limiter at rf_in within about 15 fF would
-  raise it.
+* The absolute maximum input is known to be at least -10 dBm, where the
+  detector transistor sees 1.64 V from drain to gate at ff_hot. The strong
+  sweep above -10 dBm was not run with the rf_in shunt in.
 * After a -10 dBm bit at ss_cold the detector's own output pole still holds
   most of the threshold over the microsecond before the next decision
   (strong bench, rows strong_residue and strong_threshold), so the 0 after
   a strong bit is read with a small margin there.
 * The residual row is met on noiseless transients. With decision noise the
-  model still leaves a share of the calibrations above 0.25 mV (section
-  5.3); cutting the decision noise is the next release's work.
+  model still leaves 5 to 9 % of the calibrations above 0.25 mV (section
+  5.3), against an aim of 1 % (pending list). Most of what is left is noise
+  below some 10 kHz, which every decision of a search shares.
+* HOWL has no channel selectivity. Its adjacent-channel rejection is about
+  0 dB, and no attempt through the bench match gave more than 0.8 dB
+  18 MHz away (section 3.6), so a carrier on any channel of 906 to 924 MHz
+  wakes it and a blocker 2 MHz away is tolerated only up to the levels of
+  section 3.6.
 * howl_rx does not bring the trim code out, so a host cannot yet store the
   code that the load port restores.
 * The offset spread is set by the detector pair, which cannot grow without
   costing gate amplitude, so the span was widened instead. The LSB is a
   third larger than in the first releases, and the residual at the worst
   carry of the segmented DAC is a model figure, not a bound.
-* One run of ``bash .ci/run`` took 37.1 minutes and 4.07 core-hours on 8
-  cores (at 195db3b), against the 30 minutes and 3 core-hours aimed at
-  (pending list).
+* One run of ``bash .ci/run`` took 75.5 minutes and 7.71 core-hours on 8
+  cores (at b1c052e), with other simulations sharing the machine during
+  it, against the 30 minutes and 3 core-hours aimed at (pending list). Its
+  receive runs took 41 to 42 of their 45 minutes.
 * Not run: the receive bench at the crossed corners, the sensitivity sweep
   with this release's threshold, and the receiver with the bias, trim DAC
   and comparator drawn.

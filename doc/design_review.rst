@@ -526,9 +526,12 @@ that covers it.
        baseband above the detector pole, so 1 % is out of reach within
        100 us, and the best figure stays on the pending list with its
        attempts (note sar_search_residual_share).
-     - model bench, share over 0.25 mV and first percentile of threshold
-       over noise at every corner; a model test that gives about 27 % for
-       the earlier search
+     - model bench at every corner, CI run at b1c052e: 5.7, 4.7 and 8.2 %
+       over 0.25 mV at tt, ss_cold and ff_hot (26.9, 26.3 and 30.5 % for the
+       earlier search on the same draws), first percentile of threshold over
+       noise at 70 C 5.00, 4.82 and 5.16, row model_residual_over_limit open
+       on the pending list; a model test that gives 23 % for the earlier
+       search
    * - N2
      - Capacitors from det and rep to vss, on from reset, slow the start-up
        slew and push the calibration to 88 to 124 us, and decks that count
@@ -539,8 +542,9 @@ that covers it.
        charge. Every deck that counts edges after cal_done takes the
        calibration length from one include, which a test holds against the
        logic's constants.
-     - trim bench at ss_cold with 10 seeds; calibration_time at every
-       corner; test_timing
+     - trim bench at ss_cold with 10 seeds, residual at most 0.094 mV;
+       calibration_time 96.0 us at every corner (CI run at b1c052e);
+       test_timing
    * - N3
      - Once howl_dac and howl_bias are drawn, the circuit faults that patch
        only their schematics fail no row.
@@ -548,7 +552,8 @@ that covers it.
      - Planted faults in drawn blocks patch the drawing script and the
        schematic alike, with the build set to the make target that redraws
        and extracts. The new rf_in shunt fault is written so.
-     - fault det_shunt_narrow (isolation row); the bias and DAC faults
+     - fault det_shunt_narrow, caught by rf_isolation in the CI run at
+       b1c052e (13.9 dB at tt on a patched copy); the bias and DAC faults
        when those blocks are drawn
    * - N4
      - live_calibration injects its sender downstream of the rf_in shunt,
@@ -561,8 +566,10 @@ that covers it.
        -30 dBm. A short -30 dBm carrier pair in the search state compares
        the step through the shunt with the step at the same gate swing
        without it.
-     - isolation bench, row rf_isolation; live_calibration, row
-       live_calibration_bits at -50 and -30 dBm; shunt_leak bench
+     - isolation bench, row rf_isolation, 34.1, 32.9 and 34.6 dB;
+       live_calibration, row live_calibration_bits, 3 of 3 at -50 and
+       -30 dBm at every corner; shunt_leak bench, step ratio 1.03 at tt
+       (CI run at b1c052e)
    * - N5
      - The shunt keeps a steady blocker present at enable out of the
        search, which otherwise nulls it, so the tolerance to such a blocker
