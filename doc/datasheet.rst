@@ -396,23 +396,52 @@ channel would take a resonator Q near 450.
 
 The adjacent-channel rejection of HOWL is therefore about 0 dB, and a
 carrier 2 MHz from the wanted one acts on the detector as if it were on it.
-The table below gives the highest continuous-wave blocker 2 MHz above a
--50 dBm wanted signal that still leaves bits 1, 0, 1 received at tt
-(``make blocker``, stepped in 3 dB). A blocker present from enable is
-injected during the search as its detector step, through the isolation of
-the rf_in shunt (34.1 dB at tt from the isolation bench) or whole with
-rf_open high, and is on the air as a carrier from the found code on. A
-blocker that starts after cal_done meets the same receiver in both modes,
-because rf_open acts only during the search.
+A steady blocker that arrives after cal_done adds its own detector step to
+every bit. By hand, from the square law and the receive bench's step at
+tt, a 0 then reads 1 once the blocker alone passes the threshold of 6 LSB,
+near -56 dBm. A blocker present from enable is kept out of the search by
+the shunt and so meets the same limit, while with rf_open high the search
+nulls it with the offset until the beat with the wanted signal or the span
+limits it, near -43 dBm by the same estimate.
+
+``make blocker`` steps a continuous-wave blocker 2 MHz above a -50 dBm
+wanted signal in 3 dB until 1, 0, 1 is lost, at tt. A blocker present from
+enable is injected during the search as its detector step, through the
+isolation of the rf_in shunt (34.1 dB at tt from the isolation bench) or
+whole with rf_open high, and is on the air as a carrier from the found code
+on. A blocker that starts after cal_done meets the same receiver in both
+modes, because rf_open acts only during the search. Each two-tone run took
+about an hour with seven on the machine, so the runs listed below are those
+that finished before this release's work ended (``make blocker`` with
+further levels started by hand in the same way, on b1c052e). No case was
+stepped to its loss, so the highest level kept is known only from below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 36
+   :widths: 40 20 40
 
    * - Case
-     - Highest kept
-     - First lost
-BLOCKER_ROWS
+     - Blocker
+     - Result
+   * - Starts after cal_done, either mode
+     - -62 dBm
+     - 1, 0, 1 received, code 5.5 LSB as with the input quiet
+   * - Starts after cal_done, either mode
+     - -59 and -56 dBm
+     - not finished
+   * - Present from enable, shunt on during the search
+     - -62 dBm
+     - 1, 0, 1 received, code 5.5 LSB as with the input quiet
+   * - Present from enable, shunt on during the search
+     - -59 and -56 dBm
+     - not finished
+   * - Present from enable, rf_open high
+     - -50 dBm
+     - 1, 0, 1 received, code 24.5 LSB, the blocker's step nulled with the
+       offset
+   * - Present from enable, rf_open high
+     - -47, -44 and -41 dBm
+     - not finished
 
 4. Electrical characteristics
 -----------------------------
