@@ -19,7 +19,7 @@ half-LSB step then centres the residual, and the threshold code on the pins
 is added in the same LSB. The decision threshold is therefore a calibrated
 number of LSB at the detector output. During the search a switched
 capacitor narrows the detector's differential pole, so each decision sees
-about half the noise, and a shunt on rf_in keeps a sender on the air out of
+about half the noise (section 3.2), and a shunt on rf_in keeps a sender on the air out of
 the search.
 
 The blocks are listed below.
@@ -172,16 +172,26 @@ sequence is given below.
        the logic clock stops
 
 cal_done rises 23 falling clk edges after the release, 92 us after en at
-the benches' clock phase and one period later at the worst phase.
+the benches' clock phase and one period later at the worst phase (trim
+bench, row calibration_time, 96.0 us at every corner in the CI run of
+section 4, extracted core).
 
 Two switches keep the search's decisions quiet and its input empty. From
 reset until cal_done, two pfets put 8 pF between the detector and replica
 outputs, which narrows the differential pole from about 300 kHz to some
-25 kHz and so cuts the noise that each decision sees. The capacitor carries
+25 kHz (a hand study on the chain's .noise at tt) and so cuts the noise that
+each decision sees from 247 to 130 uV rms at tt (model bench, CI run of
+section 4, extracted core). The capacitor carries
 no common-mode charge, so the start-up of the detector outputs is as fast as
 without it. Through the same interval an nfet of about 70 ohm shorts rf_in
 to vss, so a sender on the air reaches the detector gates at least 30 dB
-down (row rf_isolation) and its step, square law at that level, 60 dB down.
+down (row rf_isolation, 32.9 dB at the least, extracted detector) and its
+step, square law at that level, 60 dB down. A -30 dBm carrier in the
+search state gave a detector step through the shunt 1.03 times the step at
+the same gate swing without it, each over its own gate swing squared, so
+the shunt adds nothing of its own (shunt_leak bench at tt, same CI run). The
+isolation bench holds the search switches open, which leaves the gate
+differential it measures as it is, since they sit after the detector.
 rf_in sits at the board's DC, so the shunt carries no current. With rf_open
 high the shunt stays off and the search nulls whatever the input holds.
 
