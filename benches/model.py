@@ -50,6 +50,11 @@ SETTLE_TABLES       = {"equalised": "settle.txt", "open": "settle_open.txt"}
 # the search state's runs of benches/model_chain.sp
 SEARCH_NOISE_TABLE  = "noise_search.txt"
 SEARCH_CHAIN_TABLE  = "chain_ac_search.txt"
+# benches/model_offset.sp: en rises at OFFSET_EN_S, and the settled
+# differential is the mean over the last OFFSET_FINAL_S of the run
+OFFSET_TABLES       = ("offset_settle.txt", "offset_start.txt")
+OFFSET_EN_S         = 2.0e-6
+OFFSET_FINAL_S      = 10e-6
 LIMITS              = "signoff/howl.limits.toml"
 
 
@@ -198,6 +203,10 @@ def settle_window(nulls):
     offset = zero + SETTLE_START_LSB * step
     ends = (offset - 4 * step, offset + (SETTLE_TRIAL_CODE + 4) * step)
     return offset, min(ends), max(ends), abs(step)
+
+
+def run_offset(folder, vdd):
+    return run_model_deck("model_offset", folder, {"set vhigh": f"set vhigh = {vdd:g}"})
 
 
 def run_settle(folder, vdd, nulls):
@@ -367,6 +376,23 @@ def search_noise(folder):
     shared = hm.autocorrelation(noise["frequency"], noise["density"], [0.0, hm.PERIOD_S])
     noise["correlation"] = float(shared[1] / shared[0])
     return noise
+
+
+def offset_arrival(folder):
+    """The detector differential that an offset current stepped at en adds,
+    against the time after en, and its settled value."""
+    settle, start = (read_table(folder, name) for name in OFFSET_TABLES)
+    time = column(settle, "time")
+    start_time = column(start, "time")
+    if abs(start_time[-1] - time[-1]) > 1e-9 or start_time[0] > time[0]:
+        raise MeasureError(f"{OFFSET_TABLES[0]} and {OFFSET_TABLES[1]} span different times")
+    # each run keeps its own time steps
+    start_difference = np.interp(time, start_time,
+                                 column(start, "v(det)") - column(start, "v(rep)"))
+    difference = column(settle, "v(det)") - column(settle, "v(rep)") - start_difference
+    final = float(np.mean(difference[time >= time[-1] - OFFSET_FINAL_S]))
+    after = time >= OFFSET_EN_S
+    return time[after] - OFFSET_EN_S, difference[after], final
 
 
 def transistor_step(folder):
@@ -547,7 +573,7 @@ def part_figures(model_mv, thresholds, sigma):
 
 
 def evaluate(chain, law, noise, search_state, weights, zeros, spread, step,
-             comparator_in_v, offsets, settle, pair_compression):
+             comparator_in_v, offsets, settle, pair_compression, arrival):
     """Figures of the model from the block results, in mV, uV and dB."""
     gate = hm.gate_peak(hm.INPUT_DBM, chain["gate_gain"])
     model_step = hm.detector_step(chain["a_det"], gate, law["n_ut"])
@@ -574,8 +600,7 @@ def evaluate(chain, law, noise, search_state, weights, zeros, spread, step,
         sensitivity = None
 
     # Offsets and the span
-    span = spans(weights)
-    offset = offset_figures(offsets, span)
+    offset = offset_figures(offsets, spans(weights))
 
     # Decision covariances in mV^2, the search state's spectrum with the
     # search capacitor and the listening one, each with and without votes
@@ -600,19 +625,41 @@ def evaluate(chain, law, noise, search_state, weights, zeros, spread, step,
     equalised = settle["equalised"]
     opened = settle["open"]
 
+    # The search pole delays the detector offset at the decisions, taken at
+    # the earliest phase of en; without it the offset arrives within the
+    # wait.
+    lags = {votes: hm.offset_lag(arrival, hm.SIGN_AFTER_EN_S + hm.decision_times(votes))
+            for votes in (1, hm.VOTES)}
+
     def search(threshold_code=0, state="search", votes=hm.VOTES, ratio=equalised["ratio"]):
         return hm.calibrate(drawn, trim["weights_positive"], trim["weights_negative"],
                             trim["half_positive"], trim["half_negative"],
                             covariances[(state, votes)],
                             np.random.default_rng(hm.RESIDUAL_SEED + 1),
                             threshold_code=threshold_code, settle_ratio=ratio,
-                            votes=votes, **levels)
+                            votes=votes, lag=lags[votes] if state == "search" else None,
+                            **levels)
 
     def over_limit(left):
         return 100 * float(np.mean(np.abs(left) > hm.RESIDUAL_LIMIT_MV))
 
     residual, _ = search()
     seen, saturated = search(hm.THRESHOLD_CODE)
+
+    # Noiseless searches across the whole span on the nominal weights, in
+    # steps of a sixteenth of an LSB, with the offset lag and without it
+    span = spans(weights)
+    sweep = np.arange(-span[0], span[1], positive["lsb_mv"] / 16)
+
+    def noiseless(lag):
+        left = hm.calibration_residual(sweep, positive["mv"], negative["mv"],
+                                       positive["half_mv"], negative["half_mv"], 0.0,
+                                       np.random.default_rng(hm.RESIDUAL_SEED), lag=lag,
+                                       **levels)
+        return float(np.max(np.abs(left))) / lsb
+
+    settled_worst = noiseless(None)
+    lagged_worst = noiseless(lags[hm.VOTES])
     unequalised, _ = search(ratio=opened["ratio"])
     plain, _ = search(state="listen", votes=1)
     capacitor_only, _ = search(votes=1)
@@ -684,6 +731,10 @@ def evaluate(chain, law, noise, search_state, weights, zeros, spread, step,
         "residual_votes_over_limit_pct": over_limit(votes_only),
         "residual_unequalised_rms_mv": float(np.sqrt(np.mean(unequalised ** 2))),
         "residual_unequalised_over_limit_pct": over_limit(unequalised),
+        "offset_lag_trial_pct": 100 * lags[hm.VOTES][1],
+        "offset_lag_correction_pct": 100 * lags[hm.VOTES][1 + hm.TRIAL_BITS],
+        "span_residual_settled_lsb": settled_worst,
+        "span_residual_lagged_lsb": lagged_worst,
         "search_noise_uv": 1e6 * search_state["simulated_rms"],
         "search_correlation": search_state["correlation"],
         "search_decision_noise_uv": 1e3 * math.sqrt(covariances[("search", hm.VOTES)][0, 0]),
@@ -774,6 +825,9 @@ def run_blocks(folder, vdd, step_run, mismatch_run):
     settle = {mode: settle_ratio(folder, nulls, table)
               for mode, table in SETTLE_TABLES.items()}
 
+    run_offset(folder, vdd)
+    arrival = offset_arrival(folder)
+
     run_comparator(folder, vdd, chain["o2_cm"])
     t_integrate = integration_time(folder)
     comparator_in_v = comparator_noise(folder, t_integrate)
@@ -786,7 +840,8 @@ def run_blocks(folder, vdd, step_run, mismatch_run):
         step = transistor_step(os.path.join(folder, "step"))
 
     figures, curves = evaluate(chain, law, noise, search_state, weights, zeros, spread,
-                               step, comparator_in_v, offsets, settle, pair_compression)
+                               step, comparator_in_v, offsets, settle, pair_compression,
+                               arrival)
     figures["integration_time_ns"] = 1e9 * t_integrate
     figures["ibias_ua"] = bias["ibias_ua"]
     return figures, curves

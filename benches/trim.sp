@@ -41,33 +41,42 @@ RCODE0 code0 0 10k
 VEMF   emf 0 0
 
 * ----------------------------------------------------------------------------
+* Chain offset
+* ----------------------------------------------------------------------------
+
+* chain_offset_na adds a differential current into atb_p and out of atb_n
+* from the enable on, as a mismatch of the detector branch currents would,
+* so a chosen offset settles through the detector and its search pole like
+* the part's own. Zero leaves the part's mismatch alone.
+.param chain_offset_na = 0
+VOFS   offset_on 0 dc 1 pwl(0 0 2u 0 3u 1)
+BOFSP  0 atb_p i = {chain_offset_na} * 1n * v(offset_on)
+BOFSN  atb_n 0 i = {chain_offset_na} * 1n * v(offset_on)
+
+* ----------------------------------------------------------------------------
 * Trip-point search into atb_p and atb_n
 * ----------------------------------------------------------------------------
 
-* Each side is driven through 10 Mohm from the mean of the two atb nodes plus
-* or minus half the injected ramp, so no common-mode current flows. ramp is
-* the DC sweep's source. From 8 us after cal_done walk integrates a slope whose sign
-* follows data, so the injection moves toward the trip point and then steps
-* across it each decision, up and down. For 16 us the slope is four times
-* 0.24 mV/us (fast), 3.84 mV a decision, then 0.24 mV/us, 0.96 mV a
-* decision. Through the 10 Mohm the slow step is 0.031, 0.040 and 0.055 mV
-* at the detector output at ff_hot, tt and ss_cold, so each crossing in the
-* slow part brackets the trip point within one step and the residual is
-* read to 0.028 mV or better. The four fast decisions cover 16 slow steps,
-* and the nine slow ones after them bring back an overshoot of up to four
-* and cross twice, so a trip point up to some 0.7 mV away at ff_hot and
-* 1.2 mV at ss_cold is read in 13 decisions. One speed needed 20 decisions
-* for 0.5 and 0.9 mV, and the walk was half of the run's time points.
+* The injection is a differential current, ramp + walk over 20 Mohm, with no
+* conductance of its own, so the detector outputs are as open during the
+* calibration as in use and the calibration sees the part's own offset and
+* settling. ramp is the DC sweep's source. From 8 us after cal_done walk
+* integrates a slope whose sign follows data, so the injection moves toward
+* the trip point and then steps across it each decision, up and down. For
+* 16 us the slope is four times 0.24 mV/us (fast), 3.84 mV a decision, then
+* 0.24 mV/us, 0.96 mV a decision, some 48 nA and 12 nA of injection. At the
+* detector outputs the slow step is a few tens of uV, so each crossing in the
+* slow part brackets the trip point within one step. The four fast decisions
+* cover 16 slow steps, and the nine slow ones after them bring back an
+* overshoot of up to four and cross twice.
 VRAMP  ramp  0 dc 0
 VARM   armed 0 pwl(0 0 {cal_done_t + 8u} 0 {cal_done_t + 8.01u} 1)
 VFAST  fast  0 pwl(0 {walk_fast} {cal_done_t + 24u} {walk_fast} {cal_done_t + 24.01u} 1)
 BWALK  0 walk i = {walk_slope} * 1p * v(armed) * v(fast) * (v(data) > {vdd / 2} ? -1 : 1)
 CWALK  walk  0 1p
 RWALK  walk  0 1e15
-BINJP  injp 0 v = (v(atb_p) + v(atb_n)) / 2 + (v(ramp) + v(walk)) / 2
-BINJN  injn 0 v = (v(atb_p) + v(atb_n)) / 2 - (v(ramp) + v(walk)) / 2
-RINJP  injp atb_p 10meg
-RINJN  injn atb_n 10meg
+BINJP  0 atb_p i = (v(ramp) + v(walk)) / 20meg
+BINJN  atb_n 0 i = (v(ramp) + v(walk)) / 20meg
 .param walk_slope = 240
 .param walk_fast = 4
 

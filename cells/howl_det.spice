@@ -82,14 +82,18 @@ XCOR    rep     vss     sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6                
 * ------------------------------------------------------------------------------
 * Search pole
 * ------------------------------------------------------------------------------
-* From reset until cal_done the pfets put 8 pF between det and rep, which
-* narrows the differential pole to some 25 kHz and cuts the noise of every
-* search decision. The capacitor carries no common-mode charge, so the
-* start-up slew of det and rep is unchanged. Its two halves are turned
-* opposite ways, so each side carries one bottom plate.
+* From reset until cal_done the pfets put 4 pF between det and rep, which
+* narrows the differential pole to 39 kHz at tt and 25 kHz at ss_cold and
+* cuts the noise of every search decision. The capacitor carries no
+* common-mode charge, so the start-up slew of det and rep is unchanged, but
+* the detector offset between them must charge it. At 4 pF the part of the
+* offset still to arrive at a trial stays within the search's one-LSB
+* correction at ss_cold across the whole span, which 5 pF missed near
+* 64 LSB. Its two halves are turned opposite ways, so each side carries one
+* bottom plate.
 XMXD    det     cal_done cxd    vdd     sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.44  as=0.44  pd=3.58  ps=3.58  m=1 mult=1 $ 5 kohm at ss_cold, zero well above the pole
 XMXR    rep     cal_done cxr    vdd     sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.44  as=0.44  pd=3.58  ps=3.58  m=1 mult=1 $ matched, so the release is common mode
-XCXA    cxd     cxr     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4                                                          $ 4 pF, bottom plate on the replica side
-XCXB    cxr     cxd     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=4                                                          $ 4 pF, bottom plate on the detector side
+XCXA    cxd     cxr     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2                                                          $ 2 pF, bottom plate on the replica side
+XCXB    cxr     cxd     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2                                                          $ 2 pF, bottom plate on the detector side
 
 .ends howl_det

@@ -580,3 +580,9 @@ that covers it.
        blocker after cal_done and one from enable, with the shunt and with
        rf_open high, and records each.
      - make blocker, recorded in the datasheet's band section
+   * - S1
+     - At ss_cold a search decided before the detector offset had charged
+       the 8 pF search capacitor, and left 0.26 mV.
+     - Blocks residual_offset
+     - A voted one-LSB correction step and 4 pF (note sar_search_settling).
+     - row residual_settling_window

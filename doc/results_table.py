@@ -28,6 +28,7 @@ ROWS = [
     ("receive_typical", "Bits 1, 0, 1 at -50 dBm, typical corner"),
     ("receive_corners", "Bits 1, 0, 1 at -50 dBm, every corner"),
     ("residual_offset", "Residual offset after calibration, 10 seeds"),
+    ("residual_settling_window", "Residual offset, chain offset 0.63 LSB above the bit 3 trial"),
     ("offset_before_trim", "Offset before trim, 10 seeds"),
     ("calibration_time", "Calibration time after enable, worst clock phase"),
     ("threshold_to_noise", "Threshold over rms noise at 70 C"),
@@ -128,7 +129,8 @@ def build(values, limits_by_row):
         for corner in CORNERS:
             entries = values[row].get(corner)
             if not entries:
-                cells.append("tt only" if list(values[row]) == ["tt"] else "not run")
+                ran = list(values[row])
+                cells.append(f"{ran[0]} only" if len(ran) == 1 else "not run")
                 continue
             unit = entries[0][1]
             netlists.update(entry[2] for entry in entries)

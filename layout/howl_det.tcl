@@ -467,33 +467,30 @@ foreach side {-1 1} name {XMXD XMXR} {
 rect metal1 -22.925 [expr {$yx + 0.775}] 22.925 [expr {$yx + 1.005}]
 
 # ------------------------------------------------------------------------------
-# Search capacitors XCXB and XCXA: 2 x 2 units of 22 x 22 each, mirror images
+# Search capacitors XCXB and XCXA: two units of 22 x 22 each, mirror images
 # ------------------------------------------------------------------------------
 # XCXB on the left has its bottom plates on cxd, XCXA on the right on cxr. The
-# top plates of each group join across the row gap and along a bar above it,
-# which crosses the axis onto a tongue of the other group's bottom plate. The
-# two bars sit at different heights so that neither meets the other's risers.
+# top plates of each pair join along a bar above the row, which crosses the
+# axis onto a tongue of the other pair's bottom plate. The two bars sit at
+# different heights so that neither meets the other's risers.
 set cxx {14.0 39.0}
-set cxy {79.2 103.2}
-set ybar(-1) 116.5; set ybar(1) 115.3
+set cy  79.2
+set ybar(-1) 92.5; set ybar(1) 91.3
 foreach side {-1 1} name {XCXB XCXA} {
     set n 0
     set yt [expr {$ybar($side) + 0.3}]
     foreach cx $cxx {
-        foreach cy $cxy {
-            if {$side < 0} { place ${name}$n $c_cx [expr {-$cx}] $cy h } else { place ${name}$n $c_cx $cx $cy }
-            incr n
-        }
+        if {$side < 0} { place ${name}$n $c_cx [expr {-$cx}] $cy h } else { place ${name}$n $c_cx $cx $cy }
+        incr n
         set x [expr {$side * $cx}]
-        rect metal4 [expr {$x - 5.0}] 89.5 [expr {$x + 5.0}] 92.9
-        rect metal4 [expr {$x - 5.0}] 113.5 [expr {$x + 5.0}] $yt
+        rect metal4 [expr {$x - 5.0}] 89.5 [expr {$x + 5.0}] $yt
     }
-    rect metal3 [expr {min($side * 2.07, $side * 50.93)}] [u 51.0] [expr {max($side * 2.07, $side * 50.93)}] 114.4
+    rect metal3 [expr {min($side * 2.07, $side * 50.93)}] [u 51.0] [expr {max($side * 2.07, $side * 50.93)}] 90.4
     set xv [expr {-$side * 3.0}]
     hwire metal4 [expr {$side * 44.0}] [expr {$xv - $side * 0.22}] $ybar($side) 0.6
     via3_pad $xv $ybar($side)
     # tongue of the other side's bottom plate under the via
-    rect metal3 [expr {min($xv * 4.0 / 3.0, -$side * 2.07)}] 114.4 [expr {max($xv * 4.0 / 3.0, -$side * 2.07)}] $yt
+    rect metal3 [expr {min($xv * 4.0 / 3.0, -$side * 2.07)}] 90.4 [expr {max($xv * 4.0 / 3.0, -$side * 2.07)}] $yt
 }
 
 # ------------------------------------------------------------------------------

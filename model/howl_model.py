@@ -35,13 +35,19 @@ DNL_SEED           = 3
 DNL_PART_LIMIT     = 0.5
 SENSITIVITY_SHARE  = 0.99
 
-# howl_sar takes one decision a period and decides each of its last
-# VOTED_BITS bits by a majority of VOTES decisions at the same code. Both
-# counts must equal the localparams of the logic.
+# howl_sar takes one decision a period: the sign, TRIAL_BITS binary trials,
+# then a one-LSB correction and the half-LSB finish, each of those two by a
+# majority of VOTES decisions at its code. Both counts must equal the
+# localparams of the logic. The sign is decided SIGN_AFTER_EN_S after en at
+# the earliest phase of en against the clock, which leaves the detector the
+# least time to settle.
 PERIOD_S           = 4e-6
-VOTED_BITS         = 2
+TRIAL_BITS         = 6
 VOTES              = 3
+SIGN_AFTER_EN_S    = 38e-6
 SIGN_DECISION      = -1
+CORRECT_DECISION   = -2
+FINISH_DECISION    = -3
 
 
 class ModelError(Exception):
@@ -356,22 +362,21 @@ def sensitivity_dbm(step_reference, threshold, sigma, target=TARGET_BER,
 # Search schedule
 # ----------------------------------------------------------------------------
 
-def search_schedule(votes=VOTES, voted_bits=VOTED_BITS):
-    """Magnitude bit of every decision of a search in the order taken,
-    SIGN_DECISION for the sign at code zero."""
+def search_schedule(votes=VOTES):
+    """What every decision of a search decides, in the order taken: the
+    sign at code zero (SIGN_DECISION), the trial bits by number, the
+    correction (CORRECT_DECISION) and the finish (FINISH_DECISION)."""
     if votes < 1 or votes % 2 == 0:
         raise ModelError(f"a majority needs an odd count of votes, not {votes}")
-    if not 0 <= voted_bits <= MAGNITUDE_BITS:
-        raise ModelError(f"{voted_bits} voted bits in a magnitude of {MAGNITUDE_BITS}")
-    bits = [SIGN_DECISION]
-    for bit in range(MAGNITUDE_BITS - 1, -1, -1):
-        bits.extend([bit] * (votes if bit < voted_bits else 1))
-    return np.array(bits)
+    steps = [SIGN_DECISION]
+    steps.extend(range(MAGNITUDE_BITS - 1, MAGNITUDE_BITS - 1 - TRIAL_BITS, -1))
+    steps.extend([CORRECT_DECISION] * votes + [FINISH_DECISION] * votes)
+    return np.array(steps)
 
 
-def decision_times(votes=VOTES, voted_bits=VOTED_BITS):
+def decision_times(votes=VOTES):
     """Time of every decision of a search from the sign decision."""
-    return PERIOD_S * np.arange(search_schedule(votes, voted_bits).size)
+    return PERIOD_S * np.arange(search_schedule(votes).size)
 
 
 # ----------------------------------------------------------------------------
@@ -414,15 +419,14 @@ def autocorrelation(frequency, density, lags, f_low=F_LOW):
     return np.sum(steps, axis=-1)
 
 
-def decision_covariance(frequency, density, comparator_sigma, votes=VOTES,
-                        voted_bits=VOTED_BITS):
+def decision_covariance(frequency, density, comparator_sigma, votes=VOTES):
     """Covariance of the decisions of a search in the order of
     search_schedule, C_ij = R(|t_i - t_j|) + sigma_cmp^2 delta_ij. R comes
     from the noise density referred to the detector output, where the
     offsets are, and the comparator's own noise is white."""
     if not comparator_sigma >= 0 or not math.isfinite(comparator_sigma):
         raise ModelError(f"comparator noise {comparator_sigma} is not a non-negative number")
-    times = decision_times(votes, voted_bits)
+    times = decision_times(votes)
     lags = np.abs(times[:, None] - times[None, :])
     return (autocorrelation(frequency, density, lags)
             + comparator_sigma ** 2 * np.eye(times.size))
@@ -492,10 +496,27 @@ def correction(sign, magnitude, half, weights_positive, weights_negative,
     return np.where(sign, up, -down)
 
 
+def offset_lag(settled, times):
+    """Share of a detector offset not yet arrived at each time after en,
+    from a step of offset current at en through the search pole: 1 less
+    the differential at that time over its settled value. times must lie
+    within the run."""
+    time, difference, final = settled
+    time = _finite_array(time, "settling times")
+    difference = _finite_array(difference, "settling differential")
+    times = _finite_array(times, "decision times")
+    if final == 0 or not math.isfinite(final):
+        raise ModelError(f"settled differential {final} cannot scale the settling")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise ModelError("a decision lies outside the settling run")
+    return 1.0 - np.interp(times, time, difference) / final
+
+
 def calibrate(offsets, weights_positive, weights_negative, half_positive,
               half_negative, decision_noise, rng, threshold_code=0,
-              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0, votes=VOTES):
-    """The SAR search of howl_sar on each offset.
+              zero_plus=0.0, zero_minus=0.0, settle_ratio=0.0, votes=VOTES,
+              lag=None):
+    """The search of howl_sar on each offset.
 
     Returns what the comparator sees at the final code with the input quiet
     (offset less correction) and the saturation flag of the logic: the
@@ -503,31 +524,30 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     that ended at full scale. An offset is positive when the comparator
     reads 1 at code zero, and a positive code subtracts from it. Cell
     weights, half cells and zero levels may be one set or one a offset.
-    The search makes binary trials on the magnitude bits; the cell weights
-    give the level of each magnitude through the segment decoder.
+    The cell weights give the level of each magnitude through the segment
+    decoder.
 
     The decisions follow search_schedule, one a period: the sign at code
-    zero, then one a bit, with each of the last VOTED_BITS bits kept by a
-    majority of votes decisions at its code. decision_noise is either the
-    rms of independent decisions or their covariance in the order of the
+    zero, binary trials of bits 6 to 1, then with bit 0 set a step of one
+    LSB up or down and the half-LSB step of the finish, each by a majority
+    of votes decisions at its code. decision_noise is either the rms of
+    independent decisions or their covariance in the order of the
     schedule (decision_covariance), drawn jointly for each offset.
 
-    A trial is decided 2 us after its code change. The comparator then
-    sees the settled level plus settle_ratio times the level of the code
-    before the change less the settled level. With the equaliser the
-    stage outputs are shorted from the previous decision to the code
-    change, so what is left is the trim current's own slow tail, which
-    follows the code step, and settle_ratio is the one measured on the
-    equalised chain. A search without the equaliser is drawn with the
-    larger ratio measured or given for that chain. Code zero is held
-    through the wait, so the sign decision has settled.
+    lag holds, for every decision, the share of the offset that has not
+    yet reached the comparator because the detector differential is still
+    settling through the search pole (offset_lag). It is applied to the
+    whole offset, the baseband's part too, which arrives at once, so the
+    lag is overstated.
 
-    The later votes of a bit are taken at the settled level. Their code
-    has not changed, so they see only what is left of the first vote's
-    tail, and for the one- and two-LSB steps of the voted bits that is far
-    below the decision noise. The equaliser's release in every period
-    settles the chain from balance towards the same level, which scales
-    the level but never turns its sign.
+    A trial is decided 2 us after its code change. The comparator then
+    sees the level plus settle_ratio times the step of the trim level at
+    that change. With the equaliser the stage outputs are shorted from the
+    previous decision to the code change, so what is left is the trim
+    current's own slow tail, and settle_ratio is the one measured on the
+    equalised chain. A search without the equaliser is drawn with the
+    larger ratio measured for that chain. Later votes at an unchanged code
+    see no tail.
     """
     offsets = _finite_array(offsets, "offsets")
     weights_positive = _cell_weights(weights_positive)
@@ -535,43 +555,57 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
     if not -1.0 <= settle_ratio <= 1.0:
         raise ModelError(f"settling ratio {settle_ratio} lies outside -1 to 1")
     schedule = search_schedule(votes)
+    if lag is None:
+        lag = np.zeros(schedule.size)
+    lag = _finite_array(lag, "offset lag")
+    if lag.shape != schedule.shape:
+        raise ModelError(f"{lag.size} lag values for a search of {schedule.size} decisions")
     count = offsets.size
     noise = draw_decision_noise(decision_noise, schedule.size, count, rng)
     weights = (weights_positive, weights_negative, half_positive, half_negative,
                zero_plus, zero_minus)
+    decision = 0
+    trim_before = correction(np.zeros(count, dtype=bool), np.zeros(count, dtype=int), 0,
+                             *weights)
 
-    def level(sign, magnitude, half):
-        return offsets - correction(sign, magnitude, half, *weights)
-
-    # sign at code zero
-    zero = np.zeros(count, dtype=int)
-    previous = level(zero.astype(bool), zero, 0)
-    sign = previous + noise[:, 0] > 0
-    decision = 1
-
-    # magnitude, MSB first, the voted bits by a majority
-    magnitude = np.full(count, 1 << (MAGNITUDE_BITS - 1))
-    for bit in range(MAGNITUDE_BITS - 1, -1, -1):
-        settled = level(sign, magnitude, 0)
-        repeats = np.count_nonzero(schedule == bit)
+    def decide(sign, magnitude, repeats):
+        """Majority of repeats decisions at one code: still the sign found."""
+        nonlocal decision, trim_before
+        trim = correction(sign, magnitude, 0, *weights)
+        tail = settle_ratio * (trim - trim_before)
+        trim_before = trim
         agreed = np.zeros(count, dtype=int)
         for vote in range(repeats):
-            tail = settle_ratio * (previous - settled) if vote == 0 else 0.0
-            agreed += (settled + tail + noise[:, decision] > 0) == sign
+            seen = offsets * (1.0 - lag[decision]) - trim + noise[:, decision]
+            if vote == 0:
+                seen = seen + tail
+            agreed += (seen > 0) == sign
             decision += 1
-        still = agreed > repeats // 2
-        previous = settled
+        return agreed > repeats // 2
+
+    # sign at code zero
+    sign = offsets * (1.0 - lag[0]) - trim_before + noise[:, 0] > 0
+    decision = 1
+
+    # binary trials, MSB first
+    magnitude = np.full(count, 1 << (MAGNITUDE_BITS - 1))
+    for bit in range(MAGNITUDE_BITS - 1, MAGNITUDE_BITS - 1 - TRIAL_BITS, -1):
+        still = decide(sign, magnitude, 1)
         magnitude = np.where(still, magnitude, magnitude & ~(1 << bit))
-        if bit > 0:
-            magnitude = magnitude | (1 << (bit - 1))
+        magnitude = magnitude | (1 << (bit - 1))
+
+    # one LSB either way, then the half-LSB finish
+    up = decide(sign, magnitude, votes)
+    magnitude = np.where(up, np.minimum(magnitude + 1, FULL_SCALE_CODE), magnitude - 1)
+    up = decide(sign, magnitude, votes)
 
     # finish in half-LSB units
     signed_code = np.where(sign, magnitude, -magnitude)
-    total = 2 * signed_code + np.where(sign, 1, -1) + 2 * threshold_code
+    total = 2 * signed_code + np.where(sign == up, 1, -1) + 2 * threshold_code
     final_sign = total > 0
     unclipped = (np.abs(total) - 1) // 2
     final_magnitude = np.minimum(unclipped, FULL_SCALE_CODE)
-    saturated = (unclipped > FULL_SCALE_CODE) | (magnitude == FULL_SCALE_CODE)
+    saturated = (unclipped > FULL_SCALE_CODE) | (up & (magnitude == FULL_SCALE_CODE))
     seen = offsets - correction(final_sign, final_magnitude, 1, *weights)
     return seen, saturated
 
@@ -579,11 +613,11 @@ def calibrate(offsets, weights_positive, weights_negative, half_positive,
 def calibration_residual(offsets, weights_positive, weights_negative,
                          half_positive, half_negative, decision_noise, rng,
                          threshold_code=0, zero_plus=0.0, zero_minus=0.0,
-                         settle_ratio=0.0, votes=VOTES):
-    """Offsets left after the SAR search of howl_sar, one per offset."""
+                         settle_ratio=0.0, votes=VOTES, lag=None):
+    """Offsets left after the search of howl_sar, one per offset."""
     seen, _ = calibrate(offsets, weights_positive, weights_negative, half_positive,
                         half_negative, decision_noise, rng, threshold_code,
-                        zero_plus, zero_minus, settle_ratio, votes)
+                        zero_plus, zero_minus, settle_ratio, votes, lag)
     return seen
 
 

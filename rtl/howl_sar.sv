@@ -29,17 +29,20 @@ module howl_sar (
     // release, not 4.
     localparam int WAIT_PERIODS = 8;
 
-    // The last bits set the residual, so each is decided by a majority of
-    // VOTES decisions at the same code. Through the search pole the noise
-    // of successive decisions is partly shared, so a vote sharpens a
-    // decision by less than sqrt(VOTES).
-    localparam int VOTED_BITS = 2;
+    // The binary trials end at bit 1. A correction step of one LSB either way
+    // follows at the code with bit 0 set, then the half-LSB step of the
+    // finish. Each of those two is decided by a majority of VOTES decisions
+    // at its code. The correction takes back a bit dropped while the detector
+    // differential was still settling through the search pole, or by noise,
+    // up to one LSB.
+    localparam int TRIAL_BITS = 6;
     localparam int VOTES      = 3;
 
     typedef enum logic [2:0] {
         WAIT,
         SIGN,
-        SEARCH,
+        TRIAL,
+        CORRECT,
         FINISH,
         DONE
     } state_t;
@@ -49,8 +52,9 @@ module howl_sar (
     logic [2:0] bit_index;
     logic [1:0] vote;
     logic [1:0] agreed;
-    logic       voted;
     logic       keep;
+    logic       majority;
+    logic       last_vote;
     logic       sync_1;
     logic       sync_2;
     logic       arst_n;
@@ -105,8 +109,9 @@ module howl_sar (
     // ------------------------------------------------------------------------
 
     // t = 2 c + d + 2 thr is always odd, so it never lands on a signed zero.
-    // The applied correction is t / 2 LSB: sign(t) with (|t| - 1) / 2 unit
-    // cells and the half cell.
+    // d is the half-LSB step, +1 toward the sign found when the last majority
+    // keeps it. The applied correction is t / 2 LSB: sign(t) with
+    // (|t| - 1) / 2 unit cells and the half cell.
     logic signed [10:0] code_signed;
     logic signed [10:0] total;
     logic        [10:0] total_abs;
@@ -115,7 +120,7 @@ module howl_sar (
 
     always_comb begin
         code_signed = sgn ? $signed({4'b0, mag}) : -$signed({4'b0, mag});
-        total       = 11'sd2 * code_signed + (sgn ? 11'sd1 : -11'sd1)
+        total       = 11'sd2 * code_signed + ((sgn == majority) ? 11'sd1 : -11'sd1)
                       + 11'sd2 * $signed({5'b0, thr});
         total_abs   = total[10] ? 11'(-total) : 11'(total);
         finish_mag  = 10'((total_abs - 11'd1) >> 1);
@@ -126,13 +131,11 @@ module howl_sar (
     // Search
     // ------------------------------------------------------------------------
 
-    // a trial bit is kept while the offset still has the sign found
+    // a trial is kept while the offset still has the sign found
     always_comb begin
-        voted = bit_index < 3'(VOTED_BITS);
-        if (voted)
-            keep = 3'(agreed) + 3'(cmp == sgn) > 3'(VOTES / 2);
-        else
-            keep = cmp == sgn;
+        keep      = cmp == sgn;
+        majority  = 3'(agreed) + 3'(keep) > 3'(VOTES / 2);
+        last_vote = vote == 2'(VOTES - 1);
     end
 
     always_ff @(posedge gclk or negedge arst_n) begin
@@ -148,6 +151,13 @@ module howl_sar (
             cal_done  <= 1'b0;
             sat       <= 1'b0;
         end else if (sync_2) begin
+
+            // votes of the correction and of the finish
+            if (state == CORRECT || state == FINISH) begin
+                vote   <= last_vote ? '0 : vote + 2'd1;
+                agreed <= last_vote ? '0 : agreed + 2'(keep);
+            end
+
             unique case (state)
 
                 // A code loaded at the release is applied as a finished
@@ -172,37 +182,44 @@ module howl_sar (
                     sgn       <= cmp;
                     mag       <= 7'b100_0000;
                     bit_index <= 3'd6;
-                    state     <= SEARCH;
+                    state     <= TRIAL;
                 end
 
-                // a voted bit holds its code until its last decision
-                SEARCH: begin
-                    if (voted && vote != 2'(VOTES - 1)) begin
-                        vote   <= vote + 2'd1;
-                        agreed <= agreed + 2'(cmp == sgn);
-                    end else begin
-                        vote   <= '0;
-                        agreed <= '0;
-                        if (!keep)
-                            mag[bit_index] <= 1'b0;
-                        if (bit_index == 3'd0) begin
-                            state <= FINISH;
-                        end else begin
-                            mag[bit_index - 3'd1] <= 1'b1;
-                            bit_index             <= bit_index - 3'd1;
-                        end
+                // binary trials of bits 6 to 1, one decision each
+                TRIAL: begin
+                    if (!keep)
+                        mag[bit_index] <= 1'b0;
+                    mag[bit_index - 3'd1] <= 1'b1;
+                    bit_index             <= bit_index - 3'd1;
+                    if (bit_index == 3'(7 - TRIAL_BITS))
+                        state <= CORRECT;
+                end
+
+                // one LSB up or down from the code with bit 0 set; the code
+                // is odd here, so it stays within 0 to 127 but for 127 up
+                CORRECT: begin
+                    if (last_vote) begin
+                        state <= FINISH;
+                        if (!majority)
+                            mag <= mag - 7'd1;
+                        else if (mag != 7'd127)
+                            mag <= mag + 7'd1;
                     end
                 end
 
-                // sat marks a shortened threshold, or a search that ended at
-                // full scale with the offset possibly beyond the span
+                // The half-LSB step is voted at the corrected code and the
+                // threshold added on its last decision. sat marks a shortened
+                // threshold, or a search that ended at full scale with the
+                // offset possibly beyond the span.
                 FINISH: begin
-                    sgn      <= ~total[10];
-                    mag      <= clipped ? 7'd127 : finish_mag[6:0];
-                    half     <= 1'b1;
-                    cal_done <= 1'b1;
-                    sat      <= clipped | (mag == 7'd127);
-                    state    <= DONE;
+                    if (last_vote) begin
+                        sgn      <= ~total[10];
+                        mag      <= clipped ? 7'd127 : finish_mag[6:0];
+                        half     <= 1'b1;
+                        cal_done <= 1'b1;
+                        sat      <= clipped | (majority & (mag == 7'd127));
+                        state    <= DONE;
+                    end
                 end
 
                 DONE: ;

@@ -343,15 +343,17 @@ def rtl_localparam(name):
 
 
 def test_schedule_counts_equal_the_logic():
-    assert rtl_localparam("VOTED_BITS") == hm.VOTED_BITS
+    assert rtl_localparam("TRIAL_BITS") == hm.TRIAL_BITS
     assert rtl_localparam("VOTES") == hm.VOTES
 
 
 def test_schedule_as_the_logic_runs_it():
     sign = hm.SIGN_DECISION
-    assert list(hm.search_schedule()) == [sign, 6, 5, 4, 3, 2, 1, 1, 1, 0, 0, 0]
-    assert list(hm.search_schedule(votes=1)) == [sign, 6, 5, 4, 3, 2, 1, 0]
-    assert hm.decision_times()[-1] == pytest.approx(44e-6, rel=1e-12)
+    up = hm.CORRECT_DECISION
+    half = hm.FINISH_DECISION
+    assert list(hm.search_schedule()) == [sign, 6, 5, 4, 3, 2, 1, up, up, up, half, half, half]
+    assert list(hm.search_schedule(votes=1)) == [sign, 6, 5, 4, 3, 2, 1, up, half]
+    assert hm.decision_times()[-1] == pytest.approx(48e-6, rel=1e-12)
     with pytest.raises(hm.ModelError):
         hm.search_schedule(votes=2)
 
@@ -376,12 +378,50 @@ def fixed_search(offset, flipped, votes=hm.VOTES, ratio=0.0):
 
 
 @pytest.mark.parametrize("flipped, expected", [
-    ([], -0.2), ([9], -0.2), ([11], -0.2), ([9, 11], -1.2), ([10, 11], -1.2),
+    ([], -0.2), ([7], -0.2), ([9], -0.2), ([7, 9], -1.2), ([8, 9], -1.2),
 ])
-def test_majority_of_the_bit_0_votes(flipped, expected):
-    # the bit 0 trial of 10.3 reads -0.7 and is dropped unless two of its
-    # three decisions are pushed up by 1
+def test_majority_of_the_correction_votes(flipped, expected):
+    # the correction of 10.3 at code 11 reads -0.7 and steps down unless two
+    # of its three decisions are pushed up by 1
     assert fixed_search(10.3, flipped) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("flipped", [[1], [2], [3], [4], [5], [6]])
+def test_correction_takes_back_a_wrong_trial(flipped):
+    # One trial pushed the wrong way, by 1 on a reading of -0.7 below it or
+    # of 0.3 above, leaves an error of one LSB that the correction removes:
+    # 64.3 reads 0.3 at trial 64, 10.3 reads 0.3 at trial 10.
+    for offset in (64.3, 10.3):
+        draws = np.zeros(hm.search_schedule().size)
+        draws[flipped] = -1.0
+        got = hm.calibration_residual([offset], IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.5, 0.5, 1.0,
+                                      FixedNoise(draws))[0]
+        assert abs(got) <= 0.5 + 1e-9
+
+
+def test_offset_lag_delays_the_trials():
+    # 40.6 with 2 % of it still to arrive at the bit 3 trial (decision 4)
+    # reads 39.79 there and drops the bit, which the correction takes back
+    lag = np.zeros(hm.search_schedule().size)
+    lag[4] = 0.02
+    got = hm.calibration_residual([40.6], IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
+                                  FixedNoise(np.zeros(lag.size)), lag=lag)[0]
+    assert got == pytest.approx(0.1, abs=1e-9)
+    lag[4:] = 0.02
+    got = hm.calibration_residual([40.6], IDEAL_WEIGHTS, IDEAL_WEIGHTS, 0.5, 0.5, 0.0,
+                                  FixedNoise(np.zeros(lag.size)), lag=lag)[0]
+    assert got == pytest.approx(1.1, abs=1e-9)
+
+
+def test_offset_lag_from_a_settling_run():
+    time = np.linspace(0.0, 100e-6, 1001)
+    difference = 10e-3 * (1 - np.exp(-time / 10e-6))
+    lag = hm.offset_lag((time, difference, 10e-3), [20e-6, 40e-6])
+    assert lag == pytest.approx(np.exp([-2.0, -4.0]), rel=1e-3)
+    with pytest.raises(hm.ModelError):
+        hm.offset_lag((time, difference, 10e-3), [120e-6])
+    with pytest.raises(hm.ModelError):
+        hm.offset_lag((time, difference, 0.0), [20e-6])
 
 
 def test_single_decision_without_votes():
@@ -389,8 +429,8 @@ def test_single_decision_without_votes():
 
 
 def test_settling_tail_on_the_first_vote_alone():
-    # The bit 0 trial of 1.3 settles at +0.3 from -0.7, so its first
-    # decision reads 0.3 - 0.75 and the later two read 0.3.
+    # The correction of 1.3 at code 1 settles at +0.3 from -0.7, so its
+    # first decision reads 0.3 - 0.75 and the later two read 0.3.
     assert fixed_search(1.3, [], votes=1, ratio=0.75) == pytest.approx(0.8, abs=1e-9)
     assert fixed_search(1.3, [], ratio=0.75) == pytest.approx(-0.2, abs=1e-9)
 
@@ -406,8 +446,10 @@ def today_search(noise, votes):
     return 100 * np.mean(np.abs(residual) > hm.RESIDUAL_LIMIT_MV)
 
 
-def test_today_search_leaves_about_a_quarter_over_the_limit():
-    assert 20 < today_search(TODAY_NOISE, 1) < 35
+def test_single_decisions_leave_about_a_sixth_over_the_limit():
+    # the search of the logic with one decision a step; the binary search
+    # without the correction left about a quarter at these figures
+    assert 12 < today_search(TODAY_NOISE, 1) < 22
 
 
 def fully_shared(votes):
@@ -476,12 +518,12 @@ def test_covariance_from_the_schedule():
     frequency, density = one_pole()
     covariance = hm.decision_covariance(frequency, density, 50e-6)
     shared = hm.autocorrelation(frequency, density, [0.0, 4e-6, 8e-6, 44e-6])
-    assert covariance.shape == (12, 12)
+    assert covariance.shape == (13, 13)
     assert covariance[0, 0] == pytest.approx(shared[0] + 50e-6 ** 2, rel=1e-9)
     assert covariance[6, 7] == pytest.approx(shared[1], rel=1e-9)
     assert covariance[9, 7] == pytest.approx(shared[2], rel=1e-9)
     assert covariance[11, 0] == pytest.approx(shared[3], rel=1e-9)
-    assert hm.decision_covariance(frequency, density, 0.0, votes=1).shape == (8, 8)
+    assert hm.decision_covariance(frequency, density, 0.0, votes=1).shape == (9, 9)
 
 
 def test_garbled_spectrum_fails():
@@ -1032,19 +1074,21 @@ def settle_search(offsets, ratio, sigma=0.0):
 def test_unequalised_msb_trial_keeps_a_small_overcorrection(over):
     # From code zero at 64 - over LSB, the +64 trial settles at -over, but
     # 2 us after the change it still reads 64 x 0.15 - over above zero, so
-    # bit 6 is kept and the search ends at 64 with the half cell.
+    # bit 6 is kept. The trials end at 65, the correction steps down to 64
+    # and the finish to 63.5, one LSB of the error taken back.
     residual = settle_search([64.0 - over - 0.2], UNEQUALISED_RATIO)
-    assert residual == pytest.approx([-over - 0.2 - 0.5], abs=1e-9)
+    assert residual == pytest.approx([0.3 - over], abs=1e-9)
 
 
 @pytest.mark.parametrize("over", [0.1, 0.3, 0.6])
-def test_small_overcorrection_with_and_without_the_equaliser(over):
+def test_small_overcorrection_taken_back(over):
     # Without the equaliser 64 x 0.01 = 0.64 LSB of tail is left at the
-    # decision, so the +64 trial is kept and the search ends at 64 with the
-    # half cell. With it 0.032 LSB is left, and the search ends at 63.
+    # decision, so the +64 trial is kept, and the correction steps back to
+    # 64 and the finish to 63.5. With it 0.032 LSB is left, the trial is
+    # dropped and the search ends at 63.5 too.
     unequalised = settle_search([64.0 - over], UNEQUALISED_MEASURED)
     equalised = settle_search([64.0 - over], EQUALISED_RATIO)
-    assert unequalised == pytest.approx([-over - 0.5], abs=1e-9)
+    assert unequalised == pytest.approx([0.5 - over], abs=1e-9)
     assert equalised == pytest.approx([0.5 - over], abs=1e-9)
 
 
@@ -1063,7 +1107,7 @@ def test_unequalised_trial_decides_right_beyond_its_window():
 
 def test_negative_offsets_see_the_same_window():
     residual = settle_search([-61.8], UNEQUALISED_RATIO)
-    assert residual == pytest.approx([2.7], abs=1e-9)
+    assert residual == pytest.approx([1.7], abs=1e-9)
     assert np.abs(settle_search([-61.8], EQUALISED_RATIO)) <= 0.5
 
 
@@ -1081,8 +1125,9 @@ def test_equalised_tail_stays_within_its_window():
 
 def test_overshoot_is_a_negative_ratio():
     # A trial past its settled level reads the other way: at 64.3 the +64
-    # trial settles at 0.3 but reads 0.3 - 0.64, so the search ends at 63.
-    assert settle_search([64.3], -0.01) == pytest.approx([0.8], abs=1e-9)
+    # trial settles at 0.3 but reads 0.3 - 0.64, so the trials end at 63 and
+    # the correction steps up to 64.
+    assert settle_search([64.3], -0.01) == pytest.approx([-0.2], abs=1e-9)
     assert settle_search([64.9], -0.01) == pytest.approx([0.4], abs=1e-9)
 
 

@@ -57,3 +57,12 @@ def test_markers_needed():
         rt.replace_block("no table here", ["| a |"])
     text = f"before\n{rt.BEGIN}\nold\n{rt.END}\nafter"
     assert rt.replace_block(text, ["new"]) == f"before\n{rt.BEGIN}\nnew\n{rt.END}\nafter"
+
+
+def test_row_of_one_corner_names_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(rt, "ROWS", [("residual_settling_window", "Residual, one case")])
+    path = write_values(tmp_path / "values.csv", [
+        ("residual_settling_window", "ss_cold chain_offset_na 7.79", 0.04, "mV", "schematic"),
+    ])
+    lines = rt.build(rt.read_values(path), {"residual_settling_window": "at most 0.25"})
+    assert lines[-1].startswith("| Residual, one case | at most 0.25 | ss_cold only | 0.04 | ss_cold only |")

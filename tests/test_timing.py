@@ -46,7 +46,7 @@ def test_spice_params_read_integers_only():
 @pytest.fixture(scope="module")
 def logic():
     found = localparams(read("rtl/howl_sar.sv"))
-    for name in ("WAIT_PERIODS", "VOTED_BITS", "VOTES"):
+    for name in ("WAIT_PERIODS", "TRIAL_BITS", "VOTES"):
         assert name in found, f"{name} missing from rtl/howl_sar.sv"
     return found
 
@@ -54,13 +54,13 @@ def logic():
 def test_bench_timing_follows_logic(logic):
     bench = spice_params(read("benches/howl_timing.spice"))
     assert bench["wait_edges"] == logic["WAIT_PERIODS"]
-    assert bench["voted_bits"] == logic["VOTED_BITS"]
+    assert bench["trial_bits"] == logic["TRIAL_BITS"]
     assert bench["votes"] == logic["VOTES"]
 
 
 def test_logic_bench_follows_logic(logic):
     bench = localparams(read("tests/sar/howl_sar_tb.sv"))
-    assert bench["VOTED_BITS"] == logic["VOTED_BITS"]
+    assert bench["TRIAL_BITS"] == logic["TRIAL_BITS"]
     assert bench["VOTES"] == logic["VOTES"]
 
 

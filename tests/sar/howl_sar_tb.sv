@@ -13,11 +13,11 @@ module howl_sar_tb;
     localparam int  SHOWN       = 12;
 
     // falling edges from the reset release to cal_done: synchroniser, wait,
-    // sign, seven bits, two more votes on each of the two voted bits, finish
-    localparam int  VOTED_BITS  = 2;
+    // sign, six binary trials, the votes of the correction and of the finish
+    localparam int  TRIAL_BITS  = 6;
     localparam int  VOTES       = 3;
-    localparam int  DONE_EDGES  = 2 + 8 + 1 + 7 + VOTED_BITS * (VOTES - 1) + 1;
-    localparam int  DECISIONS   = 1 + 7 + VOTED_BITS * (VOTES - 1);
+    localparam int  DONE_EDGES  = 2 + 8 + 1 + TRIAL_BITS + 2 * VOTES;
+    localparam int  DECISIONS   = 1 + TRIAL_BITS + 2 * VOTES;
 
     // synchroniser, then the done state with the loaded code
     localparam int  LOAD_EDGES  = 2 + 1;
@@ -74,20 +74,14 @@ module howl_sar_tb;
 
     logic [DECISIONS-1:0] flips = '0;
 
-    function automatic int votes_of(input int b);
-        votes_of = b < VOTED_BITS ? VOTES : 1;
-    endfunction
-
     function automatic int decision_index;
-        int index;
-        if (dut.state == dut.SIGN)
-            return 0;
-        if (dut.state != dut.SEARCH)
-            return -1;
-        index = 1;
-        for (int b = 6; b > int'(dut.bit_index); b--)
-            index += votes_of(b);
-        return index + int'(dut.vote);
+        case (dut.state)
+            dut.SIGN:    return 0;
+            dut.TRIAL:   return 1 + 6 - int'(dut.bit_index);
+            dut.CORRECT: return 1 + TRIAL_BITS + int'(dut.vote);
+            dut.FINISH:  return 1 + TRIAL_BITS + VOTES + int'(dut.vote);
+            default:     return -1;
+        endcase
     endfunction
 
     int decided;
@@ -103,8 +97,9 @@ module howl_sar_tb;
     // ------------------------------------------------------------------------
 
     // Codes are packed as {sgn, mag, half}, in the order the comparator sees
-    // them: zero, the seven trials, the searched code, the finished code. A
-    // code equal to the one before it is not listed again.
+    // them: zero, the six trials, the code with bit 0 set, the corrected
+    // code, the finished code. A code equal to the one before it is not
+    // listed again.
     logic [8:0] expected_codes [0:9];
     int         expected_count;
     real        expected_correction;
@@ -117,42 +112,54 @@ module howl_sar_tb;
         end
     endtask
 
+    // majority of VOTES decisions at one magnitude, from decision index on
+    function automatic bit voted_up(input real x, input logic s, input int level,
+                                    input int index);
+        int agreed;
+        agreed = 0;
+        for (int v = 0; v < VOTES; v++)
+            if ((((x - (s ? 1.0 : -1.0) * level) > 0.0) ^ flips[index + v]) == s)
+                agreed++;
+        voted_up = agreed > VOTES / 2;
+    endfunction
+
     task automatic reference(input real x, input int threshold);
         logic s;
         int   kept;
         int   trial;
+        int   level;
+        bit   up;
         int   code_signed;
         int   total;
         int   magnitude;
 
-        int   index;
-        int   agreed;
-
         s              = (x > 0.0) ^ flips[0];
-        index          = 1;
         kept           = 0;
         expected_count = 0;
         expect_code(9'd0);
-        for (int b = 6; b >= 0; b--) begin
+        for (int b = 6; b > 6 - TRIAL_BITS; b--) begin
             trial = kept | (1 << b);
             expect_code({s, 7'(trial), 1'b0});
-            agreed = 0;
-            for (int v = 0; v < votes_of(b); v++) begin
-                if ((((x - (s ? 1.0 : -1.0) * trial) > 0.0) ^ flips[index]) == s)
-                    agreed++;
-                index++;
-            end
-            if (agreed > votes_of(b) / 2)
+            if ((((x - (s ? 1.0 : -1.0) * trial) > 0.0) ^ flips[7 - b]) == s)
                 kept = trial;
         end
-        expect_code({s, 7'(kept), 1'b0});
 
-        code_signed = s ? kept : -kept;
-        total       = 2 * code_signed + (s ? 1 : -1) + 2 * threshold;
+        // one LSB either way from the code with bit 0 set
+        level = kept | 1;
+        expect_code({s, 7'(level), 1'b0});
+        if (voted_up(x, s, level, 1 + TRIAL_BITS))
+            level = level == 127 ? 127 : level + 1;
+        else
+            level = level - 1;
+        expect_code({s, 7'(level), 1'b0});
+
+        up          = voted_up(x, s, level, 1 + TRIAL_BITS + VOTES);
+        code_signed = s ? level : -level;
+        total       = 2 * code_signed + (s == up ? 1 : -1) + 2 * threshold;
         magnitude   = ((total < 0 ? -total : total) - 1) / 2;
 
         // flagged when the threshold is shortened or the search hit full scale
-        expected_sat = magnitude > 127 || kept == 127;
+        expected_sat = magnitude > 127 || (up && level == 127);
         if (magnitude > 127)
             magnitude = 127;
         expect_code({total > 0, 7'(magnitude), 1'b1});
@@ -662,21 +669,28 @@ module howl_sar_tb;
             load_case(8'b1001_0110, 8, 40.0, 500.0 + 100.0 * edges, 1'b0);
         end
 
-        // Votes. Decisions are numbered sign 0, bits 6 to 2 as 1 to 5, bit 1
-        // as 6 to 8 and bit 0 as 9 to 11. One vote of three inverted is
-        // outvoted, two are not, and a single decision is followed.
+        // Votes. Decisions are numbered sign 0, bits 6 to 1 as 1 to 6, the
+        // correction as 7 to 9 and the half step as 10 to 12. One vote of
+        // three inverted is outvoted, two are not, and a single decision is
+        // followed.
         for (int v = 0; v < VOTES; v++) begin
-            vote_case( 10.3,  0, ONE << (6 + v), 1'b1);
-            vote_case(-10.3,  8, ONE << (9 + v), 1'b1);
-            vote_case( 0.75,  0, ONE << (9 + v), 1'b1);
-            vote_case(-1.6,   6, ONE << (6 + v), 1'b1);
+            vote_case( 10.3,  0, ONE << (7 + v), 1'b1);
+            vote_case(-10.3,  8, ONE << (10 + v), 1'b1);
+            vote_case( 0.75,  0, ONE << (10 + v), 1'b1);
+            vote_case(-1.6,   6, ONE << (7 + v), 1'b1);
         end
-        vote_case( 10.3,  0, 12'b0000_1100_0000, 1'b0);
-        vote_case( 10.3,  0, 12'b0110_0000_0000, 1'b0);
-        vote_case(-33.1,  8, 12'b0000_0000_1000, 1'b0);
-        vote_case(  0.2,  0, 12'b0000_0000_0001, 1'b0);
-        vote_case( 77.7, 63, 12'b1111_1111_1111, 1'b0);
-        vote_case( -4.4,  6, 12'b0101_0101_0101, 1'b0);
+        vote_case( 10.3,  0, 13'b0_0001_1000_0000, 1'b0);
+        vote_case( 10.3,  0, 13'b0_1100_0000_0000, 1'b0);
+        vote_case(-33.1,  8, 13'b0_0000_0000_1000, 1'b0);
+        vote_case(  0.2,  0, 13'b0_0000_0000_0001, 1'b0);
+        vote_case( 77.7, 63, 13'b1_1111_1111_1111, 1'b0);
+        vote_case( -4.4,  6, 13'b1_0101_0101_0101, 1'b0);
+
+        // A bit dropped by one wrong decision, as an unsettled detector
+        // differential drops it, is taken back by the correction.
+        vote_case( 10.3,  0, ONE << 6, 1'b1);
+        vote_case(-40.6,  0, ONE << 4, 1'b1);
+        vote_case( 96.2,  8, ONE << 2, 1'b1);
 
         // load raised after its first step leaves the search as it is
         late_load_case( 17.4,  8, 3);

@@ -29,7 +29,7 @@ en -> howl_bias (beta multiplier, start-up) -> vbp, vbn, bias_ok -> howl_sar <- 
 | Baseband | howl_bb | Two NMOS pairs with diode and cross-coupled pfet loads (ratio 0.7), 19 fF MIM at each stage 2 output |
 | Trim DAC | howl_dac | 48 um2 unit stacks with a cascode and one switch pair a cell: bits 6 to 4 as seven 16-unit segments, bits 3 to 0 binary, half-LSB cell, sign steering into the stage 1 outputs |
 | Comparator | howl_cmp | StrongARM latch with buffered outputs, SR latch, clock buffer and the stage 1 equaliser |
-| Logic | howl_sar | SystemVerilog search, Sync, Wait, Sign, 7 bits and Finish in half-LSB units, clock gated after cal_done, load of a stored code |
+| Logic | howl_sar | SystemVerilog search, Sync, Wait, Sign, 6 binary trials, a voted one-LSB correction and a voted half-LSB finish, clock gated after cal_done, load of a stored code |
 
 The top level howl_rx (cells/howl_rx.spice) joins the blocks. In the benches
 howl_sar runs from its RTL through ngspice's d_cosim and Verilator.
@@ -154,13 +154,13 @@ The ports of howl_rx are listed below.
 | data | out | Recovered bit, held from 0.2 us after a rising clk edge to the next |
 | cal_done | out | High from the end of calibration until en falls |
 | cal_sat | out | High from the rise of cal_done until en falls when the trim was clipped, that is when the search ended at magnitude 127 or the finish held the magnitude at 127 and shortened the threshold. Low in reset and during calibration |
-| atb_p, atb_n | analog test | Replica and detector outputs for trip-point tests through 10 Mohm; open in use |
+| atb_p, atb_n | analog test | Replica and detector outputs for trip-point tests by injected current; open in use |
 
 ## 5. Calibration
 
 The search steps on the falling edge of clk, so each comparator decision taken
 on a rising edge is read 2 us later. From reset until cal_done two pfets put
-8 pF between the detector outputs, which narrows their differential pole and
+4 pF between the detector outputs, which narrows their differential pole and
 the noise of every decision. The sequence is listed below.
 
 | Step | Periods | Action |
@@ -168,8 +168,9 @@ the noise of every decision. The sequence is listed below.
 | Sync | 2 | Release of en and bias_ok synchronised, code at zero |
 | Wait | 8 | Detector gates, DAC gate line and baseband settle |
 | Sign | 1 | Decision at code zero sets the sign |
-| Magnitude | 11 | Bits 6 to 0, each kept while the offset keeps its sign; bits 1 and 0 by a majority of three decisions at the same code |
-| Finish | 1 | t = 2 c + d + 2 thr in half-LSB units, applied as sign(t) and (abs(t) - 1)/2 with the half cell on; cal_done rises and the logic clock stops |
+| Trials | 6 | Bits 6 to 1, each kept while the offset keeps its sign, then bit 0 set |
+| Correction | 3 | One LSB up or down by a majority of three decisions at the same code |
+| Finish | 3 | The half-LSB step by a majority of three decisions; t = 2 c + d + 2 thr in half-LSB units, applied as sign(t) and (abs(t) - 1)/2 with the half cell on; cal_done rises with the last decision and the logic clock stops |
 
 Every trial settles from a balanced chain. Once the latch has decided, a
 transmission gate in howl_cmp shorts the stage 1 outputs until clk falls and
