@@ -185,22 +185,21 @@ detector offset had not fully arrived (below).
 
 Two switches keep the search's decisions quiet and its input empty. From
 reset until cal_done, two pfets put 4 pF between the detector and replica
-outputs, which narrows the differential pole from about 300 kHz to
-39 kHz at tt and 25 kHz at ss_cold (.ac of the schematic detector in the
-search state) and so
-cuts the noise that each decision sees (section 5.3). The capacitor
-carries no common-mode charge, so the common-mode start-up of det and rep
-is unchanged, while their difference, which holds the detector's offset,
-settles through the narrowed pole. At ss_cold about 1 % of the offset
-has still to arrive at the first trial, at the earliest phase of en, which
-the correction step takes back (model bench, schematic detector, this
-release before CI). The atb outputs must
-therefore stay open through the search, since a load on them moves the
-offset that the search nulls. Through the same interval an nfet of about 70 ohm shorts rf_in
-to vss, so a sender on the air reaches the detector gates at least 30 dB
-down (row rf_isolation, 32.9 dB at the least, extracted detector) and its
-step, square law at that level, 60 dB down. A -30 dBm carrier in the
-search state gave a detector step through the shunt 1.03 times the step at
+outputs, which narrows the differential pole from about 300 kHz to 39 kHz
+at tt and 25 kHz at ss_cold (.ac of the schematic detector in the search
+state) and so cuts the noise that each decision sees (section 5.3). The
+capacitor carries no common-mode charge, so the common-mode start-up of
+det and rep is unchanged, while their difference, which holds the
+detector's offset, settles through the narrowed pole. At ss_cold 1.3 % of
+the offset has still to arrive at the first trial, at the earliest phase
+of en, and the correction step takes it back (model bench, section 5.3). A
+load on the atb outputs moves the offset that the search nulls, so they
+must stay open through the search. Through the same interval an nfet of
+about 70 ohm shorts rf_in to vss, so a sender on the air reaches the
+detector gates at least 30 dB down (row rf_isolation, 32.9 dB at the least,
+extracted detector) and its step, square law at that level, 60 dB down. A
+-30 dBm carrier in the search state gave a detector step through the shunt
+1.02 times the step at
 the same gate swing without it, each over its own gate swing squared, so
 the shunt adds nothing of its own (shunt_leak bench at tt, same CI run). The
 isolation bench holds the search switches open, which leaves the gate
@@ -476,7 +475,7 @@ stepped to its loss, so the highest level kept is known only from below.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The figures in this section come from one run of ``bash .ci/run`` on a clean
-clone at commit b1c052e, which signs off signoff/howl.toml, howl_det.toml
+clone at commit f93d1dd, which signs off signoff/howl.toml, howl_det.toml
 and howl_bb.toml. In the whole receiver the detector and the baseband are
 their extracted layouts (capacitance only, parallel fingers merged), and
 the bias, trim DAC and comparator are schematics with wire estimates. Every
@@ -513,14 +512,21 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
    * - Residual offset after calibration
      - at most 0.25 mV
      - 0.109 mV
-     - 0.094 mV
-     - 0.101 mV
+     - 0.100 mV
+     - 0.109 mV
      - trim bench, 10 samples, extracted core
+   * - Residual offset, chain offset of 7.79 nA from enable, 0.63 LSB
+       above the bit 3 trial
+     - at most 0.25 mV, project row
+     - -
+     - 0.038 mV
+     - -
+     - trim bench, nominal part, extracted core
    * - Offset before trim
      - printed
-     - -6.2 to 11.8 mV
-     - -8.1 to 12.9 mV
-     - -4.9 to 11.4 mV
+     - -5.8 to 12.2 mV
+     - -6.4 to 13.5 mV
+     - -5.5 to 11.5 mV
      - trim bench, 10 samples, extracted core
    * - Calibration time from en, worst clock phase
      - at most 100 us
@@ -560,9 +566,9 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - startup bench, schematic
    * - Settling error at a search decision after a rail
      - at most 0.25 LSB, project row
-     - 0.078 LSB
-     - 0.079 LSB
-     - 0.069 LSB
+     - 0.095 LSB
+     - 0.109 LSB
+     - 0.071 LSB
      - recovery bench, extracted core
    * - Wrong decisions after a rail
      - 0, project row
@@ -584,9 +590,9 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - strong bench, extracted core
    * - Trim span over chain offset sigma
      - at least 4, project row
-     - 5.32
-     - 4.17
-     - 6.61
+     - 5.60
+     - 4.51
+     - 6.83
      - model, 120 copies, extracted core
    * - Detector-gate drift under the carrier
      - at most 30 uV, project row
@@ -602,9 +608,9 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - receive bench, extracted core
    * - Quiet output, carrier run against calibration run
      - at most 0.05 LSB, project row
-     - 0.00004 LSB
-     - 0.00019 LSB
-     - 0.00001 LSB
+     - 0.00005 LSB
+     - 0.00018 LSB
+     - 0.000005 LSB
      - receive bench, extracted core
    * - Step between trim codes +0 and -0
      - at most 0.1 LSB, project row
@@ -614,15 +620,15 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - model bench, chain nulls, extracted core
    * - Calibrations left over 0.25 mV with decision noise
      - at most 1 %, project row, open
-     - 5.7 %
-     - 4.7 %
-     - 8.2 %
+     - 5.3 %
+     - 4.9 %
+     - 7.6 %
      - model, search as howl_sar runs it
    * - First percentile of threshold over noise at 70 C
      - at least 4, project row
-     - 5.00
+     - 5.03
      - 4.82
-     - 5.16
+     - 5.23
      - model, 20,000 calibrations
    * - Carrier at the gates, rf_in shunt off against on
      - at least 30 dB, project row
@@ -674,13 +680,13 @@ samples mismatch, the worst of its 10 fixed-seed samples is shown.
      - OpenROAD flow
    * - Setup and hold slack, slow Liberty
      - at least 0 ns, 5 % derate
-     - 1192.5 and 0.85 ns
+     - 1189.6 and 0.82 ns
      - -
      - -
      - OpenROAD flow
    * - Setup and hold slack, fast Liberty
      - at least 0 ns, 5 % derate
-     - 1197.9 and 0.10 ns
+     - 1196.8 and 0.10 ns
      - -
      - -
      - OpenROAD flow
@@ -778,10 +784,9 @@ section 4.
 The gate amplitude is 0.2 dB lower than in the previous release (11.02 mV
 at tt), because the rf_in shunt's off capacitance and the switches' wiring
 add some 13 fF to rf_in, which the re-solved match only partly recovers.
-Under CI's load the receive runs took 41 to 42 minutes of their 45, against
-19.3 to 19.6 minutes in the previous release's CI run. Other simulations
-shared the machine during that run, and the receive deck alone costs some
-20 % more than before (ci_time on the pending list).
+Under CI's load the receive runs took about 26 minutes of their 45, with
+no other simulation on the machine, against 41 to 42 minutes in the CI run
+at b1c052e, which other simulations shared (ci_time on the pending list).
 
 4.3 Sensitivity on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1072,36 +1077,37 @@ one operating point.
      - 15.1 dB
      - 16.2 dB
    * - Offset spread before trim, sigma of 120 copies
-     - 6.03 mV
-     - 7.16 mV
-     - 5.45 mV
+     - 5.73 mV
+     - 6.62 mV
+     - 5.28 mV
    * - Trim span over that sigma
-     - 5.32
-     - 4.17
-     - 6.61
+     - 5.60
+     - 4.51
+     - 6.83
    * - Offsets beyond the trim span
-     - 1e-05 %
-     - 3e-03 %
-     - 5e-09 %
+     - 2e-06 %
+     - 7e-04 %
+     - 9e-10 %
    * - Residual at the worst carry, noiseless
      - 0.192 mV
      - 0.184 mV
      - 0.207 mV
    * - Residual rms with decision noise
-     - 0.132 mV
-     - 0.126 mV
-     - 0.144 mV
+     - 0.130 mV
+     - 0.127 mV
+     - 0.141 mV
    * - Calibrations with a residual over 0.25 mV
-     - 5.7 %
-     - 4.7 %
-     - 8.2 %
+     - 5.3 %
+     - 4.9 %
+     - 7.6 %
 
 The table below gives the figures of calibrated parts, the threshold of
 each being 6 LSB less the residual its own search left, over the 20,000
 drawn calibrations, at both ends of the temperature range. Each search is
 drawn as howl_sar runs it, with the decisions' noise drawn jointly from the
-search-mode spectrum, DAC weights drawn from the measured unit spread, and
-the settling error of the equalised chain.
+search-mode spectrum, DAC weights drawn from the measured unit spread, the
+settling error of the equalised chain and the offset's arrival through the
+search pole.
 
 .. list-table::
    :header-rows: 1
@@ -1115,12 +1121,12 @@ the settling error of the equalised chain.
      - ff_hot, 0 C
      - ff_hot, 70 C
    * - First percentile of threshold over noise
-     - 4.75
-     - 5.00
+     - 4.78
+     - 5.03
      - 4.50
      - 4.82
-     - 4.89
-     - 5.16
+     - 4.91
+     - 5.23
    * - Sensitivity of the median calibration
      - -52.9 dBm
      - -51.5 dBm
@@ -1134,50 +1140,49 @@ the settling error of the equalised chain.
      - -53.0 dBm
      - -51.6 dBm
      - -51.6 dBm
-     - -50.2 dBm
+     - -50.3 dBm
    * - Calibrations that never reach 1e-3 at -50 dBm
      - 0 %
      - 0 %
      - 0 %
      - 0 %
      - 0 %
-     - 0.035 %
+     - 0.005 %
    * - False bit rate, averaged
-     - 5.7e-08
-     - 2.0e-08
-     - 2.7e-07
-     - 4.6e-08
+     - 6.0e-08
+     - 1.6e-08
+     - 2.1e-07
      - 3.9e-08
-     - 8.4e-09
-   * - Bit error rate at -50 dBm, averaged
-     - 2.8e-08
-     - 1.2e-08
-     - 1.4e-07
      - 2.3e-08
-     - 1.9e-08
-     - 7.2e-06
+     - 4.6e-09
+   * - Bit error rate at -50 dBm, averaged
+     - 3.0e-08
+     - 9.6e-09
+     - 1.1e-07
+     - 2.0e-08
+     - 1.1e-08
+     - 5.7e-06
 
-Of the 20,000 calibrations, 0.01 % end flagged by cal_sat at ss_cold and
-none at tt and ff_hot, because the span covers 4.2 sigma and more of the
-offset spread.
+None of the 20,000 calibrations ends flagged by cal_sat at any corner,
+because the span covers 4.5 sigma and more of the offset spread.
 
 The noiseless residual row of section 4.1 sees only quantisation. With
-decision noise and the offset lag, the model bench on the schematic
-detector (this release, before CI) leaves 6.0, 5.2 and 8.2 % of the
-calibrations above 0.25 mV at tt, ss_cold and ff_hot. Without the search
-pole and the votes the same draws leave 23.3, 23.4 and 27.2 %, with the
-search pole alone 11.4, 10.0 and 15.1 %, and with the votes alone 15.9,
-14.4 and 18.3 %. The search noise is 155, 148 and 174 uV against 266 to
-288 uV while listening, with a correlation of 0.25, 0.33 and 0.18 between
-decisions one period apart. The search pole cuts the noise of each decision
-but makes successive decisions share part of it, and what is left lies
-partly below some 10 kHz, which every decision of a search shares, so
+decision noise and the offset lag, the same draws leave 5.3, 4.9 and 7.6 %
+of the calibrations above 0.25 mV at tt, ss_cold and ff_hot. Without the
+search pole and the votes they leave 21.6, 20.2 and 25.0 %, with the
+search pole alone 10.1, 9.0 and 13.6 %, and with the votes alone 13.2,
+12.3 and 16.2 %. The search noise is 147, 141 and 162 uV against 247 to
+262 uV while listening, with a correlation of 0.29, 0.39 and 0.20 between
+decisions one period apart. The search pole cuts the noise of each
+decision but makes successive decisions share part of it, and what is left
+lies partly below some 10 kHz, which every decision of a search shares, so
 further votes would not remove it (note sar_search_residual_share). The
 correction step takes back a trial that noise or the offset lag decided
-wrongly by up to one LSB. Across the whole trim span a noiseless search
-with the offset lag leaves at most 0.63 LSB at ss_cold, against 0.51 LSB
-with the offset settled (note sar_search_settling). The aim of 1 % stays on
-the pending list.
+wrongly by up to one LSB. At ss_cold 1.3 % of the offset has still to
+arrive at the first trial, and across the whole trim span a noiseless
+search with the offset lag leaves at most 0.517 LSB at every corner, as
+with the offset settled (note sar_search_settling). The aim of 1 % stays
+on the pending list.
 
 In the previous release's CI run (97da8c2), at the model's sensitivity at tt
 the step was 2.32 mV against 0.269 mV rms.
@@ -1222,12 +1227,12 @@ CI run of section 4.
      - Wiring capacitance
      - Checks
    * - howl_det
-     - 19,210 um2
-     - 2,036 fF
+     - 16,378 um2
+     - 1,815 fF
      - Magic DRC clean, netgen LVS match, SIGNOFF PASS
    * - howl_bb
      - 1,311 um2
-     - 172 fF
+     - 168 fF
      - Magic DRC clean, netgen LVS match, SIGNOFF PASS
 
 By their drawn sizes the eight coupling MIM units and the two output MIMs
@@ -1261,7 +1266,7 @@ The table below gives its own checks from the same CI run.
      - Run
      - Figure
    * - Self-checking bench against a reference model of the search
-     - Icarus Verilog, 6,766 cases: every offset the trim can null in both
+     - Icarus Verilog, 6,769 cases: every offset the trim can null in both
        signs, thr of 0, 8 and 63, saturation with the cal_sat flag, the
        half-LSB cases, en dropped in the search, bias_ok late, every code
        loaded through the load port, inverted decisions on the voted steps
@@ -1271,23 +1276,23 @@ The table below gives its own checks from the same CI run.
    * - Reset test
      - Icarus Verilog, every flop unknown, en high from time zero, bias_ok
        late, outputs sampled through a calibration
-     - 0 unknown outputs of 24,040
+     - 0 unknown outputs of 24,042
    * - Routing
      - Stock OpenROAD flow, sky130_fd_sc_hd
      - 0 violations
    * - Slack at the slow Liberty corner (ss, 100 C, 1.60 V)
      - 5 % derate, maximum extraction
-     - setup 1192.5 ns, hold 0.85 ns
+     - setup 1189.6 ns, hold 0.82 ns
    * - Slack at the fast Liberty corner (ff, -40 C, 1.95 V)
      - 5 % derate, minimum extraction
-     - setup 1197.9 ns, hold 0.096 ns
+     - setup 1196.8 ns, hold 0.098 ns
    * - Power while listening at 250 kHz
      - tt Liberty, activity from a gate-level run of the routed netlist
        after cal_done, with received bits on cmp
-     - 105.3 nW
+     - 102.0 nW
 
 The kit's logic library has no Liberty at the receiver's own corners, so
-the flow is timed at its slow and fast ones. The logic power is 0.059 uA at
+the flow is timed at its slow and fast ones. The logic power is 0.057 uA at
 1.8 V, counted apart from the listening current of section 4, which makes
 3.41 uA at tt with the logic. Most of it is the clock tree ahead of the
 gate, which keeps toggling while the receiver listens.
@@ -1352,10 +1357,9 @@ The figures above hold with the caveats below.
   costing gate amplitude, so the span was widened instead. The LSB is a
   third larger than in the first releases, and the residual at the worst
   carry of the segmented DAC is a model figure, not a bound.
-* One run of ``bash .ci/run`` took 75.5 minutes and 7.71 core-hours on 8
-  cores (at b1c052e), with other simulations sharing the machine during
-  it, against the 30 minutes and 3 core-hours aimed at (pending list). Its
-  receive runs took 41 to 42 of their 45 minutes.
+* One run of ``bash .ci/run`` took 53.3 minutes and 5.33 core-hours of CPU
+  on 8 cores (at f93d1dd), against the 30 minutes and 3 core-hours aimed
+  at (pending list). Its receive runs took about 26 of their 45 minutes.
 * Not run: the receive bench at the crossed corners, the sensitivity sweep
   with this release's threshold, and the receiver with the bias, trim DAC
   and comparator drawn.

@@ -6,11 +6,12 @@ Symptom
 
 One fixed-seed mismatch part at ss_cold calibrated to 39.5 LSB where
 40.5 LSB was needed and left 0.26 mV against the limit of 0.25 mV, with
-the detector outputs open as in use (whole receiver, extracted detector
-and baseband). The trim bench had passed it, because its trip-point walk
+the detector outputs open as in use (review run: whole receiver, extracted
+detector and baseband, a source in series with the stage 1 input for the
+trip point). The trim bench had passed it, because its trip-point walk
 tied both detector outputs to their mean through 10 Mohm from time zero.
-That load held 6 % of the detector offset back, so the bench calibrated a
-different offset from the one the part had in use.
+That load held 6 % of the detector offset back in the same review, so the
+bench calibrated a different offset from the one the part had in use.
 
 With the walk made a pure current, a chain offset set by 7.79 nA into
 the detector outputs from enable reproduced the miss on the previous
@@ -37,8 +38,10 @@ residual share held none of this error.
 Fix
 ---
 
-The fix has three parts, each kept because neither of the others covers
-the whole trim span alone.
+The fix has three parts. The correction alone, with 8 pF, still leaves
+3.65 LSB across the span at ss_cold, and 4 pF with the previous search
+1.08 LSB (model bench, schematic detector), so the first two are both
+kept.
 
 * The logic decides bits 6 to 1 by one trial each, sets bit 0, then steps
   one LSB up or down by a majority of three decisions and takes the
@@ -98,6 +101,9 @@ missing at the first trial at ss_cold and a worst noiseless residual of
 than the correction takes back. The search capacitor is therefore 4 pF. At
 6 pF and more such parts miss by more again.
 
-The seeded calibration rows rerun on the new search at ss_cold (trim
-bench) are given in the datasheet's calibration section, with the case of
-7.79 nA, now the row residual_settling_window.
+On the extracted core (CI run at f93d1dd) the built search leaves 5.3, 4.9
+and 7.6 % over 0.25 mV at tt, ss_cold and ff_hot, 1.3 % of the offset
+still missing at the first trial at ss_cold and at most 0.517 LSB across
+the span at every corner. The trim bench's ten seeds gave at most 0.109,
+0.100 and 0.109 mV, and the case of 7.79 nA, now the row
+residual_settling_window, ended at 40.5 LSB with 0.038 mV.

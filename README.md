@@ -60,30 +60,31 @@ signoff/pending lists what is still open.
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply current while listening, 1.8 V | at most 6 | 3.356 | tt only | tt only | uA | schematic blocks, extracted core |
-| Supply current while listening, stretch | at most 3.5 | 3.356 | tt only | tt only | uA | schematic blocks, extracted core |
+| Supply current while listening, 1.8 V | at most 6 | 3.355 | tt only | tt only | uA | schematic blocks, extracted core |
+| Supply current while listening, stretch | at most 3.5 | 3.355 | tt only | tt only | uA | schematic blocks, extracted core |
 | Bits 1, 0, 1 at -50 dBm, typical corner | at least 3 | 3 | tt only | tt only | bits | schematic blocks, extracted core |
 | Bits 1, 0, 1 at -50 dBm, every corner | at least 3 | 3 | 3 | 3 | bits | schematic blocks, extracted core |
-| Residual offset after calibration, 10 seeds | at most 0.25 | 0.109 | 0.09446 | 0.1005 | mV | schematic blocks, extracted core |
-| Offset before trim, 10 seeds | no limit | 11.82 | 12.91 | 11.39 | mV | schematic blocks, extracted core |
+| Residual offset after calibration, 10 seeds | at most 0.25 | 0.1094 | 0.1 | 0.1085 | mV | schematic blocks, extracted core |
+| Residual offset, chain offset 0.63 LSB above the bit 3 trial | at most 0.25 | ss_cold only | 0.0383 | ss_cold only | mV | schematic blocks, extracted core |
+| Offset before trim, 10 seeds | no limit | 12.18 | 13.52 | 11.52 | mV | schematic blocks, extracted core |
 | Calibration time after enable, worst clock phase | at most 100 | 96 | 96 | 96 | us | schematic blocks, extracted core |
 | Threshold over rms noise at 70 C | at least 4 | 6.271 | 6.044 | 6.46 |  | model |
-| Conversion gain, model against transistors | at most 15 | 4.712 | 8.37 | 2.783 | % | model |
+| Conversion gain, model against transistors | at most 15 | 4.714 | 8.37 | 2.784 | % | model |
 | Baseband hysteresis, 10 seeds | at most 20 | 0 | 0 | 0 | uV | schematic blocks, extracted core |
 | Bias start-up to 90 % | at most 25 | 11.11 | 11.96 | 10.14 | us | schematic blocks, extracted core |
-| Settling error at a search decision after a rail | at most 0.25 | 0.07816 | 0.07922 | 0.06937 | LSB | schematic blocks, extracted core |
+| Settling error at a search decision after a rail | at most 0.25 | 0.09485 | 0.1094 | 0.07112 | LSB | schematic blocks, extracted core |
 | Wrong decisions after a rail | at most 0 | 0 | 0 | 0 |  | schematic blocks, extracted core |
 | Bits 1, 0 with the 1 at -10 dBm | at least 2 | 2 | 2 | 2 | bits | schematic blocks, extracted core |
-| Trim span over chain offset sigma | at least 4 | 5.317 | 4.171 | 6.612 |  | model |
-| First percentile of threshold over noise at 70 C | at least 4 | 4.997 | 4.816 | 5.163 |  | model |
-| Calibrations over 0.25 mV with decision noise | at most 1 | 5.655 | 4.71 | 8.17 | % | model |
+| Trim span over chain offset sigma | at least 4 | 5.597 | 4.511 | 6.832 |  | model |
+| First percentile of threshold over noise at 70 C | at least 4 | 5.027 | 4.82 | 5.233 |  | model |
+| Calibrations over 0.25 mV with decision noise | at most 1 | 5.285 | 4.855 | 7.55 | % | model |
 | Carrier at the gates, rf_in shunt off against on | at least 30 | 34.08 | 32.9 | 34.61 | dB | schematic blocks, extracted core |
 | Bits after a calibration under a sender, -50 and -30 dBm | at least 3 | 3 | 3 | 3 | bits | schematic blocks, extracted core |
 | Gate amplitude across 906 to 924 MHz against 916 MHz | at most 0.5 | 0.1229 | 0.1874 | 0.09373 | dB | schematic blocks, extracted core |
 | Return loss at 906 and 924 MHz | at least 10 | 17.12 | 15.04 | 13.3 | dB | schematic blocks, extracted core |
-| Detector-gate drift under the carrier | at most 30 | 0.526 | 1.346 | 0.1738 | uV | schematic blocks, extracted core |
-| In-circuit step against the detector alone | at most 5 | 0.06338 | 2.271 | 0.4515 | % | schematic blocks, extracted core |
-| Quiet output, carrier run against calibration run | at most 0.05 | 4.4e-05 | 0.000186 | 5.09e-06 | LSB | schematic blocks, extracted core |
+| Detector-gate drift under the carrier | at most 30 | 0.5225 | 1.272 | 0.1882 | uV | schematic blocks, extracted core |
+| In-circuit step against the detector alone | at most 5 | 0.05516 | 2.271 | 0.4518 | % | schematic blocks, extracted core |
+| Quiet output, carrier run against calibration run | at most 0.05 | 4.53e-05 | 0.00018 | 4.99e-06 | LSB | schematic blocks, extracted core |
 | bias_ok after en | at most 4 | 0.233 | 0.3168 | 0.1928 | us | schematic blocks, extracted core |
 | Step between trim codes +0 and -0 | at most 0.1 | 5.23e-08 | 1.37e-07 | 2e-07 | LSB | model |
 <!-- end of results table -->
@@ -130,7 +131,7 @@ The other targets are listed below with their run times on this machine.
 | `make channels` | Channel-selection attempts through the bench match at tt (build/channels/channels.csv) | 20 s |
 | `make sar_bench`, `make sar_reset` | Icarus bench and reset test of howl_sar | a few seconds |
 | `make sar_flow` | howl_sar through the stock OpenROAD flow | 5 min |
-| `make signoff` | Sign-off of the whole receiver | 73 min on 8 cores in the CI run at b1c052e, with other runs sharing the machine |
+| `make signoff` | Sign-off of the whole receiver | 51 min on 8 cores in the CI run at f93d1dd |
 | `make crossed` | Short benches at the crossed corners (doc/crossed_corners.rst) | 25 min |
 | `make plots`, `make picture` | Datasheet curves and the layout picture, from finished runs | 1 min |
 
