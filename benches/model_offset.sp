@@ -17,7 +17,7 @@ set vhigh = 1.8
 * Offset current
 *
 * Iatb steps with en, as a mismatch of the detector branch currents comes
-* up with the bias, and sets about 10 mV between det and rep. The run
+* up with the bias, and sets about 9 mV between det and rep. The run
 * without it holds the start-up of the matched chain, which is taken off.
 alter @Ven[pwl] = [ 0 0 2u 0 2.01u $vhigh ]
 alter @Iatb[pwl] = [ 0 0 2u 0 3u 10n ]

@@ -64,9 +64,10 @@ BOFSN  atb_n 0 i = {chain_offset_na} * 1n * v(offset_on)
 * integrates a slope whose sign follows data, so the injection moves toward
 * the trip point and then steps across it each decision, up and down. For
 * 16 us the slope is four times 0.24 mV/us (fast), 3.84 mV a decision, then
-* 0.24 mV/us, 0.96 mV a decision, some 48 nA and 12 nA of injection. At the
-* detector outputs the slow step is a few tens of uV, so each crossing in the
-* slow part brackets the trip point within one step. The four fast decisions
+* 0.24 mV/us, 0.96 mV a decision, that is 0.19 nA and 0.048 nA a decision
+* of injection. At the detector outputs the slow step is 0.073 mV or less
+* (flip_step_mv in the CI run at f93d1dd), so each crossing in the slow part
+* brackets the trip point within one step. The four fast decisions
 * cover 16 slow steps, and the nine slow ones after them bring back an
 * overshoot of up to four and cross twice.
 VRAMP  ramp  0 dc 0

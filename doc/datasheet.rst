@@ -186,8 +186,8 @@ detector offset had not fully arrived (below).
 Two switches keep the search's decisions quiet and its input empty. From
 reset until cal_done, two pfets put 4 pF between the detector and replica
 outputs, which narrows the differential pole from about 300 kHz to 39 kHz
-at tt and 25 kHz at ss_cold (.ac of the schematic detector in the search
-state) and so cuts the noise that each decision sees (section 5.3). The
+at tt and 25 kHz at ss_cold (an .ac of the schematic detector in the
+search state, run outside the project's benches) and so cuts the noise that each decision sees (section 5.3). The
 capacitor carries no common-mode charge, so the common-mode start-up of
 det and rep is unchanged, while their difference, which holds the
 detector's offset, settles through the narrowed pole. At ss_cold 1.3 % of
